@@ -1,0 +1,39 @@
+# PICOZ build and checks. Run from the repository root.
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+CONFIG := signoff/picoz.toml
+BENCHES := ztc function tempco trim trimmed loop startup supply
+GENERATED := circuits/picoz_mirror.spice circuits/picoz_trim.spice
+
+.PHONY: all views results check test signoff diagram trim-samples clean
+
+all: views results
+
+views: $(GENERATED) build/picoz.spice
+
+$(GENERATED): circuits/generate_units.py
+	$(PYTHON) circuits/generate_units.py
+
+include xschem/rules.mk
+
+# typical results, one bench at a time, no mismatch samples
+results: views
+	@for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -v '^row ' || exit 1; \
+	done
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: views
+	signoff run $(CONFIG)
+
+# step_max_pct of 50 mismatch samples of the trim bench
+trim-samples: views
+	signoff sim $(CONFIG) trim --corner tt --samples 50
+
+clean:
+	rm -rf build

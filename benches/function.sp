@@ -1,0 +1,19 @@
+PICOZ function: output current after a 10 us supply ramp, nominal code
+
+.include build/picoz.spice
+.include circuits/picoz_array.spice
+.include benches/drive.spice
+.param vout=1.6
+vsup vdd 0 pwl(0 0 10u {vdd})
+.param code4=0 code3=1 code2=1 code1=0 code0=0
+
+xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss picoz
+
+.tran 0.2u 150u
+.meas tran iout_a avg i(vcomp) from=140u to=150u
+.meas tran iout_ua param='iout_a * 1e6'
+
+.control
+set num_threads=1
+.endc
+.end

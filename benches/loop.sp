@@ -1,0 +1,39 @@
+PICOZ loop: OTA loop gain at pg by Tian's method
+
+.include circuits/picoz_array.spice
+.include benches/picoz_open.spice
+.include benches/drive.spice
+.param vout=1.6
+vsup vdd 0 {vdd}
+.param code4=0 code3=1 code2=1 code1=0 code0=0
+.param probe_v=1 probe_i=0
+
+* probe between the OTA output and the mirror gates
+xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss pg_ota pg pg picoz_open
+vprobe pg pg_ota dc 0 ac {probe_v}
+iprobe 0 pg_ota dc 0 ac {probe_i}
+
+.control
+set num_threads=1
+ac dec 20 10 100meg
+let ota_v = v(pg_ota)
+let mirror_v = v(pg)
+alterparam probe_v=0
+alterparam probe_i=1
+reset
+ac dec 20 10 100meg
+* Middlebrook's voltage and current ratios, combined
+let voltage_ratio = -ac1.ota_v / ac1.mirror_v
+let into_mirror = -i(vprobe)
+let into_ota = 1 + i(vprobe)
+let current_ratio = into_ota / into_mirror
+let loop_gain = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+let loop_db = db(loop_gain)
+let loop_phase = 180 / pi * cph(loop_gain)
+meas ac ugf_hz when loop_db=0 fall=1
+meas ac phase_at_ugf find loop_phase at=ugf_hz
+let pm_deg = 180 + phase_at_ugf
+let gain_db = loop_db[0]
+print pm_deg gain_db
+.endc
+.end

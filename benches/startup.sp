@@ -1,0 +1,23 @@
+PICOZ startup: settling after a 10 us supply ramp, injector current
+
+.include circuits/picoz_array.spice
+.include benches/picoz_open.spice
+.include benches/drive.spice
+.param vout=1.6
+vsup vdd 0 pwl(0 0 10u {vdd})
+.param code4=0 code3=1 code2=1 code1=0 code0=0
+
+xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss pg pg pg_startup picoz_open
+* injector ammeter
+vinjector pg pg_startup 0
+
+.tran 0.1u 150u
+.meas tran iout_end_a find i(vcomp) at=150u
+
+.control
+set num_threads=1
+run
+let injector = i(vinjector)
+wrdata startup.txt i(vcomp) injector
+.endc
+.end

@@ -1,0 +1,1 @@
+"""PICOZ current reference: measurement, trim and sign-off post-processing."""

@@ -1,0 +1,215 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from picoz import trimmed
+from picoz.spice import failure_lines
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+
+PORTS = "iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss"
+
+# Stand-in macro: ideal trimmed output with temperature, supply and output
+# conductance terms, so the figure can be checked against a closed form.
+SCALE_TC = 50e-6
+SCALE_SUPPLY = 0.01
+SCALE_OUTPUT = 0.002
+
+
+def stand_in_body(scale: float) -> str:
+    legs = " + ".join(
+        f"{weight}*(v(trim_n{bit},vss) < 0.5*v(vdd,vss) ? 1 : 0)"
+        for bit, weight in zip(range(4, -1, -1), (16, 8, 4, 2, 1))
+    )
+    return (
+        f"bout vdd iout i = {{{scale}*2e-6/68}} * (56 + {legs})"
+        f" * (1 + {SCALE_TC}*(temper-27)) * (1 + {SCALE_SUPPLY}*(v(vdd,vss)-3.3))"
+        f" * (1 + {SCALE_OUTPUT}*(v(vdd,iout)-1.7))"
+    )
+
+
+def stand_in_current(scale, code, temperature, supply, compliance):
+    current = 2e-6
+    for _ in range(50):
+        v_iout = compliance + current * 10e3
+        current = (
+            scale * 2e-6 / 68 * (56 + code)
+            * (1 + SCALE_TC * (temperature - 27))
+            * (1 + SCALE_SUPPLY * (supply - 3.3))
+            * (1 + SCALE_OUTPUT * (supply - v_iout - 1.7))
+        )
+    return current
+
+
+def expected_bench(scale):
+    measured = stand_in_current(scale, 12, 27.0, 3.3, 1.6)
+    code = min(31, max(0, round(68 * 2e-6 / measured - 56)))
+    errors = [
+        (stand_in_current(scale, code, temperature, supply, compliance) / 2e-6 - 1) * 100
+        for supply in (2.97, 3.3, 3.63)
+        for compliance in (1.0, 2.2)
+        for temperature in range(-40, 101, 10)
+    ]
+    return code, max(abs(error) for error in errors)
+
+
+@pytest.fixture
+def bench(tmp_path):
+    """Stand-in design tree, header and leaf netlist; returns the environment."""
+
+    def make(body: str, design: bool = True) -> dict:
+        root = tmp_path / "root"
+        (root / "circuits").mkdir(parents=True)
+        (root / "build").mkdir()
+        if design:
+            (root / "circuits" / "picoz_array.spice").write_text("* leg array\n")
+            (root / "build" / "picoz.spice").write_text(
+                f".subckt picoz {PORTS}\n{body}\n.ends\n"
+            )
+        header = tmp_path / "header.spice"
+        header.write_text(".temp 80\n.option seed=1\n.param vdd=3.3\n")
+        netlist = tmp_path / "netlist.spice"
+        netlist.write_text("* leaf cells\n")
+        work = tmp_path / "work"
+        work.mkdir()
+        return {
+            "SIGNOFF_DIR": work,
+            "SIGNOFF_HEADER": str(header),
+            "SIGNOFF_NETLIST": str(netlist),
+            "PICOZ_ROOT": str(root),
+        }
+
+    return make
+
+
+def run_bench(entry, environment):
+    variables = dict(environment)
+    return entry("trimmed", signoff_dir=variables.pop("SIGNOFF_DIR"), **variables)
+
+
+def assert_failed(result):
+    assert result.returncode != 0
+    assert result.stderr.strip()
+    assert "=" not in result.stdout
+
+
+# Decks
+
+def test_deck_bench_lines(tmp_path):
+    includes = [Path("/a/header.spice"), Path("/a/netlist.spice"),
+                Path("/r/circuits/picoz_array.spice"), Path("/r/build/picoz.spice")]
+    deck = trimmed.measure_deck(includes, tmp_path / "out.txt").splitlines()
+    assert deck[1:5] == [f'.include "{path}"' for path in includes]
+    for line in [
+        "vsup vdd 0 3.3",
+        "vgnd vss 0 0",
+        "rtrim_n4 trim_n4 vdd 10k",
+        "rtrim_n3 trim_n3 0 10k",
+        "rtrim_n2 trim_n2 0 10k",
+        "rtrim_n1 trim_n1 vdd 10k",
+        "rtrim_n0 trim_n0 vdd 10k",
+        f"xdut {PORTS} picoz",
+        "rout iout icomp 10k",
+        "cout iout 0 2p",
+        "vcomp icomp 0 1.6",
+        "set num_threads=1",
+        "dc temp 27 27 1",
+        f"wrdata {tmp_path / 'out.txt'} i(vcomp)",
+    ]:
+        assert line in deck
+
+
+def test_deck_sweeps(tmp_path):
+    sweeps = [trimmed.Sweep(2.97, 1.0, tmp_path / "a.txt"), trimmed.Sweep(3.63, 2.2, tmp_path / "b.txt")]
+    deck = trimmed.sweep_deck([Path("/h.spice")], 31, sweeps).splitlines()
+    assert deck.count("set num_threads=1") == 1
+    assert deck.count("dc temp -40 100 10") == 2
+    assert "alter vsup dc = 3.63" in deck
+    assert "alter vcomp dc = 2.2" in deck
+    assert all(f"rtrim_n{bit} trim_n{bit} 0 10k" in deck for bit in range(5))
+
+
+def test_deck_refuses_blank_in_output_path(tmp_path):
+    with pytest.raises(Exception, match="blanks"):
+        trimmed.measure_deck([Path("/h.spice")], tmp_path / "with blank" / "out.txt")
+
+
+def test_failure_lines():
+    log = "\n".join([
+        "Note: No compatibility mode selected!",
+        "Error: no such vector i(vcomp)",
+        "doAnalyses: TRAN:  Timestep too small; time = 1e-06",
+        "tran simulation(s) aborted",
+        "Note: Transient op started",
+        "parse error: bad token",
+        "Warning: singular matrix:  check node x",
+        "No. of Data Rows : 15",
+    ])
+    assert len(failure_lines(log)) == 5
+    assert failure_lines("No. of Data Rows : 15\nNote: Simulation executed from .control section") == []
+
+
+# Whole bench on a stand-in macro
+
+@needs_ngspice
+@pytest.mark.parametrize("scale", [0.98, 1.07, 0.80])
+def test_bench_stand_in(entry, bench, figures, scale):
+    result = run_bench(entry, bench(stand_in_body(scale)))
+    assert result.returncode == 0, result.stderr
+    code, error = expected_bench(scale)
+    values = figures(result.stdout)
+    assert set(values) == {"error_pct"}
+    assert values["error_pct"] == pytest.approx(error, rel=1e-5)
+    assert f"trim code {code}," in result.stdout
+
+
+@needs_ngspice
+def test_bench_stand_in_code_13(entry, bench):
+    result = run_bench(entry, bench(stand_in_body(0.98)))
+    assert result.returncode == 0, result.stderr
+    assert "trim code 13, pins trim_n4..trim_n0 10010" in result.stdout
+    assert "over 90 points" in result.stdout
+
+
+@needs_ngspice
+def test_bench_dead_macro(entry, bench):
+    result = run_bench(entry, bench("rleak vdd iout 1e12"))
+    assert_failed(result)
+    assert "TrimError" in result.stderr
+
+
+@needs_ngspice
+def test_bench_unknown_subcircuit(entry, bench):
+    assert_failed(run_bench(entry, bench("xmissing vdd iout nosuchcell")))
+
+
+@needs_ngspice
+def test_bench_failed_operating_point(entry, bench):
+    # Floating node: gmin and source stepping fail, ngspice falls back to transient op.
+    body = stand_in_body(1.0) + "\nifloat vdd float 1u\ncfloat float vss 1p"
+    result = run_bench(entry, bench(body))
+    assert_failed(result)
+    assert "Transient op" in result.stderr
+
+
+def test_bench_missing_design(entry, bench):
+    result = run_bench(entry, bench(stand_in_body(1.0), design=False))
+    assert_failed(result)
+    assert "picoz_array.spice" in result.stderr
+
+
+@pytest.mark.parametrize("variable", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+def test_bench_missing_environment(entry, bench, variable):
+    environment = bench(stand_in_body(1.0))
+    environment.pop(variable)
+    variables = dict(environment)
+    result = entry("trimmed", signoff_dir=variables.pop("SIGNOFF_DIR", None), **variables)
+    assert_failed(result)
+    assert variable in result.stderr
+
+
+def test_bench_header_not_a_file(entry, bench, tmp_path):
+    environment = bench(stand_in_body(1.0))
+    environment["SIGNOFF_HEADER"] = str(tmp_path / "absent.spice")
+    assert_failed(run_bench(entry, environment))
