@@ -6,4 +6,4 @@ build/picoz.spice: xschem/picoz.sch $(wildcard xschem/*.sym) xschem/xschemrc xsc
 
 .PHONY: diagram
 diagram: xschem/picoz.sch $(wildcard xschem/*.sym) xschem/xschemrc xschem/diagram.sh
-	PDK_ROOT=$(PDK_ROOT) sh xschem/diagram.sh build/block_diagram.png
+	PDK_ROOT=$(PDK_ROOT) sh xschem/diagram.sh doc/block_diagram.png

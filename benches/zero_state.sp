@@ -1,0 +1,21 @@
+PICOZ zero state: operating point from a guess at zero current
+
+.include build/picoz.spice
+.include circuits/picoz_array.spice
+.include benches/drive.spice
+.param vout=1.6
+.param code4=0 code3=1 code2=1 code1=0 code0=0
+vsup vdd 0 {vdd}
+
+xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss picoz
+
+* cascodes shut, vbn and the core at 0 V
+.nodeset v(xdut.pc)={vdd} v(xdut.pg)={vdd} v(xdut.vbn)=0 v(xdut.vr)=0 v(xdut.vn)=0
+
+.control
+set num_threads=1
+op
+let zero_state_ua = i(vcomp) * 1e6
+print zero_state_ua
+.endc
+.end

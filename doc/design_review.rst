@@ -1,0 +1,59 @@
+PICOZ design review
+===================
+
+The plan was read against the specification and the kit's model files before any circuit existed, and each finding below was worked as a concrete case. The table keeps, for every finding, the failing case, its severity, the fix, and the run that covers it with what that run showed. Runs named ``make check`` are the whole ``signoff run signoff/picoz.toml`` of the first cut, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 38
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and what it showed
+   * - R1
+     - rppd sized from VGZ/Icore with IDZ just below Icore puts the current 7 to 11 % high and the slope near -180 ppm/C
+     - major
+     - Size at the tracking point. The ``ztc`` bench prints I_trk and VGS(I_trk), W/L puts I_trk near the core current and R = VGS/I
+     - ``ztc`` at tt: VGZ 1.143 V, I_DZ 1.423 uA, I_trk 2.021 uA, VGS 1.245 V. ``function`` at tt: 1.952 uA. ``tempco`` at tt: 27.6 ppm/C (``make check``)
+   * - R2
+     - A settle time taken as the last exit less the ramp end goes negative for a part that settles during the ramp
+     - minor
+     - settle_us is zero when the output is inside the band from the ramp end on
+     - pytest ``tests/test_measure.py`` (settled before the ramp: exactly 0, exit at 32 us: 22 us). ``startup`` in ``make check``: 4.1 to 12.3 us over the three corners
+   * - R3
+     - Trim pins driven from 1.2 V logic, left open or at mid-rail leave their legs on
+     - minor
+     - The port table states the levels and that pins are never left open. Benches drive highs from vdd. No pulls
+     - ``trim`` at every corner with highs at vdd: reach and step met (``make check``). The crossing run with one pin at 0.5 and 0.75 of vdd has not run yet (listed in ``signoff/pending``)
+   * - R4
+     - Without a vss port the base leg's held-on switches add a drop to the base units alone
+     - minor
+     - picoz_trim has vss, and the base switch gate is at vss, sized like the bit switches per unit
+     - ``trim`` at tt: step from code 0 to 1 is 1.785 %, as 1/56 predicts. ``trimmed`` at ss_cold with iout at 2.2 V: worst error 1.80 % (``make check``)
+   * - R5
+     - With rppd paired against the transistors, the untrimmed current spreads about +20.6 % and -16.5 %, so a centre at 2.00 uA fails the ss corner
+     - major
+     - Centre the typical current between the two corners and hold local sigma/mean to 0.6 %
+     - Measured spread +22.9 % and -18.0 %, wider than planned because the loop multiplies a resistor change by 1.5, not 1.2 (``doc/design_notes.md``). Centred at 1.952 uA the corners sit at -20.0 % and +20.0 %. trim_untrimmed is met by 0.01 %, trim_untrimmed_mismatch misses (20.9 %, 48 of 150 samples) and function_corners misses at ff_hot (1.583 uA). Both are pending
+   * - R6
+     - A cascoded vbn leg keeps pc high at zero current, so pulling pg down opens no path and zero current is a DC solution
+     - major
+     - The vbn leg is an uncascoded PMOS on pg. The start-up pull-up keeps its gate at vss
+     - ``function`` starts every node from 0 V on a 10 us ramp: 1.952 uA at tt. ``zero_state`` (operating point with pc and pg at vdd, vbn, vr and vn at 0 V as the guess): 1.952, 2.386 and 1.583 uA at tt, ss_cold and ff_hot, with no transient fallback. The 1 ms ramp has not run yet
+   * - R7
+     - A start-up that lets go at 10 % of the current needs 90 to 130 us, and a vn sense cannot release late enough at every temperature
+     - major
+     - Sense vr = I·R with an NMOS, release at 50 to 70 %, unity-gain frequency 200 to 300 kHz
+     - ``startup`` in ``make check``: settle 7.3 us at tt, 4.1 to 12.3 us over the corners, injector 2.6 pA at tt at 150 us. ``loop``: 205, 361 and 112 kHz at tt, ss_cold and ff_hot. The sense device is 2 um long, not 10 um, because its gate capacitance on vr cost the loop its phase margin (``doc/design_notes.md``). The crossings ff at -40 C and ss at 100 C have not run yet
+   * - R8
+     - The mismatch budget divided the OTA offset by 1.2 V, left out the loop gain on resistor errors and assumed small unit sigma
+     - minor
+     - Restated budget with 3 um by 10 um units and an OTA offset held to about 2 mV
+     - ``mismatch_sigma``, 50 samples at tt: sigma/mean 0.44 % (``make check``)
+   * - R9
+     - The carries of the trim code keep little margin with 2.3 % units, and trim_step is judged without samples
+     - minor
+     - Units sized for 1.3 % sigma. ``make trim-samples`` prints step_max_pct for 50 samples
+     - ``make trim-samples`` at tt: step_max_pct from 1.761 to 1.839 % over 50 samples, none over 2 %

@@ -1,0 +1,70 @@
+# PICOZ
+
+PICOZ is a trimmed 2.00 uA current reference for the 3.3 V analog domain of IHP SG13G2, built as a hard macro to bias laser-driver and TIA bias trees at microwatt power. A diode-connected sg13_hv_nmos is biased just above its zero-temperature-coefficient (ZTC) point, where its gate-source voltage rises with temperature at the same relative rate as an rppd resistor. A five-transistor OTA forces the resistor voltage to that gate-source voltage, a cascoded PMOS mirror closes the loop, and a 5-bit binary-weighted PMOS array sets the output ratio, so one trim at 27 C and 3.3 V leaves the current flat over supply, temperature and compliance.
+
+![PICOZ top level](doc/block_diagram.png)
+
+The diagram is the xschem top level `xschem/picoz.sch`, exported by `make diagram`.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd | supply | 2.97 to 3.63 V |
+| vss | ground | substrate tie |
+| iout | output | sourced current, 2.00 uA after trim, into a node between 1.0 and 2.2 V |
+| trim_n4 .. trim_n0 | input | trim word trim_n[4:0], active low: a pin at vss turns its leg on, so the code is the inverted pin word. Highs at least vdd - 0.3 V, lows at most 0.3 V, never open |
+
+The nominal code is 12 (trim_n = 10011). The output is Iunit · (56 + code), with 68 units in each core leg, so a code step is 1/56 of the base at most.
+
+## Blocks
+
+| cell | file | contents |
+|---|---|---|
+| picoz_core | `circuits/picoz_core.spice` | ZTC NMOS (1.08 um by 10 um), 640 kOhm rppd, MOS capacitor on vn |
+| picoz_ota | `circuits/picoz_ota.spice` | NMOS pair in weak inversion, PMOS load mirror, tail on vbn (0.15 uA) |
+| picoz_mirror | `circuits/picoz_mirror.spice` | 68-unit cascoded core legs, uncascoded vbn leg, pc generator, 5.4 pF MIM from pg to vdd |
+| picoz_startup | `circuits/picoz_startup.spice` | pull-up, vr sense, injector on pg |
+| picoz_trim | `circuits/picoz_trim.spice` | base leg of 56 units, bit legs of 1 to 16 units, each with switch and cascode |
+| picoz_array | `circuits/picoz_array.spice` | picoz_mirror and picoz_trim, drawn together |
+| picoz | `xschem/picoz.sch` | the top level, netlisted to `build/picoz.spice` |
+
+Every ratio-setting unit is one 3 um by 10 um sg13_hv_pmos instance, so each draws its own mismatch. `circuits/generate_units.py` types out the mirror and trim files. The design and its failures so far are in `doc/design_notes.md`, and the plan review in `doc/design_review.rst`.
+
+## Results
+
+From `signoff run signoff/picoz.toml` (its `spec/table.md`) in the CI run of this commit's `make check`, on the schematic with estimated wire loads. Nothing is drawn yet, so no row is extracted, and the model does not exist yet.
+
+| row | figure | limit | status | view |
+|---|---|---|---|---|
+| function_typical | 1.952 uA at tt | 1.90 to 2.10 uA | met | schematic |
+| function_corners | 1.583 uA at ff_hot (2.386 at ss_cold) | 1.60 to 2.40 uA | missed, pending | schematic |
+| trimmed_accuracy | 1.80 % at ss_cold | at most 5 % | met | schematic (row is extracted, pending) |
+| tempco | 166 ppm/C at ff_hot (27.6 at tt) | at most 200 ppm/C | met | schematic (row is extracted, pending) |
+| trim_reach_low | 21.84 % | at least 20 % | met | schematic |
+| trim_reach_high | 21.43 % | at least 20 % | met | schematic |
+| trim_step | 1.786 % | at most 2 % | met | schematic |
+| trim_untrimmed | 19.99 % at ff_hot | at most 20 % | met | schematic |
+| trim_untrimmed_mismatch | 20.92 % at ss_cold, 48 of 150 samples over | at most 20 % | missed, pending | schematic |
+| mismatch_sigma | 0.44 % | at most 1.5 % | met | schematic |
+| loop_phase_margin | 61.4 deg at ss_cold (71.3 at tt) | at least 55 deg | met | schematic |
+| startup | 12.3 us at ff_hot (7.3 at tt) | at most 50 us | met | schematic |
+| supply_current | 10.1 uA at tt | at most 16 uA | met | schematic |
+| model_agreement | not measured | at most 1 % | pending, no model yet | model |
+| tempco_typical (stretch) | 27.6 ppm/C | at most 100 ppm/C | met | schematic |
+| tempco_mismatch (stretch) | 1.00 of 50 samples below 150 ppm/C | at least 0.9 | met | schematic |
+
+The last line of that run is SIGNOFF OPEN, because every failing row stands in `signoff/pending`, with the parts of the specification not built yet.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds every view (generated mirror and trim files, top-level netlist) and prints the typical results of every bench |
+| `make check` | pytest, then `signoff run` on each configuration in `signoff/`; this is what CI runs |
+| `make diagram` | exports the block diagram (needs xvfb-run) |
+| `make trim-samples` | step_max_pct of the trim bench over 50 mismatch samples at tt (recorded: 1.761 to 1.839 %, sigma 0.02 %, all under 2 %) |
+
+The checks need `signoff`, the project's sign-off tool, with ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, pytest) in a venv and runs `make check`. CI_TIME
+
+While designing, one bench at one corner is `signoff sim signoff/picoz.toml BENCH --corner tt`.
