@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 CONFIG := signoff/picoz.toml
-BENCHES := ztc function tempco trim trimmed loop startup supply
+BENCHES := ztc function tempco trim trimmed loop startup supply zero_state
 GENERATED := circuits/picoz_mirror.spice circuits/picoz_trim.spice
 
 .PHONY: all views results check test signoff diagram trim-samples clean

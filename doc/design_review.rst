@@ -41,7 +41,7 @@ The plan was read against the specification and the kit's model files before any
      - A cascoded vbn leg keeps pc high at zero current, so pulling pg down opens no path and zero current is a DC solution
      - major
      - The vbn leg is an uncascoded PMOS on pg. The start-up pull-up keeps its gate at vss
-     - ``function`` starts every node from 0 V on a 10 us ramp: 1.952 uA at tt. ``zero_state`` (operating point with pc and pg at vdd, vbn, vr and vn at 0 V as the guess): 1.952, 2.386 and 1.583 uA at tt, ss_cold and ff_hot, with no transient fallback. The 1 ms ramp has not run yet
+     - ``function`` starts every node from 0 V on a 10 us ramp: 1.952 uA at tt. ``zero_state`` (``signoff sim signoff/picoz.toml zero_state --corner C``, an operating point with pc and pg at vdd, vbn, vr and vn at 0 V as the guess): 1.952, 2.386 and 1.583 uA at tt, ss_cold and ff_hot, with no transient fallback. The 1 ms ramp has not run yet
    * - R7
      - A start-up that lets go at 10 % of the current needs 90 to 130 us, and a vn sense cannot release late enough at every temperature
      - major

@@ -23,7 +23,7 @@ The `ztc` bench measures these on the core's own device and resistor (run: `sign
 | I_trk | 2.021 uA |
 | VGS at I_trk, 27 C | 1.245 V |
 
-The measured offset of VGS above VGZ is 102 mV, against 86 mV from the estimate, and I_trk / I_DZ = 1.42 gives Vov_Z near 0.53 V, so |dVT/dT| is near 1.3 mV/K. A first sweep at W = 1 um gave I_trk = 1.865 uA, and W was scaled from it. The loop current is set by R and centred on the spread (below), so it lands 3.5 % under I_trk at tt. The box temperature coefficient there is 28 ppm/C (run: `signoff sim ... tempco --corner tt`), with its minimum near 30 C.
+The measured offset of VGS above VGZ is 102 mV, against 86 mV from the estimate, and I_trk / I_DZ = 1.42 gives Vov_Z near 0.53 V, so |dVT/dT| is near 1.3 mV/K. A first sweep at W = 1 um gave I_trk = 1.865 uA, and W was scaled from it. The loop current is set by R and centred on the spread (below), so it lands 3.5 % under I_trk at tt. The box temperature coefficient there is 27.6 ppm/C (tempco at tt in `make check`), with its minimum near 30 C.
 
 R is 2460 squares of 1 um rppd (l = 97.2 um, 25 segments), about 640 kOhm.
 
