@@ -25,7 +25,7 @@ results: views
 
 check: test signoff
 
-test:
+test: views
 	$(PYTHON) -m pytest -q tests
 
 signoff: views
