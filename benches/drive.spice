@@ -1,14 +1,16 @@
 * PICOZ bench drive: trim pins and output load
-* Each bench sets the supply vsup and the pin levels code4..code0 (1 turns a leg on).
+* Each bench sets the supply vsup and the parameters code and vout.
 
 vgnd vss 0 0
 
-* trim pins through 10 kOhm, 0 V or vdd
-etrim4 drive4 0 vdd 0 {1 - code4}
-etrim3 drive3 0 vdd 0 {1 - code3}
-etrim2 drive2 0 vdd 0 {1 - code2}
-etrim1 drive1 0 vdd 0 {1 - code1}
-etrim0 drive0 0 vdd 0 {1 - code0}
+* code as a voltage, pin low where its bit is set
+* Each pin is driven through 10 kOhm from 0 V or vdd. The trim bench sweeps vcode.
+vcode code 0 {code}
+btrim4 drive4 0 v = v(vdd) * (1 - (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32)))
+btrim3 drive3 0 v = v(vdd) * (1 - (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16)))
+btrim2 drive2 0 v = v(vdd) * (1 - (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8)))
+btrim1 drive1 0 v = v(vdd) * (1 - (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4)))
+btrim0 drive0 0 v = v(vdd) * (1 - (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2)))
 rtrim4 drive4 trim_n4 10k
 rtrim3 drive3 trim_n3 10k
 rtrim2 drive2 trim_n2 10k

@@ -3,9 +3,10 @@ PICOZ loop: OTA loop gain at pg by Tian's method
 .include circuits/picoz_array.spice
 .include benches/picoz_open.spice
 .include benches/drive.spice
+.include benches/operating_point.spice
 .param vout=1.6
 vsup vdd 0 {vdd}
-.param code4=0 code3=1 code2=1 code1=0 code0=0
+.param code=12
 .param probe_v=1 probe_i=0
 
 * probe between the OTA output and the mirror gates

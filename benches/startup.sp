@@ -5,7 +5,7 @@ PICOZ startup: settling after a 10 us supply ramp, injector current
 .include benches/drive.spice
 .param vout=1.6
 vsup vdd 0 pwl(0 0 10u {vdd})
-.param code4=0 code3=1 code2=1 code1=0 code0=0
+.param code=12
 
 xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss pg pg pg_startup picoz_open
 * injector ammeter

@@ -5,7 +5,7 @@ PICOZ supply: total supply current at code 31
 .include benches/drive.spice
 .param vout=1.6
 vsup vdd 0 pwl(0 0 10u {vdd})
-.param code4=1 code3=1 code2=1 code1=1 code0=1
+.param code=31
 
 xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss picoz
 

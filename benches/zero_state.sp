@@ -3,8 +3,9 @@ PICOZ zero state: operating point from a guess at zero current
 .include build/picoz.spice
 .include circuits/picoz_array.spice
 .include benches/drive.spice
+.include benches/operating_point.spice
 .param vout=1.6
-.param code4=0 code3=1 code2=1 code1=0 code0=0
+.param code=12
 vsup vdd 0 {vdd}
 
 xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss picoz

@@ -46,7 +46,7 @@ The plan was read against the specification and the kit's model files before any
      - A start-up that lets go at 10 % of the current needs 90 to 130 us, and a vn sense cannot release late enough at every temperature
      - major
      - Sense vr = I·R with an NMOS, release at 50 to 70 %, unity-gain frequency 200 to 300 kHz
-     - ``startup`` in ``make check``: settle 7.3 us at tt, 4.1 to 12.3 us over the corners, injector 2.6 pA at tt at 150 us. ``loop``: 205, 361 and 112 kHz at tt, ss_cold and ff_hot. The sense device is 2 um long, not 10 um, because its gate capacitance on vr cost the loop its phase margin (``doc/design_notes.md``). The crossings ff at -40 C and ss at 100 C have not run yet
+     - ``startup`` in ``make check``: settle 7.3 us at tt, 4.1 to 12.3 us over the corners, injector 3.2e-5 nA at tt at 150 us (``make results``). ``loop``: 205, 361 and 112 kHz at tt, ss_cold and ff_hot. The sense device is 2 um long, not 10 um, because its gate capacitance on vr cost the loop its phase margin (``doc/design_notes.md``). The crossings ff at -40 C and ss at 100 C have not run yet
    * - R8
      - The mismatch budget divided the OTA offset by 1.2 V, left out the loop gain on resistor errors and assumed small unit sigma
      - minor

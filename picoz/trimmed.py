@@ -13,15 +13,12 @@ import numpy as np
 from picoz.entry import SignoffError, comment, format_figure, required_file, run, signoff_dir
 from picoz.measure import MeasureError, read_wrdata, split_pairs, worst_case
 from picoz.spice import include_line, run_ngspice
-from picoz.trim import NOMINAL_CODE, TARGET_A, choose_code, code_to_pins, pin_word
+from picoz.trim import NOMINAL_CODE, TARGET_A, choose_code, pin_word
 
-# Design files, relative to PICOZ_ROOT or the working directory
-DESIGN_FILES = ("circuits/picoz_array.spice", "build/picoz.spice")
+# Design files and the benches' drive, relative to PICOZ_ROOT or the working directory
+DESIGN_FILES = ("circuits/picoz_array.spice", "build/picoz.spice", "benches/drive.spice", "benches/operating_point.spice")
 
 PINS = ("trim_n4", "trim_n3", "trim_n2", "trim_n1", "trim_n0")
-PIN_RESISTANCE = "10k"
-OUTPUT_RESISTANCE = "10k"
-OUTPUT_CAPACITANCE = "2p"
 
 # i(vcomp) is the branch current into the + node of vcomp, which is the
 # current the macro sources out of iout through rout.
@@ -80,16 +77,8 @@ def bench_lines(includes: list[Path], code: int, supply: float, compliance: floa
     lines += [
         "",
         f"vsup vdd 0 {supply:g}",
-        "vgnd vss 0 0",
-    ]
-    # Pin at 0 V turns its leg on; pin at the supply turns it off.
-    for pin, level in zip(PINS, code_to_pins(code)):
-        lines.append(f"r{pin} {pin} {'vdd' if level else '0'} {PIN_RESISTANCE}")
-    lines += [
+        f".param code={code} vout={compliance:g}",
         "xdut iout " + " ".join(PINS) + " vdd vss picoz",
-        f"rout iout icomp {OUTPUT_RESISTANCE}",
-        f"cout iout 0 {OUTPUT_CAPACITANCE}",
-        f"vcomp icomp 0 {compliance:g}",
     ]
     return lines
 

@@ -6,6 +6,8 @@ import pytest
 from picoz import trimmed
 from picoz.spice import failure_lines
 
+ROOT = Path(__file__).resolve().parents[1]
+
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 
 PORTS = "iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss"
@@ -64,6 +66,9 @@ def bench(tmp_path):
         (root / "build").mkdir()
         if design:
             (root / "circuits" / "picoz_array.spice").write_text("* leg array\n")
+            (root / "benches").mkdir()
+            for name in ("drive.spice", "operating_point.spice"):
+                (root / "benches" / name).write_text((ROOT / "benches" / name).read_text())
             (root / "build" / "picoz.spice").write_text(
                 f".subckt picoz {PORTS}\n{body}\n.ends\n"
             )
@@ -98,21 +103,14 @@ def assert_failed(result):
 
 def test_deck_bench_lines(tmp_path):
     includes = [Path("/a/header.spice"), Path("/a/netlist.spice"),
-                Path("/r/circuits/picoz_array.spice"), Path("/r/build/picoz.spice")]
+                Path("/r/circuits/picoz_array.spice"), Path("/r/build/picoz.spice"),
+                Path("/r/benches/drive.spice"), Path("/r/benches/operating_point.spice")]
     deck = trimmed.measure_deck(includes, tmp_path / "out.txt").splitlines()
-    assert deck[1:5] == [f'.include "{path}"' for path in includes]
+    assert deck[1:7] == [f'.include "{path}"' for path in includes]
     for line in [
         "vsup vdd 0 3.3",
-        "vgnd vss 0 0",
-        "rtrim_n4 trim_n4 vdd 10k",
-        "rtrim_n3 trim_n3 0 10k",
-        "rtrim_n2 trim_n2 0 10k",
-        "rtrim_n1 trim_n1 vdd 10k",
-        "rtrim_n0 trim_n0 vdd 10k",
+        ".param code=12 vout=1.6",
         f"xdut {PORTS} picoz",
-        "rout iout icomp 10k",
-        "cout iout 0 2p",
-        "vcomp icomp 0 1.6",
         "set num_threads=1",
         "dc temp 27 27 1",
         f"wrdata {tmp_path / 'out.txt'} i(vcomp)",
@@ -127,7 +125,7 @@ def test_deck_sweeps(tmp_path):
     assert deck.count("dc temp -40 100 10") == 2
     assert "alter vsup dc = 3.63" in deck
     assert "alter vcomp dc = 2.2" in deck
-    assert all(f"rtrim_n{bit} trim_n{bit} 0 10k" in deck for bit in range(5))
+    assert ".param code=31 vout=1" in deck
 
 
 def test_deck_refuses_blank_in_output_path(tmp_path):
@@ -160,7 +158,8 @@ def test_bench_stand_in(entry, bench, figures, scale):
     code, error = expected_bench(scale)
     values = figures(result.stdout)
     assert set(values) == {"error_pct"}
-    assert values["error_pct"] == pytest.approx(error, rel=1e-5)
+    # The DC benches' 1 TOhm shunts move the figure by 2e-4 percentage points at most.
+    assert values["error_pct"] == pytest.approx(error, abs=5e-4)
     assert f"trim code {code}," in result.stdout
 
 
@@ -186,8 +185,8 @@ def test_bench_unknown_subcircuit(entry, bench):
 
 @needs_ngspice
 def test_bench_failed_operating_point(entry, bench):
-    # Floating node: gmin and source stepping fail, ngspice falls back to transient op.
-    body = stand_in_body(1.0) + "\nifloat vdd float 1u\ncfloat float vss 1p"
+    # A node with no DC solution: gmin and source stepping fail, and ngspice falls back to transient op.
+    body = stand_in_body(1.0) + "\nbflip vss flip i = v(flip, vss) > 0.5 ? -1m : 1m\nrflip flip vss 1k\ncflip flip vss 1n"
     result = run_bench(entry, bench(body))
     assert_failed(result)
     assert "Transient op" in result.stderr

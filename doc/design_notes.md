@@ -49,6 +49,7 @@ The plan assumed the loop multiplies a resistor change by 1.2. It is 1.5 here, b
 | A DC operating point at 150 uA with pg near 0.2 V and vr at the rail | With pg low the uncascoded vbn leg, and so the OTA tail, grows without bound, while the first OTA load (2 um by 10 um) could carry only a few uA. The inn device then holds pg low, a real latch | The load mirror is 6 um by 2 um (W/L 3, ten units' worth), so it can carry the whole tail and pull pg up from that state |
 | Phase margin 3 degrees at tt | The start-up sense device (22 um by 10 um) put 1.1 pF on vr, and the vr pole fell near 200 kHz | Sense device 4.4 um by 2 um, phase margin 46 degrees |
 | Phase margin 52 degrees at ss_cold | The unity-gain frequency follows the core current and reached 460 kHz | OTA tail halved (0.15 uA), a 5.4 pF MIM from pg to vdd, the vn MOS capacitor doubled. 71, 61 and 79 degrees at tt, ss_cold and ff_hot |
-| The trim bench reported 4.3 to 6.1 uA for codes 0 to 26 | Gmin and source stepping failed on the floating switch and cascode nodes of the off bit legs, and ngspice fell back to a transient operating point that was not settled, then swept on from it | `rshunt=1e12` in the simulator options (3 pA at 3 V), after which every operating point converges by gmin stepping |
+| The trim bench reported 4.3 to 6.1 uA for codes 0 to 26 | Gmin and source stepping failed on the floating switch and cascode nodes of the off bit legs, and ngspice fell back to a transient operating point that was not settled, then swept on from it | `.option rshunt=1e12` (3.6 pA at 3.6 V) in `benches/operating_point.spice`, which the DC benches include, after which every operating point converges by gmin stepping |
+| The start-up injector read 2.6 pA at tt | That was the shunt current of its node, while the shunt still sat in the options of every bench; the injector itself carries 3.2e-5 nA | The shunt only in the DC benches; the transient benches run without it |
 | The function bench ran its transient twice, and the second measure failed | A `run` in the control section repeats the deck's `.tran` in batch mode | No `run` where the deck holds the analysis |
 | Untrimmed spread ±20.0 % after centring | See the spread above | Open, in `signoff/pending` |
