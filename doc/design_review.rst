@@ -36,7 +36,7 @@ The plan was read against the specification and the kit's model files before any
      - With rppd paired against the transistors, the untrimmed current spreads about +20.6 % and -16.5 %, so a centre at 2.00 uA fails the ss corner
      - major
      - Centre the typical current between the two corners and hold local sigma/mean to 0.6 %
-     - Measured spread +22.9 % and -18.0 %, wider than planned because the loop multiplies a resistor change by 1.5, not 1.2 (``doc/design_notes.md``). Centred at 1.952 uA the corners sit at -20.0 % and +20.0 %. trim_untrimmed is met by 0.01 %, trim_untrimmed_mismatch misses (20.9 %, 48 of 150 samples) and function_corners misses at ff_hot (1.583 uA). Both are pending
+     - Measured spread +22.9 % and -18.0 %, wider than planned because the loop multiplies a resistor change by 1.5, not 1.2 (``doc/design_notes.md``). Centred at 1.952 uA the corners sit at -20.0 % and +20.0 %. trim_untrimmed is met by 0.01 %, trim_untrimmed_mismatch misses (20.9 %, 48 of 150 samples) and function_corners misses at ff_hot (1.582 uA). Both are pending
    * - R6
      - A cascoded vbn leg keeps pc high at zero current, so pulling pg down opens no path and zero current is a DC solution
      - major

@@ -38,7 +38,7 @@ From `signoff run signoff/picoz.toml` (its `spec/table.md`) in the CI run of thi
 | row | figure | limit | status | view |
 |---|---|---|---|---|
 | function_typical | 1.952 uA at tt | 1.90 to 2.10 uA | met | schematic |
-| function_corners | 1.583 uA at ff_hot (2.386 at ss_cold) | 1.60 to 2.40 uA | missed, pending | schematic |
+| function_corners | 1.582 uA at ff_hot (2.386 at ss_cold) | 1.60 to 2.40 uA | missed, pending | schematic |
 | trimmed_accuracy | 1.80 % at ss_cold | at most 5 % | met | schematic (row is extracted, pending) |
 | tempco | 166 ppm/C at ff_hot (27.6 at tt) | at most 200 ppm/C | met | schematic (row is extracted, pending) |
 | trim_reach_low | 21.84 % | at least 20 % | met | schematic |
@@ -65,6 +65,6 @@ The last line of that run is SIGNOFF OPEN, because every failing row stands in `
 | `make diagram` | exports the block diagram (needs xvfb-run) |
 | `make trim-samples` | step_max_pct of the trim bench over 50 mismatch samples at tt (recorded: 1.761 to 1.839 %, sigma 0.02 %, all under 2 %) |
 
-The checks need `signoff`, the project's sign-off tool, with ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, pytest) in a venv and runs `make check`. On the 8-core machine, the CI run of this first cut on a clean clone took 7.7 minutes, 442 s of it in `make check`.
+The checks need `signoff`, the project's sign-off tool, with ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, pytest) in a venv and runs `make check`. On the 8-core machine, the CI run of this first cut on a clean clone took 3.3 minutes, 187 s of it in `make check`.
 
 While designing, one bench at one corner is `signoff sim signoff/picoz.toml BENCH --corner tt`.
