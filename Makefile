@@ -10,12 +10,16 @@ GENERATED := circuits/picoz_mirror.spice circuits/picoz_trim.spice
 
 all: views results
 
-views: $(GENERATED) build/picoz.spice
+views: $(GENERATED) build/picoz.spice build/picoz_open.spice
 
 $(GENERATED): circuits/generate_units.py
 	$(PYTHON) circuits/generate_units.py
 
 include xschem/rules.mk
+
+# top level with pg opened, for the loop and start-up benches
+build/picoz_open.spice: build/picoz.spice benches/open_top.py
+	$(PYTHON) benches/open_top.py build/picoz.spice $@
 
 # typical results, one bench at a time, no mismatch samples
 results: views

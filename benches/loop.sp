@@ -1,7 +1,7 @@
 PICOZ loop: OTA loop gain at pg by Tian's method
 
 .include circuits/picoz_array.spice
-.include benches/picoz_open.spice
+.include build/picoz_open.spice
 .include benches/drive.spice
 .include benches/operating_point.spice
 .param vout=1.6

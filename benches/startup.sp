@@ -1,7 +1,7 @@
 PICOZ startup: settling after a 10 us supply ramp, injector current
 
 .include circuits/picoz_array.spice
-.include benches/picoz_open.spice
+.include build/picoz_open.spice
 .include benches/drive.spice
 .param vout=1.6
 vsup vdd 0 pwl(0 0 10u {vdd})

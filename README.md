@@ -60,7 +60,7 @@ The last line of that run is SIGNOFF OPEN, because every failing row stands in `
 
 | command | what it does |
 |---|---|
-| `make` | builds every view (generated mirror and trim files, top-level netlist) and prints the typical results of every bench |
+| `make` | builds every view (generated mirror and trim files, the top-level netlist, and that netlist opened at pg for the loop and start-up benches) and prints the typical results of every bench |
 | `make check` | pytest, then `signoff run` on each configuration in `signoff/`; this is what CI runs |
 | `make diagram` | exports the block diagram (needs xvfb-run) |
 | `make trim-samples` | step_max_pct of the trim bench over 50 mismatch samples at tt (recorded: 1.761 to 1.839 %, sigma 0.02 %, all under 2 %) |
