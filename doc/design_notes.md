@@ -4,7 +4,7 @@
 
 The core sits where the loop settles, I·R(T) = VGS(I, T). For a flat current, VGS must rise with temperature at the resistor's relative rate, so the ZTC device is biased a little above its ZTC point, at the tracking current I_trk.
 
-We size it with the ACM view of the device. With I = I_S·i_f, I_S proportional to μ·W/L, and the pinch-off voltage V_P ≈ (VGS − VT)/n, strong-ish inversion gives I ≈ (μCox/2n)(W/L)(VGS − VT)². At constant current
+The core is sized with the ACM view of the device. With I = I_S·i_f, I_S proportional to μ·W/L, and the pinch-off voltage V_P ≈ (VGS − VT)/n, strong-ish inversion gives I ≈ (μCox/2n)(W/L)(VGS − VT)². At constant current
 
     dVGS/dT = dVT/dT + (VGS − VT)·m / (2T),      μ ∝ T^−m
 
