@@ -1,6 +1,9 @@
 * PICOZ bench drive: trim pins and output load
 * Each bench sets the supply vsup and the parameters code and vout.
 
+* supply ramp time of the transient benches
+.param ramp=10u
+
 vgnd vss 0 0
 
 * code as a voltage, pin low where its bit is set
@@ -18,6 +21,7 @@ rtrim1 drive1 trim_n1 10k
 rtrim0 drive0 trim_n0 10k
 
 * output into the compliance node
+* The compliance node rises with the supply in a ramp, as on a shared domain, so iout never sinks through the output drain junction at power-up.
 rout iout compliance 10k
 cout iout 0 2p
-vcomp compliance 0 {vout}
+vcomp compliance 0 dc {vout} pwl(0 0 {ramp} {vout})

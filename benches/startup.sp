@@ -1,22 +1,23 @@
-PICOZ startup: settling after a 10 us supply ramp, injector current
+PICOZ startup: settling after a 10 us supply ramp, injector and pull-up currents
 
 .include circuits/picoz_array.spice
 .include build/picoz_open.spice
 .include benches/drive.spice
 .param vout=1.6
-vsup vdd 0 pwl(0 0 10u {vdd})
+vsup vdd 0 pwl(0 0 {ramp} {vdd})
 .param code=12
 
 xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss pg pg pg_startup picoz_open
 * injector ammeter
 vinjector pg pg_startup 0
 
-.tran 0.1u 150u
-.meas tran iout_end_a find i(vcomp) at=150u
-
 .control
 set num_threads=1
-run
+save i(vcomp) i(vinjector) @n.xdut.xstartup.xpullup.nsg13_hv_pmos[ids]
+tran 0.1u 150u
+meas tran pullup_a find @n.xdut.xstartup.xpullup.nsg13_hv_pmos[ids] at=150u
+let pullup_ua = abs(pullup_a) * 1e6
+print pullup_ua
 let injector = i(vinjector)
 wrdata startup.txt i(vcomp) injector
 .endc

@@ -4,7 +4,7 @@ PICOZ supply: total supply current at code 31
 .include circuits/picoz_array.spice
 .include benches/drive.spice
 .param vout=1.6
-vsup vdd 0 pwl(0 0 10u {vdd})
+vsup vdd 0 pwl(0 0 {ramp} {vdd})
 .param code=31
 
 xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss picoz

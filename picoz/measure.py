@@ -150,6 +150,19 @@ def settle_time_us(
     return max(0.0, float(exit_time - ramp_end) * 1e6)
 
 
+def peak_after(time: Sequence[float], current: Sequence[float], start: float) -> float:
+    """Highest current at or after start, in the unit of current."""
+    t = _vector(time, "time")
+    i = _vector(current, "current")
+    if t.size != i.size:
+        raise MeasureError(f"{t.size} time points against {i.size} current points")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time must not decrease")
+    if not np.isfinite(start) or t.size == 0 or not t[0] <= start <= t[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the run")
+    return float(i[t >= start].max())
+
+
 def worst_case(errors: Sequence[float]) -> tuple[float, int]:
     """Signed error of largest magnitude and its index; the first one on a tie."""
     error = _vector(errors, "errors")

@@ -1,4 +1,4 @@
-"""Settle time and residual injector current from the start-up bench."""
+"""Settle time, peak output and residual injector current from the start-up bench."""
 
 from __future__ import annotations
 
@@ -6,7 +6,7 @@ import argparse
 import sys
 
 from picoz.entry import comment, format_figure, run, signoff_dir
-from picoz.measure import read_wrdata, settle_time_us, split_pairs
+from picoz.measure import peak_after, read_wrdata, settle_time_us, split_pairs
 
 INPUT_NAME = "startup.txt"
 BAND = 0.01
@@ -34,6 +34,7 @@ def main(argv: list[str]) -> list[str]:
     return [
         comment(f"final iout {current[-1] * 1e6:.5g} uA at {time[-1] * 1e6:.5g} us"),
         format_figure("settle_us", settle),
+        format_figure("peak_ua", peak_after(time, current, arguments.ramp_end) * 1e6),
         format_figure("startup_na", abs(injector[-1]) * 1e9),
     ]
 

@@ -81,8 +81,9 @@ def test_startup_overshoot(entry, stage, figures):
                    signoff_dir=stage("startup_overshoot.txt", "startup.txt"))
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert set(values) == {"settle_us", "startup_na"}
+    assert set(values) == {"settle_us", "peak_ua", "startup_na"}
     assert values["settle_us"] == pytest.approx(22.0, abs=0.01)
+    assert values["peak_ua"] == pytest.approx(2.1, rel=1e-6)
     assert values["startup_na"] == pytest.approx(0.8, rel=1e-6)
 
 

@@ -3,6 +3,7 @@ import pytest
 
 from picoz.measure import (
     MeasureError,
+    peak_after,
     read_wrdata,
     settle_time_us,
     split_pairs,
@@ -205,6 +206,39 @@ def test_settle_floor_argument():
 def test_settle_rejects(time, current, ramp_end):
     with pytest.raises(MeasureError):
         settle_time_us(time, current, ramp_end)
+
+
+# Peak after the ramp
+
+def test_peak_after_ramp_ignores_earlier_peak():
+    time = [0.0, 5e-6, 10e-6, 20e-6, 150e-6]
+    current = [0.0, 8e-6, 3e-6, 4.5e-6, 2e-6]
+    assert peak_after(time, current, 10e-6) == pytest.approx(4.5e-6)
+
+
+def test_peak_after_ramp_later_peak_larger():
+    time = [0.0, 5e-6, 10e-6, 20e-6, 150e-6]
+    current = [0.0, 4.5e-6, 3e-6, 8e-6, 2e-6]
+    assert peak_after(time, current, 10e-6) == pytest.approx(8e-6)
+
+
+def test_peak_after_includes_start_sample():
+    assert peak_after([0.0, 10e-6, 20e-6], [1.0, 5.0, 2.0], 10e-6) == 5.0
+
+
+@pytest.mark.parametrize(
+    "time, current, start",
+    [
+        ([0.0, 1.0], [1.0], 0.5),
+        ([0.0, 1.0], [1.0, float("nan")], 0.5),
+        ([1.0, 0.0], [1.0, 2.0], 0.5),
+        ([0.0, 1.0], [1.0, 2.0], 2.0),
+        ([], [], 0.0),
+    ],
+)
+def test_peak_after_rejects(time, current, start):
+    with pytest.raises(MeasureError):
+        peak_after(time, current, start)
 
 
 # Worst-case pick
