@@ -27,9 +27,16 @@ meas dc idz when crossing=0
 meas dc vgz find vgs_room when crossing=0
 meas dc itrk when excess=0
 meas dc vgs_trk_v find vgs_room when excess=0
+
+* gm*V/I of the diode at I_trk, and the exponent by which the loop moves the current for a change of R
+let rd = deriv(vgs_room)
+meas dc rd_trk find rd when excess=0
+let gm_v_over_i = vgs_trk_v / (itrk * rd_trk)
+let r_exponent = 1 / (1 - 1 / gm_v_over_i)
+
 let idz_ua = idz * 1e6
 let itrk_ua = itrk * 1e6
 let vgz_v = vgz
-print idz_ua vgz_v itrk_ua vgs_trk_v
+print idz_ua vgz_v itrk_ua vgs_trk_v gm_v_over_i r_exponent
 .endc
 .end
