@@ -1,13 +1,17 @@
-* PICOZ core: ZTC NMOS and rppd resistor
+* PICOZ core: ZTC NMOS, rhigh source share and rppd resistor
 .subckt picoz_core vr vn vss
 
-* ZTC device, diode connected
-* L at the model's 10 um limit for matching, W sets the tracking current near 1.95 uA
-xztc vn vn vss vss sg13_hv_nmos w=1.08u l=10u ng=1
+* ZTC device, diode connected, two in series
+* The pair acts as one 1.56 um by 20 um gate, four times the area of a single 0.78 um by 10 um device, for a quarter of its threshold mismatch.
+xztc_top vn vn ztc_mid vss sg13_hv_nmos w=1.56u l=10u ng=1
+xztc_bottom ztc_mid vn source vss sg13_hv_nmos w=1.56u l=10u ng=1
 
-* rppd, R = VGS(I_trk) / I_trk
-* 1 um wide against width error, 2460 squares for about 640 kOhm
-xres vr vss vss rppd w=1u l=97.2u b=24
+* rhigh in the source, 4 % of the rppd resistance
+* It subtracts from rppd with a wider corner spread, which narrows the untrimmed current range.
+xdegeneration source vss vss rhigh w=1u l=20.3u b=0
+
+* rppd, R = V(vn) / I at the tracking point
+xres vr vss vss rppd w=1u l=110.3u b=24
 
 * vn node capacitance
 * The loop has a right-half-plane zero while vn carries less capacitance than vr, so vn gets this MOS capacitor (about 1.8 pF).
