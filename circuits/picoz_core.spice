@@ -2,11 +2,11 @@
 .subckt picoz_core vr vn vss
 
 * ZTC device, diode connected, two in series
-* The pair acts as one 1.56 um by 20 um gate, four times the area of a single 0.78 um by 10 um device, for a quarter of its threshold mismatch.
+* The pair acts as one 1.56 um by 20 um gate, four times the area of a single 0.78 um by 10 um device, for half its threshold mismatch.
 xztc_top vn vn ztc_mid vss sg13_hv_nmos w=1.56u l=10u ng=1
 xztc_bottom ztc_mid vn source vss sg13_hv_nmos w=1.56u l=10u ng=1
 
-* rhigh in the source, 4 % of the rppd resistance
+* rhigh in the source, 28.8 kOhm, 4 % of the 720 kOhm rppd
 * It subtracts from rppd with a wider corner spread, which narrows the untrimmed current range.
 xdegeneration source vss vss rhigh w=1u l=20.3u b=0
 
