@@ -19,11 +19,11 @@ UNIT = 2e-6 / 68
 # Code selection
 
 def test_code_from_measurement():
-    choice = choose_code(1.965e-6)
+    choice = choose_code(1.958e-6)
     assert choice.code == 13
-    assert choice.predicted_a == pytest.approx(1.965e-6 * 69 / 68, rel=1e-12)
-    assert choice.error_pct == pytest.approx((1.965 * 69 / 68 / 2.0 - 1) * 100, rel=1e-9)
-    assert choice.error_pct == pytest.approx(-0.3051, abs=1e-4)
+    assert choice.predicted_a == pytest.approx(1.958e-6 * 69 / 68, rel=1e-12)
+    assert choice.error_pct == pytest.approx((1.958 * 69 / 68 / 2.0 - 1) * 100, rel=1e-9)
+    assert choice.error_pct == pytest.approx(-0.6603, abs=1e-4)
 
 
 def test_code_at_target_is_nominal():
