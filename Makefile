@@ -4,16 +4,30 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 CONFIG := signoff/picoz.toml
 BENCHES := ztc function tempco trim trimmed loop startup supply zero_state
-GENERATED := circuits/picoz_mirror.spice circuits/picoz_trim.spice
+GENERATED := circuits/picoz_array.spice
+# KLayout's Python where it is installed, else KLayout itself
+LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
+LAYOUTS := build/gds/picoz_array.gds
 
-.PHONY: all views results check test signoff diagram trim-samples clean
+.PHONY: all views results check test signoff diagram trim-samples layout layout-png clean
 
 all: views results
 
-views: $(GENERATED) build/picoz.spice build/picoz_open.spice
+views: $(GENERATED) build/picoz.spice build/picoz_open.spice $(LAYOUTS)
 
 $(GENERATED): circuits/generate_units.py
 	$(PYTHON) circuits/generate_units.py
+
+# drawn cells, one script for all
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/picoz_layout.py $(GENERATED)
+	PDK_ROOT=$(PDK_ROOT) $(LAYOUT_RUN) layout/picoz_layout.py
+
+layout-png: doc/picoz_array_layout.png
+
+doc/picoz_array_layout.png: build/gds/picoz_array.gds layout/layout_png.py
+	PDK_ROOT=$(PDK_ROOT) klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=$@ -rd width=600
 
 include xschem/rules.mk
 

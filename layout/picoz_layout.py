@@ -1,0 +1,524 @@
+"""Layout of the drawn PICOZ cells with the kit's PCells.
+
+Run from the repository root: $PYTHON_EXE layout/picoz_layout.py (or klayout -zz -r).
+Each cell is written to build/gds/{cell}.gds. Straps and routes are typed out
+for each floorplan; all sizes are in um.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+try:
+    import pya
+except ImportError:
+    import klayout.db as pya
+
+ROOT = Path(__file__).resolve().parents[1]
+GDS_FOLDER = ROOT / "build" / "gds"
+GRID = 0.005
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "thick_oxide": (44, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+    "top_via1": (125, 0), "top_metal1": (126, 0),
+}
+METALS = ("metal1", "metal2", "metal3", "metal4", "metal5")
+VIAS = ("via1", "via2", "via3", "via4")
+PIN, LABEL = 2, 25
+
+# contact, via and pad sizes
+CONTACT = 0.16
+CONTACT_PITCH = 0.36
+VIA = 0.19
+PAD = 0.40  # covers the minimum metal area, 0.144 um2
+TIE = 0.42  # tie diffusion width
+
+
+# shared helpers
+
+def kit_library():
+    library = pya.Library.library_by_name("SG13_dev")
+    if library is None:
+        # Outside the KLayout application the kit's PCells are imported by hand.
+        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+        sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api" / "source" / "python")]
+        import sg13g2_pycell_lib  # noqa: F401
+        library = pya.Library.library_by_name("SG13_dev")
+    if library is None:
+        raise RuntimeError("the kit's PCell library SG13_dev did not load")
+    return library
+
+
+def new_layout():
+    kit_library()
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    return layout
+
+
+def pcell(layout, name, **parameters):
+    """One variant of a kit PCell; parameters are strings such as '3u'."""
+    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in parameters.items()})
+    if cell is None:
+        raise RuntimeError(f"the kit has no PCell {name}")
+    return cell
+
+
+def place(cell, child, x, y, rotation=0):
+    cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(rotation, False, pya.DVector(x, y))))
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, layer, x1, y1, x2, y2, purpose=None):
+    number, datatype = LAYERS[layer]
+    index = cell.layout().layer(number, datatype if purpose is None else purpose)
+    box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    cell.shapes(index).insert(box)
+
+
+def wire(cell, layer, x1, y1, x2, y2, width):
+    """A straight horizontal or vertical wire whose ends reach half a width past the points."""
+    half = width / 2
+    rect(cell, layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def square(cell, layer, x, y, size):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via_stack(cell, x, y, low, high):
+    """Vias from metal level low to level high (1 to 5) at one point, with a pad on every level."""
+    for level in range(low, high + 1):
+        square(cell, METALS[level - 1], x, y, PAD)
+    for level in range(low, high):
+        square(cell, VIAS[level - 1], x, y, VIA)
+
+
+def contact_row(cell, x1, y1, x2, y2, margin):
+    """Contacts along the long axis of a strip, kept margin from its ends."""
+    horizontal = (x2 - x1) >= (y2 - y1)
+    start, stop = (x1, x2) if horizontal else (y1, y2)
+    middle = (y1 + y2) / 2 if horizontal else (x1 + x2) / 2
+    count = int((stop - start - 2 * margin - CONTACT) / CONTACT_PITCH) + 1
+    first = (start + stop) / 2 - (count - 1) * CONTACT_PITCH / 2
+    for n in range(count):
+        along = first + n * CONTACT_PITCH
+        square(cell, "cont", along if horizontal else middle, middle if horizontal else along, CONTACT)
+
+
+def tie(cell, x1, y1, x2, y2, substrate, margin=0.8):
+    """A tie strip: diffusion, contacts and Metal1; a substrate tie gets pSD too."""
+    rect(cell, "activ", x1, y1, x2, y2)
+    horizontal = (x2 - x1) >= (y2 - y1)
+    inset = 0.06
+    if horizontal:
+        rect(cell, "metal1", x1, y1 + inset, x2, y2 - inset)
+    else:
+        rect(cell, "metal1", x1 + inset, y1, x2 - inset, y2)
+    contact_row(cell, x1, y1, x2, y2, margin)
+    if substrate:
+        rect(cell, "psd", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+
+
+def label(cell, metal, x, y, text, size=0.4):
+    """A port: text of label type and a pin shape on the metal under it."""
+    number, _ = LAYERS[metal]
+    layout = cell.layout()
+    cell.shapes(layout.layer(number, LABEL)).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
+    rect(cell, metal, x - size / 2, y - size / 2, x + size / 2, y + size / 2, purpose=PIN)
+
+
+def finger_device(cell, model, x, top, width, length, fingers, source_reach=()):
+    """A kit MOS of several fingers, drawn upright with its diffusion top at top.
+
+    Straps: source columns join in a Metal1 bar above the device, drain columns in
+    a Metal2 bar across its middle, and the gates in a poly bar below with a
+    Metal1 bar. Returns each bar as (x1, x2, y) at its centre line, and the
+    diffusion's span.
+    """
+    layout = cell.layout()
+    finger_width = width / fingers
+    device = pcell(layout, model, w=f"{width:g}u", l=f"{length:g}u", ng=fingers)
+    bottom = top - finger_width
+    place(cell, device, x, bottom)
+    # the PCell's contact columns: 0.16 um wide, 0.11 um from each gate
+    pitch = length + 0.38
+    span = fingers * pitch + 0.30
+    columns = [x + 0.15 + k * pitch for k in range(fingers + 1)]
+    gates = [x + 0.34 + k * pitch + length / 2 for k in range(fingers)]
+
+    # sources up to a Metal1 bar
+    source_y = top + 0.55
+    for column in columns[0::2]:
+        rect(cell, "metal1", column - 0.08, top - 0.1, column + 0.08, source_y)
+    source_left = min([x, *source_reach])
+    source_right = max([x + span, *source_reach])
+    wire(cell, "metal1", source_left, source_y, source_right, source_y, 0.3)
+
+    # drains to a Metal2 bar
+    drain_y = top - finger_width / 2
+    for column in columns[1::2]:
+        via_pad = min(0.29, finger_width)
+        rect(cell, "metal1", column - 0.145, drain_y - via_pad / 2, column + 0.145, drain_y + via_pad / 2)
+        square(cell, "via1", column, drain_y, VIA)
+    wire(cell, "metal2", columns[1], drain_y, columns[-1 if fingers % 2 else -2], drain_y, 0.3)
+
+    # gates to a poly bar and a Metal1 bar
+    rect(cell, "poly", x + 0.34, bottom - 0.60, x + 0.34 + (fingers - 1) * pitch + length, bottom - 0.18)
+    for gate in gates:
+        square(cell, "cont", gate, bottom - 0.42, CONTACT)
+    gate_y = bottom - 0.42
+    wire(cell, "metal1", gates[0] - 0.08, gate_y, gates[-1] + 0.08, gate_y, 0.26)
+    return {
+        "source": (source_left, source_right, source_y),
+        "drain": (columns[1], columns[-1 if fingers % 2 else -2], drain_y),
+        "gate": (gates[0], gates[-1], gate_y),
+        "span": span,
+    }
+
+
+# picoz_array
+
+ARRAY_NETLIST = ROOT / "circuits" / "picoz_array.spice"
+
+# Units: 3 um by 10 um sg13_hv_pmos, turned upright, in a grid with a ring of dummies.
+UNIT_PITCH_X = 4.0   # 3 um of diffusion, then the next unit's gate contact
+UNIT_PITCH_Y = 12.1  # 10.68 um of diffusion, then an n-well tie strip
+UNIT_HEIGHT = 10.68
+COLUMNS = 29
+ROWS = 11
+FILL = "fill"        # places of the inner grid beyond the legs' units: dummies, in pairs
+
+# leg: drain net of its units, its switch and cascode, left edge of the two under the grid
+LEGS = {
+    "resistor": ("drain_r", None, "xcascode_r", 2.5),
+    "ztc": ("drain_n", None, "xcascode_n", 16.2),
+    "bias": ("vbn", None, None, None),
+    "base": ("drain_base", "xswitch_base", "xcascode_base", 35.0),
+    "bit4": ("drain_bit4", "xswitch_bit4", "xcascode_bit4", 49.0),
+    "bit3": ("drain_bit3", "xswitch_bit3", "xcascode_bit3", 57.0),
+    "bit2": ("drain_bit2", "xswitch_bit2", "xcascode_bit2", 65.0),
+    "bit1": ("drain_bit1", "xswitch_bit1", "xcascode_bit1", 73.0),
+    "bit0": ("drain_bit0", "xswitch_bit0", "xcascode_bit0", 81.0),
+}
+
+# Metal2 tracks over each row of units, above the unit's diffusion bottom
+TRACKS = {"pg": 1.0, "drain_r": 1.8, "drain_n": 2.6, "vbn": 3.4, "drain_base": 4.2,
+          "drain_bit4": 5.0, "drain_bit3": 5.8, "drain_bit2": 6.6, "drain_bit1": 7.4, "drain_bit0": 8.2}
+TRACK_WIDTH = 0.26
+
+# Metal3 bus of each track, in the gap right of this unit column
+BUS_COLUMNS = {"drain_r": 1, "drain_n": 5, "pg": 7, "drain_base": 9, "drain_bit4": 12,
+               "drain_bit3": 14, "drain_bit2": 16, "drain_bit1": 18, "drain_bit0": 20, "vbn": 21}
+
+# heights under the grid, from the top of the switches' source bars
+SWITCH_TOP = -0.85    # switch diffusion
+CASCODE_TOP = -10.75  # cascode diffusion
+PC_LINE = -16.1       # Metal1
+IOUT_LINE = -16.9     # Metal2
+WELL_TIE = -18.3      # lowest n-well tie
+NMOS_BOTTOM = -23.0   # vbn diode and pc sink diffusion
+
+
+def read_devices(path):
+    """Instances of a SPICE file: {name: (nodes, model, {parameter: value in um})}."""
+    devices = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        values = {key: float(value.rstrip("u")) for key, value in (word.split("=") for word in words if "=" in word)}
+        plain = [word for word in words[1:] if "=" not in word]
+        devices[words[0].lower()] = (plain[:-1], plain[-1], values)
+    return devices
+
+
+def unit_counts(devices):
+    """Units of each leg, by drain net; every unit must be the 3 um by 10 um device."""
+    counts = {}
+    for name, (nodes, model, size) in devices.items():
+        if name.startswith("xunit_"):
+            if (model, size.get("w"), size.get("l"), size.get("ng", 1)) != ("sg13_hv_pmos", 3.0, 10.0, 1):
+                raise ValueError(f"{name} is not a 3 um by 10 um unit")
+            counts[nodes[0]] = counts.get(nodes[0], 0) + 1
+    return counts
+
+
+def assign_units(counts):
+    """Leg of every inner grid place: point-symmetric pairs, legs spread by largest deficit.
+
+    Returns {(column, row): leg}; the one unit of bit 0 takes the centre.
+    """
+    inner_columns, inner_rows = range(1, COLUMNS - 1), range(1, ROWS - 1)
+    centre = ((COLUMNS - 1) // 2, (ROWS - 1) // 2)
+    units = {leg: counts[net] for leg, (net, *_) in LEGS.items()}
+    if units["bit0"] != 1 or any(count % 2 for leg, count in units.items() if leg != "bit0"):
+        raise ValueError(f"a common centroid needs one centre unit and even legs, not {units}")
+    pairs = {leg: count // 2 for leg, count in units.items()}
+    pairs[FILL] = (len(inner_columns) * len(inner_rows) - sum(units.values())) // 2
+    # upper half, rows from the centre out, every other row reversed
+    half = []
+    for row in range(centre[1], inner_rows[-1] + 1):
+        columns = [c for c in inner_columns if row > centre[1] or c > centre[0]]
+        half += [(c, row) for c in (columns if (row - centre[1]) % 2 == 0 else columns[::-1])]
+    total = sum(pairs.values())
+    if total != len(half) or pairs[FILL] < 0:
+        raise ValueError(f"{sum(units.values())} units do not fill the inner grid")
+    given = dict.fromkeys(pairs, 0)
+    placed = {centre: "bit0"}
+    for step, (column, row) in enumerate(half, start=1):
+        leg = max(pairs, key=lambda name: (step * pairs[name] / total - given[name], pairs[name]))
+        given[leg] += 1
+        placed[(column, row)] = placed[(2 * centre[0] - column, 2 * centre[1] - row)] = leg
+    return placed
+
+
+def draw_units(cell, unit, placed):
+    """The grid: units, gate contacts, drain stubs, row tracks and n-well ties. Returns each leg's unit centres."""
+    right = (COLUMNS - 1) * UNIT_PITCH_X + 3.0
+    centres = {}
+    for row in range(ROWS):
+        y = row * UNIT_PITCH_Y
+        rect(cell, "psd", -0.4, y - 0.18, right + 0.4, y + 10.86)
+        for column in range(COLUMNS):
+            x = column * UNIT_PITCH_X
+            leg = placed.get((column, row), FILL)
+            place(cell, unit, x + 3.0, y, rotation=1)
+            centres.setdefault(leg, []).append((x + 1.5, y + UNIT_HEIGHT / 2))
+            # gate contact
+            rect(cell, "poly", x - 0.39, y + 0.85, x - 0.1, y + 1.15)
+            square(cell, "cont", x - 0.24, y + 1.0, CONTACT)
+            # source to the tie below
+            rect(cell, "metal1", x + 1.2, y - 0.6, x + 1.8, y + 0.1)
+            if leg == FILL:
+                # dummy off: gate and drain to vdd
+                rect(cell, "metal1", x - 0.41, y - 0.6, x + 0.3, y + 1.17)
+                rect(cell, "metal1", x + 1.2, y + 10.5, x + 1.8, y + UNIT_PITCH_Y - 0.6)
+                continue
+            square(cell, "metal1", x - 0.24, y + 1.0, 0.34)
+            square(cell, "via1", x - 0.24, y + 1.0, VIA)
+            # drain stub down to its track
+            track = y + TRACKS[LEGS[leg][0]]
+            rect(cell, "metal1", x + 1.37, track - 0.15, x + 1.63, y + 10.61)
+            square(cell, "via1", x + 1.5, track, VIA)
+        if 0 < row < ROWS - 1:
+            for offset in TRACKS.values():
+                wire(cell, "metal2", -0.5, y + offset, right + 0.2, y + offset, TRACK_WIDTH)
+    # n-well ties under every row and over the last
+    for row in range(ROWS + 1):
+        y = row * UNIT_PITCH_Y
+        tie(cell, -1.6, y - 0.92, right + 1.6, y - 0.5, substrate=False)
+    return centres
+
+
+def draw_buses(cell):
+    """Metal3 buses over the grid, each joined to its track in every row. Returns {net: x}."""
+    buses = {net: column * UNIT_PITCH_X + 3.5 for net, column in BUS_COLUMNS.items()}
+    for net, x in buses.items():
+        for row in range(1, ROWS - 1):
+            square(cell, "via2", x, row * UNIT_PITCH_Y + TRACKS[net], VIA)
+    return buses
+
+
+def drop(cell, x, y_from, y_to):
+    wire(cell, "metal3", x, y_from, x, y_to, 0.3)
+
+
+def draw_legs(cell, devices, buses, edge):
+    """Switches and cascodes under the grid, with the pc diode and the pc and iout lines. Returns pin places."""
+    top = -1.46  # top of the switches' source bars
+    top_track = (ROWS - 2) * UNIT_PITCH_Y
+    pins, iout_drops = {}, []
+
+    def size(name):
+        return devices[name][2]["w"], devices[name][2]["l"], int(devices[name][2].get("ng", 1))
+
+    # pc diode, gate and drain to the pc line, source to the tie above
+    pc_x = 1.0
+    diode = finger_device(cell, "pmosHV", 2.5, top + SWITCH_TOP, *size("xpc_diode"))
+    rect(cell, "metal1", diode["source"][0] + 4.0, diode["source"][2], diode["source"][0] + 6.0, -0.6)
+    wire(cell, "metal2", pc_x, diode["drain"][2], diode["drain"][1], diode["drain"][2], 0.3)
+    wire(cell, "metal1", pc_x, diode["gate"][2], diode["gate"][1], diode["gate"][2], 0.26)
+    via_stack(cell, pc_x, diode["drain"][2], 2, 3)
+    via_stack(cell, pc_x, diode["gate"][2], 1, 3)
+    drop(cell, pc_x, diode["drain"][2], top + PC_LINE)
+    via_stack(cell, pc_x, top + PC_LINE, 1, 3)
+
+    for net, switch_name, cascode_name, x in LEGS.values():
+        if cascode_name is None:
+            continue
+        bus_x = buses[net]
+        cascode = finger_device(cell, "pmosHV", x, top + CASCODE_TOP, *size(cascode_name),
+                                source_reach=() if switch_name else (bus_x,))
+        if switch_name:
+            switch = finger_device(cell, "pmosHV", x, top + SWITCH_TOP, *size(switch_name), source_reach=(bus_x,))
+            drop(cell, bus_x, top_track + TRACKS[net], switch["source"][2])
+            via_stack(cell, bus_x, switch["source"][2], 1, 3)
+            # switch drain to cascode source
+            link_x = switch["drain"][1]
+            wire(cell, "metal2", link_x, switch["drain"][2], link_x, cascode["source"][2], 0.3)
+            via_stack(cell, link_x, cascode["source"][2], 1, 2)
+            # switch gate: a trim pin, or the substrate tie for the base leg
+            gate_net = devices[switch_name][0][1]
+            gate_x, gate_y = x - 1.5, switch["gate"][2]
+            wire(cell, "metal1", gate_x, gate_y, switch["gate"][0], gate_y, 0.26)
+            via_stack(cell, gate_x, gate_y, 1, 3)
+            if gate_net == "vss":
+                drop(cell, gate_x, gate_y, edge + 0.31)
+                via_stack(cell, gate_x, edge + 0.31, 1, 3)
+            else:
+                drop(cell, gate_x, gate_y, edge)
+                pins[gate_net] = gate_x
+        else:
+            drop(cell, bus_x, top_track + TRACKS[net], cascode["source"][2])
+            via_stack(cell, bus_x, cascode["source"][2], 1, 3)
+        # cascode gate to the pc line
+        gate_x = (cascode["gate"][0] + cascode["gate"][1]) / 2
+        wire(cell, "metal1", gate_x, cascode["gate"][2], gate_x, top + PC_LINE, 0.3)
+        # cascode drain out to the right
+        output = devices[cascode_name][0][0]
+        drain_x, drain_y = max(x + cascode["span"] + 0.8, bus_x + 1.0), cascode["drain"][2]
+        wire(cell, "metal2", cascode["drain"][1], drain_y, drain_x, drain_y, 0.3)
+        via_stack(cell, drain_x, drain_y, 2, 3)
+        if output == "iout":
+            iout_drops.append(drain_x)
+            drop(cell, drain_x, drain_y, top + IOUT_LINE)
+            via_stack(cell, drain_x, top + IOUT_LINE, 2, 3)
+        else:
+            drop(cell, drain_x, drain_y, edge)
+            pins[output] = drain_x
+    wire(cell, "metal2", min(iout_drops), top + IOUT_LINE, max(iout_drops), top + IOUT_LINE, 0.3)
+    drop(cell, iout_drops[0], top + IOUT_LINE, edge)
+    pins["iout"] = iout_drops[0]
+    return pins, pc_x
+
+
+def draw_bias(cell, devices, buses, pc_x, edge):
+    """vbn diode and pc sink in the substrate under the well. Returns pin places."""
+    top = -1.46
+    bottom = top + NMOS_BOTTOM
+    width, length = devices["xvbn_diode"][2]["w"], devices["xvbn_diode"][2]["l"]
+    nmos = pcell(cell.layout(), "nmosHV", w=f"{width:g}u", l=f"{length:g}u", ng=1)
+    diode_x, sink_x = 90.0, 97.0
+    span = length + 0.68
+    for x in (diode_x, sink_x):
+        place(cell, nmos, x, bottom)
+        # gate contact above, source down to the substrate tie
+        rect(cell, "poly", x + 0.34, bottom + width + 0.18, x + 0.34 + length, bottom + width + 0.6)
+        square(cell, "cont", x + 0.34 + length / 2, bottom + width + 0.4, CONTACT)
+        rect(cell, "metal1", x + 0.07, edge + 0.3, x + 0.23, bottom + 0.1)
+    rect(cell, "thick_oxide", diode_x - 0.27, bottom - 0.52, sink_x + span + 0.27, bottom + width + 0.9)
+    # vbn: both gates and the diode's drain
+    gate_y = bottom + width + 0.4
+    wire(cell, "metal1", buses["vbn"], gate_y, sink_x + 0.34 + length / 2, gate_y, 0.26)
+    rect(cell, "metal1", diode_x + span - 0.23, bottom + width - 0.1, diode_x + span - 0.07, gate_y)
+    via_stack(cell, buses["vbn"], gate_y, 1, 3)
+    drop(cell, buses["vbn"], (ROWS - 2) * UNIT_PITCH_Y + TRACKS["vbn"], edge)
+    # pc: the sink's drain and the pc line
+    sink_drain = sink_x + span - 0.15
+    wire(cell, "metal1", pc_x, top + PC_LINE, sink_drain, top + PC_LINE, 0.3)
+    via_stack(cell, sink_drain, top + PC_LINE, 1, 3)
+    via_stack(cell, sink_drain, bottom + width / 2, 1, 3)
+    drop(cell, sink_drain, top + PC_LINE, edge)
+    return {"vbn": buses["vbn"], "pc": sink_drain}
+
+
+def draw_wells_and_ties(cell):
+    """n-well and thick oxide over the PMOS, n-well ties at its sides and bottom, substrate tie ring. Returns the ring's bottom."""
+    top = -1.46
+    right = (COLUMNS - 1) * UNIT_PITCH_X + 3.0
+    left_tie, right_tie, upper_tie = -1.6, right + 1.18, ROWS * UNIT_PITCH_Y - 0.5
+    well_tie = top + WELL_TIE
+    tie(cell, left_tie, well_tie, right_tie + TIE, well_tie + TIE, substrate=False)
+    tie(cell, left_tie, well_tie, left_tie + TIE, upper_tie, substrate=False)
+    tie(cell, right_tie, well_tie, right_tie + TIE, upper_tie, substrate=False)
+    # pSD over the switches and cascodes
+    rect(cell, "psd", 0.3, well_tie + 0.5, 90.0, top + 0.1)
+    well = (left_tie - 0.7, well_tie - 0.7, right_tie + TIE + 0.7, upper_tie + 0.7)
+    rect(cell, "nwell", *well)
+    rect(cell, "thick_oxide", *well)
+    # substrate ties 1.5 um out from the well
+    left, right = well[0] - 1.5 - TIE, well[2] + 1.5 + TIE
+    bottom, upper = top + NMOS_BOTTOM - 2.02, well[3] + 1.5 + TIE
+    for box in ((left, bottom, right, bottom + TIE), (left, upper - TIE, right, upper),
+                (left, bottom, left + TIE, upper), (right - TIE, bottom, right, upper)):
+        tie(cell, *box, substrate=True)
+    return well_tie, bottom
+
+
+def draw_compensation(cell, devices, buses, centre):
+    """The MIM over the grid's centre: top plate to the pg bus, bottom plate to the n-well ties under it."""
+    width, length = devices["xcompensation"][2]["w"], devices["xcompensation"][2]["l"]
+    mim = pcell(cell.layout(), "cmim", w=f"{width:g}u", l=f"{length:g}u")
+    x, y = centre
+    place(cell, mim, x - width / 2, y - length / 2)
+    pg_x, via_y = buses["pg"], y + length / 2 + 2.4
+    rect(cell, "top_metal1", pg_x - 1.5, y + length / 2 - 1.0, pg_x + 1.5, via_y + 1.0)
+    rect(cell, "metal5", pg_x - 0.5, via_y - 0.8, pg_x + 0.5, via_y + 0.8)
+    square(cell, "top_via1", pg_x, via_y, 0.42)
+    via_stack(cell, pg_x, via_y, 3, 5)
+    for row in (4, 7):
+        for column in (8, 14, 20):
+            via_stack(cell, column * UNIT_PITCH_X + 1.5, row * UNIT_PITCH_Y - 0.71, 1, 5)
+
+
+def draw_array(layout):
+    cell = layout.create_cell("picoz_array")
+    devices = read_devices(ARRAY_NETLIST)
+    counts = unit_counts(devices)
+    unit = pcell(layout, "pmosHV", w="3u", l="10u", ng=1)
+    centres = draw_units(cell, unit, assign_units(counts))
+    centre = ((COLUMNS - 1) / 2 * UNIT_PITCH_X + 1.5, (ROWS - 1) / 2 * UNIT_PITCH_Y + UNIT_HEIGHT / 2)
+    buses = draw_buses(cell)
+    well_tie, ring_bottom = draw_wells_and_ties(cell)
+    edge = ring_bottom - 0.1  # bottom edge, where the pins are
+    pins, pc_x = draw_legs(cell, devices, buses, edge)
+    pins |= draw_bias(cell, devices, buses, pc_x, edge)
+    drop(cell, buses["pg"], (ROWS - 2) * UNIT_PITCH_Y + TRACKS["pg"], edge)
+    pins["pg"] = buses["pg"]
+    draw_compensation(cell, devices, buses, centre)
+
+    # ports
+    for net, x in pins.items():
+        label(cell, "metal3", x, edge + 0.3, net, size=0.3)
+    label(cell, "metal1", 60.0, well_tie + TIE / 2, "vdd", size=0.3)
+    label(cell, "metal1", 60.0, ring_bottom + TIE / 2, "vss", size=0.3)
+
+    print("picoz_array leg centroids, offset from the array centre in um")
+    for leg, (net, *_) in LEGS.items():
+        points = centres[leg]
+        if len(points) != counts[net]:
+            raise RuntimeError(f"{leg} has {len(points)} units drawn, {counts[net]} in the netlist")
+        dx = sum(point[0] for point in points) / len(points) - centre[0]
+        dy = sum(point[1] for point in points) / len(points) - centre[1]
+        print(f"  {leg:9s} {net:11s} {len(points):3d} units  dx {dx:+.3f}  dy {dy:+.3f}")
+    box = cell.dbbox()
+    print(f"picoz_array {box.width():.2f} um by {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+    return cell
+
+
+def write_cell(layout, cell):
+    GDS_FOLDER.mkdir(parents=True, exist_ok=True)
+    options = pya.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.write_context_info = False
+    options.select_cell(cell.cell_index())
+    path = GDS_FOLDER / f"{cell.name}.gds"
+    layout.write(str(path), options)
+    print(f"wrote {path.relative_to(ROOT)}")
+
+
+def main():
+    layout = new_layout()
+    for draw in (draw_array,):
+        write_cell(layout, draw(layout))
+
+
+if __name__ == "__main__":
+    main()

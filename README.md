@@ -23,17 +23,17 @@ The nominal code is 12 (trim_n = 10011). The output is Iunit · (56 + code), wit
 |---|---|---|
 | picoz_core | `circuits/picoz_core.spice` | ZTC NMOS (1.08 um by 10 um), 640 kOhm rppd, MOS capacitor on vn |
 | picoz_ota | `circuits/picoz_ota.spice` | NMOS pair in weak inversion, PMOS load mirror, tail on vbn (0.15 uA) |
-| picoz_mirror | `circuits/picoz_mirror.spice` | 68-unit cascoded core legs, uncascoded vbn leg, pc generator, 5.4 pF MIM from pg to vdd |
 | picoz_startup | `circuits/picoz_startup.spice` | pull-up, vr sense, injector on pg |
-| picoz_trim | `circuits/picoz_trim.spice` | base leg of 56 units, bit legs of 1 to 16 units, each with switch and cascode |
-| picoz_array | `circuits/picoz_array.spice` | picoz_mirror and picoz_trim, drawn together |
+| picoz_array | `circuits/picoz_array.spice` | picoz_mirror and picoz_trim, drawn together as one cell (`layout/picoz_layout.py`) |
+| picoz_mirror | `circuits/picoz_array.spice` | 68-unit cascoded core legs, uncascoded vbn leg, pc generator, 5.4 pF MIM from pg to vdd |
+| picoz_trim | `circuits/picoz_array.spice` | base leg of 56 units, bit legs of 1 to 16 units, each with switch and cascode |
 | picoz | `xschem/picoz.sch` | the top level, netlisted to `build/picoz.spice` |
 
-Every ratio-setting unit is one 3 um by 10 um sg13_hv_pmos instance, so each draws its own mismatch. `circuits/generate_units.py` types out the mirror and trim files. The design and its failures so far are in `doc/design_notes.md`, and the plan review in `doc/design_review.rst`.
+Every ratio-setting unit is one 3 um by 10 um sg13_hv_pmos instance, so each draws its own mismatch. `circuits/generate_units.py` types out `circuits/picoz_array.spice`, which holds the array with its mirror and trim. The design and its failures so far are in `doc/design_notes.md`, and the plan review in `doc/design_review.rst`.
 
 ## Results
 
-From `signoff run signoff/picoz.toml` (its `spec/table.md`) in the CI run of this commit's `make check`, on the schematic with estimated wire loads. Nothing is drawn yet, so no row is extracted, and the model does not exist yet.
+From `signoff run signoff/picoz.toml` (its `spec/table.md`) in the CI run of this commit's `make check`, on the schematic with estimated wire loads. That configuration uses no drawn cell yet, so no row is extracted, and the model does not exist yet.
 
 | row | figure | limit | status | view |
 |---|---|---|---|---|
@@ -56,13 +56,28 @@ From `signoff run signoff/picoz.toml` (its `spec/table.md`) in the CI run of thi
 
 The last line of that run is SIGNOFF OPEN, because every failing row stands in `signoff/pending`, with the parts of the specification not built yet.
 
+## Layout
+
+`picoz_array` is drawn: all 233 mirror and trim units in one common-centroid grid of 27 by 9 places (ten of them dummies) inside a ring of dummies, the cascodes, switches and pc diode below it in the same n-well, the two NMOS bias devices under that, and the compensation MIM over the grid's centre. Its ports are Metal3 pins on the bottom edge, with vdd on the n-well tie ring and vss on the substrate tie ring (Metal1).
+
+![picoz_array layout](doc/picoz_array_layout.png)
+
+| figure | value |
+|---|---|
+| size | 123.64 um by 162.05 um, 20,036 um2 |
+| leg centroids | at the grid centre, 0.000 um off for every leg |
+| drc, lvs, pex | pass (`signoff run signoff/picoz_array.toml`) |
+| array_trim_step, picoz_array extracted | 1.7855 % at ss_cold, at most 2 %; open, as the other blocks have no layout (`signoff/pending`) |
+
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | builds every view (generated mirror and trim files, the top-level netlist, and that netlist opened at pg for the loop and start-up benches) and prints the typical results of every bench |
+| `make` | builds every view (the generated array file, the top-level netlist, that netlist opened at pg for the loop and start-up benches, and the drawn cells) and prints the typical results of every bench |
 | `make check` | pytest, then `signoff run` on each configuration in `signoff/`; this is what CI runs |
 | `make diagram` | exports the block diagram (needs xvfb-run) |
+| `make layout` | draws the drawn cells with the kit's PCells into `build/gds/` |
+| `make layout-png` | exports `doc/picoz_array_layout.png` |
 | `make trim-samples` | step_max_pct of the trim bench over 50 mismatch samples at tt (recorded: 1.761 to 1.839 %, sigma 0.02 %, all under 2 %) |
 
 The checks need `signoff`, the project's sign-off tool, with ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, pytest) in a venv and runs `make check`. On the 8-core machine, the CI run of this first cut on a clean clone took 3.4 minutes, 189 s of it in `make check`.
