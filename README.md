@@ -60,6 +60,14 @@ The last line of that run is SIGNOFF OPEN, because every failing row stands in `
 
 `picoz_array` is drawn: all 233 mirror and trim units in one common-centroid grid of 27 by 9 places (ten of them dummies) inside a ring of dummies, the cascodes, switches and pc diode below it in the same n-well, the two NMOS bias devices under that, and the compensation MIM over the grid's centre. Its ports are Metal3 pins on the bottom edge, with vdd on the n-well tie ring and vss on the substrate tie ring (Metal1).
 
+| port | pin, x from the left edge |
+|---|---|
+| vr, vn | 18.96, 32.66 um |
+| pg, pc, vbn | 35.82, 105.85, 91.82 um |
+| iout | 50.08 um |
+| trim_n4 .. trim_n0 | 51.82 to 83.82 um, 8 um apart |
+| vdd, vss | n-well tie ring, substrate tie ring |
+
 ![picoz_array layout](doc/picoz_array_layout.png)
 
 | figure | value |
