@@ -6,7 +6,7 @@ CONFIG := signoff/picoz.toml
 BENCHES := ztc function tempco trim trimmed loop startup supply zero_state
 GENERATED := circuits/picoz_mirror.spice circuits/picoz_trim.spice
 
-.PHONY: all views results check test signoff diagram trim-samples clean
+.PHONY: all views results check test signoff diagram trim-samples layout-core clean
 
 all: views results
 
@@ -38,6 +38,14 @@ signoff: views
 # step_max_pct of 50 mismatch samples of the trim bench
 trim-samples: views
 	signoff sim $(CONFIG) trim --corner tt --samples 50
+
+# picoz_core layout, drawn with the kit's PCells by KLayout's Python module
+PYTHON_EXE ?= $(error PYTHON_EXE must name a Python that has the klayout module)
+
+layout-core: build/gds/picoz_core.gds
+
+build/gds/picoz_core.gds: layout/core_cell.py circuits/picoz_core.spice
+	PDK_ROOT=$(PDK_ROOT) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/core_cell.py
 
 clean:
 	rm -rf build

@@ -63,6 +63,7 @@ The last line of that run is SIGNOFF OPEN, because every failing row stands in `
 | `make` | builds every view (generated mirror and trim files, the top-level netlist, and that netlist opened at pg for the loop and start-up benches) and prints the typical results of every bench |
 | `make check` | pytest, then `signoff run` on each configuration in `signoff/`; this is what CI runs |
 | `make diagram` | exports the block diagram (needs xvfb-run) |
+| `make layout-core` | draws picoz_core with the kit's PCells into `build/gds/picoz_core.gds`; needs `PYTHON_EXE`, a Python with the klayout module |
 | `make trim-samples` | step_max_pct of the trim bench over 50 mismatch samples at tt (recorded: 1.761 to 1.839 %, sigma 0.02 %, all under 2 %) |
 
 The checks need `signoff`, the project's sign-off tool, with ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, pytest) in a venv and runs `make check`. On the 8-core machine, the CI run of this first cut on a clean clone took 3.4 minutes, 189 s of it in `make check`.

@@ -27,6 +27,29 @@ The measured offset of VGS above VGZ is 102 mV, against 86 mV from the estimate,
 
 R is 2460 squares of 1 um rppd (l = 97.2 um, 25 segments), about 640 kOhm.
 
+## Core layout
+
+`layout/core_cell.py` draws picoz_core with the kit's PCells, at the sizes of `circuits/picoz_core.spice` (`make layout-core`). One row holds the vn capacitor, the ZTC pair and rhigh, under the rppd serpentine, and a ptap1 ring surrounds the cell. The two ZTC devices share one diffusion through their middle column and conduct in the same direction, and one poly strap joins their gates. rppd is the kit's bent PCell (25 segments of 110.3 um, 0.18 um apart) turned on its side, and it passes drc and lvs as drawn.
+
+![picoz_core layout](picoz_core_layout.png)
+
+The picture is exported by `klayout -zz -r layout/core_png.py`.
+
+| port | metal | place |
+|---|---|---|
+| vr | Metal2 | bottom edge, right, inside the tie ring |
+| vn | Metal2 | bottom edge, between the capacitor and the ZTC pair |
+| vss | Metal1 | tie ring |
+
+From `signoff run signoff/picoz_core.toml`, and `signoff sim signoff/picoz_core.toml tempco --at vdd=3.3` at each corner:
+
+| figure | value |
+|---|---|
+| size | 118.54 by 46.35 um, 5494 um2 |
+| drc, lvs, pex | pass |
+| core_tempco, core extracted | 66.495, 233.97 and 112.56 ppm/C at tt, ss_cold and ff_hot, missed at ss_cold |
+| core_tempco, schematic | the same figures |
+
 ## Untrimmed spread (R5)
 
 Measured with the `trim` and `function` benches and with operating points at 27 C and 3.3 V, before the final centring (typical then 1.899 uA):
