@@ -9,7 +9,7 @@ GENERATED := circuits/picoz_array.spice
 LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
 LAYOUTS := build/gds/picoz_array.gds
 
-.PHONY: all views results check test signoff diagram trim-samples layout layout-png clean
+.PHONY: all views results check test signoff diagram trim-samples layout layout-core layout-png clean
 
 all: views results
 
@@ -52,6 +52,14 @@ signoff: views
 # step_max_pct of 50 mismatch samples of the trim bench
 trim-samples: views
 	signoff sim $(CONFIG) trim --corner tt --samples 50
+
+# picoz_core layout, drawn with the kit's PCells by KLayout's Python module
+PYTHON_EXE ?= $(error PYTHON_EXE must name a Python that has the klayout module)
+
+layout-core: build/gds/picoz_core.gds
+
+build/gds/picoz_core.gds: layout/core_cell.py circuits/picoz_core.spice
+	PDK_ROOT=$(PDK_ROOT) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/core_cell.py
 
 clean:
 	rm -rf build
