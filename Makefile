@@ -13,7 +13,7 @@ LAYOUTS := build/gds/picoz_array.gds
 
 all: views results
 
-views: $(GENERATED) build/picoz.spice build/picoz_open.spice $(LAYOUTS)
+views: $(GENERATED) build/picoz.spice build/picoz_open.spice $(LAYOUTS) build/gds/picoz_core.gds
 
 $(GENERATED): circuits/generate_units.py
 	$(PYTHON) circuits/generate_units.py

@@ -2,16 +2,16 @@
 .subckt picoz_core vr vn vss
 
 * ZTC device, diode connected, two in series
-* The pair acts as one 1.56 um by 20 um gate, four times the area of a single 0.78 um by 10 um device, for half its threshold mismatch.
-xztc_top vn vn ztc_mid vss sg13_hv_nmos w=1.56u l=10u ng=1
-xztc_bottom ztc_mid vn source vss sg13_hv_nmos w=1.56u l=10u ng=1
+* The pair acts as one 1.6 um by 20 um gate, four times the area of a single 0.8 um by 10 um device, for half its threshold mismatch.
+xztc_top vn vn ztc_mid vss sg13_hv_nmos w=1.6u l=10u ng=1
+xztc_bottom ztc_mid vn source vss sg13_hv_nmos w=1.6u l=10u ng=1
 
-* rhigh in the source, 28.8 kOhm, 4 % of the 720 kOhm rppd
+* rhigh in the source, 36.2 kOhm, 5 % of the 725 kOhm rppd
 * It subtracts from rppd with a wider corner spread, which narrows the untrimmed current range.
-xdegeneration source vss vss rhigh w=1u l=20.3u b=0
+xdegeneration source vss vss rhigh w=1u l=25.56u b=0
 
 * rppd, R = V(vn) / I at the tracking point
-xres vr vss vss rppd w=1u l=110.3u b=24
+xres vr vss vss rppd w=1u l=111.05u b=24
 
 * vn node capacitance
 * The loop has a right-half-plane zero while vn carries less capacitance than vr, so vn gets this MOS capacitor (about 1.8 pF).
