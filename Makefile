@@ -6,7 +6,7 @@ CONFIG := signoff/picoz.toml
 BENCHES := ztc function tempco trim trimmed loop startup supply zero_state
 GENERATED := circuits/picoz_mirror.spice circuits/picoz_trim.spice
 
-.PHONY: all views results check test signoff diagram trim-samples clean
+.PHONY: all views results check test signoff diagram trim-samples rules crossings clean
 
 all: views results
 
@@ -38,6 +38,16 @@ signoff: views
 # step_max_pct of 50 mismatch samples of the trim bench
 trim-samples: views
 	signoff sim $(CONFIG) trim --corner tt --samples 50
+
+# own layout rules on the drawn cells, see layout/rules.py
+RULE_CELLS := build/gds/picoz_core.gds build/gds/picoz_array.gds
+
+rules:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/rules.py $(RULE_CELLS)
+
+# crossing corners and bench variants, outside CI (build/crossings/table.md)
+crossings: views
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

@@ -68,3 +68,36 @@ write("trim_nan.txt", rows)
 rows = [(float(k), unit * (56 + k)) for k in range(32)]
 rows[0] = (0.0, -unit * 56)
 write("trim_negative.txt", rows)
+
+# crossings: signoff sim output of one corner case and of the pin case
+corner = [
+    "function ss_hot: iout_a=2.428e-06, iout_ua=2.428",
+    "trim ss_hot temp=27 vdd=3.3: untrimmed_error_pct=19.89, reach_low_pct=21.839, reach_high_pct=21.428, step_max_pct=1.7855, iout_ua=2.3978",
+    "loop ss_hot: ugf_hz=1.705e+05, phase_at_ugf=-104.3, pm_deg=75.7, gain_db=71.746",
+    "startup ss_hot: iout_end_a=2.428e-06, settle_us=8.1625, startup_na=0.0015594",
+    "supply ss_hot: idd_a=-1.0611e-05, idd_ua=10.611, iout_code31_a=3.1063e-06",
+    "row function_corners, missed on the schematic: 2.42798 uA (at least 1.6, at most 2.4) at ss_hot",
+    "row loop_phase_margin, met on the schematic: 75.6998 deg (at least 55) at ss_hot",
+    "Not a sign-off. Schematic of picoz_core, picoz_ota, picoz_startup, picoz_mirror, picoz_trim; runs in build/crossings/runs/ss_hot/spec",
+]
+def write_lines(name, lines):
+    (CASES / name).write_text("\n".join(lines) + "\n")
+write_lines("crossings_corner.txt", corner)
+failed = list(corner)
+failed[3] = "startup ss_hot: ngspice: Error: timestep too small; see build/crossings/runs/ss_hot/spec/startup/ss_hot/run.log"
+write_lines("crossings_failed.txt", failed)
+none = list(corner)
+none[0] = "function ss_hot: iout_a=none, iout_ua=none"
+write_lines("crossings_none.txt", none)
+write_lines("crossings_missing.txt", [line.replace(" pm_deg=75.7,", "") for line in corner])
+write_lines("crossings_absent.txt", corner[:2] + corner[3:])
+write_lines("crossings_stray.txt", corner[:5] + ["note: something new"] + corner[5:])
+write_lines("crossings_no_trailer.txt", corner[:-1])
+write_lines("crossings_twice.txt", corner[:1] + corner)
+pin = [
+    "pin tt fraction=0.5: iout_a=2.4103e-06, iout_ua=2.4103, idd_a=-1.0053e-05, idd_ua=10.053",
+    "pin tt fraction=0.75: iout_a=2.4097e-06, iout_ua=2.4097, idd_a=-1.0052e-05, idd_ua=10.053",
+    "Not a sign-off. Schematic of picoz_core, picoz_ota, picoz_startup, picoz_mirror, picoz_trim; runs in build/crossings/runs/pin_tt/spec",
+]
+write_lines("crossings_pin.txt", pin)
+write_lines("crossings_pin_short.txt", pin[:1] + pin[2:])
