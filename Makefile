@@ -9,7 +9,7 @@ GENERATED := circuits/picoz_array.spice
 LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
 LAYOUTS := build/gds/picoz_array.gds
 
-.PHONY: all views results check test signoff diagram trim-samples layout layout-core layout-png clean
+.PHONY: all views results check test signoff diagram trim-samples layout layout-core layout-png rules crossings clean
 
 all: views results
 
@@ -60,6 +60,16 @@ layout-core: build/gds/picoz_core.gds
 
 build/gds/picoz_core.gds: layout/core_cell.py circuits/picoz_core.spice
 	PDK_ROOT=$(PDK_ROOT) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/core_cell.py
+
+# own layout rules on the drawn cells, see layout/rules.py
+RULE_CELLS := build/gds/picoz_core.gds build/gds/picoz_array.gds
+
+rules:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/rules.py $(RULE_CELLS)
+
+# crossing corners and bench variants, outside CI (build/crossings/table.md)
+crossings: views
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build
