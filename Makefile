@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 CONFIG := signoff/picoz.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ztc function tempco trim trimmed loop startup supply zero_state
 GENERATED := circuits/picoz_array.spice
 # KLayout's Python where it is installed, else KLayout itself
@@ -41,13 +42,14 @@ results: views
 	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -v '^row ' || exit 1; \
 	done
 
-check: test signoff
+check: test rules signoff
 
 test: views
 	$(PYTHON) -m pytest -q tests
 
+# every configuration, each run whole even when one before it fails
 signoff: views
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # step_max_pct of 50 mismatch samples of the trim bench
 trim-samples: views

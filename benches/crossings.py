@@ -49,6 +49,9 @@ CASES = [
     Case("ff_low_resistance", "ff_low_resistance", CORNER_BENCHES),
     Case("ss_cold_high_resistance", "ss_cold_high_resistance", CORNER_BENCHES),
     Case("ff_hot_low_resistance", "ff_hot_low_resistance", CORNER_BENCHES),
+    # rhigh against rppd
+    Case("ss_cold_rhigh_opposed", "ss_cold_rhigh_opposed", CORNER_BENCHES),
+    Case("ff_hot_rhigh_opposed", "ff_hot_rhigh_opposed", CORNER_BENCHES),
     # bench variants
     Case("ramp_ss_cold", "ss_cold", ("ramp",), "1 ms supply ramp"),
     Case("ramp_ff_hot", "ff_hot", ("ramp",), "1 ms supply ramp"),
@@ -134,6 +137,8 @@ def read_corners(*paths: Path) -> dict[str, str]:
         with path.open("rb") as handle:
             for corner in tomllib.load(handle).get("corner", []):
                 resistor = f", rppd {corner['res']}" if "res" in corner else ""
+                if "rsh_rhigh" in corner.get("params", {}):
+                    resistor += f", rhigh {corner['params']['rsh_rhigh']:g} ohm/sq"
                 corners[corner["name"]] = (f"{corner['process']}{resistor}, "
                                            f"{corner['temp']:g} C, {corner['vdd']:g} V")
     return corners
