@@ -7,13 +7,13 @@ BENCHES := ztc function tempco trim trimmed loop startup supply zero_state
 GENERATED := circuits/picoz_array.spice
 # KLayout's Python where it is installed, else KLayout itself
 LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
-LAYOUTS := build/gds/picoz_array.gds
+LAYOUTS := build/gds/picoz_core.gds build/gds/picoz_array.gds
 
-.PHONY: all views results check test signoff diagram trim-samples layout layout-core layout-png rules crossings clean
+.PHONY: all views results check test signoff diagram trim-samples layout layout-png rules crossings clean
 
 all: views results
 
-views: $(GENERATED) build/picoz.spice build/picoz_open.spice $(LAYOUTS) build/gds/picoz_core.gds
+views: $(GENERATED) build/picoz.spice build/picoz_open.spice $(LAYOUTS)
 
 $(GENERATED): circuits/generate_units.py
 	$(PYTHON) circuits/generate_units.py
@@ -21,13 +21,21 @@ $(GENERATED): circuits/generate_units.py
 # drawn cells, one script for all
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: layout/picoz_layout.py $(GENERATED)
+$(LAYOUTS) &: layout/picoz_layout.py
 	PDK_ROOT=$(PDK_ROOT) $(LAYOUT_RUN) layout/picoz_layout.py
 
-layout-png: doc/picoz_array_layout.png
+# sizes come from the netlists
+build/gds/picoz_core.gds: circuits/picoz_core.spice
+build/gds/picoz_array.gds: $(GENERATED)
 
-doc/picoz_array_layout.png: build/gds/picoz_array.gds layout/layout_png.py
-	PDK_ROOT=$(PDK_ROOT) klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=$@ -rd width=600
+layout-png: doc/picoz_core_layout.png doc/picoz_array_layout.png
+
+# picture width in pixels, wider for the low core
+PNG_WIDTH = 600
+doc/picoz_core_layout.png: PNG_WIDTH = 900
+
+doc/%_layout.png: build/gds/%.gds layout/layout_png.py
+	PDK_ROOT=$(PDK_ROOT) klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=$@ -rd width=$(PNG_WIDTH)
 
 include xschem/rules.mk
 
@@ -53,16 +61,8 @@ signoff: views
 trim-samples: views
 	signoff sim $(CONFIG) trim --corner tt --samples 50
 
-# picoz_core layout, drawn with the kit's PCells by KLayout's Python module
-PYTHON_EXE ?= $(error PYTHON_EXE must name a Python that has the klayout module)
-
-layout-core: build/gds/picoz_core.gds
-
-build/gds/picoz_core.gds: layout/core_cell.py circuits/picoz_core.spice
-	PDK_ROOT=$(PDK_ROOT) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/core_cell.py
-
 # own layout rules on the drawn cells, see layout/rules.py
-RULE_CELLS := build/gds/picoz_core.gds build/gds/picoz_array.gds
+RULE_CELLS := $(LAYOUTS)
 
 rules:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/rules.py $(RULE_CELLS)

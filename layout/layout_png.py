@@ -1,20 +1,30 @@
 """PNG of a drawn cell in the kit's layer colours, on white, drawing layers only.
 
-Run from the repository root: klayout -zz -r layout/layout_png.py -rd gds=GDS -rd png=PNG [-rd width=PIXELS]
+Run from the repository root after the layout:
+klayout -zz -r layout/layout_png.py -rd gds=GDS -rd png=PNG [-rd width=PIXELS]
 """
 
 import os
 
 import pya
 
-GDS = gds  # noqa: F821, given with -rd
-PNG = png  # noqa: F821
+GDS = globals().get("gds")
+PNG = globals().get("png")
 WIDTH = int(globals().get("width", 800))
-LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-# filled: diffusion, poly, metals 1 to 3; outlined: n-well, MIM
-FILLED = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0)}
+LAYER_PROPERTIES = os.path.join(
+    os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"
+)
+# filled: diffusion, poly, rppd and rhigh bodies, metals 1 to 3; outlined: n-well, MIM, thick oxide
+FILLED = {(1, 0), (5, 0), (128, 0), (8, 0), (10, 0), (30, 0)}
 OUTLINED = {(31, 0), (36, 0)}
+NWELL, THICK_OXIDE = (31, 0), (44, 0)
 SOLID, HOLLOW = 0, 1
+
+# KLayout exits 0 on SystemExit, so a missing input raises an error instead.
+if not GDS or not PNG:
+    raise RuntimeError("give the cell and the picture: -rd gds=GDS -rd png=PNG")
+if not os.path.exists(GDS):
+    raise RuntimeError(f"{GDS} is missing; run make layout first")
 
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -22,6 +32,11 @@ view.set_config("text-visible", "false")
 view.set_config("grid-visible", "false")
 view.load_layout(GDS, True)
 view.load_layer_props(LAYER_PROPERTIES)
+# Thick oxide is outlined only in a cell without n-well, because in a PMOS cell it follows the well and hides it.
+layout = view.cellview(0).layout()
+well = layout.find_layer(*NWELL)
+if well is None or view.cellview(0).cell.bbox_per_layer(well).empty():
+    OUTLINED.add(THICK_OXIDE)
 for node in view.each_layer():
     layer = (node.source_layer, node.source_datatype)
     node.visible = layer in FILLED | OUTLINED

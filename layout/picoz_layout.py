@@ -1,8 +1,9 @@
-"""Layout of the drawn PICOZ cells with the kit's PCells.
+"""Layout of the drawn PICOZ cells, picoz_core and picoz_array, with the kit's PCells.
 
 Run from the repository root: $PYTHON_EXE layout/picoz_layout.py (or klayout -zz -r).
-Each cell is written to build/gds/{cell}.gds. Straps and routes are typed out
-for each floorplan; all sizes are in um.
+Each cell is written to build/gds/{cell}.gds. Device sizes come from the cells'
+netlists in circuits/; straps and routes are typed out for each floorplan; all
+other sizes are in um.
 """
 
 import os
@@ -28,11 +29,12 @@ METALS = ("metal1", "metal2", "metal3", "metal4", "metal5")
 VIAS = ("via1", "via2", "via3", "via4")
 PIN, LABEL = 2, 25
 
-# contact, via and pad sizes
+# contact, via, pad and wire sizes
 CONTACT = 0.16
 CONTACT_PITCH = 0.36
 VIA = 0.19
 PAD = 0.40  # covers the minimum metal area, 0.144 um2
+WIRE = 0.30
 TIE = 0.42  # tie diffusion width
 
 
@@ -68,7 +70,10 @@ def pcell(layout, name, **parameters):
 
 
 def place(cell, child, x, y, rotation=0):
-    cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(rotation, False, pya.DVector(x, y))))
+    """Instance of child at (x, y), turned by rotation quarter turns anticlockwise; returns its transformation."""
+    transformation = pya.DTrans(rotation, False, pya.DVector(snap(x), snap(y)))
+    cell.insert(pya.DCellInstArray(child.cell_index(), transformation))
+    return transformation
 
 
 def snap(value):
@@ -82,7 +87,7 @@ def rect(cell, layer, x1, y1, x2, y2, purpose=None):
     cell.shapes(index).insert(box)
 
 
-def wire(cell, layer, x1, y1, x2, y2, width):
+def wire(cell, layer, x1, y1, x2, y2, width=WIRE):
     """A straight horizontal or vertical wire whose ends reach half a width past the points."""
     half = width / 2
     rect(cell, layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
@@ -126,12 +131,41 @@ def tie(cell, x1, y1, x2, y2, substrate, margin=0.8):
         rect(cell, "psd", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
 
 
-def label(cell, metal, x, y, text, size=0.4):
-    """A port: text of label type and a pin shape on the metal under it."""
+def label(cell, metal, x, y, text, size):
+    """A port: text of label type, a pin shape and the metal under both."""
     number, _ = LAYERS[metal]
     layout = cell.layout()
     cell.shapes(layout.layer(number, LABEL)).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
+    square(cell, metal, x, y, size)
     rect(cell, metal, x - size / 2, y - size / 2, x + size / 2, y + size / 2, purpose=PIN)
+
+
+def boxes(cell, layer, transformation=pya.DTrans()):
+    """Merged shapes of one drawing layer of a cell, as boxes in the parent's um, left to right."""
+    layout = cell.layout()
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
+    found = [polygon.bbox().to_dtype(layout.dbu).transformed(transformation) for polygon in region.each()]
+    return sorted(found, key=lambda box: (box.left, box.bottom))
+
+
+def read_devices(path):
+    """Instances of a SPICE file: {name: (nodes, model, {parameter: value as written})}."""
+    devices = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        devices[words[0].lower()] = (plain[:-1], plain[-1], values)
+    return devices
+
+
+def micrometres(value):
+    """A size written in um, such as '3u', as a number."""
+    if not value.endswith("u"):
+        raise ValueError(f"size {value} is not written in um")
+    return float(value[:-1])
 
 
 def finger_device(cell, model, x, top, width, length, fingers, source_reach=()):
@@ -183,6 +217,169 @@ def finger_device(cell, model, x, top, width, length, fingers, source_reach=()):
     }
 
 
+def write_cell(layout, cell):
+    """The cell and what it holds, to build/gds/{cell}.gds."""
+    GDS_FOLDER.mkdir(parents=True, exist_ok=True)
+    options = pya.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.write_context_info = False
+    options.gds2_write_timestamps = False
+    options.select_cell(cell.cell_index())
+    path = GDS_FOLDER / f"{cell.name}.gds"
+    layout.write(str(path), options)
+    print(f"wrote {path.relative_to(ROOT)}")
+
+
+def report_size(cell):
+    box = cell.dbbox()
+    print(f"{cell.name} {box.width():.2f} um by {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+
+
+# picoz_core
+#
+# Floorplan, bottom to top inside a substrate tie ring: the vn capacitor, the ZTC
+# pair and rhigh in one row, then the rppd serpentine turned on its side. Ports vr
+# and vn are Metal2 pads just above the bottom tie strip, vss is the ring.
+
+CORE_NETLIST = ROOT / "circuits" / "picoz_core.spice"
+
+RING_TIE = 0.78     # ptap1 strip width, the PCell's minimum
+MARGIN = 1.5        # tie ring to devices
+ROW_GAP = 3.0       # capacitor to ZTC pair, room for the vn via
+RHIGH_GAP = 0.6     # thick oxide edge to rhigh
+RESISTOR_GAP = 1.2  # device row to rppd
+GATE_STRAP = 0.36   # poly strap above a gate: contact 0.16 with 0.10 around
+
+# nets of each instance as the floorplan wires them
+DRAWN_NETS = {
+    "xztc_top": ["vn", "vn", "ztc_mid", "vss"],
+    "xztc_bottom": ["ztc_mid", "vn", "source", "vss"],
+    "xdegeneration": ["source", "vss", "vss"],
+    "xres": ["vr", "vss", "vss"],
+    "xcap": ["vss", "vn", "vss", "vss"],
+}
+
+
+def device(layout, devices, name, model, kind, sizes):
+    """The kit PCell of one netlist instance, with the sizes written there."""
+    nets, found, parameters = devices[name]
+    if found != model or nets != DRAWN_NETS[name]:
+        raise ValueError(f"{name} is a {found} on {' '.join(nets)}, drawn as {model} on {' '.join(DRAWN_NETS[name])}")
+    given = {size: parameters[size] for size in sizes if size in parameters}
+    # The kit's serpentine breaks for an even b at a poly space of 0.4 um or more.
+    if int(given.get("b", "0")) % 2 == 0 and micrometres(given.get("ps", "0.18u")) >= 0.4:
+        raise ValueError(f"{name}: an even b with ps {given['ps']} draws a broken resistor")
+    return pcell(layout, kind, **given)
+
+
+def gate_strap(cell, gates):
+    """Poly strap on the gates' upper ends, contacts and a Metal1 bar; returns the bar's y."""
+    top = gates[0].top
+    bar_y = top + GATE_STRAP / 2
+    rect(cell, "poly", gates[0].left, top, gates[-1].right, top + GATE_STRAP)
+    for gate in gates:
+        contact_row(cell, gate.left, top, gate.right, top + GATE_STRAP, 0.1)
+    wire(cell, "metal1", gates[0].left + WIRE / 2, bar_y, gates[-1].right - WIRE / 2, bar_y)
+    return bar_y
+
+
+def draw_core(layout):
+    devices = read_devices(CORE_NETLIST)
+    core = layout.create_cell("picoz_core")
+
+    # ZTC pair: two separate devices, same orientation, one diffusion
+    ztc = device(layout, devices, "xztc_top", "sg13_hv_nmos", "nmosHV", ("w", "l", "ng"))
+    ztc_low = device(layout, devices, "xztc_bottom", "sg13_hv_nmos", "nmosHV", ("w", "l", "ng"))
+    if devices["xztc_top"][2] != devices["xztc_bottom"][2] or devices["xztc_top"][2].get("ng") != "1":
+        raise ValueError("the ZTC pair is drawn as two equal devices of one finger")
+    capacitor = device(layout, devices, "xcap", "sg13_hv_nmos", "nmosHV", ("w", "l", "ng"))
+    source_resistor = device(layout, devices, "xdegeneration", "rhigh", "rhigh", ("w", "l", "b", "ps"))
+    resistor = device(layout, devices, "xres", "rppd", "rppd", ("w", "l", "b", "ps"))
+
+    # sizes of the drawn pieces
+    cap_active = boxes(capacitor, "activ")[0]
+    cap_gate_top = boxes(capacitor, "poly")[0].top
+    ztc_active = boxes(ztc, "activ")[0]
+    ztc_columns = boxes(ztc, "metal1")
+    source_box = source_resistor.dbbox().transformed(pya.DTrans(3, False, 0, 0))
+    source_end = boxes(source_resistor, "metal1", pya.DTrans(3, False, 0, 0))[0]
+    resistor_box = resistor.dbbox().transformed(pya.DTrans(3, False, 0, 0))
+    thick_edge = -boxes(ztc, "thick_oxide")[0].left
+
+    # row: capacitor, ZTC pair, rhigh
+    cap_x = RING_TIE + MARGIN + thick_edge
+    cap_y = RING_TIE + MARGIN + thick_edge
+    cap_top = cap_y + cap_active.height()
+    ztc_x = cap_x + cap_active.width() + ROW_GAP
+    ztc_y = cap_top - ztc_active.height()
+    share = ztc_columns[-1].left - ztc_columns[0].left  # the second device starts on the first's source column
+    rhigh_x = ztc_x + share + ztc_active.width() + thick_edge + RHIGH_GAP - source_box.left
+
+    # rppd above the row, on its side, vr end at the bottom right
+    resistor_x = RING_TIE + MARGIN - resistor_box.left
+    resistor_y = cap_y + cap_gate_top + GATE_STRAP + RESISTOR_GAP - resistor_box.bottom
+    width = resistor_x + resistor_box.right + MARGIN + RING_TIE
+    height = resistor_y + resistor_box.top + MARGIN + RING_TIE
+    if rhigh_x + source_box.right + MARGIN + RING_TIE > width:
+        raise ValueError("the device row is wider than the rppd")
+
+    # substrate ties around
+    bottom_tie = pcell(layout, "ptap1", w=f"{width:.3f}u", l=f"{RING_TIE}u")
+    side_tie = pcell(layout, "ptap1", w=f"{RING_TIE}u", l=f"{height - 2 * RING_TIE:.3f}u")
+    place(core, bottom_tie, 0, 0)
+    place(core, bottom_tie, 0, height - RING_TIE)
+    place(core, side_tie, 0, RING_TIE)
+    place(core, side_tie, width - RING_TIE, RING_TIE)
+    tie_y = RING_TIE / 2
+    left_tie_x = RING_TIE / 2
+    pin_y = RING_TIE + MARGIN / 2
+
+    # vn capacitor: source, drain and body to the bottom tie
+    cap_place = place(core, capacitor, cap_x, cap_y)
+    for column in boxes(capacitor, "metal1", cap_place):
+        rect(core, "metal1", column.left, tie_y, column.right, column.bottom)
+    cap_bar_y = gate_strap(core, boxes(capacitor, "poly", cap_place))
+
+    # ZTC pair: top device's drain and both gates on vn
+    top_place = place(core, ztc, ztc_x, ztc_y)
+    bottom_place = place(core, ztc_low, ztc_x + share, ztc_y)
+    gates = boxes(ztc, "poly", top_place) + boxes(ztc_low, "poly", bottom_place)
+    ztc_bar_y = gate_strap(core, gates)
+    drain = boxes(ztc, "metal1", top_place)[0]
+    rect(core, "metal1", drain.left, drain.top, drain.right, ztc_bar_y)
+    wire(core, "metal1", cap_x + cap_active.width() - WIRE, cap_bar_y, drain.right, ztc_bar_y)
+    thick = boxes(ztc, "thick_oxide", top_place)[0] + boxes(ztc_low, "thick_oxide", bottom_place)[0]
+    rect(core, "thick_oxide", thick.left, thick.bottom, thick.right, thick.top)
+
+    # rhigh from the lower device's source to the bottom tie
+    source = boxes(ztc_low, "metal1", bottom_place)[-1]
+    rhigh_y = source.center().y - source_end.center().y
+    rhigh_place = place(core, source_resistor, rhigh_x, rhigh_y, rotation=3)
+    rhigh_ends = boxes(source_resistor, "metal1", rhigh_place)
+    wire(core, "metal1", source.center().x, source.center().y, rhigh_ends[0].center().x, source.center().y)
+    wire(core, "metal1", rhigh_ends[-1].center().x, rhigh_ends[-1].center().y, rhigh_ends[-1].center().x, tie_y)
+
+    # rppd: vss end to the left tie, vr end down to its port
+    resistor_place = place(core, resistor, resistor_x, resistor_y, rotation=3)
+    vss_end, vr_end = boxes(resistor, "metal1", resistor_place)
+    wire(core, "metal1", left_tie_x, vss_end.center().y, vss_end.center().x, vss_end.center().y)
+    vr_x = vr_end.center().x
+    via_stack(core, vr_x, vr_end.center().y, 1, 2)
+    wire(core, "metal2", vr_x, vr_end.center().y, vr_x, pin_y)
+
+    # vn down between capacitor and ZTC pair to its port
+    vn_x = cap_x + cap_active.width() + ROW_GAP / 2
+    via_stack(core, vn_x, cap_bar_y, 1, 2)
+    wire(core, "metal2", vn_x, cap_bar_y, vn_x, pin_y)
+
+    # Metal2 ports just inside the tie ring, so that no via1 dropped on them reaches vss.
+    label(core, "metal2", vr_x, pin_y, "vr", size=0.6)
+    label(core, "metal2", vn_x, pin_y, "vn", size=0.6)
+    label(core, "metal1", width / 2, tie_y, "vss", size=0.6)
+    report_size(core)
+    return core
+
+
 # picoz_array
 
 ARRAY_NETLIST = ROOT / "circuits" / "picoz_array.spice"
@@ -226,25 +423,13 @@ WELL_TIE = -18.3      # lowest n-well tie
 NMOS_BOTTOM = -23.0   # vbn diode and pc sink diffusion
 
 
-def read_devices(path):
-    """Instances of a SPICE file: {name: (nodes, model, {parameter: value in um})}."""
-    devices = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        values = {key: float(value.rstrip("u")) for key, value in (word.split("=") for word in words if "=" in word)}
-        plain = [word for word in words[1:] if "=" not in word]
-        devices[words[0].lower()] = (plain[:-1], plain[-1], values)
-    return devices
-
-
 def unit_counts(devices):
     """Units of each leg, by drain net; every unit must be the 3 um by 10 um device."""
     counts = {}
     for name, (nodes, model, size) in devices.items():
         if name.startswith("xunit_"):
-            if (model, size.get("w"), size.get("l"), size.get("ng", 1)) != ("sg13_hv_pmos", 3.0, 10.0, 1):
+            shape = (model, micrometres(size["w"]), micrometres(size["l"]), int(size.get("ng", "1")))
+            if shape != ("sg13_hv_pmos", 3.0, 10.0, 1):
                 raise ValueError(f"{name} is not a 3 um by 10 um unit")
             counts[nodes[0]] = counts.get(nodes[0], 0) + 1
     return counts
@@ -337,7 +522,8 @@ def draw_legs(cell, devices, buses, edge):
     pins, iout_drops = {}, []
 
     def size(name):
-        return devices[name][2]["w"], devices[name][2]["l"], int(devices[name][2].get("ng", 1))
+        sizes = devices[name][2]
+        return micrometres(sizes["w"]), micrometres(sizes["l"]), int(sizes.get("ng", "1"))
 
     # pc diode, gate and drain to the pc line, source to the tie above
     pc_x = 1.0
@@ -403,7 +589,7 @@ def draw_bias(cell, devices, buses, pc_x, edge):
     """vbn diode and pc sink in the substrate under the well. Returns pin places."""
     top = -1.46
     bottom = top + NMOS_BOTTOM
-    width, length = devices["xvbn_diode"][2]["w"], devices["xvbn_diode"][2]["l"]
+    width, length = (micrometres(devices["xvbn_diode"][2][size]) for size in ("w", "l"))
     nmos = pcell(cell.layout(), "nmosHV", w=f"{width:g}u", l=f"{length:g}u", ng=1)
     diode_x, sink_x = 90.0, 97.0
     span = length + 0.68
@@ -454,7 +640,7 @@ def draw_wells_and_ties(cell):
 
 def draw_compensation(cell, devices, buses, centre):
     """The MIM over the grid's centre: top plate to the pg bus, bottom plate to the n-well ties under it."""
-    width, length = devices["xcompensation"][2]["w"], devices["xcompensation"][2]["l"]
+    width, length = (micrometres(devices["xcompensation"][2][size]) for size in ("w", "l"))
     mim = pcell(cell.layout(), "cmim", w=f"{width:g}u", l=f"{length:g}u")
     x, y = centre
     place(cell, mim, x - width / 2, y - length / 2)
@@ -498,25 +684,13 @@ def draw_array(layout):
         dx = sum(point[0] for point in points) / len(points) - centre[0]
         dy = sum(point[1] for point in points) / len(points) - centre[1]
         print(f"  {leg:9s} {net:11s} {len(points):3d} units  dx {dx:+.3f}  dy {dy:+.3f}")
-    box = cell.dbbox()
-    print(f"picoz_array {box.width():.2f} um by {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+    report_size(cell)
     return cell
-
-
-def write_cell(layout, cell):
-    GDS_FOLDER.mkdir(parents=True, exist_ok=True)
-    options = pya.SaveLayoutOptions()
-    options.format = "GDS2"
-    options.write_context_info = False
-    options.select_cell(cell.cell_index())
-    path = GDS_FOLDER / f"{cell.name}.gds"
-    layout.write(str(path), options)
-    print(f"wrote {path.relative_to(ROOT)}")
 
 
 def main():
     layout = new_layout()
-    for draw in (draw_array,):
+    for draw in (draw_core, draw_array):
         write_cell(layout, draw(layout))
 
 

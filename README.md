@@ -21,7 +21,7 @@ The nominal code is 12 (trim_n = 10011). The output is Iunit · (56 + code), wit
 
 | cell | file | contents |
 |---|---|---|
-| picoz_core | `circuits/picoz_core.spice` | ZTC NMOS (1.08 um by 10 um), 640 kOhm rppd, MOS capacitor on vn |
+| picoz_core | `circuits/picoz_core.spice` | ZTC NMOS (1.08 um by 10 um), 640 kOhm rppd, MOS capacitor on vn, drawn (`layout/picoz_layout.py`) |
 | picoz_ota | `circuits/picoz_ota.spice` | NMOS pair in weak inversion, PMOS load mirror, tail on vbn (0.15 uA) |
 | picoz_startup | `circuits/picoz_startup.spice` | pull-up, vr sense, injector on pg |
 | picoz_array | `circuits/picoz_array.spice` | picoz_mirror and picoz_trim, drawn together as one cell (`layout/picoz_layout.py`) |
@@ -84,9 +84,8 @@ The last line of that run is SIGNOFF OPEN, because every failing row stands in `
 | `make` | builds every view (the generated array file, the top-level netlist, that netlist opened at pg for the loop and start-up benches, and the drawn cells) and prints the typical results of every bench |
 | `make check` | pytest, then `signoff run` on each configuration in `signoff/`; this is what CI runs |
 | `make diagram` | exports the block diagram (needs xvfb-run) |
-| `make layout` | draws the drawn cells with the kit's PCells into `build/gds/` |
-| `make layout-png` | exports `doc/picoz_array_layout.png` |
-| `make layout-core` | draws picoz_core with the kit's PCells into `build/gds/picoz_core.gds`; needs `PYTHON_EXE`, a Python with the klayout module |
+| `make layout` | draws picoz_core and picoz_array with the kit's PCells (`layout/picoz_layout.py`) into `build/gds/`, by `PYTHON_EXE` where it names a Python with the klayout module, else by KLayout |
+| `make layout-png` | exports `doc/picoz_core_layout.png` and `doc/picoz_array_layout.png` (`layout/layout_png.py`) |
 | `make trim-samples` | step_max_pct of the trim bench over 50 mismatch samples at tt (recorded: 1.761 to 1.839 %, sigma 0.02 %, all under 2 %) |
 | `make rules` | the project's own layout rules on `build/gds/picoz_core.gds` and `build/gds/picoz_array.gds`: every N+ area outside an n-well within 20 um of a substrate tie (LU.b), and the wide-metal spacings of Metal1 to Metal5 and TopMetal2; fails while a cell is not drawn |
 | `make crossings` | runs the shortest benches once at the crossings that the specification's ranges allow (`benches/crossings.toml`), outside CI, and writes `build/crossings/table.md` |

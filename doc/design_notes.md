@@ -29,11 +29,11 @@ R is 2460 squares of 1 um rppd (l = 97.2 um, 25 segments), about 640 kOhm.
 
 ## Core layout
 
-`layout/core_cell.py` draws picoz_core with the kit's PCells, at the sizes of `circuits/picoz_core.spice` (`make layout-core`). One row holds the vn capacitor, the ZTC pair and rhigh, under the rppd serpentine, and a ptap1 ring surrounds the cell. The two ZTC devices share one diffusion through their middle column and conduct in the same direction, and one poly strap joins their gates. rppd is the kit's bent PCell (25 segments of 110.3 um, 0.18 um apart) turned on its side, and it passes drc and lvs as drawn.
+`layout/picoz_layout.py` draws picoz_core with the kit's PCells, at the sizes of `circuits/picoz_core.spice` (`make layout`). One row holds the vn capacitor, the ZTC pair and rhigh, under the rppd serpentine, and a ptap1 ring surrounds the cell. The two ZTC devices share one diffusion through their middle column and conduct in the same direction, and one poly strap joins their gates. rppd is the kit's bent PCell (25 segments of 110.3 um, 0.18 um apart) turned on its side, and it passes drc and lvs as drawn.
 
 ![picoz_core layout](picoz_core_layout.png)
 
-The picture is exported by `klayout -zz -r layout/core_png.py`.
+The picture is exported by `make layout-png`.
 
 | port | metal | place |
 |---|---|---|
