@@ -1,7 +1,6 @@
 PICOZ crossing pin: output and supply current with trim_n4 at a fraction of vdd
 
 .include build/picoz.spice
-.include circuits/picoz_array.spice
 .include benches/drive.spice
 .param vout=1.6
 .param code=12

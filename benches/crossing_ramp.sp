@@ -1,6 +1,5 @@
 PICOZ crossing ramp: start-up and output current after a 1 ms supply ramp
 
-.include circuits/picoz_array.spice
 .include build/picoz_open.spice
 .include benches/drive.spice
 .param vout=1.6

@@ -1,7 +1,6 @@
 PICOZ function: output current after a 10 us supply ramp, nominal code
 
 .include build/picoz.spice
-.include circuits/picoz_array.spice
 .include benches/drive.spice
 .param vout=1.6
 vsup vdd 0 pwl(0 0 {ramp} {vdd})

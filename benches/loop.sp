@@ -1,6 +1,5 @@
 PICOZ loop: OTA loop gain at pg by Tian's method
 
-.include circuits/picoz_array.spice
 .include build/picoz_open.spice
 .include benches/drive.spice
 .include benches/operating_point.spice

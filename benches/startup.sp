@@ -1,6 +1,5 @@
 PICOZ startup: settling after a 10 us supply ramp, injector and pull-up currents
 
-.include circuits/picoz_array.spice
 .include build/picoz_open.spice
 .include benches/drive.spice
 .param vout=1.6

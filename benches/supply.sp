@@ -1,7 +1,6 @@
 PICOZ supply: total supply current at code 31
 
 .include build/picoz.spice
-.include circuits/picoz_array.spice
 .include benches/drive.spice
 .param vout=1.6
 vsup vdd 0 pwl(0 0 {ramp} {vdd})

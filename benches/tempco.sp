@@ -1,7 +1,6 @@
 PICOZ tempco: output current from -40 to 100 C, nominal code
 
 .include build/picoz.spice
-.include circuits/picoz_array.spice
 .include benches/drive.spice
 .include benches/operating_point.spice
 .param vout=1.6

@@ -1,7 +1,6 @@
 PICOZ trim: output current at all 32 codes
 
 .include build/picoz.spice
-.include circuits/picoz_array.spice
 .include benches/drive.spice
 .include benches/operating_point.spice
 .param vout=1.6 code=0

@@ -1,7 +1,6 @@
 PICOZ zero state: operating point from a guess at zero current
 
 .include build/picoz.spice
-.include circuits/picoz_array.spice
 .include benches/drive.spice
 .include benches/operating_point.spice
 .param vout=1.6

@@ -8,10 +8,10 @@ xztc_bottom ztc_mid vn source vss sg13_hv_nmos w=1.6u l=10u ng=1
 
 * rhigh in the source, 36.2 kOhm, 5 % of the 725 kOhm rppd
 * It subtracts from rppd with a wider corner spread, which narrows the untrimmed current range.
-xdegeneration source vss vss rhigh w=1u l=25.56u b=0
+xdegeneration source vss vss rhigh w=1u l=25.6u b=0
 
 * rppd, R = V(vn) / I at the tracking point
-xres vr vss vss rppd w=1u l=111.05u b=24
+xres vr vss vss rppd w=1u l=111.24u b=24
 
 * vn node capacitance
 * The loop has a right-half-plane zero while vn carries less capacitance than vr, so vn gets this MOS capacitor (about 1.8 pF).

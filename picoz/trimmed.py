@@ -16,7 +16,7 @@ from picoz.spice import include_line, run_ngspice
 from picoz.trim import NOMINAL_CODE, TARGET_A, choose_code, pin_word
 
 # Design files and the benches' drive, relative to PICOZ_ROOT or the working directory
-DESIGN_FILES = ("circuits/picoz_array.spice", "build/picoz.spice", "benches/drive.spice", "benches/operating_point.spice")
+DESIGN_FILES = ("build/picoz.spice", "benches/drive.spice", "benches/operating_point.spice")
 
 PINS = ("trim_n4", "trim_n3", "trim_n2", "trim_n1", "trim_n0")
 
@@ -35,7 +35,7 @@ SUPPLIES = (2.97, 3.3, 3.63)
 COMPLIANCES = (1.0, 2.2)
 TEMP_START = -40.0
 TEMP_STOP = 100.0
-TEMP_STEP = 10.0
+TEMP_STEP = 5.0
 
 _PLAIN_PATH = re.compile(r"[^\s;\"']+")
 

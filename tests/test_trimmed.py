@@ -65,7 +65,6 @@ def bench(tmp_path):
         (root / "circuits").mkdir(parents=True)
         (root / "build").mkdir()
         if design:
-            (root / "circuits" / "picoz_array.spice").write_text("* leg array\n")
             (root / "benches").mkdir()
             for name in ("drive.spice", "operating_point.spice"):
                 (root / "benches" / name).write_text((ROOT / "benches" / name).read_text())
@@ -103,10 +102,10 @@ def assert_failed(result):
 
 def test_deck_bench_lines(tmp_path):
     includes = [Path("/a/header.spice"), Path("/a/netlist.spice"),
-                Path("/r/circuits/picoz_array.spice"), Path("/r/build/picoz.spice"),
+                Path("/r/build/picoz.spice"),
                 Path("/r/benches/drive.spice"), Path("/r/benches/operating_point.spice")]
     deck = trimmed.measure_deck(includes, tmp_path / "out.txt").splitlines()
-    assert deck[1:7] == [f'.include "{path}"' for path in includes]
+    assert deck[1:6] == [f'.include "{path}"' for path in includes]
     for line in [
         "vsup vdd 0 3.3",
         ".param code=12 vout=1.6",
@@ -122,7 +121,7 @@ def test_deck_sweeps(tmp_path):
     sweeps = [trimmed.Sweep(2.97, 1.0, tmp_path / "a.txt"), trimmed.Sweep(3.63, 2.2, tmp_path / "b.txt")]
     deck = trimmed.sweep_deck([Path("/h.spice")], 31, sweeps).splitlines()
     assert deck.count("set num_threads=1") == 1
-    assert deck.count("dc temp -40 100 10") == 2
+    assert deck.count("dc temp -40 100 5") == 2
     assert "alter vsup dc = 3.63" in deck
     assert "alter vcomp dc = 2.2" in deck
     assert ".param code=31 vout=1" in deck
@@ -168,7 +167,7 @@ def test_bench_stand_in_code_13(entry, bench):
     result = run_bench(entry, bench(stand_in_body(0.98)))
     assert result.returncode == 0, result.stderr
     assert "trim code 13, pins trim_n4..trim_n0 10010" in result.stdout
-    assert "over 90 points" in result.stdout
+    assert "over 174 points" in result.stdout
 
 
 @needs_ngspice
@@ -195,7 +194,7 @@ def test_bench_failed_operating_point(entry, bench):
 def test_bench_missing_design(entry, bench):
     result = run_bench(entry, bench(stand_in_body(1.0), design=False))
     assert_failed(result)
-    assert "picoz_array.spice" in result.stderr
+    assert "build/picoz.spice is missing" in result.stderr
 
 
 @pytest.mark.parametrize("variable", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
