@@ -1,69 +1,89 @@
 # PICOZ design notes
 
-## Core sizing
+## Core
 
-The core sits where the loop settles, I·R(T) = VGS(I, T). For a flat current, VGS must rise with temperature at the resistor's relative rate, so the ZTC device is biased a little above its ZTC point, at the tracking current I_trk.
+The core sits where the loop settles. The OTA holds the rppd voltage equal to the ZTC gate voltage vn, and the ZTC pair's source goes to vss through a small rhigh resistor, so
 
-The core is sized with the ACM view of the device. With I = I_S·i_f, I_S proportional to μ·W/L, and the pinch-off voltage V_P ≈ (VGS − VT)/n, strong-ish inversion gives I ≈ (μCox/2n)(W/L)(VGS − VT)². At constant current
+    I·R_rppd(T) = VGS(I, T) + I·R_rhigh(T)
+
+For a flat current, vn must rise with temperature at rppd's relative rate, so the ZTC pair is biased a little above its ZTC point, at the tracking current I_trk.
+
+We size the core with the ACM view of the device. With I = I_S·i_f, I_S proportional to μ·W/L, and the pinch-off voltage V_P ≈ (VGS − VT)/n, strong-ish inversion gives I ≈ (μCox/2n)(W/L)(VGS − VT)². At constant current
 
     dVGS/dT = dVT/dT + (VGS − VT)·m / (2T),      μ ∝ T^−m
 
-so the ZTC point is VGS − VT = 2T·|dVT/dT| / m, and every volt of overdrive above it adds m/(2T), about 2.5 mV/K with m near 1.5. The tracking point asks for dVGS/dT = α_R·VGS, where α_R is rppd's relative slope, so it lies
+so the ZTC point is VGS − VT = 2T·|dVT/dT| / m, and every volt of overdrive above it adds m/(2T), about 2.5 mV/K with m near 1.5. Tracking asks for dVGS/dT = α_R·VGS, where α_R is rppd's relative slope, so without rhigh it lies
 
     ΔVGS = 2T·α_R·VGS / m ≈ 600 K · 172 ppm/K · 1.25 V / 1.5 ≈ 86 mV
 
-above VGZ, and I_trk / I_DZ = ((Vov_Z + ΔVGS) / Vov_Z)².
+above VGZ, and I_trk / I_DZ = ((Vov_Z + ΔVGS) / Vov_Z)². rhigh (TC1 −2300 ppm/K) lowers the effective resistance R_rppd − R_rhigh and raises its slope, so the pair must sit further above its ZTC point.
 
-The `ztc` bench measures these on the core's own device and resistor (run: `signoff sim signoff/picoz.toml ztc --corner tt`, W = 1.08 um, L = 10 um). It takes α_R from the resistor itself, as the ratio R(100 C)/R(−40 C) = 1.0244, and finds the current where VGS(100 C)/VGS(−40 C) has the same ratio.
+The `ztc` bench measures these on the core itself, pair and rhigh together at vn, and takes α_R from the resistor as the ratio R(100 C)/R(−40 C). It also prints gm·V/I of the diode at I_trk and the exponent 1/(1 − I/(gm·V)) by which the loop turns a relative change of R into a change of current.
 
-| figure | value |
-|---|---|
-| VGZ | 1.143 V |
-| I_DZ | 1.423 uA |
-| I_trk | 2.021 uA |
-| VGS at I_trk, 27 C | 1.245 V |
+| figure | first cut, one 1.08 um by 10 um device, no rhigh | now, two 1.6 um by 10 um in series, 36 kOhm rhigh |
+|---|---|---|
+| VGZ (vn at the ZTC current) | 1.143 V | 1.244 V |
+| I_DZ | 1.423 uA | 1.274 uA |
+| I_trk | 2.021 uA | 2.015 uA |
+| vn at I_trk, 27 C | 1.245 V | 1.426 V |
+| gm·V/I at I_trk | 3.98 | 3.17 |
+| exponent on R | 1.336 | 1.46 |
 
-The measured offset of VGS above VGZ is 102 mV, against 86 mV from the estimate, and I_trk / I_DZ = 1.42 gives Vov_Z near 0.53 V, so |dVT/dT| is near 1.3 mV/K. A first sweep at W = 1 um gave I_trk = 1.865 uA, and W was scaled from it. The loop current is set by R and centred on the spread (below), so it lands 3.5 % under I_trk at tt. The box temperature coefficient there is 27.6 ppm/C (tempco at tt in `make check`), with its minimum near 30 C.
+Runs: `signoff sim signoff/picoz.toml ztc --corner tt --schematic` at 1add497 (first cut) and at {{ZTC_COMMIT}} (now). The first cut's design notes gave gm·R near 3 and a gain of 1.5 on a resistor change. The run gives gm·V/I = 4.0 and the exponent 1.33, and 1.50 was the ratio of the two paired corners, not a gain.
 
-R is 2460 squares of 1 um rppd (l = 97.2 um, 25 segments), about 640 kOhm.
+The two ZTC devices in series act as one 1.6 um by 20 um gate, with four times the area of a single 0.8 um by 10 um device at the same W/L, which halves its threshold mismatch. rppd is 1 um wide, 25 segments of 111.24 um (725 kOhm), and rhigh is 1 um by 25.6 um, straight (36.2 kOhm, 5 % of rppd).
 
-## Core layout
+## Untrimmed spread
 
-`layout/picoz_layout.py` draws picoz_core with the kit's PCells, at the sizes of `circuits/picoz_core.spice` (`make layout`). One row holds the vn capacitor, the ZTC pair and rhigh, under the rppd serpentine, and a ptap1 ring surrounds the cell. The two ZTC devices share one diffusion through their middle column and conduct in the same direction, and one poly strap joins their gates. rppd is the kit's bent PCell (25 segments of 110.3 um, 0.18 um apart) turned on its side, and it passes drc and lvs as drawn.
+The trim window is ±20 % of 2.00 uA, which holds currents from 1.60 to 2.40 uA, a ratio of exactly 1.5. The rows that use it are trim_untrimmed and trim_untrimmed_mismatch (27 C and 3.3 V at every corner, 50 samples each) and function_corners (each corner at its own temperature and supply, no samples). In the first cut the paired corners alone filled it. The rppd corners move the current by a ratio of 1.307 through the exponent 1.33, and the MOS corners by 1.146 (127 mV of VGS at a fixed current).
+
+An rhigh share in the ZTC source subtracts from rppd. rhigh's corners are wider (1020 to 1700 ohm/sq against 234 to 286), so the difference R_rppd − R_rhigh spreads less at the kit's paired corners. Its steeper slope lifts the tracking point, which moves the two corners' temperature slopes apart, so the share is limited by tempco. W of the pair sets the balance between ss (rising with temperature) and ff (falling), and R sets the centre. We centre between the worst mismatch samples of ss_cold and ff_hot, with ff_hot at its own temperature still above 1.60 uA.
+
+Each attempt, from `signoff sim signoff/picoz.toml trim function tempco --corner C` (schematic) and 50-sample trim runs where given:
+
+| attempt | change | ss_cold / ff_hot at 27 C, 3.3 V | at own temperature and supply | sigma/mean, worst sample | worst tempco | outcome |
+|---|---|---|---|---|---|---|
+| first cut | no rhigh, one 1.08 um by 10 um device, rppd 97.2 um | 2.398 / 1.600 uA (ratio 1.499) | 2.386 / 1.582 uA | 0.44 % at tt, 48 of 150 samples outside, worst 20.92 % | 166 ppm/C, ff_hot | function_corners and trim_untrimmed_mismatch missed |
+| 1 | rhigh 21.5 um (30.5 kOhm, 4 %), pair 2 × 1.56 um by 10 um, rppd 116.8 um | 2.205 / 1.499 uA (1.471) | 2.188 / 1.484 uA | not run | 177 ppm/C, ss_cold | typical 1.813 uA, not centred |
+| 2 | rppd 110.3 um and rhigh 20.3 um, same share, centred | 2.383 / 1.618 uA (1.473) | 2.356 / 1.608 uA | 0.39 % and 0.46 % at ss_cold and ff_hot, worst 19.98 and 19.99 % | 234 ppm/C, ss_cold | centring lifted ss above tracking, tempco missed |
+| 3 | attempt 2 with the OTA pair 40 um by 4 um (4 fingers) against its offset | unchanged | unchanged | not run | unchanged | phase margin 48.7 degrees at ss_cold, dropped |
+| 4 | rhigh 25.6 um (36.2 kOhm, 5 %), pair 2 × 1.6 um by 10 um, rppd 111.24 um | 2.371 / 1.620 uA (1.463) | 2.355 / 1.602 uA | {{MISMATCH_4}} | {{TEMPCO_4}} | kept |
+
+Attempt 4 is the design. On the way to it, W was swept from 1.56 to 1.8 um at two shares, and each step of 0.1 um moves about 45 ppm/C from one corner's tempco to the other's. The study of the core alone with an ideal mirror predicted the same trade within a few ppm/C, but its 'share' was about 5.3 % of rppd, not the 4 % that its label gave.
+
+A group-wise mismatch run at attempt 2 (20 samples at tt, mismatch kept in one group of devices and switched off in the rest with the kit's mm_ok parameter, resistors always on) gave sigma/mean of 0.23 % for the OTA, 0.15 % for the ZTC pair with the resistors, 0.23 % for the core mirror legs and 0.17 % for the output legs, 0.40 % in root sum. Halving the OTA part needs a pair four times larger, which costs 9 degrees of phase margin at ss_cold (attempt 3), and the mirror parts need larger units than the 233 drawn ones. Neither was taken.
+
+The rhigh gain rests on the kit's corner files, which move rhigh and rppd together. Its statistical file draws them apart (sigma 8.3 % and 3.3 %), and with rhigh opposed to rppd the ss_cold current at 27 C reads 2.515 uA, 25.8 % over 2.00 uA (crossing run below). That case is listed and named in the datasheet's limits.
+
+## Start-up
+
+The pull-up is four 0.3 um by 10 um PMOS in series with their gates at vss, since 10 um is the longest gate that the model takes. It carries 0.76 uA at tt (0.69 at ss_cold, 0.81 at ff_hot), against 3.0 uA for the single device of the first cut. The injector is 0.5 um by 1 um. The start-up bench prints the pull-up current (pullup_ua) and the highest output current after the ramp (peak_ua).
+
+The output overshoots during and after the ramp because the OTA slews pg back up at its tail current over about 20 pF of mirror gates and MIM. The peak after the ramp is {{PEAK}} at tt. A weaker injector, a larger sense device and a larger MIM were tried at tt, ss_cold and ff_hot, and none lowered it by more than 10 %. The 0.5 um injector was kept because it lowers the peak at ff_hot from 5.35 to 4.41 uA and costs no row.
+
+In the ramp benches the compliance source rises with the supply over the same ramp, so iout no longer sinks current through the output drain junction while vdd is at 0 V.
+
+## Layout
+
+One script, `layout/picoz_layout.py`, draws both cells with the kit's PCells (`make layout`). It reads device sizes from the netlists, so a retuned core is redrawn from `circuits/picoz_core.spice`.
+
+picoz_array holds the 233 mirror and trim units (3 um by 10 um) in a 27 by 9 grid inside a ring of dummies, with an n-well tie strip under every row. Every leg is placed in point-symmetric pairs and bit 0 takes the centre, so each leg's centroid offset from the array centre prints as 0.000 um. Cascodes, switches and the pc diode are below the grid in the same n-well, the two NMOS sit in a substrate tie ring, and the MIM is centred over the grid.
+
+picoz_core has one row with the vn capacitor, the ZTC pair and rhigh under the rppd serpentine, inside a ptap1 ring. The ZTC devices share one diffusion through their middle column, conduct in the same direction and have one gate strap. rppd is the kit's bent PCell turned on its side.
+
+| cell | size | area | drc, lvs, pex | own rules (`make rules`) |
+|---|---|---|---|---|
+| picoz_core | {{CORE_SIZE}} | {{CORE_AREA}} | pass | worst N+ to tie 11.8 um |
+| picoz_array | 123.64 by 162.05 um | 20036 um2 | pass | worst N+ to tie 3.6 um |
 
 ![picoz_core layout](picoz_core_layout.png)
+![picoz_array layout](picoz_array_layout.png)
 
-The picture is exported by `make layout-png`.
+Extraction moves little. With picoz_array extracted the trim step is 1.7855 % at every corner, pg carries 1.38 pF of wiring (0.91 pF of it to vdd), vbn 229 fF and pc 43 fF. Magic puts the rppd and rhigh bodies on their own nets, with 0.305 pF from the rppd body to vss, while the rppd model keeps its own capacitance.
 
-| port | metal | place |
-|---|---|---|
-| vr | Metal2 | bottom edge, right, inside the tie ring |
-| vn | Metal2 | bottom edge, between the capacitor and the ZTC pair |
-| vss | Metal1 | tie ring |
+## Crossings
 
-From `signoff run signoff/picoz_core.toml`, and `signoff sim signoff/picoz_core.toml tempco --at vdd=3.3` at each corner:
-
-| figure | value |
-|---|---|
-| size | 118.54 by 46.35 um, 5494 um2 |
-| drc, lvs, pex | pass |
-| core_tempco, core extracted | 66.495, 233.97 and 112.56 ppm/C at tt, ss_cold and ff_hot, missed at ss_cold |
-| core_tempco, schematic | the same figures |
-
-## Untrimmed spread (R5)
-
-Measured with the `trim` and `function` benches and with operating points at 27 C and 3.3 V, before the final centring (typical then 1.899 uA):
-
-| case | current against typical |
-|---|---|
-| ss MOS, rppd bcs | +22.9 % |
-| ff MOS, rppd wcs | −18.0 % |
-| ss MOS alone | +6.7 % |
-| ff MOS alone | −6.9 % |
-| rppd bcs alone | +15.1 % |
-| rppd wcs alone | −11.9 % |
-
-The plan assumed the loop multiplies a resistor change by 1.2. It is 1.5 here, because gm·R of the ZTC device is near 3, not 5. The two paired corners span a ratio of 1.50, which is exactly the ±20 % window, so centring alone cannot hold every corner and sample inside it. The typical current is centred at 1.951 uA, where the two corners sit at +20.0 % (ss) and −20.0 % (ff) at 27 C and 3.3 V. The rows that depend on it stay pending until the spread itself is reduced.
+{{CROSSINGS}}
 
 ## Design failures
 
@@ -75,4 +95,11 @@ The plan assumed the loop multiplies a resistor change by 1.2. It is 1.5 here, b
 | The trim bench reported 4.3 to 6.1 uA for codes 0 to 26 | Gmin and source stepping failed on the floating switch and cascode nodes of the off bit legs, and ngspice fell back to a transient operating point that was not settled, then swept on from it | `.option rshunt=1e12` (3.6 pA at 3.6 V) in `benches/operating_point.spice`, which the DC benches include, after which every operating point converges by gmin stepping |
 | The start-up injector read 2.6 pA at tt | That was the shunt current of its node, while the shunt still sat in the options of every bench; the injector itself carries 3.2e-5 nA | The shunt only in the DC benches; the transient benches run without it |
 | The function bench ran its transient twice, and the second measure failed | A `run` in the control section repeats the deck's `.tran` in batch mode | No `run` where the deck holds the analysis |
-| Untrimmed spread ±20.0 % after centring | See the spread above | Open, in `signoff/pending` |
+| The start-up bench's pull-up figure read 'failed' | The same double run: the bench held `.tran` and `run`, and the second parameter measure failed in ngspice | The analysis and its measures moved into the control section |
+| Untrimmed spread ±20.0 % after centring, 48 of 150 samples outside | The paired corners fill the window (first cut, above) | rhigh share and re-centring (attempt 4) |
+| Tempco 234 ppm/C at ss_cold | Re-centring the current at a fixed pair width lifted ss further above its tracking point | W re-balanced with the tempco bench at both corners |
+| The trimmed bench stopped on a transient operating point at tt | At 2.97 V and 2.2 V compliance the DC sweep's step from 70 to 80 C failed to converge, and gmin and source stepping failed from there | 5 C steps in the trimmed sweeps, which converge at every point |
+| NW.e1 at four places in picoz_array | The n-well enclosed its ties by 0.5 um, but inside thick oxide the rule is 0.62 um | The well reaches 0.7 um past the ties |
+| Pin.f_M3 at 22 places in picoz_array, Pin.f_M2 at vr and vn in picoz_core | Pin boxes wider than the wires under them | Pin boxes as wide as the wire, and metal under each pin |
+| TGO.e at one place in picoz_array | Widening the well left the NMOS thick oxide 0.8 um from the well's, under the 0.86 um merge distance | NMOS moved 0.3 um down |
+| core_tempco and array_trim_step judged on the schematic | In kind analog signoff judges a row on the schematic while any listed cell has no layout, and the OTA and start-up are never drawn | Each drawn cell's configuration lists that cell alone and takes the other blocks as plain netlists through `[spice] include` |
