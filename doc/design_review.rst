@@ -111,7 +111,7 @@ The first cut was read as netlists and waveforms and run at tt, ss_cold and ff_h
      - The range gain needs rhigh and rppd to move together. The kit's statistical file draws them apart, and with rhigh opposed to rppd the ratio is about 1.63
      - major
      - None inside the trim window, since the locked corners pair every resistor. The opposed cases are crossing rows, listed in ``signoff/pending`` and named in the datasheet's limits
-     - ``make crossings``: {{R17_RUN}}
+     - ``make crossings``: at effbee6 with rhigh at 1700 ohm/sq against rppd bcs at ss_cold, 2.5095 uA at 27 C (25.5 %), and at 1020 ohm/sq against rppd wcs at ff_hot, 1.5498 uA (22.5 %). Both listed
    * - R18
      - The narrower ZTC device (7.5 um2) raises the core's mismatch, so the chance that all 50 fixed-seed samples stay in the window is about 0.84 at ss_cold and 0.76 at ff_hot
      - major
@@ -120,7 +120,7 @@ The first cut was read as netlists and waveforms and run at tt, ss_cold and ff_h
    * - R19
      - With rhigh the vn impedance rises and the phase margin falls under 55 degrees at tt and ss_cold with the cascodes that the reviewer assumed
      - major
-     - With the drawn cascodes the margin holds, so the 5.4 pF MIM stays. A 8.4 pF MIM was tried: 3 degrees more at ss_cold, and the peak after the ramp rises from 5.6 to 6.1 uA at tt
+     - With the drawn cascodes and the 5.4 pF MIM the margin at ss_cold was 56.9 degrees, extracted, 1.9 over the limit. The MIM is now 75 um square (8.4 pF), which adds 3.2 degrees and costs no row
      - ``loop`` in ``signoff run``: {{R19_RUN}}
 
 Found sound in the same reading: headroom with vr and vn 0.22 V higher at ss_cold, one operating point between 1 pA and 10 uA at every corner, start-up from a 10 us ramp, a left-half-plane zero, rhigh's own mismatch (about 0.1 %) and noise (about 0.3 % of the output noise power), body effect of the source at 50 to 85 mV, and the supply current.

@@ -21,11 +21,11 @@ The nominal code is 12 (trim_n = 10011). The output is Iunit · (56 + code), wit
 
 | cell | file | contents |
 |---|---|---|
-| picoz_core | `circuits/picoz_core.spice` | ZTC NMOS (1.08 um by 10 um), 640 kOhm rppd, MOS capacitor on vn, drawn (`layout/picoz_layout.py`) |
+| picoz_core | `circuits/picoz_core.spice` | ZTC NMOS pair (two 1.6 um by 10 um in series), 36.2 kOhm rhigh in its source, 725 kOhm rppd, MOS capacitor on vn, drawn (`layout/picoz_layout.py`) |
 | picoz_ota | `circuits/picoz_ota.spice` | NMOS pair in weak inversion, PMOS load mirror, tail on vbn (0.15 uA) |
-| picoz_startup | `circuits/picoz_startup.spice` | pull-up, vr sense, injector on pg |
+| picoz_startup | `circuits/picoz_startup.spice` | pull-up (four long PMOS in series, 0.76 uA at tt), vr sense, injector on pg |
 | picoz_array | `circuits/picoz_array.spice` | picoz_mirror and picoz_trim, drawn together as one cell (`layout/picoz_layout.py`) |
-| picoz_mirror | `circuits/picoz_array.spice` | 68-unit cascoded core legs, uncascoded vbn leg, pc generator, 5.4 pF MIM from pg to vdd |
+| picoz_mirror | `circuits/picoz_array.spice` | 68-unit cascoded core legs, uncascoded vbn leg, pc generator, 8.4 pF MIM from pg to vdd |
 | picoz_trim | `circuits/picoz_array.spice` | base leg of 56 units, bit legs of 1 to 16 units, each with switch and cascode |
 | picoz | `xschem/picoz.sch` | the top level, netlisted to `build/picoz.spice` |
 
@@ -58,24 +58,28 @@ The last line of that run is SIGNOFF OPEN, because every failing row stands in `
 
 ## Layout
 
-`picoz_array` is drawn: all 233 mirror and trim units in one common-centroid grid of 27 by 9 places (ten of them dummies) inside a ring of dummies, the cascodes, switches and pc diode below it in the same n-well, the two NMOS bias devices under that, and the compensation MIM over the grid's centre. Its ports are Metal3 pins on the bottom edge, with vdd on the n-well tie ring and vss on the substrate tie ring (Metal1).
+Two cells are drawn by `layout/picoz_layout.py` with the kit's PCells, and OTA and start-up stay schematics with estimated wire loads. picoz_array holds all 233 mirror and trim units in one common-centroid grid of 27 by 9 places (ten of them dummies) inside a ring of dummies, with every leg's centroid at the grid centre (0.000 um off), the cascodes, switches and pc diode below it in the same n-well, the two NMOS bias devices under that, and the compensation MIM over the grid. picoz_core has the vn capacitor, the ZTC pair on one diffusion and rhigh in one row under the rppd serpentine, inside a substrate tie ring.
 
-| port | pin, x from the left edge |
+| cell | size | area | drc, lvs, pex | own rules, worst N+ to tie |
+|---|---|---|---|---|
+| picoz_core | 119.5 by 46.35 um | 5538 um2 | pass | 11.8 um |
+| picoz_array | 123.64 by 162.05 um | 20036 um2 | pass | 3.6 um |
+
+Areas are from `signoff run signoff/picoz_core.toml` and `signoff/picoz_array.toml`, and tie distances from `make rules`, all at effbee6.
+
+| picoz_array port | pin, x from the left edge |
 |---|---|
 | vr, vn | 18.96, 32.66 um |
 | pg, pc, vbn | 35.82, 105.85, 91.82 um |
 | iout | 50.08 um |
 | trim_n4 .. trim_n0 | 51.82 to 83.82 um, 8 um apart |
-| vdd, vss | n-well tie ring, substrate tie ring |
+| vdd, vss | n-well tie ring, substrate tie ring (Metal1) |
+
+picoz_core has vr and vn as Metal2 pins on its bottom edge and vss on its Metal1 tie ring.
+
+![picoz_core layout](doc/picoz_core_layout.png)
 
 ![picoz_array layout](doc/picoz_array_layout.png)
-
-| figure | value |
-|---|---|
-| size | 123.64 um by 162.05 um, 20,036 um2 |
-| leg centroids | at the grid centre, 0.000 um off for every leg |
-| drc, lvs, pex | pass (`signoff run signoff/picoz_array.toml`) |
-| array_trim_step, picoz_array extracted | 1.7855 % at ss_cold, at most 2 %; open, as the other blocks have no layout (`signoff/pending`) |
 
 ## Commands
 
@@ -86,7 +90,7 @@ The last line of that run is SIGNOFF OPEN, because every failing row stands in `
 | `make diagram` | exports the block diagram (needs xvfb-run) |
 | `make layout` | draws picoz_core and picoz_array with the kit's PCells (`layout/picoz_layout.py`) into `build/gds/`, by `PYTHON_EXE` where it names a Python with the klayout module, else by KLayout |
 | `make layout-png` | exports `doc/picoz_core_layout.png` and `doc/picoz_array_layout.png` (`layout/layout_png.py`) |
-| `make trim-samples` | step_max_pct of the trim bench over 50 mismatch samples at tt (recorded: 1.761 to 1.839 %, sigma 0.02 %, all under 2 %) |
+| `make trim-samples` | step_max_pct of the trim bench over 50 mismatch samples at tt (recorded at effbee6 with picoz_array extracted: 1.764 to 1.830 %, all 50 under 2 %) |
 | `make rules` | the project's own layout rules on `build/gds/picoz_core.gds` and `build/gds/picoz_array.gds`: every N+ area outside an n-well within 20 um of a substrate tie (LU.b), and the wide-metal spacings of Metal1 to Metal5 and TopMetal2; fails while a cell is not drawn |
 | `make crossings` | runs the shortest benches once at the crossings that the specification's ranges allow (`benches/crossings.toml`), outside CI, and writes `build/crossings/table.md` |
 

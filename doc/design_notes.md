@@ -23,13 +23,13 @@ The `ztc` bench measures these on the core itself, pair and rhigh together at vn
 | figure | first cut, one 1.08 um by 10 um device, no rhigh | now, two 1.6 um by 10 um in series, 36 kOhm rhigh |
 |---|---|---|
 | VGZ (vn at the ZTC current) | 1.143 V | 1.244 V |
-| I_DZ | 1.423 uA | 1.274 uA |
-| I_trk | 2.021 uA | 2.015 uA |
+| I_DZ | 1.423 uA | 1.275 uA |
+| I_trk | 2.021 uA | 2.016 uA |
 | vn at I_trk, 27 C | 1.245 V | 1.426 V |
-| gm·V/I at I_trk | 3.98 | 3.17 |
+| gm·V/I at I_trk | 3.98 | 3.16 |
 | exponent on R | 1.336 | 1.46 |
 
-Runs: `signoff sim signoff/picoz.toml ztc --corner tt --schematic` at 1add497 (first cut) and at {{ZTC_COMMIT}} (now). The first cut's design notes gave gm·R near 3 and a gain of 1.5 on a resistor change. The run gives gm·V/I = 4.0 and the exponent 1.33, and 1.50 was the ratio of the two paired corners, not a gain.
+Runs: `signoff sim signoff/picoz.toml ztc --corner tt --schematic` at 1add497 (first cut) and at effbee6 (now). The first cut's design notes gave gm·R near 3 and a gain of 1.5 on a resistor change. The run gives gm·V/I = 4.0 and the exponent 1.33, and 1.50 was the ratio of the two paired corners, not a gain.
 
 The two ZTC devices in series act as one 1.6 um by 20 um gate, with four times the area of a single 0.8 um by 10 um device at the same W/L, which halves its threshold mismatch. rppd is 1 um wide, 25 segments of 111.24 um (725 kOhm), and rhigh is 1 um by 25.6 um, straight (36.2 kOhm, 5 % of rppd).
 
@@ -73,7 +73,7 @@ picoz_core has one row with the vn capacitor, the ZTC pair and rhigh under the r
 
 | cell | size | area | drc, lvs, pex | own rules (`make rules`) |
 |---|---|---|---|---|
-| picoz_core | {{CORE_SIZE}} | {{CORE_AREA}} | pass | worst N+ to tie 11.8 um |
+| picoz_core | 119.5 by 46.35 um | 5538 um2 | pass | worst N+ to tie 11.8 um |
 | picoz_array | 123.64 by 162.05 um | 20036 um2 | pass | worst N+ to tie 3.6 um |
 
 ![picoz_core layout](picoz_core_layout.png)
@@ -83,7 +83,24 @@ Extraction moves little. With picoz_array extracted the trim step is 1.7855 % at
 
 ## Crossings
 
-{{CROSSINGS}}
+`make crossings` runs the shortest benches once at the corners that the specification's ranges allow beyond the three locked ones (`benches/crossings.toml`), with picoz_core and picoz_array extracted. Run on 2026-12-25 at effbee6, in 5.3 minutes on 2 cores. The trim figure is the untrimmed current at 27 C and 3.3 V.
+
+| case | process, resistors, temperature, supply | function | trim at 27 C | phase margin | settle | supply current |
+|---|---|---|---|---|---|---|
+| ss_cold_high_supply | ss, bcs, −40 C, 3.63 V | 2.3545 uA | 2.3708 uA | 60.1 deg | 5.1 us | 9.70 uA |
+| ff_hot_low_supply | ff, wcs, 100 C, 2.97 V | 1.6020 uA | 1.6202 uA | 77.8 deg | 4.6 us | 6.37 uA |
+| ff_cold | ff, wcs, −40 C, 3.63 V | 1.6446 uA | 1.6202 uA | 63.5 deg | 7.1 us | 7.28 uA |
+| ss_hot | ss, bcs, 100 C, 2.97 V | **2.4106 uA** | 2.3708 uA | 75.0 deg | 1.4 us | 9.25 uA |
+| ss_high_resistance | ss, wcs, 27 C, 3.3 V | 1.8612 uA | 1.8617 uA | 69.2 deg | 7.7 us | 7.50 uA |
+| ff_low_resistance | ff, bcs, 27 C, 3.3 V | 2.0647 uA | 2.0653 uA | 71.5 deg | 4.3 us | 8.36 uA |
+| ss_cold_high_resistance | ss, wcs, −40 C, 2.97 V | 1.8779 uA | 1.8617 uA | 60.2 deg | 8.3 us | 7.55 uA |
+| ff_hot_low_resistance | ff, bcs, 100 C, 3.63 V | 2.0821 uA | 2.0653 uA | 77.3 deg | 0.3 us | 8.42 uA |
+| ss_cold_rhigh_opposed | ss, rppd bcs, rhigh 1700 ohm/sq, −40 C, 2.97 V | **2.5111 uA** | **2.5095 uA** (25.5 %) | 59.8 deg | 5.7 us | 9.86 uA |
+| ff_hot_rhigh_opposed | ff, rppd wcs, rhigh 1020 ohm/sq, 100 C, 3.63 V | **1.5409 uA** | **1.5498 uA** (22.5 %) | 77.9 deg | 5.5 us | 6.44 uA |
+
+A 1 ms supply ramp starts the macro at ss_cold and ff_hot, settled by the end of the ramp (2.3545 and 1.6020 uA). trim_n4 at 0.5 or 0.75 of vdd switches its leg fully on (1.9786 uA at ff_hot against 1.602 at the nominal code, 2.4146 uA at tt), so the switch threshold lies above 0.75 of vdd. That is outside the pin levels of the port table (a high at least vdd − 0.3 V), and it is why a pin must never be left open or driven from a lower domain.
+
+Three cases miss a row's limit, in bold. ss_hot reads 2.4106 uA against the 2.40 uA of function_corners. Between ss_hot and ff_hot the current spans a ratio of 1.505, more than the 1.5 of the window, so no centring holds both, and every variant of the core study missed this pair. The two rhigh-opposed cases miss by 5 and 2.5 % (R17 in `doc/design_review.rst`). All three are listed in `signoff/pending`. Start-up and loop hold at every crossing.
 
 ## Design failures
 
@@ -102,4 +119,5 @@ Extraction moves little. With picoz_array extracted the trim step is 1.7855 % at
 | NW.e1 at four places in picoz_array | The n-well enclosed its ties by 0.5 um, but inside thick oxide the rule is 0.62 um | The well reaches 0.7 um past the ties |
 | Pin.f_M3 at 22 places in picoz_array, Pin.f_M2 at vr and vn in picoz_core | Pin boxes wider than the wires under them | Pin boxes as wide as the wire, and metal under each pin |
 | TGO.e at one place in picoz_array | Widening the well left the NMOS thick oxide 0.8 um from the well's, under the 0.86 um merge distance | NMOS moved 0.3 um down |
+| Phase margin 56.9 degrees at ss_cold, extracted, with the rhigh core | The rhigh share raised the vn impedance and the unity-gain frequency, as the core change's review found | MIM from 5.4 to 8.4 pF (75 um square), 60.1 degrees |
 | core_tempco and array_trim_step judged on the schematic | In kind analog signoff judges a row on the schematic while any listed cell has no layout, and the OTA and start-up are never drawn | Each drawn cell's configuration lists that cell alone and takes the other blocks as plain netlists through `[spice] include` |
