@@ -61,7 +61,7 @@ The plan was read against the specification and the kit's model files before any
 First cut
 ---------
 
-The first cut was read as netlists and waveforms and run at tt, ss_cold and ff_hot, at the crossings and at the usual passive pairing. Its core change (an rhigh share in the ZTC source) was then read by one reviewer who had only the specification and the changed part of the plan, and who worked it with the kit's models and decks of its own. Findings R15 to R19 are that reading. Runs named ``signoff run`` below are the CI run of this commit ({{CI_RUN}}), with picoz_core and picoz_array extracted.
+The first cut was read as netlists and waveforms and run at tt, ss_cold and ff_hot, at the crossings and at the usual passive pairing. Its core change (an rhigh share in the ZTC source) was then read by one reviewer who had only the specification and the changed part of the plan, and who worked it with the kit's models and decks of its own. Findings R15 to R19 are that reading. Runs named ``signoff run`` below are the CI run of e1b887f, with picoz_core and picoz_array extracted.
 
 .. list-table::
    :header-rows: 1
@@ -76,17 +76,17 @@ The first cut was read as netlists and waveforms and run at tt, ss_cold and ff_h
      - The paired corners span a current ratio of 1.499 at 27 C, the whole ±20 % window, so 48 of 150 mismatch samples fall outside and ff_hot reads 1.582 uA
      - major
      - A 5 % rhigh share in the ZTC source, the pair re-balanced between the ss and ff slopes, the centre set between the worst samples. Four attempts are recorded in ``doc/design_notes.md``
-     - {{R10_RUN}}
+     - ``trim`` and ``function`` in ``signoff run``: untrimmed 18.54 % at ss_cold and 18.99 % at ff_hot, worst of 150 samples 19.72 %, none outside. function_corners 1.602 to 2.3545 uA. Both rows met. The crossing ss at 100 C reads 2.4106 uA and is listed
    * - R11
      - The start-up pull-up carries 3.0 uA at tt, a third of the supply current
      - minor
      - Four 0.3 um by 10 um PMOS in series
-     - ``startup`` prints pullup_ua: {{R11_RUN}}
+     - ``startup`` prints pullup_ua: 0.76, 0.69 and 0.81 uA at tt, ss_cold and ff_hot. Settle 6.0, 5.8 and 4.9 us
    * - R12
      - The output peaks at 4.65 uA after the ramp at tt
      - minor
      - ``startup`` prints peak_ua. The injector is 0.5 um by 1 um, which lowers the peak at ff_hot. A weaker injector, a larger sense device and a larger MIM were tried and none lowered the peak at tt by more than 10 %, because the OTA's slew on pg sets it
-     - ``startup``: {{R12_RUN}}
+     - ``startup``: peak_ua 3.45, 4.96 and 2.03 uA at tt, ss_cold and ff_hot
    * - R13
      - The compliance node sits at 1.6 V while vdd is at 0 V, so iout sinks 80 uA through the output drain junction at the start of every ramp
      - minor
@@ -101,26 +101,26 @@ The first cut was read as netlists and waveforms and run at tt, ss_cold and ff_h
      - rhigh was given as a share, not as w, l, b and ohms. The plan's 4.5 um of rhigh is 6.8 kOhm, 0.9 % of rppd, and at 25 kOhm with W 0.72 um the ss tempco is 281 ppm/C
      - major
      - rhigh is stated in the netlist and its comment (1 um by 25.6 um, straight, 36.2 kOhm), and W is chosen from the tempco bench in 5 C steps at both paired corners
-     - ``tempco`` in ``signoff run``: {{R15_RUN}}
+     - ``tempco`` in ``signoff run``: 33, 170 and 186 ppm/C at tt, ss_cold and ff_hot, met
    * - R16
      - The study's three-temperature box reads up to 12 ppm/C under the 29-point row, and W moves the tempco about 12 ppm/C per 10 nm
      - minor
      - Tempco is quoted only from the 29-point bench, on the extracted core
-     - ``core_tempco`` in ``signoff run signoff/picoz_core.toml``: {{R16_RUN}}
+     - ``core_tempco`` in ``signoff run signoff/picoz_core.toml``: met at every corner, drc, lvs and pex pass
    * - R17
      - The range gain needs rhigh and rppd to move together. The kit's statistical file draws them apart, and with rhigh opposed to rppd the ratio is about 1.63
      - major
-     - None inside the trim window, since the locked corners pair every resistor. The opposed cases are crossing rows, listed in ``signoff/pending`` and named in the datasheet's limits
+     - None inside the trim window, since the locked corners pair every resistor. The opposed cases are crossing runs, listed in ``signoff/pending``
      - ``make crossings``: at effbee6 with rhigh at 1700 ohm/sq against rppd bcs at ss_cold, 2.5095 uA at 27 C (25.5 %), and at 1020 ohm/sq against rppd wcs at ff_hot, 1.5498 uA (22.5 %). Both listed
    * - R18
      - The narrower ZTC device (7.5 um2) raises the core's mismatch, so the chance that all 50 fixed-seed samples stay in the window is about 0.84 at ss_cold and 0.76 at ff_hot
      - major
      - Two devices in series, four times the gate area at the same W/L
-     - ``trim`` with 50 samples at every corner in ``signoff run``: {{R18_RUN}}
+     - ``trim`` with 50 samples at every corner in ``signoff run``: sigma/mean 0.42 % at tt, 0.38 % at ss_cold, 0.46 % at ff_hot. Worst sample 19.72 %, met
    * - R19
      - With rhigh the vn impedance rises and the phase margin falls under 55 degrees at tt and ss_cold with the cascodes that the reviewer assumed
      - major
      - With the drawn cascodes and the 5.4 pF MIM the margin at ss_cold was 56.9 degrees, extracted, 1.9 over the limit. The MIM is now 75 um square (8.4 pF), which adds 3.2 degrees and costs no row
-     - ``loop`` in ``signoff run``: {{R19_RUN}}
+     - ``loop`` in ``signoff run``: 60.1, 70.3 and 77.8 degrees at ss_cold, tt and ff_hot, met
 
 Found sound in the same reading: headroom with vr and vn 0.22 V higher at ss_cold, one operating point between 1 pA and 10 uA at every corner, start-up from a 10 us ramp, a left-half-plane zero, rhigh's own mismatch (about 0.1 %) and noise (about 0.3 % of the output noise power), body effect of the source at 50 to 85 mV, and the supply current.

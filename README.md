@@ -33,28 +33,30 @@ Every ratio-setting unit is one 3 um by 10 um sg13_hv_pmos instance, so each dra
 
 ## Results
 
-From `signoff run signoff/picoz.toml` (its `spec/table.md`) in the CI run of this commit's `make check`, on the schematic with estimated wire loads. That configuration uses no drawn cell yet, so no row is extracted, and the model does not exist yet.
+From `signoff run signoff/picoz.toml` (its `spec/table.md`) in the CI run of e1b887f on a clean clone; later commits change only documents. picoz_core and picoz_array are simulated as extracted from their layouts, and the OTA and start-up as schematics with estimated wire loads (signoff's table calls every row "met on the schematic" because those two blocks are not drawn). The model does not exist yet.
 
 | row | figure | limit | status | view |
 |---|---|---|---|---|
-| function_typical | 1.952 uA at tt | 1.90 to 2.10 uA | met | schematic |
-| function_corners | 1.582 uA at ff_hot (2.386 at ss_cold) | 1.60 to 2.40 uA | missed, pending | schematic |
-| trimmed_accuracy | 1.80 % at ss_cold | at most 5 % | met | schematic (row is extracted, pending) |
-| tempco | 166 ppm/C at ff_hot (27.6 at tt) | at most 200 ppm/C | met | schematic (row is extracted, pending) |
-| trim_reach_low | 21.84 % | at least 20 % | met | schematic |
-| trim_reach_high | 21.43 % | at least 20 % | met | schematic |
-| trim_step | 1.786 % | at most 2 % | met | schematic |
-| trim_untrimmed | 19.99 % at ff_hot | at most 20 % | met | schematic |
-| trim_untrimmed_mismatch | 20.92 % at ss_cold, 48 of 150 samples over | at most 20 % | missed, pending | schematic |
-| mismatch_sigma | 0.44 % | at most 1.5 % | met | schematic |
-| loop_phase_margin | 61.4 deg at ss_cold (71.3 at tt) | at least 55 deg | met | schematic |
-| startup | 12.3 us at ff_hot (7.3 at tt) | at most 50 us | met | schematic |
-| supply_current | 10.1 uA at tt | at most 16 uA | met | schematic |
+| function_typical | 1.955 uA at tt | 1.90 to 2.10 uA | met | core and array extracted |
+| function_corners | 1.602 uA at ff_hot (2.355 at ss_cold) | 1.60 to 2.40 uA | met | core and array extracted |
+| trimmed_accuracy | 1.61 % at ff_hot | at most 5 % | met | core and array extracted |
+| tempco | 186 ppm/C at ff_hot (170 at ss_cold, 33 at tt) | at most 200 ppm/C | met | core and array extracted |
+| trim_reach_low | 21.84 % | at least 20 % | met | core and array extracted |
+| trim_reach_high | 21.43 % | at least 20 % | met | core and array extracted |
+| trim_step | 1.786 % | at most 2 % | met | core and array extracted |
+| trim_untrimmed | 18.99 % at ff_hot | at most 20 % | met | core and array extracted |
+| trim_untrimmed_mismatch | 19.72 % at ss_cold sample 39, none of 150 outside | at most 20 % | met | core and array extracted |
+| mismatch_sigma | 0.42 % | at most 1.5 % | met | core and array extracted |
+| loop_phase_margin | 60.1 deg at ss_cold (70.3 at tt) | at least 55 deg | met | core and array extracted |
+| startup | 6.0 us at tt (peak 3.45 uA after the ramp) | at most 50 us | met | core and array extracted |
+| supply_current | 7.90 uA at tt, code 31 | at most 16 uA | met | core and array extracted |
 | model_agreement | not measured | at most 1 % | pending, no model yet | model |
-| tempco_typical (stretch) | 27.6 ppm/C | at most 100 ppm/C | met | schematic |
-| tempco_mismatch (stretch) | 1.00 of 50 samples below 150 ppm/C | at least 0.9 | met | schematic |
+| tempco_typical (stretch) | 33.0 ppm/C | at most 100 ppm/C | met | core and array extracted |
+| tempco_mismatch (stretch) | 1.00 of 50 samples below 150 ppm/C | at least 0.9 | met | core and array extracted |
 
-The last line of that run is SIGNOFF OPEN, because every failing row stands in `signoff/pending`, with the parts of the specification not built yet.
+The last line of that run is SIGNOFF OPEN, because model_agreement stands in `signoff/pending` with the parts of the specification not built yet. `signoff/picoz_core.toml` (core_tempco) and `signoff/picoz_array.toml` (array_trim_step) end SIGNOFF PASS, with drc, lvs and pex passing and their rows met on the extracted cell. The planted faults are caught: the OTA inputs swapped (`tests/faults/ota_inputs_swapped.patch`) fails function_typical, and the centre unit of the array strapped to bit 1 (`tests/faults/centre_unit_strapped.patch`) fails lvs.
+
+The margins are thin where the window is tight: trim_untrimmed_mismatch keeps 0.28 % and function_corners 0.1 % at ff_hot. Two crossings miss (`make crossings`, listed in `signoff/pending`): ss at 100 C reads 2.41 uA, and rhigh drawn opposite to rppd puts the untrimmed current 22.5 to 25.5 % off. The design notes have the details.
 
 ## Layout
 
@@ -86,7 +88,7 @@ picoz_core has vr and vn as Metal2 pins on its bottom edge and vss on its Metal1
 | command | what it does |
 |---|---|
 | `make` | builds every view (the generated array file, the top-level netlist, that netlist opened at pg for the loop and start-up benches, and the drawn cells) and prints the typical results of every bench |
-| `make check` | pytest, then `signoff run` on each configuration in `signoff/`; this is what CI runs |
+| `make check` | pytest, the own layout rules, then `signoff run` on each configuration in `signoff/`; this is what CI runs |
 | `make diagram` | exports the block diagram (needs xvfb-run) |
 | `make layout` | draws picoz_core and picoz_array with the kit's PCells (`layout/picoz_layout.py`) into `build/gds/`, by `PYTHON_EXE` where it names a Python with the klayout module, else by KLayout |
 | `make layout-png` | exports `doc/picoz_core_layout.png` and `doc/picoz_array_layout.png` (`layout/layout_png.py`) |
@@ -94,6 +96,6 @@ picoz_core has vr and vn as Metal2 pins on its bottom edge and vss on its Metal1
 | `make rules` | the project's own layout rules on `build/gds/picoz_core.gds` and `build/gds/picoz_array.gds`: every N+ area outside an n-well within 20 um of a substrate tie (LU.b), and the wide-metal spacings of Metal1 to Metal5 and TopMetal2; fails while a cell is not drawn |
 | `make crossings` | runs the shortest benches once at the crossings that the specification's ranges allow (`benches/crossings.toml`), outside CI, and writes `build/crossings/table.md` |
 
-The checks need `signoff`, the project's sign-off tool, with ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, pytest, klayout) in a venv and runs `make check`. On the 8-core machine, the CI run of this first cut on a clean clone took 3.4 minutes, 189 s of it in `make check`.
+The checks need `signoff`, the project's sign-off tool, with ngspice, xschem, KLayout, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, pytest, klayout) in a venv and runs `make check`. On the 8-core machine, the CI run of e1b887f on a clean clone took 8.2 minutes, 478 s of it in `make check`.
 
 While designing, one bench at one corner is `signoff sim signoff/picoz.toml BENCH --corner tt`.

@@ -39,7 +39,7 @@ The trim window is ±20 % of 2.00 uA, which holds currents from 1.60 to 2.40 uA,
 
 An rhigh share in the ZTC source subtracts from rppd. rhigh's corners are wider (1020 to 1700 ohm/sq against 234 to 286), so the difference R_rppd − R_rhigh spreads less at the kit's paired corners. Its steeper slope lifts the tracking point, which moves the two corners' temperature slopes apart, so the share is limited by tempco. W of the pair sets the balance between ss (rising with temperature) and ff (falling), and R sets the centre. We centre between the worst mismatch samples of ss_cold and ff_hot, with ff_hot at its own temperature still above 1.60 uA.
 
-Each attempt, from `signoff sim signoff/picoz.toml trim function tempco --corner C` (schematic) and 50-sample trim runs where given:
+Each attempt, from `signoff sim signoff/picoz.toml trim function tempco --corner C` on the schematic and 50-sample trim runs where given. Attempt 4's mismatch and tempco figures are from the CI run of e1b887f, with picoz_core and picoz_array extracted:
 
 | attempt | change | ss_cold / ff_hot at 27 C, 3.3 V | at own temperature and supply | sigma/mean, worst sample | worst tempco | outcome |
 |---|---|---|---|---|---|---|
@@ -47,19 +47,19 @@ Each attempt, from `signoff sim signoff/picoz.toml trim function tempco --corner
 | 1 | rhigh 21.5 um (30.5 kOhm, 4 %), pair 2 × 1.56 um by 10 um, rppd 116.8 um | 2.205 / 1.499 uA (1.471) | 2.188 / 1.484 uA | not run | 177 ppm/C, ss_cold | typical 1.813 uA, not centred |
 | 2 | rppd 110.3 um and rhigh 20.3 um, same share, centred | 2.383 / 1.618 uA (1.473) | 2.356 / 1.608 uA | 0.39 % and 0.46 % at ss_cold and ff_hot, worst 19.98 and 19.99 % | 234 ppm/C, ss_cold | centring lifted ss above tracking, tempco missed |
 | 3 | attempt 2 with the OTA pair 40 um by 4 um (4 fingers) against its offset | unchanged | unchanged | not run | unchanged | phase margin 48.7 degrees at ss_cold, dropped |
-| 4 | rhigh 25.6 um (36.2 kOhm, 5 %), pair 2 × 1.6 um by 10 um, rppd 111.24 um | 2.371 / 1.620 uA (1.463) | 2.355 / 1.602 uA | {{MISMATCH_4}} | {{TEMPCO_4}} | kept |
+| 4 | rhigh 25.6 um (36.2 kOhm, 5 %), pair 2 × 1.6 um by 10 um, rppd 111.24 um | 2.371 / 1.620 uA (1.463) | 2.355 / 1.602 uA | 0.38 % and 0.46 % at ss_cold and ff_hot (0.42 % at tt), worst 19.72 and 19.72 %, none of 150 outside | 186 ppm/C, ff_hot (170 at ss_cold) | kept |
 
 Attempt 4 is the design. On the way to it, W was swept from 1.56 to 1.8 um at two shares, and each step of 0.1 um moves about 45 ppm/C from one corner's tempco to the other's. The study of the core alone with an ideal mirror predicted the same trade within a few ppm/C, but its 'share' was about 5.3 % of rppd, not the 4 % that its label gave.
 
 A group-wise mismatch run at attempt 2 (20 samples at tt, mismatch kept in one group of devices and switched off in the rest with the kit's mm_ok parameter, resistors always on) gave sigma/mean of 0.23 % for the OTA, 0.15 % for the ZTC pair with the resistors, 0.23 % for the core mirror legs and 0.17 % for the output legs, 0.40 % in root sum. Halving the OTA part needs a pair four times larger, which costs 9 degrees of phase margin at ss_cold (attempt 3), and the mirror parts need larger units than the 233 drawn ones. Neither was taken.
 
-The rhigh gain rests on the kit's corner files, which move rhigh and rppd together. Its statistical file draws them apart (sigma 8.3 % and 3.3 %), and with rhigh opposed to rppd the ss_cold current at 27 C reads 2.515 uA, 25.8 % over 2.00 uA (crossing run below). That case is listed and named in the datasheet's limits.
+The rhigh gain rests on the kit's corner files, which move rhigh and rppd together. Its statistical file draws them apart (sigma 8.3 % and 3.3 %), and with rhigh opposed to rppd the ss_cold current at 27 C reads 2.5095 uA, 25.5 % over 2.00 uA (crossings below). That case is listed in `signoff/pending`.
 
 ## Start-up
 
 The pull-up is four 0.3 um by 10 um PMOS in series with their gates at vss, since 10 um is the longest gate that the model takes. It carries 0.76 uA at tt (0.69 at ss_cold, 0.81 at ff_hot), against 3.0 uA for the single device of the first cut. The injector is 0.5 um by 1 um. The start-up bench prints the pull-up current (pullup_ua) and the highest output current after the ramp (peak_ua).
 
-The output overshoots during and after the ramp because the OTA slews pg back up at its tail current over about 20 pF of mirror gates and MIM. The peak after the ramp is {{PEAK}} at tt. A weaker injector, a larger sense device and a larger MIM were tried at tt, ss_cold and ff_hot, and none lowered it by more than 10 %. The 0.5 um injector was kept because it lowers the peak at ff_hot from 5.35 to 4.41 uA and costs no row.
+The output overshoots during and after the ramp because the OTA slews pg back up at its tail current over about 25 pF of mirror gates and MIM. The peak after the ramp is 3.45 uA at tt, 4.96 uA at ss_cold and 2.03 uA at ff_hot (CI run of e1b887f). A weaker injector, a larger sense device and a larger MIM were tried at tt, ss_cold and ff_hot, and none lowered it by more than 10 %. The 0.5 um injector was kept because it lowers the peak at ff_hot from 5.35 to 4.41 uA and costs no row.
 
 In the ramp benches the compliance source rises with the supply over the same ramp, so iout no longer sinks current through the output drain junction while vdd is at 0 V.
 
