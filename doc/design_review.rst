@@ -26,7 +26,7 @@ The plan was read against the specification and the kit's model files before any
      - Trim pins driven from 1.2 V logic, left open or at mid-rail leave their legs on
      - minor
      - The port table states the levels and that pins are never left open. Benches drive highs from vdd. No pulls
-     - ``trim`` at every corner with highs at vdd: reach and step met (``make check``). The crossing run with one pin at 0.5 and 0.75 of vdd has not run yet (listed in ``signoff/pending``)
+     - ``trim`` at every corner with highs at vdd: reach and step met (``make check``). ``make crossings`` at effbee6: trim_n4 at 0.5 or 0.75 of vdd turns its leg fully on at tt and ff_hot, as the pin levels state
    * - R4
      - Without a vss port the base leg's held-on switches add a drop to the base units alone
      - minor
@@ -41,12 +41,12 @@ The plan was read against the specification and the kit's model files before any
      - A cascoded vbn leg keeps pc high at zero current, so pulling pg down opens no path and zero current is a DC solution
      - major
      - The vbn leg is an uncascoded PMOS on pg. The start-up pull-up keeps its gate at vss
-     - ``function`` starts every node from 0 V on a 10 us ramp: 1.952 uA at tt. ``zero_state`` (``signoff sim signoff/picoz.toml zero_state --corner C``, an operating point with pc and pg at vdd, vbn, vr and vn at 0 V as the guess): 1.952, 2.386 and 1.583 uA at tt, ss_cold and ff_hot, with no transient fallback. The 1 ms ramp has not run yet
+     - ``function`` starts every node from 0 V on a 10 us ramp: 1.952 uA at tt. ``zero_state`` (``signoff sim signoff/picoz.toml zero_state --corner C``, an operating point with pc and pg at vdd, vbn, vr and vn at 0 V as the guess): 1.952, 2.386 and 1.583 uA at tt, ss_cold and ff_hot, with no transient fallback. ``make crossings`` at effbee6: a 1 ms ramp starts the macro at ss_cold and ff_hot, settled by the ramp's end
    * - R7
      - A start-up that lets go at 10 % of the current needs 90 to 130 us, and a vn sense cannot release late enough at every temperature
      - major
      - Sense vr = I·R with an NMOS, release at 50 to 70 %, unity-gain frequency 200 to 300 kHz
-     - ``startup`` in ``make check``: settle 7.3 us at tt, 4.1 to 12.3 us over the corners, injector 3.2e-5 nA at tt at 150 us (``make results``). ``loop``: 205, 361 and 112 kHz at tt, ss_cold and ff_hot. The sense device is 2 um long, not 10 um, because its gate capacitance on vr cost the loop its phase margin (``doc/design_notes.md``). The crossings ff at -40 C and ss at 100 C have not run yet
+     - ``startup`` in ``make check``: settle 7.3 us at tt, 4.1 to 12.3 us over the corners, injector 3.2e-5 nA at tt at 150 us (``make results``). ``loop``: 205, 361 and 112 kHz at tt, ss_cold and ff_hot. The sense device is 2 um long, not 10 um, because its gate capacitance on vr cost the loop its phase margin (``doc/design_notes.md``). ``make crossings`` at effbee6: ff at -40 C settles in 7.1 us and ss at 100 C in 1.4 us, injector under 2 nA in both
    * - R8
      - The mismatch budget divided the OTA offset by 1.2 V, left out the loop gain on resistor errors and assumed small unit sigma
      - minor
