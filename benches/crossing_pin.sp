@@ -4,7 +4,6 @@ PICOZ crossing pin: output and supply current with trim_n4 at a fraction of vdd
 .include benches/drive.spice
 .param vout=1.6
 .param code=12
-.param ramp=10u
 .param fraction=0.5
 vsup vdd 0 pwl(0 0 {ramp} {vdd})
 

@@ -4,6 +4,7 @@ PICOZ crossing ramp: start-up and output current after a 1 ms supply ramp
 .include benches/drive.spice
 .param vout=1.6
 .param code=12
+* This definition follows the drive's default of 10 us, and ngspice takes the later one.
 .param ramp=1m
 vsup vdd 0 pwl(0 0 {ramp} {vdd})
 
