@@ -4,17 +4,23 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 CONFIG := signoff/picoz.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ztc function tempco trim trimmed loop startup supply zero_state
+BENCHES := ztc function tempco trim trimmed model loop startup supply zero_state
 GENERATED := circuits/picoz_array.spice
 # KLayout's Python where it is installed, else KLayout itself
 LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
 LAYOUTS := build/gds/picoz_core.gds build/gds/picoz_array.gds
+MODEL := build/picoz.osdi
 
-.PHONY: all views results check test signoff diagram trim-samples layout layout-png rules crossings clean
+.PHONY: all views results check test signoff diagram trim-samples layout layout-png rules crossings record-trimmed clean
 
 all: views results
 
-views: $(GENERATED) build/picoz.spice build/picoz_open.spice $(LAYOUTS)
+views: $(GENERATED) build/picoz.spice build/picoz_open.spice $(LAYOUTS) $(MODEL)
+
+# Verilog-A model, compiled for ngspice
+$(MODEL): model/picoz.va
+	@mkdir -p build
+	openvaf $< -o $@
 
 $(GENERATED): circuits/generate_units.py
 	$(PYTHON) circuits/generate_units.py
@@ -72,6 +78,10 @@ rules:
 # crossing corners and bench variants, outside CI (build/crossings/table.md)
 crossings: views
 	$(PYTHON) benches/crossings.py
+
+# trimmed accuracy of 200 mismatch samples at each corner, through the model (doc/records/trimmed_model.md)
+record-trimmed: views
+	$(PYTHON) benches/record_trimmed.py
 
 clean:
 	rm -rf build

@@ -31,6 +31,33 @@ def stage(tmp_path):
     return copy
 
 
+PORTS = "iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss"
+
+
+def stand_in_tree(tmp_path: Path, body: str, design: bool = True, header: str = ".temp 80") -> dict:
+    """Design tree with a behavioural picoz, a header and a leaf netlist; returns a bench's environment."""
+    root = tmp_path / "root"
+    (root / "circuits").mkdir(parents=True)
+    (root / "build").mkdir()
+    if design:
+        (root / "benches").mkdir()
+        for name in ("drive.spice", "operating_point.spice"):
+            shutil.copyfile(REPO_ROOT / "benches" / name, root / "benches" / name)
+        (root / "build" / "picoz.spice").write_text(f".subckt picoz {PORTS}\n{body}\n.ends\n")
+    header_path = tmp_path / "header.spice"
+    header_path.write_text(f"{header}\n.option seed=1\n.param vdd=3.3\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* leaf cells\n")
+    work = tmp_path / "work"
+    work.mkdir()
+    return {
+        "SIGNOFF_DIR": work,
+        "SIGNOFF_HEADER": str(header_path),
+        "SIGNOFF_NETLIST": str(netlist),
+        "PICOZ_ROOT": str(root),
+    }
+
+
 @pytest.fixture
 def entry():
     """Run python3 -m picoz.MODULE from the repository root."""

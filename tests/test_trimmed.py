@@ -5,12 +5,11 @@ import pytest
 
 from picoz import trimmed
 from picoz.spice import failure_lines
+from conftest import PORTS, stand_in_tree
 
 ROOT = Path(__file__).resolve().parents[1]
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
-
-PORTS = "iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss"
 
 # Stand-in macro: ideal trimmed output with temperature, supply and output
 # conductance terms, so the figure can be checked against a closed form.
@@ -61,28 +60,7 @@ def bench(tmp_path):
     """Stand-in design tree, header and leaf netlist; returns the environment."""
 
     def make(body: str, design: bool = True) -> dict:
-        root = tmp_path / "root"
-        (root / "circuits").mkdir(parents=True)
-        (root / "build").mkdir()
-        if design:
-            (root / "benches").mkdir()
-            for name in ("drive.spice", "operating_point.spice"):
-                (root / "benches" / name).write_text((ROOT / "benches" / name).read_text())
-            (root / "build" / "picoz.spice").write_text(
-                f".subckt picoz {PORTS}\n{body}\n.ends\n"
-            )
-        header = tmp_path / "header.spice"
-        header.write_text(".temp 80\n.option seed=1\n.param vdd=3.3\n")
-        netlist = tmp_path / "netlist.spice"
-        netlist.write_text("* leaf cells\n")
-        work = tmp_path / "work"
-        work.mkdir()
-        return {
-            "SIGNOFF_DIR": work,
-            "SIGNOFF_HEADER": str(header),
-            "SIGNOFF_NETLIST": str(netlist),
-            "PICOZ_ROOT": str(root),
-        }
+        return stand_in_tree(tmp_path, body, design)
 
     return make
 

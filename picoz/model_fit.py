@@ -1,0 +1,214 @@
+"""Parameters of the Verilog-A model (model/picoz.va) from block runs.
+
+    Iout = current_nominal * P(dT) * S(vdd) * W(code) * L(vout)
+    P    = 1 + tc1 dT + tc2 dT^2 + tc3 dT^3,     dT = T - 27 C
+    S    = 1 + supply_slope (vdd - 3.3 V)
+    W    = weight_base + sum of the set bits' weight_k, W(12) = 1
+    L    = 1 - output_slope (vout - 1.6 V)
+    Idd  = Iout + bias_current (1 + bias_tc dT)
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from typing import Sequence
+
+import numpy as np
+
+from picoz.trim import BASE_UNITS, CODE_BITS, CODE_MAX, CODE_MIN, NOMINAL_CODE, check_code
+
+REFERENCE_TEMP = 27.0
+REFERENCE_SUPPLY = 3.3
+REFERENCE_OUTPUT = 1.6
+TEMPERATURE_ORDER = 3
+
+MODEL_NAME = "picoz_model"
+
+
+class FitError(ValueError):
+    """Block-run data that the fit cannot use."""
+
+
+@dataclass(frozen=True)
+class ModelParameters:
+    current_nominal: float
+    tc1: float
+    tc2: float
+    tc3: float
+    supply_slope: float
+    output_slope: float
+    weight_base: float
+    # bit 0 first
+    weight_bits: tuple[float, float, float, float, float]
+    bias_current: float
+    bias_tc: float
+
+    def weight(self, code: int) -> float:
+        code = check_code(code)
+        return self.weight_base + sum(
+            weight for bit, weight in enumerate(self.weight_bits) if (code >> bit) & 1
+        )
+
+    def current(self, temperature, supply, code: int, output) -> np.ndarray:
+        """The model's output current, away from its pin and headroom edges."""
+        delta = np.asarray(temperature, dtype=float) - REFERENCE_TEMP
+        core = 1.0 + self.tc1 * delta + self.tc2 * delta**2 + self.tc3 * delta**3
+        supply_term = 1.0 + self.supply_slope * (np.asarray(supply, dtype=float) - REFERENCE_SUPPLY)
+        load = 1.0 - self.output_slope * (np.asarray(output, dtype=float) - REFERENCE_OUTPUT)
+        return self.current_nominal * core * supply_term * self.weight(code) * load
+
+    def values(self) -> dict[str, float]:
+        values = {
+            "current_nominal": self.current_nominal,
+            "tc1": self.tc1,
+            "tc2": self.tc2,
+            "tc3": self.tc3,
+            "supply_slope": self.supply_slope,
+            "output_slope": self.output_slope,
+            "weight_base": self.weight_base,
+        }
+        values.update({f"weight_bit{bit}": weight for bit, weight in enumerate(self.weight_bits)})
+        values.update({"bias_current": self.bias_current, "bias_tc": self.bias_tc})
+        return values
+
+    def card(self, name: str) -> str:
+        """A .model line for ngspice."""
+        words = " ".join(f"{key}={value:.9g}" for key, value in self.values().items())
+        return f".model {name} {MODEL_NAME} {words}"
+
+
+def _vector(values, name: str, count: int | None = None, minimum: int = 1) -> np.ndarray:
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise FitError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise FitError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if count is not None and array.size != count:
+        raise FitError(f"{name} has {array.size} values, expected {count}")
+    if array.size < minimum:
+        raise FitError(f"{name} has {array.size} values, at least {minimum} needed")
+    if not np.all(np.isfinite(array)):
+        raise FitError(f"{name} holds nan or inf")
+    return array
+
+
+def _positive(array: np.ndarray, name: str) -> np.ndarray:
+    if not np.all(array > 0):
+        raise FitError(f"{name} must be positive")
+    return array
+
+
+def fit_temperature(temperature: Sequence[float], current: Sequence[float],
+                    order: int = TEMPERATURE_ORDER) -> tuple[float, tuple[float, ...]]:
+    """Current at 27 C and the relative polynomial coefficients tc1..tc_order."""
+    temperature = _vector(temperature, "temperature", minimum=order + 2)
+    current = _positive(_vector(current, "current", temperature.size), "current")
+    if np.unique(temperature).size != temperature.size:
+        raise FitError("temperatures repeat")
+    if not temperature.min() <= REFERENCE_TEMP <= temperature.max():
+        raise FitError(f"temperatures do not span {REFERENCE_TEMP:g} C")
+    delta = temperature - REFERENCE_TEMP
+    # Columns 1, dT, dT^2 ... scaled by 100 C to keep the system well conditioned.
+    scale = 100.0
+    matrix = np.column_stack([(delta / scale) ** power for power in range(order + 1)])
+    solution, *_ = np.linalg.lstsq(matrix, current, rcond=None)
+    nominal = float(solution[0])
+    if not nominal > 0:
+        raise FitError("fitted current at 27 C is not positive")
+    coefficients = tuple(float(solution[power] / nominal / scale**power) for power in range(1, order + 1))
+    return nominal, coefficients
+
+
+def fit_weights(codes: Sequence[float], current: Sequence[float]) -> tuple[float, tuple[float, ...]]:
+    """Weights of the base leg and of each bit leg, relative to the fitted output at code 12."""
+    count = CODE_MAX - CODE_MIN + 1
+    codes = _vector(codes, "codes", count)
+    current = _positive(_vector(current, "current", count), "current")
+    rounded = np.rint(codes)
+    if not np.allclose(codes, rounded, rtol=0.0, atol=1e-6):
+        raise FitError("codes are not whole numbers")
+    if sorted(int(code) for code in rounded) != list(range(CODE_MIN, CODE_MAX + 1)):
+        raise FitError(f"codes must be {CODE_MIN} to {CODE_MAX}, each once")
+    bits = np.array([[(int(code) >> bit) & 1 for bit in range(CODE_BITS)] for code in rounded], dtype=float)
+    matrix = np.column_stack([np.ones(count), bits])
+    solution, *_ = np.linalg.lstsq(matrix, current, rcond=None)
+    nominal = solution[0] + sum(solution[1 + bit] for bit in range(CODE_BITS) if (NOMINAL_CODE >> bit) & 1)
+    if not nominal > 0:
+        raise FitError("fitted output at the nominal code is not positive")
+    weights = solution / nominal
+    if not np.all(weights > 0):
+        raise FitError(f"a leg weight is not positive: {weights}")
+    return float(weights[0]), tuple(float(weight) for weight in weights[1:])
+
+
+def fit_slope(x: Sequence[float], y: Sequence[float], x0: float) -> float:
+    """Relative slope s of y = y0 (1 + s (x - x0)), by least squares."""
+    x = _vector(x, "x", minimum=2)
+    y = _positive(_vector(y, "y", x.size), "y")
+    if np.ptp(x) <= 0:
+        raise FitError("x holds one value only")
+    slope, intercept = np.polyfit(x - x0, y, 1)
+    if not intercept > 0:
+        raise FitError("fitted value at the reference point is not positive")
+    return float(slope / intercept)
+
+
+def fit_supply_slope(supplies: Sequence[float], currents: Sequence[Sequence[float]]) -> float:
+    """Relative supply slope from the same temperature sweep at several supplies.
+
+    currents[i] is the sweep at supplies[i]; one of the supplies is 3.3 V, and
+    each sweep is divided by it point by point, so the slope is free of the
+    temperature term.
+    """
+    supplies = _vector(supplies, "supplies", minimum=2)
+    rows = [_positive(_vector(row, f"current at {supply:g} V"), f"current at {supply:g} V")
+            for supply, row in zip(supplies, currents)]
+    if len(rows) != supplies.size:
+        raise FitError(f"{len(rows)} sweeps for {supplies.size} supplies")
+    if any(row.size != rows[0].size for row in rows):
+        raise FitError("sweeps differ in length")
+    matches = np.flatnonzero(np.isclose(supplies, REFERENCE_SUPPLY, rtol=0.0, atol=1e-9))
+    if matches.size != 1:
+        raise FitError(f"supplies must hold {REFERENCE_SUPPLY:g} V once")
+    reference = rows[int(matches[0])]
+    delta = np.concatenate([np.full(reference.size, supply - REFERENCE_SUPPLY) for supply in supplies])
+    ratio = np.concatenate([row / reference - 1.0 for row in rows])
+    return float(np.dot(delta, ratio) / np.dot(delta, delta))
+
+
+def fit_output_slope(output: Sequence[float], current: Sequence[float]) -> float:
+    """Relative fall of the output current per volt on the output."""
+    return -fit_slope(output, current, REFERENCE_OUTPUT)
+
+
+def fit_bias(temperature: Sequence[float], bias: Sequence[float]) -> tuple[float, float]:
+    """Supply current besides the output, at 27 C, and its relative slope per C."""
+    temperature = _vector(temperature, "temperature", minimum=2)
+    bias = _vector(bias, "bias current", temperature.size)
+    intercept = float(np.polyfit(temperature - REFERENCE_TEMP, bias, 1)[1])
+    return intercept, fit_slope(temperature, bias, REFERENCE_TEMP)
+
+
+def table_weight(code: int) -> float:
+    """The production procedure's weight, relative to the nominal code."""
+    code = check_code(code)
+    return (BASE_UNITS + code) / (BASE_UNITS + NOMINAL_CODE)
+
+
+def prediction_error_pct(parameters: ModelParameters) -> tuple[float, int]:
+    """Worst difference over the codes between the production table and the fitted weights.
+
+    Both are relative to the nominal code, as the production procedure
+    predicts a code's current from the current measured at code 12.
+    """
+    nominal = parameters.weight(NOMINAL_CODE)
+    if not nominal > 0 or not math.isfinite(nominal):
+        raise FitError("fitted weight at the nominal code is not positive")
+    errors = [
+        (table_weight(code) / (parameters.weight(code) / nominal) - 1.0) * 100.0
+        for code in range(CODE_MIN, CODE_MAX + 1)
+    ]
+    worst = int(np.argmax(np.abs(errors)))
+    return float(abs(errors[worst])), worst

@@ -1,0 +1,240 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from picoz import model
+from picoz.measure import MeasureError
+from conftest import PORTS, stand_in_tree
+
+ROOT = Path(__file__).resolve().parents[1]
+
+needs_tools = pytest.mark.skipif(
+    shutil.which("ngspice") is None or shutil.which("openvaf") is None,
+    reason="ngspice or openvaf not on PATH",
+)
+
+# Stand-in macro with the model's own form: a temperature polynomial, supply and
+# output slopes, leg weights and a bias current, so the fit must return them.
+TC1, TC2 = 2e-5, 6e-7
+SUPPLY_SLOPE = 4e-3
+OUTPUT_SLOPE = 2e-3
+BIAS = 5e-6
+
+
+def stand_in_body(bits=(1, 2, 4, 8, 16), unit=2e-6 / 68):
+    legs = " + ".join(
+        f"{weight}*(v(trim_n{bit},vss) < 0.5*v(vdd,vss) ? 1 : 0)"
+        for bit, weight in zip(range(5), bits)
+    )
+    return "\n".join([
+        f"bout vdd iout i = {unit} * (56 + {legs})"
+        f" * (1 + {TC1}*(temper-27) + {TC2}*(temper-27)*(temper-27))"
+        f" * (1 + {SUPPLY_SLOPE}*(v(vdd,vss)-3.3)) * (1 - {OUTPUT_SLOPE}*(v(iout,vss)-1.6))",
+        f"bbias vdd vss i = {BIAS}",
+    ])
+
+
+@pytest.fixture
+def bench(tmp_path):
+    """Stand-in design tree with the compiled model; returns the environment."""
+
+    def make(body: str, compiled: bool = True) -> dict:
+        environment = stand_in_tree(tmp_path, body, header=".temp -40")
+        root = Path(environment["PICOZ_ROOT"])
+        (root / "model").mkdir()
+        shutil.copyfile(ROOT / model.MODEL_SOURCE, root / model.MODEL_SOURCE)
+        if compiled:
+            subprocess.run(["openvaf", str(root / model.MODEL_SOURCE), "-o", str(root / model.MODEL_BINARY)],
+                           check=True, capture_output=True)
+        return environment
+
+    return make
+
+
+def run_bench(entry, environment):
+    variables = dict(environment)
+    return entry("model", signoff_dir=variables.pop("SIGNOFF_DIR"), **variables)
+
+
+def assert_failed(result):
+    assert result.returncode != 0
+    assert result.stderr.strip()
+    assert "=" not in result.stdout
+
+
+def card_values(directory: Path) -> dict[str, float]:
+    line = (directory / model.CARD_FILE).read_text().splitlines()[1]
+    return {key: float(value) for key, value in (word.split("=") for word in line.split()[3:])}
+
+
+@needs_tools
+def test_bench_fits_the_stand_in(entry, bench, figures):
+    environment = bench(stand_in_body())
+    result = run_bench(entry, environment)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert set(values) == {"error_pct", "prediction_error_pct"}
+    # The model has the stand-in's form, so what is left is the 1 TOhm shunts and the 10 kOhm output resistor's step.
+    assert values["error_pct"] < 0.01
+    assert values["prediction_error_pct"] < 0.001
+    card = card_values(environment["SIGNOFF_DIR"])
+    assert card["tc1"] == pytest.approx(TC1, rel=1e-3)
+    assert card["tc2"] == pytest.approx(TC2, rel=1e-3)
+    assert abs(card["tc3"]) < 1e-11
+    assert card["supply_slope"] == pytest.approx(SUPPLY_SLOPE, rel=1e-3)
+    assert card["output_slope"] == pytest.approx(OUTPUT_SLOPE, rel=1e-3)
+    # The 10 kOhm output resistor moves v(iout), and with the output slope the weights, by 1e-5.
+    assert card["weight_bit4"] == pytest.approx(16 / 68, rel=1e-4)
+    assert card["weight_base"] == pytest.approx(56 / 68, rel=1e-4)
+    assert card["bias_current"] == pytest.approx(BIAS, rel=1e-3)
+    # 2.00 uA at code 12 needs no trim.
+    assert "production code 12 (pins 10011)" in result.stdout
+
+
+@needs_tools
+def test_bench_short_leg_moves_prediction(entry, bench, figures):
+    result = run_bench(entry, bench(stand_in_body(bits=(1, 2, 4, 8, 14))))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    # The model follows the short leg, the weight table does not.
+    assert values["error_pct"] < 0.01
+    assert values["prediction_error_pct"] == pytest.approx((72 / 70 - 1) * 100, rel=1e-3)
+
+
+@needs_tools
+def test_bench_model_off_the_transistors(entry, bench, figures, tmp_path):
+    # A compiled model that ignores bit 4 must differ from the stand-in when the code sets it.
+    environment = bench(stand_in_body(unit=1.6e-6 / 68))
+    source = Path(environment["PICOZ_ROOT"]) / model.MODEL_SOURCE
+    source.write_text(source.read_text().replace(
+        "weight_bit4 * leg_on(V(trim_n4, vss), half, pin_width)", "0.0"))
+    subprocess.run(["openvaf", str(source), "-o", str(Path(environment["PICOZ_ROOT"]) / model.MODEL_BINARY)],
+                   check=True, capture_output=True)
+    result = run_bench(entry, environment)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    # 1.6 uA needs code 29, so the model lacks 16 of 85 units.
+    assert "production code 29" in result.stdout
+    assert values["error_pct"] == pytest.approx(16 / 85 * 100, rel=1e-3)
+
+
+def test_bench_without_compiled_model(entry, bench):
+    result = run_bench(entry, bench(stand_in_body(), compiled=False))
+    assert_failed(result)
+    assert "picoz.osdi is missing" in result.stderr
+
+
+@needs_tools
+def test_bench_dead_macro(entry, bench):
+    result = run_bench(entry, bench("rleak vdd iout 1e12"))
+    assert_failed(result)
+
+
+@pytest.mark.parametrize("variable", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+def test_bench_needs_environment(entry, bench, variable):
+    environment = bench(stand_in_body())
+    environment.pop(variable)
+    variables = dict(environment)
+    result = entry("model", signoff_dir=variables.pop("SIGNOFF_DIR", None), **variables)
+    assert_failed(result)
+    assert variable in result.stderr
+
+
+# Readers
+
+def test_read_blocks_refuses_short_code_sweep(tmp_path):
+    files = write_blocks(tmp_path)
+    lines = files["codes"].read_text().splitlines()
+    files["codes"].write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasureError, match="31 rows"):
+        model.read_blocks(files)
+
+
+def test_read_blocks_refuses_garbled_line(tmp_path):
+    files = write_blocks(tmp_path)
+    path = files["temperature_3.3"]
+    lines = path.read_text().splitlines()
+    lines[3] = lines[3].replace("e-06", "e-0x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        model.read_blocks(files)
+
+
+def test_read_blocks_refuses_missing_file(tmp_path):
+    files = write_blocks(tmp_path)
+    files["output"].unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        model.read_blocks(files)
+
+
+def test_read_blocks_bias(tmp_path):
+    data = model.read_blocks(write_blocks(tmp_path))
+    assert data.bias == pytest.approx(np.full(29, 5e-6), rel=1e-9)
+    assert data.code_current[12] == pytest.approx(2e-6, rel=1e-9)
+
+
+def write_blocks(directory: Path) -> dict[str, Path]:
+    """Block-run files as the deck writes them, for a flat 2 uA part with 5 uA bias."""
+    files = {}
+    temperatures = np.arange(-40.0, 101.0, 5.0)
+    for index, supply in enumerate((2.97, 3.3, 3.63)):
+        path = directory / f"block_temperature_{index}.txt"
+        rows = [f"{t:g} 2e-06 {t:g} {-7e-6:g}" for t in temperatures]
+        path.write_text("\n".join(rows) + "\n")
+        files[f"temperature_{supply:g}"] = path
+    files["codes"] = directory / "block_codes.txt"
+    files["codes"].write_text("\n".join(f"{k} {2e-6 * (56 + k) / 68:.9g}" for k in range(32)) + "\n")
+    files["output"] = directory / "block_output.txt"
+    outputs = np.linspace(1.0, 2.2, 13)
+    files["output"].write_text("\n".join(f"{v:g} 2e-06 {v:g} {v + 0.02:g}" for v in outputs) + "\n")
+    return files
+
+
+def stand_in_current(unit, code, temperature, supply, compliance):
+    delta = temperature - 27.0
+    current = 2e-6
+    for _ in range(50):
+        v_iout = compliance + current * 10e3
+        current = (unit * (56 + code) * (1 + TC1 * delta + TC2 * delta * delta)
+                   * (1 + SUPPLY_SLOPE * (supply - 3.3)) * (1 - OUTPUT_SLOPE * (v_iout - 1.6)))
+    return current
+
+
+@needs_tools
+def test_record_mode(entry, bench, figures):
+    unit = 1.9e-6 / 68
+    environment = bench(stand_in_body(unit=unit))
+    variables = dict(environment)
+    result = entry("model", "--record", signoff_dir=variables.pop("SIGNOFF_DIR"), **variables)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert set(values) == {"trimmed_error_pct", "untrimmed_error_pct", "code"}
+    measured = stand_in_current(unit, 12, 27.0, 3.3, 1.6)
+    code = round(68 * 2e-6 / measured - 56)
+    assert values["code"] == code == 16
+    assert values["untrimmed_error_pct"] == pytest.approx((1 - measured / 2e-6) * 100, abs=1e-3)
+    expected = max(
+        abs(stand_in_current(unit, code, temperature, supply, compliance) / 2e-6 - 1) * 100
+        for supply, compliance in model.COMPARED
+        for temperature in range(-40, 101, 5)
+    )
+    assert values["trimmed_error_pct"] == pytest.approx(expected, abs=0.01)
+    # The record runs no transistor sweep at the production code.
+    assert not list(Path(environment["SIGNOFF_DIR"]).glob("compare_transistors*"))
+
+
+def test_read_blocks_record_supply_points(tmp_path):
+    files = write_blocks(tmp_path)
+    for supply in (2.97, 3.63):
+        files.pop(f"temperature_{supply:g}").unlink()
+    files["supply"] = tmp_path / "block_supply.txt"
+    files["supply"].write_text("2.97 1.99e-06\n3.3 2e-06\n3.63 2.01e-06\n")
+    data = model.read_blocks(files)
+    assert [row.size for row in data.supply_sweeps.values()] == [1, 1, 1]
+    assert data.supply_sweeps[3.63][0] == pytest.approx(2.01e-6)
+    files["supply"].write_text("2.97 1.99e-06\n3.63 2.01e-06\n")
+    with pytest.raises(MeasureError, match="2 rows"):
+        model.read_blocks(files)

@@ -1,0 +1,186 @@
+import numpy as np
+import pytest
+
+from picoz.model_fit import (
+    FitError,
+    ModelParameters,
+    fit_bias,
+    fit_output_slope,
+    fit_supply_slope,
+    fit_temperature,
+    fit_weights,
+    prediction_error_pct,
+    table_weight,
+)
+
+TEMPERATURES = np.arange(-40.0, 101.0, 5.0)
+CODES = np.arange(32.0)
+
+
+def cubic(nominal, tc1, tc2, tc3, temperature=TEMPERATURES):
+    delta = temperature - 27.0
+    return nominal * (1 + tc1 * delta + tc2 * delta**2 + tc3 * delta**3)
+
+
+def code_currents(base, bits, scale=1e-6):
+    return np.array([scale * (base + sum(w for b, w in enumerate(bits) if (int(k) >> b) & 1)) for k in CODES])
+
+
+def parameters(bits=(1, 2, 4, 8, 16), base=56):
+    weights = np.array([base, *bits], dtype=float) / 68.0
+    return ModelParameters(
+        current_nominal=2e-6, tc1=1e-5, tc2=2e-7, tc3=-3e-9, supply_slope=1e-3, output_slope=1e-4,
+        weight_base=float(weights[0]), weight_bits=tuple(float(w) for w in weights[1:]),
+        bias_current=5e-6, bias_tc=-4e-4,
+    )
+
+
+# Temperature polynomial
+
+def test_temperature_known_cubic():
+    nominal, coefficients = fit_temperature(TEMPERATURES, cubic(1.9e-6, 4.9e-6, 7.8e-7, -4.7e-9))
+    assert nominal == pytest.approx(1.9e-6, rel=1e-9)
+    assert coefficients == pytest.approx((4.9e-6, 7.8e-7, -4.7e-9), rel=1e-6)
+
+
+def test_temperature_sign_and_scale():
+    # A falling current gives a negative tc1, and the nominal is at 27 C, not at the sweep's start.
+    nominal, (tc1, tc2, tc3) = fit_temperature(TEMPERATURES, cubic(2e-6, -2e-4, 0, 0))
+    assert nominal == pytest.approx(2e-6, rel=1e-9)
+    assert tc1 == pytest.approx(-2e-4, rel=1e-6)
+    assert abs(tc2) < 1e-12 and abs(tc3) < 1e-14
+
+
+@pytest.mark.parametrize("temperature, current, message", [
+    (TEMPERATURES, cubic(2e-6, 0, 0, 0)[:-1], "expected"),
+    (TEMPERATURES[:4], cubic(2e-6, 0, 0, 0, TEMPERATURES[:4]), "at least"),
+    (TEMPERATURES, np.where(TEMPERATURES == 0, np.nan, 2e-6), "nan"),
+    (TEMPERATURES, -cubic(2e-6, 0, 0, 0), "positive"),
+    (np.arange(30.0, 101.0, 5.0), np.full(15, 2e-6), "span"),
+    (np.repeat(TEMPERATURES[:15], 2), np.full(30, 2e-6), "repeat"),
+    (["a"] * 29, cubic(2e-6, 0, 0, 0), "numeric"),
+])
+def test_temperature_refuses(temperature, current, message):
+    with pytest.raises(FitError, match=message):
+        fit_temperature(temperature, current)
+
+
+# Weights
+
+def test_weights_binary_table():
+    base, bits = fit_weights(CODES, code_currents(56, (1, 2, 4, 8, 16)))
+    assert base == pytest.approx(56 / 68, rel=1e-9)
+    assert bits == pytest.approx(tuple(w / 68 for w in (1, 2, 4, 8, 16)), rel=1e-9)
+
+
+def test_weights_relative_to_code_12():
+    # Bits 2 and 3 make code 12, so a heavy bit 3 lowers every other weight.
+    base, bits = fit_weights(CODES, code_currents(56, (1, 2, 4, 10, 16)))
+    assert base == pytest.approx(56 / 70, rel=1e-9)
+    assert bits[3] == pytest.approx(10 / 70, rel=1e-9)
+    assert base + bits[2] + bits[3] == pytest.approx(1.0, rel=1e-12)
+
+
+def test_weights_in_any_order():
+    order = np.arange(31, -1, -1)
+    base, bits = fit_weights(CODES[order], code_currents(56, (1, 2, 4, 8, 14))[order])
+    assert bits[4] == pytest.approx(14 / 68, rel=1e-9)
+
+
+@pytest.mark.parametrize("codes, current, message", [
+    (CODES[:-1], code_currents(56, (1, 2, 4, 8, 16))[:-1], "expected 32"),
+    (np.where(CODES == 5, 6, CODES), code_currents(56, (1, 2, 4, 8, 16)), "each once"),
+    (CODES + 0.5, code_currents(56, (1, 2, 4, 8, 16)), "whole"),
+    (CODES, np.where(CODES == 3, np.inf, 1e-6), "nan or inf"),
+    (CODES, np.where(CODES == 3, -1e-6, 1e-6), "positive"),
+])
+def test_weights_refuse(codes, current, message):
+    with pytest.raises(FitError, match=message):
+        fit_weights(codes, current)
+
+
+# Slopes
+
+def test_supply_slope_free_of_temperature():
+    supplies = [2.97, 3.3, 3.63]
+    base = cubic(2e-6, 3e-4, 1e-6, 0)
+    rows = [base * (1 + 2e-3 * (supply - 3.3)) for supply in supplies]
+    assert fit_supply_slope(supplies, rows) == pytest.approx(2e-3, rel=1e-9)
+    assert fit_supply_slope(supplies[::-1], rows[::-1]) == pytest.approx(2e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("supplies, message", [([2.97, 3.63], "once"), ([3.3, 3.3], "once")])
+def test_supply_slope_needs_the_reference(supplies, message):
+    with pytest.raises(FitError, match=message):
+        fit_supply_slope(supplies, [np.full(29, 2e-6)] * 2)
+
+
+def test_supply_slope_refuses_uneven_sweeps():
+    with pytest.raises(FitError, match="length"):
+        fit_supply_slope([2.97, 3.3], [np.full(29, 2e-6), np.full(28, 2e-6)])
+
+
+def test_output_slope_sign():
+    output = np.arange(1.0, 2.21, 0.1)
+    current = 2e-6 * (1 - 3e-4 * (output - 1.6))
+    assert fit_output_slope(output, current) == pytest.approx(3e-4, rel=1e-9)
+    assert fit_output_slope(output, 2e-6 * (1 + 3e-4 * (output - 1.6))) == pytest.approx(-3e-4, rel=1e-9)
+
+
+def test_output_slope_refuses_one_point():
+    with pytest.raises(FitError, match="one value"):
+        fit_output_slope([1.6, 1.6], [2e-6, 2e-6])
+
+
+def test_bias():
+    current, slope = fit_bias(TEMPERATURES, 5.4e-6 * (1 - 4e-4 * (TEMPERATURES - 27)))
+    assert current == pytest.approx(5.4e-6, rel=1e-9)
+    assert slope == pytest.approx(-4e-4, rel=1e-9)
+
+
+# Model equation and card
+
+def test_model_current_at_reference():
+    model = parameters()
+    assert model.current(27.0, 3.3, 12, 1.6) == pytest.approx(2e-6, rel=1e-12)
+    assert model.current(27.0, 3.3, 31, 1.6) == pytest.approx(2e-6 * 87 / 68, rel=1e-12)
+    assert model.current(77.0, 3.3, 12, 1.6) == pytest.approx(2e-6 * (1 + 5e-4 + 5e-4 - 3.75e-4), rel=1e-12)
+    assert model.current(27.0, 3.63, 12, 2.6) == pytest.approx(2e-6 * (1 + 3.3e-4) * (1 - 1e-4), rel=1e-12)
+
+
+def test_card():
+    card = parameters().card("picoz_fit")
+    assert card.startswith(".model picoz_fit picoz_model current_nominal=2e-06 tc1=1e-05 ")
+    assert "weight_bit4=0.235294118" in card
+    assert card.endswith("bias_current=5e-06 bias_tc=-0.0004")
+
+
+# Production table against the fitted weights
+
+def test_prediction_exact_table():
+    error, _ = prediction_error_pct(parameters())
+    assert error == pytest.approx(0.0, abs=1e-12)
+
+
+def test_prediction_short_bit4():
+    # Codes 16 to 31 lose two units: worst at code 16, 72 against 70 units.
+    error, code = prediction_error_pct(parameters(bits=(1, 2, 4, 8, 14)))
+    assert code == 16
+    assert error == pytest.approx((72 / 70 - 1) * 100, rel=1e-9)
+
+
+def test_prediction_worst_in_both_orders():
+    # Two wrong legs: the larger error wins whether it sits at the low or the high code.
+    heavy_bit0 = parameters(bits=(3, 2, 4, 8, 15))
+    error, code = prediction_error_pct(heavy_bit0)
+    assert code == 1 and error == pytest.approx((1 - 57 / 59) * 100, rel=1e-9)
+    light_bit4 = parameters(bits=(1.5, 2, 4, 8, 14))
+    error, code = prediction_error_pct(light_bit4)
+    assert code == 16 and error == pytest.approx((72 / 70 - 1) * 100, rel=1e-9)
+
+
+def test_table_weight():
+    assert table_weight(12) == 1.0
+    assert table_weight(0) == pytest.approx(56 / 68)
+    with pytest.raises(ValueError):
+        table_weight(32)
