@@ -1,6 +1,10 @@
 # PICOZ build and checks. Run from the repository root.
 
 PDK_ROOT ?= /opt/pdk
+# Python packages of requirements.txt in a venv of the tree, first on PATH, so
+# that signoff's bench scripts run in it too
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON ?= python3
 CONFIG := signoff/picoz.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -15,7 +19,14 @@ MODEL := build/picoz.osdi
 
 all: views results
 
-views: $(GENERATED) build/picoz.spice build/picoz_open.spice $(LAYOUTS) $(MODEL)
+views: $(VENV)/requirements.txt $(GENERATED) build/picoz.spice build/picoz_open.spice $(LAYOUTS) $(MODEL)
+
+# A copy of requirements.txt marks the venv as installed.
+$(VENV)/requirements.txt: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	cp requirements.txt $@
 
 # Verilog-A model, compiled for ngspice
 $(MODEL): model/picoz.va
@@ -72,7 +83,7 @@ trim-samples: views
 # own layout rules on the drawn cells, see layout/rules.py
 RULE_CELLS := $(LAYOUTS)
 
-rules:
+rules: $(VENV)/requirements.txt
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/rules.py $(RULE_CELLS)
 
 # crossing corners and bench variants, outside CI (build/crossings/table.md)
