@@ -10,7 +10,7 @@ GENERATED := circuits/picoz_array.spice
 LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
 LAYOUTS := build/gds/picoz_core.gds build/gds/picoz_array.gds
 
-.PHONY: all views results check test signoff diagram trim-samples layout layout-png rules crossings clean
+.PHONY: all views results check test signoff diagram trim-samples layout layout-png rules crossings production clean
 
 all: views results
 
@@ -72,6 +72,13 @@ rules:
 # crossing corners and bench variants, outside CI (build/crossings/table.md)
 crossings: views
 	$(PYTHON) benches/crossings.py
+
+# production trim of one part: CURRENT=amps, or CORNER=name with SAMPLE=n and CELLS=file if wanted
+PART = $(strip $(if $(CURRENT),--current $(CURRENT)) $(if $(CORNER),--corner $(CORNER)) \
+    $(if $(SAMPLE),--sample $(SAMPLE)) $(if $(CELLS),--cells $(CELLS)))
+
+production: $(GENERATED) build/picoz.spice
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m picoz.production $(PART)
 
 clean:
 	rm -rf build

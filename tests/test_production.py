@@ -1,0 +1,271 @@
+import csv
+import shutil
+from pathlib import Path
+
+import pytest
+
+from picoz import production
+
+ROOT = Path(__file__).resolve().parents[1]
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+
+UNIT = 2e-6 / 68
+
+ARRAY_PORTS = "pg pc vr vn vbn trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 iout vdd vss"
+CELL_PORTS = {
+    "picoz_core": "vr vn vss",
+    "picoz_ota": "inp inn out vbn vdd vss",
+    "picoz_startup": "pg vr vdd vss",
+}
+
+# Stand-in picoz_array: ideal trimmed output with temperature, supply and
+# output conductance terms, so the figures can be checked against a closed form.
+SCALE_TC = 50e-6
+SCALE_SUPPLY = 0.01
+SCALE_OUTPUT = 0.002
+
+
+def stand_in_array(scale: float) -> str:
+    legs = " + ".join(
+        f"{weight}*(v(trim_n{bit},vss) < 0.5*v(vdd,vss) ? 1 : 0)"
+        for bit, weight in zip(range(4, -1, -1), (16, 8, 4, 2, 1))
+    )
+    return (
+        f"bout vdd iout i = {{{scale}*{UNIT}}} * (56 + {legs})"
+        f" * (1 + {SCALE_TC}*(temper-27)) * (1 + {SCALE_SUPPLY}*(v(vdd,vss)-3.3))"
+        f" * (1 + {SCALE_OUTPUT}*(v(vdd,iout)-1.7))"
+    )
+
+
+def stand_in_current(scale: float, code: int) -> float:
+    # At 27 C and 3.3 V only the output term is left, with v(vdd,iout) = 1.7 V - I * 10 kOhm.
+    ideal = scale * UNIT * (56 + code)
+    return ideal / (1 + ideal * SCALE_OUTPUT * 10e3)
+
+
+def cells_text(array_body: str) -> str:
+    cells = [f".subckt {name} {ports}\nrtie {ports.split()[0]} vss 1e6\n.ends {name}"
+             for name, ports in CELL_PORTS.items()]
+    cells.append(f".subckt picoz_array {ARRAY_PORTS}\n{array_body}\n.ends picoz_array")
+    return "\n\n".join(cells) + "\n"
+
+
+@pytest.fixture
+def stand_in(tmp_path):
+    """Design tree whose picoz holds only picoz_array; returns the tree."""
+
+    def make(scale: float) -> Path:
+        root = tmp_path / "root"
+        for folder in ("build", "benches", "circuits", "signoff"):
+            (root / folder).mkdir(parents=True, exist_ok=True)
+        for name in ("benches/drive.spice", "benches/operating_point.spice",
+                     "signoff/picoz.limits.toml", "signoff/picoz.toml"):
+            shutil.copyfile(ROOT / name, root / name)
+        (root / "build" / "picoz.spice").write_text(
+            ".subckt picoz iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss\n"
+            f"xarray {ARRAY_PORTS} picoz_array\n.ends\n"
+        )
+        text = cells_text(stand_in_array(scale))
+        for name in production.CELLS:
+            start = text.index(f".subckt {name} ")
+            end = text.index(f".ends {name}") + len(f".ends {name}")
+            (root / "circuits" / f"{name}.spice").write_text(text[start:end] + "\n")
+        return root
+
+    return make
+
+
+def run_command(entry, *arguments, root=None):
+    variables = {"PICOZ_ROOT": str(root)} if root else {}
+    return entry("production", *arguments, signoff_dir=None, **variables)
+
+
+def csv_row(stdout: str) -> dict:
+    rows = list(csv.DictReader(stdout.splitlines()))
+    assert len(rows) == 1
+    return rows[0]
+
+
+def assert_refused(result, code, message):
+    assert result.returncode == code, result.stderr
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert message in result.stderr
+
+
+# Code from a measured current
+
+def test_current_code_and_prediction(entry):
+    # 68 * 2.00 / 2.20 - 56 = 5.818, so code 6; pins are the inverted 00110.
+    result = run_command(entry, "--current", "2.2e-6")
+    assert result.returncode == 0, result.stderr
+    assert "code       6" in result.stdout.splitlines()
+    assert "pins       trim_n4..trim_n0 11001" in result.stdout.splitlines()
+    assert "predicted  2.00588 uA (+0.294 %)" in result.stdout.splitlines()
+    assert "measured " not in result.stdout
+
+
+def test_current_csv(entry):
+    result = run_command(entry, "--current", "2.2e-6", "--csv")
+    assert result.returncode == 0, result.stderr
+    row = csv_row(result.stdout)
+    assert row["code"] == "6"
+    assert row["pins"] == "11001"
+    assert float(row["predicted_a"]) == pytest.approx(2.2e-6 * 62 / 68, rel=1e-9)
+    assert float(row["predicted_error_pct"]) == pytest.approx((2.2 * 62 / 68 / 2 - 1) * 100, rel=1e-8)
+    assert row["measured_a"] == row["measured_error_pct"] == ""
+
+
+@pytest.mark.parametrize("current, code", [(1.56e-6, 31), (2.44e-6, 0), (2.00e-6, 12)])
+def test_reach_edges_accepted(current, code):
+    # 68 * 2 / 1.56 - 56 = 31.18 and 68 * 2 / 2.44 - 56 = -0.26: within half a code of the ends
+    assert production.trim_code(current).code == code
+
+
+@pytest.mark.parametrize("current", [1.55e-6, 2.46e-6, 0.6e-6, 4.9e-6, 6e-6])
+def test_reach_refused(current):
+    # 31.74 and -0.72 codes: clamped a code's half step or more short
+    with pytest.raises(production.OutOfReach):
+        production.trim_code(current)
+
+
+def test_reach_limits():
+    low, high = production.reach_limits()
+    assert low == pytest.approx(2e-6 * 68 / 87.5, rel=1e-12)
+    assert high == pytest.approx(2e-6 * 68 / 55.5, rel=1e-12)
+
+
+# Refusals
+
+@pytest.mark.parametrize("arguments, message", [
+    ((), "give a measured current"),
+    (("--current", "2e-6", "--corner", "tt"), "not both"),
+    (("--current", "2.2uA"), "not a number"),
+    (("--current", "nan"), "not finite"),
+    (("--current=-inf",), "not finite"),
+    (("--current", "1_0e-7"), "plain decimal"),
+    (("--current=-2e-6",), "not positive"),
+    (("--current", "2e-6", "--sample", "3"), "--sample needs a simulated part"),
+    (("--current", "2e-6", "--cells", "cells.spice"), "--cells needs a simulated part"),
+    (("--corner", "fast"), "unknown corner 'fast'"),
+    (("--corner", "tt", "--sample", "-1"), "sample -1 is negative"),
+    (("--corner", "tt", "--sample", "two"), "not a whole number"),
+    (("--corner", "tt", "--cells", "/absent/cells.spice"), "does not exist"),
+    (("--current",), "expected one argument"),
+])
+def test_refused_input(entry, arguments, message):
+    assert_refused(run_command(entry, *arguments), production.EXIT_REFUSED, message)
+
+
+@pytest.mark.parametrize("current", ["1.5e-6", "2.5e-6", "9e-6"])
+def test_refused_outside_reach(entry, current):
+    assert_refused(run_command(entry, "--current", current), production.EXIT_OUT_OF_REACH,
+                   "part outside trim reach")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "defines no picoz_core"),
+    ("\x00\xff", "not a readable text netlist"),
+    (cells_text("rleak vdd iout 1e12").replace(".ends picoz_ota", ""), "without .ends"),
+    (cells_text("rleak vdd iout 1e12").replace(".subckt picoz_startup pg vr", ".subckt picoz_startup vr pg"),
+     "picoz_startup has ports vr pg vdd vss"),
+    (cells_text("rleak vdd iout 1e12") + ".ends\n", ".ends without .subckt"),
+])
+def test_refused_cells(entry, tmp_path, text, message):
+    cells = tmp_path / "cells.spice"
+    cells.write_bytes(text.encode("latin-1"))
+    assert_refused(run_command(entry, "--corner", "tt", "--cells", str(cells)),
+                   production.EXIT_REFUSED, message)
+
+
+# Headers
+
+def test_header_mismatch_sample(tmp_path):
+    corner = production.read_corners(ROOT / production.LIMITS)["ss_cold"]
+    text = production.header_text(production.Part(corner, 7), "method=gear", tmp_path)
+    models = tmp_path / production.MODELS
+    lines = text.splitlines()
+    for line in [
+        f".lib {models}/cornerMOSlv.lib mos_ss_mismatch",
+        f".lib {models}/cornerMOShv.lib mos_ss_mismatch",
+        f".lib {models}/cornerRES.lib res_bcs_mismatch",
+        f".lib {models}/cornerCAP.lib cap_wcs_mismatch",
+        f".lib {models}/cornerHBT.lib hbt_wcs_mismatch",
+        f".lib {models}/cornerDIO.lib dio_ss",
+        ".option seed=7 method=gear",
+        ".temp 27",
+        ".param vdd=3.3",
+    ]:
+        assert line in lines
+
+
+def test_header_corner_alone(tmp_path):
+    corner = production.read_corners(ROOT / production.LIMITS)["tt"]
+    lines = production.header_text(production.Part(corner, 0), "", tmp_path).splitlines()
+    models = tmp_path / production.MODELS
+    assert f".lib {models}/cornerMOShv.lib mos_tt" in lines
+    assert f".lib {models}/cornerRES.lib res_typ" in lines
+    assert f".lib {models}/cornerDIO.lib dio_tt" in lines
+    assert ".option seed=1" in lines
+    assert not any("mismatch" in line for line in lines)
+
+
+def test_locked_corners():
+    corners = production.read_corners(ROOT / production.LIMITS)
+    assert list(corners) == ["tt", "ss_cold", "ff_hot"]
+    assert corners["ff_hot"] == production.Corner("ff_hot", "ff", "wcs", "bcs", "bcs")
+
+
+# Whole path on a stand-in macro
+
+@needs_ngspice
+def test_simulated_part_stand_in(entry, stand_in, tmp_path):
+    # 0.93 * 2.00 uA: 68 * 2 / 1.86 - 56 = 17.1, so code 17
+    root = stand_in(0.93)
+    out = tmp_path / "part"
+    result = run_command(entry, "--corner", "ss_cold", "--sample", "3", "--out", str(out), "--csv", root=root)
+    assert result.returncode == 0, result.stderr
+    values = csv_row(result.stdout)
+    untrimmed = stand_in_current(0.93, 12)
+    # The 1 TOhm shunts of the DC benches move the current by about 1e-6 of itself.
+    assert float(values["untrimmed_a"]) == pytest.approx(untrimmed, rel=1e-5)
+    assert values["code"] == "17"
+    assert values["pins"] == "01110"
+    assert float(values["predicted_a"]) == pytest.approx(untrimmed * 73 / 68, rel=1e-5)
+    assert float(values["measured_a"]) == pytest.approx(stand_in_current(0.93, 17), rel=1e-5)
+    assert float(values["measured_error_pct"]) == pytest.approx(
+        (stand_in_current(0.93, 17) / 2e-6 - 1) * 100, abs=1e-3)
+    assert (values["corner"], values["sample"], values["view"]) == ("ss_cold", "3", "schematic")
+    header = (out / "header.spice").read_text()
+    assert "mos_ss_mismatch" in header and ".option seed=3" in header
+
+
+@needs_ngspice
+def test_cells_file_stand_in(entry, stand_in, tmp_path):
+    # The cells file's array is 1.07 * 2.00 uA: 68 * 2 / 2.14 - 56 = 7.55, so code 8.
+    root = stand_in(0.93)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(cells_text(stand_in_array(1.07)))
+    result = run_command(entry, "--corner", "tt", "--cells", str(cells), root=root)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert f"view       cells file: {cells}" in lines
+    assert "code       8" in lines
+    measured = [line.split() for line in lines if line.startswith("measured ")]
+    assert len(measured) == 1 and measured[0][-2:] == ["code", "8"]
+    assert float(measured[0][1]) == pytest.approx(stand_in_current(1.07, 8) * 1e6, abs=2e-5)
+
+
+@needs_ngspice
+def test_simulated_part_outside_reach(entry, stand_in):
+    result = run_command(entry, "--corner", "tt", root=stand_in(0.75))
+    assert_refused(result, production.EXIT_OUT_OF_REACH, "tt sample 0: 1.5")
+
+
+@needs_ngspice
+def test_failed_simulation(entry, stand_in, tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(cells_text("xmissing vdd iout nosuchcell"))
+    result = run_command(entry, "--corner", "tt", "--cells", str(cells), root=stand_in(1.0))
+    assert_refused(result, production.EXIT_FAILED, "SimulationError")
