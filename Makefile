@@ -10,7 +10,7 @@ GENERATED := circuits/picoz_array.spice
 LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
 LAYOUTS := build/gds/picoz_core.gds build/gds/picoz_array.gds
 
-.PHONY: all views results check test signoff diagram trim-samples layout layout-png rules crossings production clean
+.PHONY: all views results check test signoff diagram trim-samples layout layout-png rules crossings production production-record clean
 
 all: views results
 
@@ -79,6 +79,10 @@ PART = $(strip $(if $(CURRENT),--current $(CURRENT)) $(if $(CORNER),--corner $(C
 
 production: $(GENERATED) build/picoz.spice
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m picoz.production $(PART)
+
+# production trim of samples 1 to 20 at every locked corner (build/production/record.md)
+production-record: $(GENERATED) build/picoz.spice
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m picoz.production_record $(if $(CELLS),--cells $(CELLS))
 
 clean:
 	rm -rf build

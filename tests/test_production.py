@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from picoz import production
+from picoz import production, production_record
+from picoz.production_record import RecordError, Row
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -217,6 +218,41 @@ def test_locked_corners():
     assert corners["ff_hot"] == production.Corner("ff_hot", "ff", "wcs", "bcs", "bcs")
 
 
+# Record
+
+def row(corner, sample, predicted, measured):
+    return Row(corner, sample, 2e-6, 12, "10011", predicted, measured, "schematic")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_record_worst_either_order(order):
+    rows = [row("tt", 1, +0.5, -0.9), row("ff_hot", 2, -0.7, +0.3)]
+    rows = [rows[index] for index in order]
+    predicted, predicted_row = production_record.worst(rows, "predicted_error_pct")
+    measured, measured_row = production_record.worst(rows, "measured_error_pct")
+    assert (predicted, predicted_row.corner) == (-0.7, "ff_hot")
+    assert (measured, measured_row.corner) == (-0.9, "tt")
+    text = production_record.table(rows, "abc", 1.0)
+    assert "Worst predicted error -0.700 % (ff_hot sample 2), worst measured error -0.900 % (tt sample 1)" in text
+
+
+def test_record_row():
+    output = "\n".join([
+        ",".join(production.CSV_COLUMNS),
+        "ss_cold sample 7,ss_cold,7,schematic,2.3e-06,1,11110,1.98e-06,-0.8,1.99e-06,-0.7",
+    ])
+    parsed = production_record.parse_row("ss_cold", 7, output)
+    assert (parsed.code, parsed.pins, parsed.measured_error_pct) == (1, "11110", -0.7)
+    with pytest.raises(RecordError, match="output is for"):
+        production_record.parse_row("ss_cold", 8, output)
+    with pytest.raises(RecordError, match="not finite"):
+        production_record.parse_row("ss_cold", 7, output.replace("-0.7", "nan"))
+    with pytest.raises(RecordError, match="not a number"):
+        production_record.parse_row("ss_cold", 7, output.replace("-0.7", ""))
+    with pytest.raises(RecordError, match="one CSV header"):
+        production_record.parse_row("ss_cold", 7, output + "\n" + output.splitlines()[1])
+
+
 # Whole path on a stand-in macro
 
 @needs_ngspice
@@ -269,3 +305,13 @@ def test_failed_simulation(entry, stand_in, tmp_path):
     cells.write_text(cells_text("xmissing vdd iout nosuchcell"))
     result = run_command(entry, "--corner", "tt", "--cells", str(cells), root=stand_in(1.0))
     assert_refused(result, production.EXIT_FAILED, "SimulationError")
+
+
+@needs_ngspice
+def test_record_part_stand_in(stand_in, tmp_path):
+    root = stand_in(0.93)
+    part = production_record.run_part("ff_hot", 2, tmp_path / "part", None, root)
+    assert (part.corner, part.sample, part.code) == ("ff_hot", 2, 17)
+    assert part.measured_error_pct == pytest.approx((stand_in_current(0.93, 17) / 2e-6 - 1) * 100, abs=1e-3)
+    with pytest.raises(RecordError, match="exit 3"):
+        production_record.run_part("ff_hot", 2, tmp_path / "low", None, stand_in(0.75))

@@ -1,0 +1,213 @@
+"""Production record: the production trim of every locked corner's mismatch samples.
+
+usage: python3 -m picoz.production_record [--samples N] [--jobs N] [--cells FILE] [--out FOLDER]
+
+Each part is one `python3 -m picoz.production --corner NAME --sample N --csv`
+in a folder of its own under FOLDER/parts, two at a time by default. The table
+FOLDER/record.md is written only when every part ran and gave a verified code;
+any failure lists the parts that failed on stderr, leaves no table and exits 1.
+
+| table column | content |
+|---|---|
+| corner, sample | the part, seed = sample |
+| untrimmed | simulated current at code 12, 27 C, 3.3 V, 1.6 V |
+| code, pins | chosen code and trim_n4..trim_n0 |
+| predicted | predicted error of the trimmed current against 2.00 uA |
+| measured | simulated error at the chosen code |
+"""
+
+from __future__ import annotations
+
+import argparse
+import csv
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from picoz.measure import worst_case
+from picoz.production import CSV_COLUMNS, LIMITS, read_corners
+from picoz.trimmed import design_root
+
+PROGRAM = "picoz.production_record"
+OUT = "build/production"
+SAMPLES = 20
+JOBS = 2
+TIMEOUT_S = 3600
+
+# Folder that holds the picoz package, where python3 -m picoz.production runs
+PACKAGE_ROOT = Path(__file__).resolve().parents[1]
+
+
+class RecordError(RuntimeError):
+    """A part that gave no verified code."""
+
+
+@dataclass(frozen=True)
+class Row:
+    corner: str
+    sample: int
+    untrimmed_a: float
+    code: int
+    pins: str
+    predicted_error_pct: float
+    measured_error_pct: float
+    view: str
+
+
+def number(text: str, where: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise RecordError(f"{where}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise RecordError(f"{where}: not finite: {text!r}")
+    return value
+
+
+def parse_row(corner: str, sample: int, output: str) -> Row:
+    """The one CSV row that production prints, checked against the part asked for."""
+    where = f"{corner} sample {sample}"
+    rows = list(csv.reader(output.splitlines()))
+    if len(rows) != 2 or tuple(rows[0]) != CSV_COLUMNS or len(rows[1]) != len(CSV_COLUMNS):
+        raise RecordError(f"{where}: expected one CSV header and one row, got {len(rows)} lines")
+    values = dict(zip(CSV_COLUMNS, rows[1]))
+    if values["corner"] != corner or values["sample"] != str(sample):
+        raise RecordError(f"{where}: output is for {values['corner']} sample {values['sample']}")
+    code = number(values["code"], f"{where}: code")
+    if code != int(code):
+        raise RecordError(f"{where}: code {values['code']} is not whole")
+    return Row(
+        corner=corner,
+        sample=sample,
+        untrimmed_a=number(values["untrimmed_a"], f"{where}: untrimmed_a"),
+        code=int(code),
+        pins=values["pins"],
+        predicted_error_pct=number(values["predicted_error_pct"], f"{where}: predicted_error_pct"),
+        measured_error_pct=number(values["measured_error_pct"], f"{where}: measured_error_pct"),
+        view=values["view"],
+    )
+
+
+def run_part(corner: str, sample: int, folder: Path, cells: Path | None, root: Path) -> Row:
+    command = [sys.executable, "-m", "picoz.production", "--corner", corner,
+               "--sample", str(sample), "--out", str(folder), "--csv"]
+    if cells is not None:
+        command += ["--cells", str(cells)]
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        completed = subprocess.run(command, cwd=PACKAGE_ROOT, env=os.environ | {"PICOZ_ROOT": str(root)},
+                                   stdin=subprocess.DEVNULL, capture_output=True,
+                                   text=True, timeout=TIMEOUT_S, check=False)
+    except subprocess.TimeoutExpired:
+        raise RecordError(f"{corner} sample {sample}: production timed out after {TIMEOUT_S} s") from None
+    (folder / "production.log").write_text(completed.stdout + completed.stderr)
+    if completed.returncode != 0:
+        message = completed.stderr.strip().splitlines()[-1:] or ["no message"]
+        raise RecordError(f"{corner} sample {sample}: exit {completed.returncode}: {message[0]}")
+    return parse_row(corner, sample, completed.stdout)
+
+
+def worst(rows: list[Row], field: str) -> tuple[float, Row]:
+    error, index = worst_case([getattr(row, field) for row in rows])
+    return error, rows[index]
+
+
+def commit(root: Path) -> str:
+    completed = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"], cwd=root,
+                               capture_output=True, text=True, check=False)
+    if completed.returncode != 0:
+        raise RecordError(f"git describe failed: {completed.stderr.strip()}")
+    return completed.stdout.strip()
+
+
+def table(rows: list[Row], revision: str, minutes: float) -> str:
+    views = sorted({row.view for row in rows})
+    predicted, predicted_row = worst(rows, "predicted_error_pct")
+    measured, measured_row = worst(rows, "measured_error_pct")
+    samples = sorted({row.sample for row in rows})
+    lines = [
+        "# PICOZ production record",
+        "",
+        f"From `make production-record` at commit {revision}, {minutes:.1f} minutes. "
+        f"View: {'; '.join(views)}.",
+        f"Each part is measured at code 12, 27 C, 3.3 V and 1.6 V compliance, trimmed by "
+        f"`picoz.trim.choose_code`, and simulated again at its code. Samples {samples[0]} to "
+        f"{samples[-1]} of each locked corner, seed = sample.",
+        "",
+        f"Worst predicted error {predicted:+.3f} % ({predicted_row.corner} sample {predicted_row.sample}), "
+        f"worst measured error {measured:+.3f} % ({measured_row.corner} sample {measured_row.sample}), "
+        f"over {len(rows)} parts.",
+        "",
+        "| corner | sample | untrimmed (uA) | code | pins | predicted (%) | measured (%) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        lines.append(f"| {row.corner} | {row.sample} | {row.untrimmed_a * 1e6:.5f} | {row.code} | "
+                     f"{row.pins} | {row.predicted_error_pct:+.3f} | {row.measured_error_pct:+.3f} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv: list[str]) -> int:
+    parser = argparse.ArgumentParser(prog=f"python3 -m {PROGRAM}", description=__doc__.splitlines()[0])
+    parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--jobs", type=int, default=JOBS)
+    parser.add_argument("--cells", type=Path)
+    parser.add_argument("--out", type=Path)
+    arguments = parser.parse_args(argv)
+    if arguments.samples < 1 or arguments.jobs < 1:
+        print(f"{PROGRAM}: --samples and --jobs must be at least 1", file=sys.stderr)
+        return 2
+
+    root = design_root()
+    out = (arguments.out if arguments.out is not None else root / OUT).resolve()
+    cells = arguments.cells.resolve() if arguments.cells is not None else None
+    record = out / "record.md"
+    parts_folder = out / "parts"
+    # The old table goes first, so that a failed record leaves none.
+    record.unlink(missing_ok=True)
+    if parts_folder.exists():
+        shutil.rmtree(parts_folder)
+    try:
+        corners = list(read_corners(root / LIMITS))
+        revision = commit(root)
+    except Exception as exc:  # noqa: BLE001 - any set-up failure stops the record
+        print(f"{PROGRAM}: {exc}", file=sys.stderr)
+        return 1
+
+    parts = [(corner, sample) for corner in corners for sample in range(1, arguments.samples + 1)]
+    print(f"{PROGRAM}: {len(parts)} parts, {arguments.jobs} at a time", flush=True)
+    start = time.monotonic()
+    results: dict[tuple[str, int], Row] = {}
+    failures: list[str] = []
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = {
+            pool.submit(run_part, corner, sample, parts_folder / f"{corner}_sample_{sample}",
+                        cells, root): (corner, sample)
+            for corner, sample in parts
+        }
+        for future, part in futures.items():
+            try:
+                results[part] = future.result()
+            except Exception as exc:  # noqa: BLE001 - every failure is listed
+                failures.append(str(exc))
+                print(f"{PROGRAM}: {exc}", file=sys.stderr, flush=True)
+    minutes = (time.monotonic() - start) / 60.0
+    if failures:
+        print(f"{PROGRAM}: {len(failures)} of {len(parts)} parts failed, no table written", file=sys.stderr)
+        return 1
+    rows = [results[part] for part in parts]
+    text = table(rows, revision, minutes)
+    record.write_text(text)
+    print(text, end="")
+    print(f"{PROGRAM}: table in {record}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
