@@ -18,7 +18,7 @@ usage: python3 -m picoz.production --current AMPS [--csv]
 | --out FOLDER | run folder of a simulated part (default build/production/CORNER_sample_N, with _cells for --cells) |
 | --csv | one header line and one row in place of the plain lines |
 
-The plain output, for a simulated part:
+The plain output:
 
 | line | content |
 |---|---|
@@ -47,6 +47,8 @@ figure of a part that failed is ever shown.
 A simulated part is the schematic netlists with build/picoz.spice on
 benches/drive.spice and benches/operating_point.spice, under the same model
 sections, seed and options as `signoff sim` uses for that corner and sample.
+The run at the chosen code repeats code 12 first and stops when that reading
+differs from the first run, so both readings are of the same mismatch draw.
 """
 
 from __future__ import annotations
