@@ -15,7 +15,7 @@ LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
 LAYOUTS := build/gds/picoz_core.gds build/gds/picoz_array.gds
 MODEL := build/picoz.osdi
 
-.PHONY: all views results check test signoff diagram trim-samples layout layout-png rules crossings record-trimmed clean
+.PHONY: all views results check test signoff diagram trim-samples layout layout-png rules crossings record-trimmed production production-record clean
 
 all: views results
 
@@ -93,6 +93,17 @@ crossings: views
 # trimmed accuracy of 200 mismatch samples at each corner, through the model (doc/records/trimmed_model.md)
 record-trimmed: views
 	$(PYTHON) benches/record_trimmed.py
+
+# production trim of one part: CURRENT=amps, or CORNER=name with SAMPLE=n and CELLS=file if wanted
+PART = $(strip $(if $(CURRENT),--current $(CURRENT)) $(if $(CORNER),--corner $(CORNER)) \
+    $(if $(SAMPLE),--sample $(SAMPLE)) $(if $(CELLS),--cells $(CELLS)))
+
+production: $(VENV)/requirements.txt $(GENERATED) build/picoz.spice
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m picoz.production $(PART)
+
+# production trim of samples 1 to 20 at every locked corner (build/production/record.md)
+production-record: $(VENV)/requirements.txt $(GENERATED) build/picoz.spice
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m picoz.production_record $(if $(CELLS),--cells $(CELLS))
 
 clean:
 	rm -rf build
