@@ -15,7 +15,7 @@ LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
 LAYOUTS := build/gds/picoz_core.gds build/gds/picoz_array.gds
 MODEL := build/picoz.osdi
 
-.PHONY: all views results check test signoff diagram trim-samples layout layout-png rules crossings record-trimmed production production-record clean
+.PHONY: all views results check test signoff diagram trim-samples layout layout-png rules crossings model-cards record-trimmed production production-record clean
 
 all: views results
 
@@ -89,6 +89,11 @@ rules: $(VENV)/requirements.txt
 # crossing corners and bench variants, outside CI (build/crossings/table.md)
 crossings: views
 	$(PYTHON) benches/crossings.py
+
+# fitted model cards of the three corners (model/picoz_cards.lib, committed)
+model-cards: views
+	signoff sim $(CONFIG) model --samples 0 -j 3 --out build/model_cards
+	$(PYTHON) -m picoz.model_cards build/model_cards/spec/model model/picoz_cards.lib tt ss_cold ff_hot
 
 # trimmed accuracy of 200 mismatch samples at each corner, through the model (doc/records/trimmed_model.md)
 record-trimmed: views

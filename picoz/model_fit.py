@@ -58,19 +58,16 @@ class ModelParameters:
         load = 1.0 - self.output_slope * (np.asarray(output, dtype=float) - REFERENCE_OUTPUT)
         return self.current_nominal * core * supply_term * self.weight(code) * load
 
+    @staticmethod
+    def names() -> tuple[str, ...]:
+        """Parameter names in the order of the card."""
+        return ("current_nominal", "tc1", "tc2", "tc3", "supply_slope", "output_slope", "weight_base",
+                *(f"weight_bit{bit}" for bit in range(CODE_BITS)), "bias_current", "bias_tc")
+
     def values(self) -> dict[str, float]:
-        values = {
-            "current_nominal": self.current_nominal,
-            "tc1": self.tc1,
-            "tc2": self.tc2,
-            "tc3": self.tc3,
-            "supply_slope": self.supply_slope,
-            "output_slope": self.output_slope,
-            "weight_base": self.weight_base,
-        }
-        values.update({f"weight_bit{bit}": weight for bit, weight in enumerate(self.weight_bits)})
-        values.update({"bias_current": self.bias_current, "bias_tc": self.bias_tc})
-        return values
+        numbers = (self.current_nominal, self.tc1, self.tc2, self.tc3, self.supply_slope, self.output_slope,
+                   self.weight_base, *self.weight_bits, self.bias_current, self.bias_tc)
+        return dict(zip(self.names(), numbers, strict=True))
 
     def card(self, name: str) -> str:
         """A .model line for ngspice."""

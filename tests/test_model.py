@@ -110,7 +110,7 @@ def test_bench_model_off_the_transistors(entry, bench, figures, tmp_path):
     environment = bench(stand_in_body(unit=1.6e-6 / 68))
     source = Path(environment["PICOZ_ROOT"]) / model.MODEL_SOURCE
     source.write_text(source.read_text().replace(
-        "weight_bit4 * leg_on(V(trim_n4, vss), half, pin_width)", "0.0"))
+        "weight_bit4 * leg_on(V(trim_n4, vss), threshold, pin_width)", "0.0"))
     subprocess.run(["openvaf", str(source), "-o", str(Path(environment["PICOZ_ROOT"]) / model.MODEL_BINARY)],
                    check=True, capture_output=True)
     result = run_bench(entry, environment)

@@ -149,6 +149,15 @@ def test_bench_stand_in_code_13(entry, bench):
 
 
 @needs_ngspice
+def test_bench_clamped_code(entry, bench):
+    # 1.5 uA at code 12 needs code 35, beyond the trim.
+    result = run_bench(entry, bench(stand_in_body(0.75)))
+    assert result.returncode == 0, result.stderr
+    assert "trim code 31," in result.stdout
+    assert "outside trim reach: code clamped at 31" in result.stdout
+
+
+@needs_ngspice
 def test_bench_dead_macro(entry, bench):
     result = run_bench(entry, bench("rleak vdd iout 1e12"))
     assert_failed(result)
