@@ -10,7 +10,8 @@ GENERATED := circuits/picoz_array.spice
 LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
 LAYOUTS := build/gds/picoz_core.gds build/gds/picoz_array.gds
 
-.PHONY: all views results check test signoff diagram trim-samples layout layout-png rules crossings clean
+.PHONY: all views results check test signoff diagram trim-samples layout layout-png rules crossings \
+	record-startup record-tempco clean
 
 all: views results
 
@@ -72,6 +73,13 @@ rules:
 # crossing corners and bench variants, outside CI (build/crossings/table.md)
 crossings: views
 	$(PYTHON) benches/crossings.py
+
+# long records, outside CI (doc/records/)
+record-startup: views
+	$(PYTHON) benches/records.py startup
+
+record-tempco: views
+	$(PYTHON) benches/records.py tempco
 
 clean:
 	rm -rf build
