@@ -11,7 +11,7 @@ LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
 LAYOUTS := build/gds/picoz_core.gds build/gds/picoz_array.gds
 
 .PHONY: all views results check test signoff diagram trim-samples layout layout-png rules crossings \
-	record-startup record-tempco clean
+	record-startup record-tempco plots clean
 
 all: views results
 
@@ -80,6 +80,10 @@ record-startup: views
 
 record-tempco: views
 	$(PYTHON) benches/records.py tempco
+
+# datasheet plots, outside CI (doc/*.png)
+plots: views layout-png
+	$(PYTHON) benches/plots.py
 
 clean:
 	rm -rf build

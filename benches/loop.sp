@@ -35,5 +35,6 @@ meas ac phase_at_ugf find loop_phase at=ugf_hz
 let pm_deg = 180 + phase_at_ugf
 let gain_db = loop_db[0]
 print pm_deg gain_db
+wrdata loop.txt loop_db loop_phase
 .endc
 .end
