@@ -101,3 +101,67 @@ pin = [
 ]
 write_lines("crossings_pin.txt", pin)
 write_lines("crossings_pin_short.txt", pin[:1] + pin[2:])
+
+# records: signoff sim output of the start-up record, and the tempco record's samples
+startup_record = [
+    "startup tt: pullup_a=7.6236e-07, pullup_ua=0.76236, settle_us=22, peak_ua=2.1, startup_na=0.8",
+    "startup_1us ff_hot: the post of bench startup_1us exited with 1: picoz.startup_post: MeasureError: "
+    "final current 2e-12 A is below the floor 1e-07 A, no start-up; see build/records/startup/spec/startup_1us/ff_hot/post.log",
+    "startup ss_cold: ngspice: Error: timestep too small; see build/records/startup/spec/startup/ss_cold/run.log",
+    "startup_1ms tt: pullup_a=7.6236e-07, pullup_ua=0.76236, settle_us=0, peak_ua=2, startup_na=0.8",
+    "row startup, met on the schematic: 22 us (at most 50) at tt",
+    "Not a sign-off. Schematic of picoz_ota, picoz_startup; runs in build/records/startup/spec",
+]
+write_lines("records_startup.txt", startup_record)
+write_lines("records_extracted_exit.txt", startup_record[:1] + startup_record[-1:])
+tempco_record = [
+    "tempco tt vdd=3.3: tc_ppm=33.039, below_150=1",
+    "tempco tt vdd=3.3 mismatch: tc_ppm=120..180(sigma 30), below_150=0.33333",
+    "row tempco, met on the schematic: 33.03885 ppm/C (at most 200) at tt vdd=3.3",
+    "Not a sign-off. Schematic of picoz_ota, picoz_startup; runs in build/records/tempco/spec",
+]
+write_lines("records_tempco.txt", tempco_record)
+write_lines("records_tempco_spread_off.txt",
+            [tempco_record[0], tempco_record[1].replace("120..180", "100..180")] + tempco_record[2:])
+for value in (120, 150, 180):
+    write_lines(f"records_tempco_post_{value}.txt",
+                ["# iout 1.9413 to 1.9505 uA, mean 1.9438 uA", f"tc_ppm = {value}",
+                 f"below_150 = {int(value < 150)}"])
+write_lines("records_tempco_post_garbled.txt", ["tc_ppm = 1.2.3", "below_150 = 1"])
+write_lines("records_tempco_post_other.txt", ["below_150 = 1"])
+for seed in (1, 2, 3):
+    write_lines(f"records_run_seed_{seed}.txt",
+                ["* run at tt, 3.3 V, 27 C", f".option seed={seed} method=gear reltol=1e-4", ".end"])
+write_lines("records_run_two_seeds.txt", [".option seed=4", ".option seed=5", ".end"])
+
+# plots: the trimmed bench's sweep deck, the loop bench's data and the start-up post's files
+def sweep_deck(code, conditions):
+    lines = [f"* picoz trimmed: code {code} over supply, temperature and compliance",
+             '.include "/opt/header.spice"', "", "vsup vdd 0 2.97", ".control", "set num_threads=1"]
+    for index, (supply, compliance) in enumerate(conditions):
+        if supply is not None:
+            lines.append(f"alter vsup dc = {supply:g}")
+        lines += [f"alter vcomp dc = {compliance:g}", "dc temp -40 100 5",
+                  f"wrdata /elsewhere/run/trimmed_sweep_{index}.txt i(vcomp)"]
+    return lines + [".endc", ".end"]
+write_lines("plots_trimmed_deck.txt", sweep_deck(14, [(3.3, 1.0), (3.3, 2.2)]))
+write_lines("plots_trimmed_early.txt", sweep_deck(14, [(None, 1.0), (3.3, 2.2)]))
+write_lines("plots_trimmed_twice.txt", sweep_deck(14, [(3.3, 1.0), (3.3, 1.0)]))
+frequencies = [10 * 10 ** (k / 20) for k in range(141)]
+def loop_gain(f):
+    return 74 - 20 * math.log10(1 + f / 30)
+def loop_phase(f):
+    return -math.degrees(math.atan(f / 30)) - math.degrees(math.atan(f / 1e6))
+write("plots_loop.txt", [(f, loop_gain(f), f, loop_phase(f)) for f in frequencies])
+rows = [(f, loop_gain(f), f, loop_phase(f)) for f in frequencies]
+rows[40] = (frequencies[40], loop_gain(frequencies[40]), frequencies[41], loop_phase(frequencies[40]))
+write("plots_loop_scales.txt", rows)
+write("plots_loop_falling.txt", [(f, loop_gain(f), f, loop_phase(f)) for f in reversed(frequencies)])
+write_lines("plots_startup_command.txt",
+            ["cd /work && bash -e -o pipefail -c 'python3 -m picoz.startup_post --ramp-end 10e-6'"])
+write_lines("plots_startup_command_bare.txt",
+            ["cd /work && bash -e -o pipefail -c 'python3 -m picoz.startup_post'"])
+write_lines("plots_startup_post.txt",
+            ["# final iout 2 uA at 150 us", "settle_us = 22", "peak_ua = 2.1", "startup_na = 0.8"])
+write_lines("plots_startup_post_off.txt",
+            ["# final iout 2 uA at 150 us", "settle_us = 22", "peak_ua = 2.5", "startup_na = 0.8"])

@@ -1,0 +1,251 @@
+"""Records: reading signoff sim output and run folders, start-up and tempco figures, the table."""
+
+import math
+import re
+import shutil
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import records  # noqa: E402
+from picoz import runs  # noqa: E402
+
+RAMP = {ramp.bench: ramp for ramp in records.RAMPS + (records.REFERENCE,)}
+
+
+def output(cases, name):
+    return runs.parse((cases / name).read_text())
+
+
+def place(cases, out, case, bench, folder, name):
+    """Copy a case into a run folder as signoff lays it out."""
+    path = out / "spec" / bench / folder
+    path.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(cases / case, path / name)
+
+
+# signoff sim output
+
+def test_parse_reads_figures_failures_and_view(cases):
+    found = output(cases, "records_startup.txt")
+    assert runs.figure(found.result("startup", "tt"), "settle_us") == 22
+    assert found.result("startup", "ss_cold").figures is None
+    assert found.schematic == ("picoz_ota", "picoz_startup")
+    assert runs.view_text(found.schematic) == (
+        "picoz_core and picoz_array extracted, picoz_ota and picoz_startup as schematics")
+    runs.require_extracted(found.schematic)
+
+
+def test_schematic_run_does_not_count(cases):
+    found = output(cases, "crossings_corner.txt")
+    assert runs.view_text(found.schematic).startswith("picoz_core and picoz_ota")
+    with pytest.raises(runs.RunError, match="picoz_core was simulated as a schematic"):
+        runs.require_extracted(found.schematic)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("crossings_stray.txt", "unexpected line"),
+    ("crossings_no_trailer.txt", "no closing line"),
+    ("crossings_twice.txt", "printed twice"),
+    ("empty.txt", "no closing line"),
+])
+def test_garbled_output_fails(cases, name, message):
+    with pytest.raises(runs.RunError, match=message):
+        output(cases, name)
+
+
+def test_failed_line_gives_signoffs_words(cases):
+    found = output(cases, "records_startup.txt")
+    with pytest.raises(runs.RunError, match="timestep too small"):
+        runs.figure(found.result("startup", "ss_cold"), "settle_us")
+    with pytest.raises(runs.RunError, match="no line printed"):
+        found.result("startup", "ff_hot")
+
+
+def fake_signoff(tmp_path, case, status):
+    script = f"import sys; sys.stdout.write(open({str(case)!r}).read()); sys.exit({status})"
+    return runs.simulate([sys.executable, "-c", script], tmp_path / "signoff.txt")
+
+
+def test_exit_one_needs_a_reason(cases, tmp_path):
+    assert fake_signoff(tmp_path, cases / "records_startup.txt", 1).schematic
+    with pytest.raises(runs.RunError, match="named no failed run or missed row"):
+        fake_signoff(tmp_path, cases / "records_extracted_exit.txt", 1)
+    with pytest.raises(runs.RunError, match="exited with 2"):
+        fake_signoff(tmp_path, cases / "records_startup.txt", 2)
+    assert (tmp_path / "signoff.txt").read_text().startswith("$ ")
+
+
+# start-up
+
+def test_startup_known_answer(cases, tmp_path):
+    place(cases, tmp_path, "startup_overshoot.txt", "startup", "tt", "startup.txt")
+    cell = records.read_startup(output(cases, "records_startup.txt"), tmp_path, RAMP["startup"], "tt", 50)
+    assert cell.started and cell.status(50) == "met"
+    assert (cell.settle_us, cell.peak_ua) == (22, 2.1)
+    # overshoot of 5 % decaying with tau = 22 us / ln 5, 140 us after the ramp
+    assert cell.final_ua == pytest.approx(2.0 * (1 + 0.05 * math.exp(-140 * math.log(5) / 22)), rel=1e-6)
+    assert cell.peak_run_ua == pytest.approx(2.1, rel=1e-6)
+    assert cell.step_us == pytest.approx(1.0)
+    assert cell.status(20) == "missed"
+
+
+def test_dead_start_is_a_result(cases, tmp_path):
+    place(cases, tmp_path, "startup_dead.txt", "startup_1us", "ff_hot", "startup.txt")
+    cell = records.read_startup(output(cases, "records_startup.txt"), tmp_path,
+                                RAMP["startup_1us"], "ff_hot", 50)
+    assert not cell.started and cell.settle_us is None
+    assert cell.status(50) == "did not start"
+
+
+def test_failed_start_up_run_fails(cases, tmp_path):
+    place(cases, tmp_path, "startup_overshoot.txt", "startup", "ss_cold", "startup.txt")
+    with pytest.raises(runs.RunError, match="timestep too small"):
+        records.read_startup(output(cases, "records_startup.txt"), tmp_path, RAMP["startup"], "ss_cold", 50)
+
+
+@pytest.mark.parametrize("case, bench, message", [
+    ("startup_overshoot.txt", "startup_1ms", "short of the 50 us limit"),
+    ("startup_narrow.txt", "startup", "2 columns"),
+    ("startup_scales.txt", "startup", "scale"),
+    (None, "startup", "no such file"),
+])
+def test_garbled_start_up_fails(cases, tmp_path, case, bench, message):
+    if case:
+        place(cases, tmp_path, case, bench, "tt", "startup.txt")
+    else:
+        (tmp_path / "spec" / bench / "tt").mkdir(parents=True)
+    with pytest.raises(runs.RunError, match=message):
+        records.read_startup(output(cases, "records_startup.txt"), tmp_path, RAMP[bench], "tt", 50)
+
+
+def cell(corner, settle, peak=2.0, step=0.5):
+    return records.Startup(RAMP["startup"], corner, settle is not None, 2.0, settle,
+                           peak if settle is not None else None, peak, step)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_picks_the_largest_in_either_order(order):
+    cells = [cell("tt", 5.0, 3.0), cell("ss_cold", None), cell("ff_hot", 9.0, 2.5)][::order]
+    assert records.worst(cells, lambda c: c.settle_us).corner == "ff_hot"
+    assert records.worst(cells, lambda c: c.peak_ua).corner == "tt"
+    assert records.worst([cell("tt", None)], lambda c: c.settle_us) is None
+
+
+def test_step_check():
+    assert records.step_check(cell("tt", 4.0, 3.0), cell("tt", 4.4, 3.01)) is None
+    assert "settle" in records.step_check(cell("tt", 4.0), cell("tt", 4.6))
+    assert "peak" in records.step_check(cell("tt", 4.0, 3.0), cell("tt", 4.0, 3.1))
+    assert "started" in records.step_check(cell("tt", None), cell("tt", 4.0))
+
+
+def spice_seconds(text):
+    scale = {"u": 1e-6, "m": 1e-3}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def test_ramps_follow_their_decks():
+    with (ROOT / "benches/records.toml").open("rb") as handle:
+        own = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
+    with (ROOT / "signoff/picoz.toml").open("rb") as handle:
+        own.update({bench["name"]: bench for bench in tomllib.load(handle)["bench"]})
+    for ramp in records.RAMPS + (records.REFERENCE,):
+        bench = own[ramp.bench]
+        assert float(re.search(r"--ramp-end (\S+)", bench["post"])[1]) == pytest.approx(ramp.seconds)
+        deck = (ROOT / bench["deck"]).read_text()
+        defined = re.findall(r"^\.param ramp=(\S+)", deck, re.MULTILINE) or ["10u"]
+        assert spice_seconds(defined[-1]) == pytest.approx(ramp.seconds)
+        stop = spice_seconds(re.search(r"^tran \S+ (\S+)", deck, re.MULTILINE)[1])
+        assert stop == pytest.approx(ramp.seconds + 140e-6)
+
+
+# tempco
+
+def tempco_folder(cases, out, values, seeds=(1, 2, 3)):
+    for number, (value, seed) in enumerate(zip(values, seeds), start=1):
+        folder = f"tt_vdd_3.3_sample_{number}"
+        place(cases, out, f"records_tempco_post_{value}.txt", "tempco", folder, "post.log")
+        place(cases, out, f"records_run_seed_{seed}.txt", "tempco", folder, "run.sp")
+
+
+def test_tempco_known_answer(cases, tmp_path, monkeypatch):
+    monkeypatch.setattr(records, "TEMPCO_SAMPLES", 3)
+    tempco_folder(cases, tmp_path, (120, 180, 150))
+    body, failures = records.record_tempco(output(cases, "records_tempco.txt"), tmp_path)
+    assert failures == []
+    text = "\n".join(body)
+    assert "| worst | 180 ppm/C, sample 2 |" in text
+    assert "| mean | 150 ppm/C |" in text
+    assert "| 90th percentile | 174 ppm/C |" in text
+    # 150 is not below 150
+    assert "| below 150 ppm/C | 1 of 3 (0.333) |" in text
+    assert "| below 200 ppm/C | 3 of 3 (1.000) |" in text
+    assert "| without mismatch | 33.04 ppm/C |" in text
+    assert "seeds 1 to 3" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tempco_worst_in_either_order(order):
+    samples = [records.Sample(1, 1, 120.0), records.Sample(2, 2, 180.0), records.Sample(3, 3, 150.0)]
+    spread = records.tempco_spread(samples[::order])
+    assert (spread.worst.number, spread.best.number) == (2, 1)
+
+
+def test_tempco_spread_must_match_signoff(cases, tmp_path, monkeypatch):
+    monkeypatch.setattr(records, "TEMPCO_SAMPLES", 3)
+    tempco_folder(cases, tmp_path, (120, 180, 150))
+    _, failures = records.record_tempco(output(cases, "records_tempco_spread_off.txt"), tmp_path)
+    assert len(failures) == 1 and "signoff printed tc_ppm 100 to 180" in failures[0]
+
+
+def test_tempco_missing_and_garbled_samples_are_listed(cases, tmp_path, monkeypatch):
+    monkeypatch.setattr(records, "TEMPCO_SAMPLES", 5)
+    tempco_folder(cases, tmp_path, (120, 180, 150))
+    place(cases, tmp_path, "records_tempco_post_garbled.txt", "tempco", "tt_vdd_3.3_sample_4", "post.log")
+    body, failures = records.record_tempco(output(cases, "records_tempco.txt"), tmp_path)
+    assert any("sample_4/post.log" in f and "not a number" in f for f in failures)
+    assert any("no run folder" in f and "sample_5" in f for f in failures)
+    assert "| worst | 180 ppm/C, sample 2 |" in "\n".join(body)
+
+
+@pytest.mark.parametrize("post, run, message", [
+    ("records_tempco_post_other.txt", "records_run_seed_1.txt", "no tc_ppm"),
+    ("records_tempco_post_120.txt", "records_run_two_seeds.txt", "2 seeds"),
+    ("empty.txt", "records_run_seed_1.txt", "no figures"),
+])
+def test_garbled_sample_fails(cases, tmp_path, post, run, message):
+    place(cases, tmp_path, post, "tempco", "tt_vdd_3.3_sample_1", "post.log")
+    place(cases, tmp_path, run, "tempco", "tt_vdd_3.3_sample_1", "run.sp")
+    with pytest.raises(runs.RunError, match=message):
+        records.read_sample(tmp_path, "tt vdd=3.3", 1)
+
+
+# table
+
+def test_limits_come_from_the_locked_rows():
+    assert records.limit_of("startup.settle_us", "max") == 50
+    assert records.limit_of("tempco.tc_ppm", "max") == 200
+    with pytest.raises(records.RecordError):
+        records.limit_of("startup.settle_us", "min")
+
+
+STAMP = {"date": "2026-01-01 00:00 UTC", "commit": "0123abc", "command": "signoff sim x",
+         "view": "picoz_core and picoz_array extracted", "took": "1.0 min"}
+
+
+def test_document_with_failures_says_incomplete():
+    text = records.document(records.RECORDS["tempco"], STAMP, ["## Spread", "", "| a |"],
+                            ["tempco tt vdd=3.3 sample 4: no run folder"])
+    assert text.splitlines()[2].startswith("**Incomplete: 1 failures")
+    assert text.rstrip().endswith("- tempco tt vdd=3.3 sample 4: no run folder")
+    assert "| commit | 0123abc |" in text and "make record-tempco" in text
+
+
+def test_document_without_failures():
+    text = records.document(records.RECORDS["startup"], STAMP, ["## Settle time and peak"], [])
+    assert "Incomplete" not in text
+    assert text.rstrip().endswith("## Failures\n\nNone.")
