@@ -95,7 +95,10 @@ picoz_core has vr and vn as Metal2 pins on its bottom edge and vss on its Metal1
 | `make trim-samples` | step_max_pct of the trim bench over 50 mismatch samples at tt (recorded at effbee6 with picoz_array extracted: 1.764 to 1.830 %, all 50 under 2 %) |
 | `make rules` | the project's own layout rules on `build/gds/picoz_core.gds` and `build/gds/picoz_array.gds`: every N+ area outside an n-well within 20 um of a substrate tie (LU.b), and the wide-metal spacings of Metal1 to Metal5 and TopMetal2; fails while a cell is not drawn |
 | `make crossings` | runs the shortest benches once at the crossings that the specification's ranges allow (`benches/crossings.toml`), outside CI, and writes `build/crossings/table.md` |
+| `make record-startup` | start-up after supply ramps of 1 us to 10 ms at tt, ss_cold and ff_hot (`benches/records.toml`), outside CI, into `doc/records/startup.md` |
+| `make record-tempco` | tempco of 200 mismatch samples at tt, outside CI, into `doc/records/tempco.md` |
+| `make plots` | runs the trimmed, trim, loop and start-up benches into `build/plots` and draws the datasheet plots in `doc/` (`benches/plots.py`), outside CI; it runs `make layout-png` first |
 
-The checks need `signoff`, the project's sign-off tool, with ngspice, xschem, KLayout, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, pytest, klayout) in a venv and runs `make check`. On the 8-core machine, the CI run of e1b887f on a clean clone took 8.2 minutes, 478 s of it in `make check`.
+The checks need `signoff`, the project's sign-off tool, with ngspice, xschem, KLayout, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) in a venv and runs `make check`. On the 8-core machine, the CI run of e1b887f on a clean clone took 8.2 minutes, 478 s of it in `make check`.
 
 While designing, one bench at one corner is `signoff sim signoff/picoz.toml BENCH --corner tt`.
