@@ -209,9 +209,9 @@ def startup_tables(cells: list[Startup], checks: list[tuple[Startup, Startup, st
         "",
         "## Time step of the 10 ms ramp",
         "",
-        f"The {CHECKED.label} ramp runs at a coarser step than the others, so it is run again at the "
-        "10 us bench's 0.1 us step. The settle times must agree within the coarse step, and the peaks "
-        f"within {PEAK_AGREEMENT * 100:g} %.",
+        f"The {CHECKED.label} ramp has the coarsest step of the record, 0.5 us against 0.2 us for 1 ms and "
+        "0.1 us for the shorter ramps, so it is run again at the 10 us bench's 0.1 us step. The settle "
+        f"times must agree within the coarse step, and the peaks within {PEAK_AGREEMENT * 100:g} %.",
         "",
         "| corner | settle, us | at 0.1 us, us | peak, uA | at 0.1 us, uA | step, us | at 0.1 us, us | agreement |",
         "|---|---|---|---|---|---|---|---|",
