@@ -71,7 +71,8 @@ PEAK_AGREEMENT = 0.005
 
 TEMPCO_SAMPLES = 200
 TEMPCO_THRESHOLDS = (150.0, 200.0)
-TEMPCO_BIN = 25.0
+# about this many bins in the distribution
+TEMPCO_BINS = 8
 SEED = re.compile(r"^\.option seed=(\d+)\b", re.MULTILINE)
 
 
@@ -300,6 +301,22 @@ def tempco_spread(samples: list[Sample]) -> Spread:
     )
 
 
+def bin_width(span: float, bins: int = TEMPCO_BINS) -> float:
+    """Smallest of 1, 2, 2.5 and 5 times a power of ten that covers span in that many bins."""
+    raw = max(span, 1e-9) / bins
+    power = 10.0 ** math.floor(math.log10(raw))
+    return next(step * power for step in (1, 2, 2.5, 5, 10) if step * power >= raw)
+
+
+def distribution(values: np.ndarray) -> list[tuple[float, float, int]]:
+    """Counts in bins of a round width; a bin holds its low edge and not its high one."""
+    width = bin_width(float(values.max() - values.min()))
+    first = math.floor(values.min() / width)
+    last = math.floor(values.max() / width)
+    edges = [(k * width, (k + 1) * width) for k in range(first, last + 1)]
+    return [(low, high, int(np.sum((values >= low) & (values < high)))) for low, high in edges]
+
+
 def tempco_tables(nominal: float | None, summary: Spread, samples: list[Sample], limit: float) -> list[str]:
     seeds = sorted(sample.seed for sample in samples)
     lines = [
@@ -307,8 +324,9 @@ def tempco_tables(nominal: float | None, summary: Spread, samples: list[Sample],
         "",
         f"Box-method temperature coefficient of the output current from -40 to 100 C at 3.3 V and the "
         f"nominal code, tt, {summary.count} mismatch samples with the seeds {seeds[0]} to {seeds[-1]}. "
-        f"The limit is {limit:g} ppm/C at every sample (row tempco), and the stretch row tempco_mismatch "
-        "asks for 0.9 of the samples below 150 ppm/C.",
+        f"The row tempco holds each corner's run without mismatch to {limit:g} ppm/C, and the stretch row "
+        "tempco_mismatch asks for 0.9 of 50 samples below 150 ppm/C; both counts are taken here over "
+        "all the samples.",
         "",
         "| figure | value |",
         "|---|---|",
@@ -332,10 +350,8 @@ def tempco_tables(nominal: float | None, summary: Spread, samples: list[Sample],
         "|---|---|",
     ]
     values = np.array([sample.tc_ppm for sample in samples])
-    top = max(TEMPCO_BIN, math.ceil(values.max() / TEMPCO_BIN) * TEMPCO_BIN)
-    for low in np.arange(0.0, top, TEMPCO_BIN):
-        count = int(np.sum((values >= low) & (values < low + TEMPCO_BIN)))
-        lines.append(f"| {low:g} to {low + TEMPCO_BIN:g} | {count} |")
+    for low, high, count in distribution(values):
+        lines.append(f"| {low:g} to {high:g} | {count} |")
     lines += [
         "",
         "## Worst samples",

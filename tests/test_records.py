@@ -7,6 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -222,6 +223,16 @@ def test_garbled_sample_fails(cases, tmp_path, post, run, message):
     place(cases, tmp_path, run, "tempco", "tt_vdd_3.3_sample_1", "run.sp")
     with pytest.raises(runs.RunError, match=message):
         records.read_sample(tmp_path, "tt vdd=3.3", 1)
+
+
+def test_distribution_in_round_bins():
+    assert records.bin_width(18.3) == 2.5
+    assert records.bin_width(0.0) > 0
+    assert records.distribution(np.array([26.5, 30.0, 44.9])) == [
+        (25.0, 27.5, 1), (27.5, 30.0, 0), (30.0, 32.5, 1), (32.5, 35.0, 0), (35.0, 37.5, 0),
+        (37.5, 40.0, 0), (40.0, 42.5, 0), (42.5, 45.0, 1)]
+    counts = records.distribution(np.array([150.0, 120.0, 180.0]))
+    assert sum(count for *_, count in counts) == 3
 
 
 # table
