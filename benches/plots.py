@@ -33,6 +33,7 @@ from picoz.runs import (  # noqa: E402
     Output,
     RunError,
     figure,
+    locked_limit,
     post_figures,
     require_extracted,
     revision,
@@ -190,6 +191,12 @@ def new_figure(rows: int = 1, columns: int = 1, height: float = 4.0, **options):
     return pyplot.subplots(rows, columns, figsize=(WIDTH_PX / DPI, height), dpi=DPI, **options)
 
 
+def headroom(axes, share: float = 0.4) -> None:
+    """Lift the top of the axes by a share of its span, for the legend."""
+    low, high = axes.get_ylim()
+    axes.set_ylim(low, high + share * (high - low))
+
+
 def finish(figure_, path: Path, caption: str) -> None:
     figure_.text(0.5, 0.01, caption, ha="center", va="bottom", fontsize=7, color="0.3")
     figure_.tight_layout(rect=(0, 0.04, 1, 1))
@@ -209,6 +216,7 @@ def plot_temperature(trimmed: dict[str, Trimmed], path: Path, caption: str) -> N
     axes.set_ylabel("output current, uA")
     axes.set_title(f"Output current after trim, 3.3 V supply\n{', '.join(trimmed)}; "
                    "solid 1.0 V and dashed 2.2 V compliance", fontsize=10)
+    headroom(axes)
     axes.legend(fontsize=7, ncol=3, loc="upper center")
     axes.grid(alpha=0.3)
     finish(figure_, path, caption)
@@ -229,7 +237,8 @@ def plot_trim(trim: dict[str, tuple[np.ndarray, np.ndarray]], path: Path, captio
     finish(figure_, path, caption)
 
 
-def plot_startup(corner: str, waveform: Waveform, path: Path, caption: str) -> None:
+def plot_startup(corner: str, waveform: Waveform, limit_us: float, path: Path, caption: str) -> None:
+    """Waveform up to the settle limit after the ramp's end."""
     figure_, axes = new_figure()
     time_us = waveform.time * 1e6
     final = waveform.current[-1] * 1e6
@@ -243,9 +252,11 @@ def plot_startup(corner: str, waveform: Waveform, path: Path, caption: str) -> N
     settled = waveform.ramp_end * 1e6 + waveform.settle_us
     axes.axvline(settled, color="0.4", linestyle=":", linewidth=1,
                  label=f"settled, {waveform.settle_us:.3g} us after the ramp")
+    axes.set_xlim(0, waveform.ramp_end * 1e6 + limit_us)
     axes.set_xlabel("time, us")
     axes.set_ylabel("output current, uA")
-    axes.set_title(f"Start-up after a {waveform.ramp_end * 1e6:g} us supply ramp, {corner}", fontsize=10)
+    axes.set_title(f"Start-up after a {waveform.ramp_end * 1e6:g} us supply ramp, {corner}\n"
+                   f"to the {limit_us:g} us settle limit after the ramp's end", fontsize=10)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     finish(figure_, path, caption)
@@ -296,7 +307,8 @@ def plot_error(trimmed: dict[str, Trimmed], path: Path, caption: str) -> None:
         axes.set_title(f"{compliance:g} V compliance", fontsize=9)
         axes.grid(alpha=0.3)
     panels[0][0].set_ylabel("error after trim, %")
-    panels[0][0].legend(fontsize=8)
+    headroom(panels[0][0], 0.3)
+    panels[0][0].legend(fontsize=8, ncol=len(trimmed), loc="upper center")
     figure_.suptitle(f"Error after trim against 2.00 uA, -40 to 100 C (limit 5 %)\n{', '.join(trimmed)}",
                      fontsize=10)
     finish(figure_, path, caption)
@@ -361,6 +373,7 @@ def main(argv: list[str]) -> int:
         trimmed, trim, loop, margins = read_corners(outputs["corners"], out / "corners")
         figure(outputs["startup"].result("startup", "tt"), "settle_us")
         waveform = read_startup(run_folder(out / "startup", "startup", "tt"))
+        limit_us = locked_limit("startup.settle_us", "max")
     except RunError as exc:
         failures.append(str(exc))
     if failures:
@@ -374,7 +387,7 @@ def main(argv: list[str]) -> int:
     doc = arguments.doc
     plot_temperature(trimmed, doc / NAMES["temperature"], caption)
     plot_trim(trim, doc / NAMES["trim"], caption)
-    plot_startup("tt", waveform, doc / NAMES["startup"], caption)
+    plot_startup("tt", waveform, limit_us, doc / NAMES["startup"], caption)
     plot_loop(loop, margins, doc / NAMES["loop"], caption)
     plot_error(trimmed, doc / NAMES["error"], caption)
     for name in NAMES.values():

@@ -18,7 +18,6 @@ import shlex
 import shutil
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
@@ -34,6 +33,7 @@ from picoz.runs import (  # noqa: E402
     Output,
     RunError,
     figure,
+    locked_limit,
     now,
     post_figures,
     require_extracted,
@@ -45,7 +45,6 @@ from picoz.runs import (  # noqa: E402
 )
 from picoz.startup_post import FLOOR_A  # noqa: E402
 
-LIMITS = ROOT / "signoff/picoz.limits.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
@@ -74,21 +73,6 @@ TEMPCO_THRESHOLDS = (150.0, 200.0)
 # about this many bins in the distribution
 TEMPCO_BINS = 8
 SEED = re.compile(r"^\.option seed=(\d+)\b", re.MULTILINE)
-
-
-class RecordError(RuntimeError):
-    """A record that cannot start: no signoff, an unreadable limit."""
-
-
-def limit_of(figure_name: str, bound: str, limits: Path = LIMITS) -> float:
-    """A locked row's bound, from the row that holds at every corner."""
-    with limits.open("rb") as handle:
-        rows = tomllib.load(handle).get("spec", [])
-    found = [row for row in rows if row["figure"] == figure_name
-             and not row.get("corners") and not row.get("samples") and not row.get("stretch")]
-    if len(found) != 1 or bound not in found[0]:
-        raise RecordError(f"{limits}: no single row with a {bound} for {figure_name}")
-    return float(found[0][bound])
 
 
 def value_text(value: float | None, digits: int = 4) -> str:
@@ -226,7 +210,7 @@ def startup_tables(cells: list[Startup], checks: list[tuple[Startup, Startup, st
 
 
 def record_startup(output: Output, out: Path) -> tuple[list[str], list[str]]:
-    limit_us = limit_of("startup.settle_us", "max")
+    limit_us = locked_limit("startup.settle_us", "max")
     cells: list[Startup] = []
     failures: list[str] = []
     for ramp in RAMPS:
@@ -366,7 +350,7 @@ def tempco_tables(nominal: float | None, summary: Spread, samples: list[Sample],
 
 def record_tempco(output: Output, out: Path) -> tuple[list[str], list[str]]:
     where = "tt vdd=3.3"
-    limit = limit_of("tempco.tc_ppm", "max")
+    limit = locked_limit("tempco.tc_ppm", "max")
     failures: list[str] = []
     nominal = None
     try:
@@ -484,7 +468,7 @@ def main(argv: list[str]) -> int:
         stamp["view"] = view_text(output.schematic)
         require_extracted(output.schematic)
         body, failures = record.read(output, out)
-    except (RunError, RecordError, OSError, tomllib.TOMLDecodeError) as exc:
+    except (RunError, OSError) as exc:
         failures.append(str(exc))
     stamp["took"] = f"{(time.monotonic() - start) / 60:.1f} min"
 

@@ -5,6 +5,7 @@ from __future__ import annotations
 import re
 import shlex
 import subprocess
+import tomllib
 from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
@@ -28,6 +29,7 @@ SPREAD = re.compile(r"(?P<name>\w+)=(?P<low>\S+?)\.\.(?P<high>\S+?)\(sigma (?P<s
 POST_FIGURE = re.compile(r"(?P<name>\w+) = (?P<value>\S+)")
 
 TIMEOUT_S = 7200
+LIMITS = Path(__file__).resolve().parents[1] / "signoff/picoz.limits.toml"
 
 
 class RunError(RuntimeError):
@@ -154,6 +156,20 @@ def post_figures(path: Path) -> dict[str, float]:
     if not found:
         raise RunError(f"{path}: no figures")
     return found
+
+
+def locked_limit(figure_name: str, bound: str, limits: Path = LIMITS) -> float:
+    """A locked row's bound, from the one row of that figure that holds at every corner."""
+    try:
+        with limits.open("rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise RunError(f"{limits}: {exc}") from None
+    found = [row for row in rows if row.get("figure") == figure_name
+             and not row.get("corners") and not row.get("samples") and not row.get("stretch")]
+    if len(found) != 1 or bound not in found[0]:
+        raise RunError(f"{limits}: no single row with a {bound} for {figure_name}")
+    return float(found[0][bound])
 
 
 def run_folder(out: Path, bench: str, where: str, sample: int | None = None) -> Path:

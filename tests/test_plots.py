@@ -140,7 +140,7 @@ def test_plots_are_small(cases, tmp_path):
     loop = plots.read_loop(folder(cases, tmp_path, loop__txt="plots_loop.txt"))
     drawn = [tmp_path / "error.png", tmp_path / "startup.png", tmp_path / "loop.png"]
     plots.plot_error({"tt": run, "ff_hot": run}, drawn[0], CAPTION)
-    plots.plot_startup("tt", waveform, drawn[1], CAPTION)
+    plots.plot_startup("tt", waveform, 50, drawn[1], CAPTION)
     plots.plot_loop({"tt": loop}, {"tt": (60.0, 1.7e5)}, drawn[2], CAPTION)
     for path in drawn:
         width, _ = png_size(path)

@@ -238,10 +238,12 @@ def test_distribution_in_round_bins():
 # table
 
 def test_limits_come_from_the_locked_rows():
-    assert records.limit_of("startup.settle_us", "max") == 50
-    assert records.limit_of("tempco.tc_ppm", "max") == 200
-    with pytest.raises(records.RecordError):
-        records.limit_of("startup.settle_us", "min")
+    assert runs.locked_limit("startup.settle_us", "max") == 50
+    assert runs.locked_limit("tempco.tc_ppm", "max") == 200
+    with pytest.raises(runs.RunError, match="no single row"):
+        runs.locked_limit("startup.settle_us", "min")
+    with pytest.raises(runs.RunError, match="Invalid|Expected|expected"):
+        runs.locked_limit("startup.settle_us", "max", ROOT / "tests/cases/tempco_linear.txt")
 
 
 STAMP = {"date": "2026-01-01 00:00 UTC", "commit": "0123abc", "command": "signoff sim x",
