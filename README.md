@@ -58,6 +58,20 @@ The last line of that run is SIGNOFF OPEN, because model_agreement stands in `si
 
 The margins are thin where the window is tight: trim_untrimmed_mismatch keeps 0.28 % and function_corners 0.1 % at ff_hot. Two crossings miss (`make crossings`, listed in `signoff/pending`): ss at 100 C reads 2.41 uA, and rhigh drawn opposite to rppd puts the untrimmed current 22.5 to 25.5 % off. The design notes have the details.
 
+## Records and plots
+
+Long runs outside CI leave generated tables in `doc/records/`: `make record-startup` runs start-up after supply ramps of 1 us to 10 ms at the three corners (`startup.md`), and `make record-tempco` the tempco of 200 mismatch samples at tt (`tempco.md`). The third record, trimmed accuracy of 200 samples at each corner through the Verilog-A model, waits for the model. `make plots` runs its own benches with picoz_core and picoz_array extracted and draws the plots below, each naming its corners and commit.
+
+![Output current after trim against temperature](doc/trimmed_temperature.png)
+
+![Error after trim over supply and compliance](doc/trimmed_error.png)
+
+![Output current against trim code](doc/trim_codes.png)
+
+![OTA loop gain and phase](doc/loop_gain.png)
+
+![Start-up after a 10 us supply ramp at tt](doc/startup_waveform.png)
+
 ## Layout
 
 Two cells are drawn by `layout/picoz_layout.py` with the kit's PCells, and OTA and start-up stay schematics with estimated wire loads. picoz_array holds all 233 mirror and trim units in one common-centroid grid of 27 by 9 places (ten of them dummies) inside a ring of dummies, with every leg's centroid at the grid centre (0.000 um off), the cascodes, switches and pc diode below it in the same n-well, the two NMOS bias devices under that, and the compensation MIM over the grid. picoz_core has the vn capacitor, the ZTC pair on one diffusion and rhigh in one row under the rppd serpentine, inside a substrate tie ring.
