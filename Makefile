@@ -15,7 +15,8 @@ LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
 LAYOUTS := build/gds/picoz_core.gds build/gds/picoz_array.gds
 MODEL := build/picoz.osdi
 
-.PHONY: all views results check test signoff diagram trim-samples layout layout-png rules crossings model-cards record-trimmed production production-record clean
+.PHONY: all views results check test signoff diagram trim-samples layout layout-png rules crossings \
+	model-cards record-trimmed record-startup record-tempco plots production production-record clean
 
 all: views results
 
@@ -109,6 +110,17 @@ production: $(VENV)/requirements.txt $(GENERATED) build/picoz.spice
 # production trim of samples 1 to 20 at every locked corner (build/production/record.md)
 production-record: $(VENV)/requirements.txt $(GENERATED) build/picoz.spice
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m picoz.production_record $(if $(CELLS),--cells $(CELLS))
+
+# long records, outside CI (doc/records/)
+record-startup: views
+	$(PYTHON) benches/records.py startup
+
+record-tempco: views
+	$(PYTHON) benches/records.py tempco
+
+# datasheet plots, outside CI (doc/*.png)
+plots: views layout-png
+	$(PYTHON) benches/plots.py
 
 clean:
 	rm -rf build

@@ -58,6 +58,20 @@ The last line of that run is SIGNOFF OPEN, because model_agreement stands in `si
 
 The margins are thin where the window is tight: trim_untrimmed_mismatch keeps 0.28 % and function_corners 0.1 % at ff_hot. Two crossings miss (`make crossings`, listed in `signoff/pending`): ss at 100 C reads 2.41 uA, and rhigh drawn opposite to rppd puts the untrimmed current 22.5 to 25.5 % off. The design notes have the details.
 
+## Records and plots
+
+Long runs outside CI leave generated tables in `doc/records/`: `make record-startup` runs start-up after supply ramps of 1 us to 10 ms at the three corners (`startup.md`), and `make record-tempco` the tempco of 200 mismatch samples at tt (`tempco.md`). The third record, trimmed accuracy of 200 samples at each corner through the Verilog-A model, waits for the model. `make plots` runs its own benches with picoz_core and picoz_array extracted and draws the plots below, each naming its corners and commit.
+
+![Output current after trim against temperature](doc/trimmed_temperature.png)
+
+![Error after trim over supply and compliance](doc/trimmed_error.png)
+
+![Output current against trim code](doc/trim_codes.png)
+
+![OTA loop gain and phase](doc/loop_gain.png)
+
+![Start-up after a 10 us supply ramp at tt](doc/startup_waveform.png)
+
 ## Layout
 
 Two cells are drawn by `layout/picoz_layout.py` with the kit's PCells, and OTA and start-up stay schematics with estimated wire loads. picoz_array holds all 233 mirror and trim units in one common-centroid grid of 27 by 9 places (ten of them dummies) inside a ring of dummies, with every leg's centroid at the grid centre (0.000 um off), the cascodes, switches and pc diode below it in the same n-well, the two NMOS bias devices under that, and the compensation MIM over the grid. picoz_core has the vn capacitor, the ZTC pair on one diffusion and rhigh in one row under the rppd serpentine, inside a substrate tie ring.
@@ -98,7 +112,10 @@ picoz_core has vr and vn as Metal2 pins on its bottom edge and vss on its Metal1
 | `make production CURRENT=2.2e-6` | trim code, pin word and predicted current of a part measured at code 12, 27 C, 3.3 V and 1.6 V (`picoz/production.py`) |
 | `make production CORNER=ss_cold SAMPLE=7` | the same for a part simulated at a locked corner and mismatch seed, then simulated again at its code; `CELLS=FILE` simulates that cell netlist in place of `circuits/` |
 | `make production-record` | the production trim of samples 1 to 20 at every locked corner, two at a time, into `build/production/record.md` |
+| `make record-startup` | start-up after supply ramps of 1 us to 10 ms at tt, ss_cold and ff_hot (`benches/records.toml`), outside CI, into `doc/records/startup.md` |
+| `make record-tempco` | tempco of 200 mismatch samples at tt, outside CI, into `doc/records/tempco.md` |
+| `make plots` | runs the trimmed, trim, loop and start-up benches into `build/plots` and draws the datasheet plots in `doc/` (`benches/plots.py`), outside CI; it runs `make layout-png` first |
 
-The checks need `signoff`, the project's sign-off tool, with ngspice, xschem, KLayout, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, pytest, klayout) in a venv and runs `make check`. On the 8-core machine, the CI run of e1b887f on a clean clone took 8.2 minutes, 478 s of it in `make check`.
+The checks need `signoff`, the project's sign-off tool, with ngspice, xschem, KLayout, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) in a venv and runs `make check`. On the 8-core machine, the CI run of e1b887f on a clean clone took 8.2 minutes, 478 s of it in `make check`.
 
 While designing, one bench at one corner is `signoff sim signoff/picoz.toml BENCH --corner tt`.
