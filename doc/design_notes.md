@@ -122,3 +122,4 @@ Three cases miss a row's limit, in bold. ss_hot reads 2.4106 uA against the 2.40
 | Phase margin 56.9 degrees at ss_cold, extracted, with the rhigh core | The rhigh share raised the vn impedance and the unity-gain frequency, as the core change's review found | MIM from 5.4 to 8.4 pF (75 um square), 60.1 degrees |
 | core_tempco and array_trim_step judged on the schematic | In kind analog signoff judges a row on the schematic while any listed cell has no layout, and the OTA and start-up are never drawn | Each drawn cell's configuration lists that cell alone and takes the other blocks as plain netlists through `[spice] include` |
 | The first model fault, the bit 4 leg generated with 14 units, gave no figure | The layout script drew the 14 um single-finger switch of that leg into the pc and trim_n4 wires, so extraction found shorted ports, and a run that gives no value is no catch | The fault wires the switches of bits 0 and 1 to each other's pins, which the script draws as it is. The script draws cleanly only the leg counts of the design |
+| The first model put the trim pins' threshold at half the supply | The switch's source sits a gate drive below vdd, and the crossing runs had already shown a pin at 0.75 of vdd turning its leg fully on | A sweep of trim_n4 at tt, 27 C, 3.3 V, picoz_core and picoz_array extracted, switched the leg half on at 2.74 V. The model's threshold is vdd − 0.56 V with a tanh width of 0.087 V |
