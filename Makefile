@@ -107,9 +107,11 @@ PART = $(strip $(if $(CURRENT),--current $(CURRENT)) $(if $(CORNER),--corner $(C
 production: $(VENV)/requirements.txt $(GENERATED) build/picoz.spice
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m picoz.production $(PART)
 
-# production trim of samples 1 to 20 at every locked corner (build/production/record.md)
+# production trim of samples 1 to 20 at every locked corner (doc/records/production.md)
 production-record: $(VENV)/requirements.txt $(GENERATED) build/picoz.spice
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m picoz.production_record $(if $(CELLS),--cells $(CELLS))
+	mkdir -p doc/records
+	cp build/production/record.md doc/records/production.md
 
 # long records, outside CI (doc/records/)
 record-startup: views
