@@ -102,6 +102,20 @@ A 1 ms supply ramp starts the macro at ss_cold and ff_hot, settled by the end of
 
 Three cases miss a row's limit, in bold. ss_hot reads 2.4106 uA against the 2.40 uA of function_corners. Between ss_hot and ff_hot the current spans a ratio of 1.505, more than the 1.5 of the window, so no centring holds both, and every variant of the core study missed this pair. The two rhigh-opposed cases miss by 5 and 2.5 % (R17 in `doc/design_review.rst`). All three are listed in `signoff/pending`. Start-up and loop hold at every crossing.
 
+## Model
+
+`model/picoz.va` is the output current as a product: a cubic in temperature about 27 C, a supply slope, the weights of the base leg and the five bit legs relative to code 12, an output slope, and a bias current for the supply. The model bench fits it at each corner from block runs on the transistors and then compares it with the transistors at the production code over −40 to 100 C at the trimmed bench's seven supply and compliance pairs. From `make model-cards` at f465f4d, picoz_core and picoz_array extracted:
+
+| corner | current_nominal | tc1, ppm/C | weight_base | error_pct | prediction_error_pct |
+|---|---|---|---|---|---|
+| tt | 1.95522 uA | 4.9 | 0.823533 | 0.0054 | 0.00047 |
+| ss_cold | 2.37080 uA | 187.6 | 0.823533 | 0.0064 | 0.00039 |
+| ff_hot | 1.62011 uA | −168.1 | 0.823534 | 0.0128 | 0.00056 |
+
+Fitted to the same block data at tt in a trial before the bench existed, a cubic left 0.005 % where a quadratic left 0.06 %. The supply slope is 0.008 to 0.014 %/V and the output slope 6e-6 per volt, so neither term matters to the agreement, and their change with temperature is left out. The weights match 56 and the binary legs over 68 to 1e-5, since every unit is one cascoded 3 um by 10 um device.
+
+The project row trim_prediction holds the production procedure's weight table to the fitted weights within 1 %, the bound of model_agreement. The planted fault trim_pins_swapped wires bits 0 and 1 to each other's pins: the model follows it (error_pct 0.0054 % at tt), and the prediction figure reads 1.754 % (`signoff sim signoff/picoz.toml model --corner tt` on a patched copy at 6bd3f25).
+
 ## Design failures
 
 | failure | cause | fix |
