@@ -26,17 +26,17 @@ The plan was read against the specification and the kit's model files before any
      - Trim pins driven from 1.2 V logic, left open or at mid-rail leave their legs on
      - minor
      - The port table states the levels and that pins are never left open. Benches drive highs from vdd. No pulls
-     - ``trim`` at every corner with highs at vdd: reach and step met (``make check``). ``make crossings`` at effbee6: trim_n4 at 0.5 or 0.75 of vdd turns its leg fully on at tt and ff_hot, as the pin levels state
+     - ``trim`` at every corner with highs at vdd: reach and step met (``make check``). ``make crossings`` at effbee6: trim_n4 at 0.5 or 0.75 of vdd turns its leg fully on at tt and ff_hot, as the pin levels state. The model's pins switch at vdd − 0.56 V, from a sweep of trim_n4 at tt with picoz_core and picoz_array extracted (R20)
    * - R4
      - Without a vss port the base leg's held-on switches add a drop to the base units alone
      - minor
      - picoz_trim has vss, and the base switch gate is at vss, sized like the bit switches per unit
-     - ``trim`` at tt: step from code 0 to 1 is 1.785 %, as 1/56 predicts. ``trimmed`` at ss_cold with iout at 2.2 V: worst error 1.80 % (``make check``)
+     - ``trim`` at tt: step from code 0 to 1 is 1.785 %, as 1/56 predicts. ``trimmed`` at ss_cold with iout at 2.2 V: worst error 1.80 % (``make check``). ``make model-cards`` at f465f4d, extracted: the fitted base weight is 0.823533 at every corner against 56/68 = 0.823529, and trim_prediction reads 0.0005 % at most
    * - R5
      - With rppd paired against the transistors, the untrimmed current spreads about +20.6 % and -16.5 %, so a centre at 2.00 uA fails the ss corner
      - major
      - Centre the typical current between the two corners and hold local sigma/mean to 0.6 %
-     - Measured spread +22.9 % and -18.0 %, wider than planned because the loop multiplies a resistor change by 1.5, not 1.2 (``doc/design_notes.md``). Centred at 1.952 uA the corners sit at -20.0 % and +20.0 %. trim_untrimmed is met by 0.01 %, trim_untrimmed_mismatch misses (20.9 %, 48 of 150 samples) and function_corners misses at ff_hot (1.582 uA). Both are pending
+     - Measured spread +22.9 % and -18.0 %, wider than planned because the loop multiplies a resistor change by 1.5, not 1.2 (``doc/design_notes.md``). Centred at 1.952 uA the corners sit at -20.0 % and +20.0 %. trim_untrimmed is met by 0.01 %, trim_untrimmed_mismatch misses (20.9 %, 48 of 150 samples) and function_corners misses at ff_hot (1.582 uA). Both are pending. ``make production-record`` at ededd63, extracted: all 60 parts of samples 1 to 20 in reach, codes 1 to 2 at ss_cold and 27 to 29 at ff_hot
    * - R6
      - A cascoded vbn leg keeps pc high at zero current, so pulling pg down opens no path and zero current is a DC solution
      - major
@@ -56,7 +56,7 @@ The plan was read against the specification and the kit's model files before any
      - The carries of the trim code keep little margin with 2.3 % units, and trim_step is judged without samples
      - minor
      - Units sized for 1.3 % sigma. ``make trim-samples`` prints step_max_pct for 50 samples
-     - ``make trim-samples`` at tt: step_max_pct from 1.761 to 1.839 % over 50 samples, none over 2 %
+     - ``make trim-samples`` at tt: step_max_pct from 1.761 to 1.839 % over 50 samples, none over 2 %. ``make production-record`` at ededd63, extracted: measured error after trim at most 0.973 % (ss_cold sample 18, code 1, where half a step is 0.88 %), predicted 0.832 %
 
 First cut
 ---------
@@ -76,7 +76,7 @@ The first cut was read as netlists and waveforms and run at tt, ss_cold and ff_h
      - The paired corners span a current ratio of 1.499 at 27 C, the whole ±20 % window, so 48 of 150 mismatch samples fall outside and ff_hot reads 1.582 uA
      - major
      - A 5 % rhigh share in the ZTC source, the pair re-balanced between the ss and ff slopes, the centre set between the worst samples. Four attempts are recorded in ``doc/design_notes.md``
-     - ``trim`` and ``function`` in ``signoff run``: untrimmed 18.54 % at ss_cold and 18.99 % at ff_hot, worst of 150 samples 19.72 %, none outside. function_corners 1.602 to 2.3545 uA. Both rows met. The crossing ss at 100 C reads 2.4106 uA and is listed
+     - ``trim`` and ``function`` in ``signoff run``: untrimmed 18.54 % at ss_cold and 18.99 % at ff_hot, worst of 150 samples 19.72 %, none outside. function_corners 1.602 to 2.3545 uA. Both rows met. The crossing ss at 100 C reads 2.4106 uA and is listed. ``make record-trimmed``: trimmed accuracy of 200 samples at each corner through the model, all 600 samples trimmed inside ±5 %; worst 1.241, 2.699 and 2.317 % at tt, ss_cold and ff_hot (4463d16, model figures). Its untrimmed figures put ff_hot sample 79 at 20.07 %, one of 600 outside the window, listed in ``signoff/pending``
    * - R11
      - The start-up pull-up carries 3.0 uA at tt, a third of the supply current
      - minor
@@ -111,7 +111,7 @@ The first cut was read as netlists and waveforms and run at tt, ss_cold and ff_h
      - The range gain needs rhigh and rppd to move together. The kit's statistical file draws them apart, and with rhigh opposed to rppd the ratio is about 1.63
      - major
      - None inside the trim window, since the locked corners pair every resistor. The opposed cases are crossing runs, listed in ``signoff/pending``
-     - ``make crossings``: at effbee6 with rhigh at 1700 ohm/sq against rppd bcs at ss_cold, 2.5095 uA at 27 C (25.5 %), and at 1020 ohm/sq against rppd wcs at ff_hot, 1.5498 uA (22.5 %). Both listed
+     - ``make crossings``: at effbee6 with rhigh at 1700 ohm/sq against rppd bcs at ss_cold, 2.5095 uA at 27 C (25.5 %), and at 1020 ohm/sq against rppd wcs at ff_hot, 1.5498 uA (22.5 %). Both listed. The production procedure refuses a part outside 1.5543 to 2.4505 uA at code 12 with exit 3 (``tests/test_production.py``)
    * - R18
      - The narrower ZTC device (7.5 um2) raises the core's mismatch, so the chance that all 50 fixed-seed samples stay in the window is about 0.84 at ss_cold and 0.76 at ff_hot
      - major
@@ -124,3 +124,33 @@ The first cut was read as netlists and waveforms and run at tt, ss_cold and ff_h
      - ``loop`` in ``signoff run``: 60.1, 70.3 and 77.8 degrees at ss_cold, tt and ff_hot, met
 
 Found sound in the same reading: headroom with vr and vn 0.22 V higher at ss_cold, one operating point between 1 pA and 10 uA at every corner, start-up from a 10 us ramp, a left-half-plane zero, rhigh's own mismatch (about 0.1 %) and noise (about 0.3 % of the output noise power), body effect of the source at 50 to 85 mV, and the supply current.
+
+Model and production procedure
+------------------------------
+
+Found while the model and the production procedure were built and run at the three corners, with picoz_core and picoz_array extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 38
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and what it showed
+   * - R20
+     - The model switched a leg at half the supply, while the switch's source sits a gate drive below vdd and a pin at 0.75 of vdd turns the leg fully on
+     - minor
+     - The model's threshold is vdd − 0.56 V with a width of 0.087 V, from a sweep of trim_n4 at tt, 27 C, 3.3 V
+     - Sweep of trim_n4 from 0 to 3.3 V: the leg half on at 2.74 V. ``model`` in ``signoff run``: model_agreement met at every corner with the pins at their rails
+   * - R21
+     - ``choose_code`` clamps at code 0 or 31 and returns an ordinary choice, so the trimmed bench printed a clamped code as a normal trim
+     - minor
+     - The production command refuses a part that no code brings within half a step (exit 3). The trimmed bench prints "outside trim reach" beside a clamped code
+     - ``tests/test_production.py`` (refusals at 1.5 and 2.5 uA), ``tests/test_trimmed.py::test_bench_clamped_code`` (1.5 uA stand-in, code 31 noted)
+   * - R22
+     - The first circuit fault meant to move a figure of the model, the bit 4 leg generated two units short, drew shorted ports, which a fault run counts as no catch
+     - minor
+     - The fault ``trim_pins_swapped`` wires bits 0 and 1 to each other's pins. The project row trim_prediction holds the production weight table to the fitted weights within 1 %
+     - ``signoff sim signoff/picoz.toml model --corner tt`` on a patched copy at 6bd3f25: error_pct 0.0054 %, prediction_error_pct 1.754 %, trim_prediction missed. FAULT_RUN

@@ -4,7 +4,14 @@ PICOZ is a trimmed 2.00 uA current reference for the 3.3 V analog domain of IHP 
 
 ![PICOZ top level](doc/block_diagram.png)
 
-The diagram is the xschem top level `xschem/picoz.sch`, exported by `make diagram`.
+The diagram is the xschem top level `xschem/picoz.sch`, exported by `make diagram`. The datasheet, with every figure, the main curves, the model, the production procedure and the known limits, is [`doc/datasheet.md`](doc/datasheet.md).
+
+## Set-up
+
+    make          # Python packages of requirements.txt in build/venv, every view, the typical result of every bench
+    make check    # pytest, the own layout rules, then signoff run on each configuration in signoff/, as CI runs it
+
+These two commands are the whole set-up on a machine with ngspice, OpenVAF, xschem, KLayout, Magic, netgen, `signoff` (the project's sign-off tool) and the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with venv. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ## Ports
 
@@ -28,6 +35,7 @@ The nominal code is 12 (trim_n = 10011). The output is Iunit · (56 + code), wit
 | picoz_mirror | `circuits/picoz_array.spice` | 68-unit cascoded core legs, uncascoded vbn leg, pc generator, 8.4 pF MIM from pg to vdd |
 | picoz_trim | `circuits/picoz_array.spice` | base leg of 56 units, bit legs of 1 to 16 units, each with switch and cascode |
 | picoz | `xschem/picoz.sch` | the top level, netlisted to `build/picoz.spice` |
+| picoz_model | `model/picoz.va` | Verilog-A model of the macro with its ports, compiled by OpenVAF into `build/picoz.osdi`; fitted cards in `model/picoz_cards.lib` |
 
 Every ratio-setting unit is one 3 um by 10 um sg13_hv_pmos instance, so each draws its own mismatch. `circuits/generate_units.py` types out `circuits/picoz_array.spice`, which holds the array with its mirror and trim. The design and its failures so far are in `doc/design_notes.md`, and the plan review in `doc/design_review.rst`.
 
@@ -58,9 +66,39 @@ The last line of that run is SIGNOFF OPEN, because model_agreement stands in `si
 
 The margins are thin where the window is tight: trim_untrimmed_mismatch keeps 0.28 % and function_corners 0.1 % at ff_hot. Two crossings miss (`make crossings`, listed in `signoff/pending`): ss at 100 C reads 2.41 uA, and rhigh drawn opposite to rppd puts the untrimmed current 22.5 to 25.5 % off. The design notes have the details.
 
+## Model
+
+`model/picoz.va` gives the output current against temperature, supply, trim code and output voltage, as a cubic in temperature about 27 C, a supply slope, the fitted weight of the base leg and of each trim leg, and an output slope. The bench `model` (`picoz/model.py`, fit in `picoz/model_fit.py`) fits it at each corner from block runs on the transistors, simulates the compiled model and the transistors at the code that the production procedure picks, and prints error_pct (row model_agreement) and prediction_error_pct (the project's row trim_prediction, the production weight table against the fitted weights). `make model-cards` writes the fitted cards of the three corners to `model/picoz_cards.lib`. The datasheet gives the equation and how to use it.
+
+## Production procedure
+
+A part is measured once at code 12 (pins 10011), 27 C and 3.3 V with its output at 1.6 V, and
+
+    make production CURRENT=2.2e-6                 # python3 -m picoz.production --current 2.2e-6
+    make production CORNER=ss_cold SAMPLE=7        # a simulated part, then simulated again at its code
+
+prints the code, the pin word and the predicted current with its error, and for a simulated part the measured current beside it. A current that no code brings within half a step (outside 1.5543 to 2.4505 uA) is refused with exit 3, and input that is no number or a malformed option with exit 2. `make production-record CELLS=build/model_cards/spec/model/tt/cells.spice` (the cell netlist that `make model-cards` left, picoz_core and picoz_array extracted) trimmed samples 1 to 20 of each corner at ededd63 (`doc/records/production.md`, 5.3 minutes):
+
+| corner | untrimmed at code 12 | codes | worst predicted error | worst measured error |
+|---|---|---|---|---|
+| tt | 1.939 to 1.972 uA | 13, 14 | 0.679 % | 0.686 % |
+| ss_cold | 2.353 to 2.390 uA | 1, 2 | 0.832 % | 0.973 % |
+| ff_hot | 1.606 to 1.636 uA | 27 to 29 | 0.578 % | 0.736 % |
+
+The worst measured error, +0.973 % at ss_cold sample 18 (code 1), is half a step (0.88 % there) plus the mismatch of the legs.
+
 ## Records and plots
 
-Long runs outside CI leave generated tables in `doc/records/`: `make record-startup` runs start-up after supply ramps of 1 us to 10 ms at the three corners (`startup.md`), and `make record-tempco` the tempco of 200 mismatch samples at tt (`tempco.md`). The third record, trimmed accuracy of 200 samples at each corner through the Verilog-A model, waits for the model. `make plots` runs its own benches with picoz_core and picoz_array extracted and draws the plots below, each naming its corners and commit.
+Long runs outside CI leave generated tables in `doc/records/`, each with its date, commit and command:
+
+| target | record | result |
+|---|---|---|
+| `make record-trimmed` | trimmed accuracy of 200 mismatch samples at each corner, through the model (`trimmed_model.md`) | all 600 samples trimmed inside ±5 %; worst 1.241, 2.699 and 2.317 % at tt, ss_cold and ff_hot (4463d16, model figures). Untrimmed, ff_hot sample 79 reads 20.07 %, one of 600 outside ±20 %, listed in `signoff/pending` |
+| `make record-startup` | start-up after supply ramps of 1 us, 10 us, 100 us, 1 ms and 10 ms at tt, ss_cold and ff_hot (`startup.md`, 913fd95) | all 15 start; longest settle 20.86 us (1 us ramp, ff_hot), highest peak after the ramp 29.25 uA (1 us ramp, ss_cold) |
+| `make record-tempco` | tempco of 200 mismatch samples at tt (`tempco.md`, 642b913) | worst 44.87 ppm/C, 90th percentile 39.41 ppm/C, all 200 below 150 ppm/C |
+| `make production-record` | production trim of samples 1 to 20 at each corner (`production.md`, ededd63) | worst measured error 0.973 % |
+
+`make plots` runs its own benches with picoz_core and picoz_array extracted and draws the plots below, each naming its corners and commit.
 
 ![Output current after trim against temperature](doc/trimmed_temperature.png)
 
@@ -109,13 +147,15 @@ picoz_core has vr and vn as Metal2 pins on its bottom edge and vss on its Metal1
 | `make trim-samples` | step_max_pct of the trim bench over 50 mismatch samples at tt (recorded at effbee6 with picoz_array extracted: 1.764 to 1.830 %, all 50 under 2 %) |
 | `make rules` | the project's own layout rules on `build/gds/picoz_core.gds` and `build/gds/picoz_array.gds`: every N+ area outside an n-well within 20 um of a substrate tie (LU.b), and the wide-metal spacings of Metal1 to Metal5 and TopMetal2; fails while a cell is not drawn |
 | `make crossings` | runs the shortest benches once at the crossings that the specification's ranges allow (`benches/crossings.toml`), outside CI, and writes `build/crossings/table.md` |
+| `make model-cards` | runs the model bench at tt, ss_cold and ff_hot into `build/model_cards` and writes the fitted cards to `model/picoz_cards.lib` |
+| `make record-trimmed` | trimmed accuracy of 200 mismatch samples at each corner through the model (`benches/record_trimmed.toml`, `benches/record_trimmed.py`), outside CI, into `doc/records/trimmed_model.md` |
 | `make production CURRENT=2.2e-6` | trim code, pin word and predicted current of a part measured at code 12, 27 C, 3.3 V and 1.6 V (`picoz/production.py`) |
 | `make production CORNER=ss_cold SAMPLE=7` | the same for a part simulated at a locked corner and mismatch seed, then simulated again at its code; `CELLS=FILE` simulates that cell netlist in place of `circuits/` |
-| `make production-record` | the production trim of samples 1 to 20 at every locked corner, two at a time, into `build/production/record.md` |
+| `make production-record` | the production trim of samples 1 to 20 at every locked corner, two at a time, into `build/production/record.md` and `doc/records/production.md`; `CELLS=FILE` as for `make production` |
 | `make record-startup` | start-up after supply ramps of 1 us to 10 ms at tt, ss_cold and ff_hot (`benches/records.toml`), outside CI, into `doc/records/startup.md` |
 | `make record-tempco` | tempco of 200 mismatch samples at tt, outside CI, into `doc/records/tempco.md` |
 | `make plots` | runs the trimmed, trim, loop and start-up benches into `build/plots` and draws the datasheet plots in `doc/` (`benches/plots.py`), outside CI; it runs `make layout-png` first |
 
-The checks need `signoff`, the project's sign-off tool, with ngspice, xschem, KLayout, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) in a venv and runs `make check`. On the 8-core machine, the CI run of e1b887f on a clean clone took 8.2 minutes, 478 s of it in `make check`.
+`.ci/run` installs make and python3-venv, checks that the tools and the kit are there, and runs `make check`, which sets up `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) before its first run. CI_TIME
 
 While designing, one bench at one corner is `signoff sim signoff/picoz.toml BENCH --corner tt`.
