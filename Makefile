@@ -15,7 +15,7 @@ LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
 LAYOUTS := build/gds/picoz_core.gds build/gds/picoz_array.gds
 MODEL := build/picoz.osdi
 
-.PHONY: all views results check test signoff diagram trim-samples layout layout-png rules crossings \
+.PHONY: all views results check test signoff pending diagram trim-samples layout layout-png rules crossings \
 	model-cards record-trimmed record-startup record-tempco plots production production-record clean
 
 all: views results
@@ -68,7 +68,12 @@ results: views
 	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -v '^row ' || exit 1; \
 	done
 
-check: test rules signoff
+check: test rules signoff pending
+
+# the open items, printed whole at the end of every check; a missing list fails
+pending:
+	@echo "Open items, from signoff/pending:"
+	@cat signoff/pending
 
 test: views
 	$(PYTHON) -m pytest -q tests

@@ -140,7 +140,7 @@ picoz_core has vr and vn as Metal2 pins on its bottom edge and vss on its Metal1
 | command | what it does |
 |---|---|
 | `make` | builds every view (the generated array file, the top-level netlist, that netlist opened at pg for the loop and start-up benches, and the drawn cells) and prints the typical results of every bench |
-| `make check` | pytest, the own layout rules, then `signoff run` on each configuration in `signoff/`; this is what CI runs |
+| `make check` | pytest, the own layout rules, then `signoff run` on each configuration in `signoff/`, then the open items of `signoff/pending`; this is what CI runs |
 | `make diagram` | exports the block diagram (needs xvfb-run) |
 | `make layout` | draws picoz_core and picoz_array with the kit's PCells (`layout/picoz_layout.py`) into `build/gds/`, by `PYTHON_EXE` where it names a Python with the klayout module, else by KLayout |
 | `make layout-png` | exports `doc/picoz_core_layout.png` and `doc/picoz_array_layout.png` (`layout/layout_png.py`) |
