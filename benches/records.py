@@ -379,7 +379,7 @@ def record_tempco(output: Output, out: Path) -> tuple[list[str], list[str]]:
 
 
 # Records
-# Trimmed accuracy through the Verilog-A model joins here once model/picoz.va exists.
+# Trimmed accuracy through the Verilog-A model is benches/record_trimmed.py (make record-trimmed).
 
 @dataclass(frozen=True)
 class Record:

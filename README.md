@@ -41,13 +41,13 @@ Every ratio-setting unit is one 3 um by 10 um sg13_hv_pmos instance, so each dra
 
 ## Results
 
-From `signoff run signoff/picoz.toml` (its `spec/table.md`) in the CI run of e1b887f on a clean clone; later commits change only documents. picoz_core and picoz_array are simulated as extracted from their layouts, and the OTA and start-up as schematics with estimated wire loads (signoff's table calls every row "met on the schematic" because those two blocks are not drawn). The model does not exist yet.
+From `signoff run signoff/picoz.toml` (its `spec/table.md`) in the CI run of 94b7b52 on a clean clone; later commits change only documents and one comment. picoz_core and picoz_array are simulated as extracted from their layouts, and the OTA and start-up as schematics with estimated wire loads (signoff's table calls every row "met on the schematic" because those two blocks are not drawn). The datasheet adds the long records.
 
 | row | figure | limit | status | view |
 |---|---|---|---|---|
 | function_typical | 1.955 uA at tt | 1.90 to 2.10 uA | met | core and array extracted |
 | function_corners | 1.602 uA at ff_hot (2.355 at ss_cold) | 1.60 to 2.40 uA | met | core and array extracted |
-| trimmed_accuracy | 1.61 % at ff_hot | at most 5 % | met | core and array extracted |
+| trimmed_accuracy | 1.61 % at ff_hot (1.11 at tt) | at most 5 % | met | core and array extracted |
 | tempco | 186 ppm/C at ff_hot (170 at ss_cold, 33 at tt) | at most 200 ppm/C | met | core and array extracted |
 | trim_reach_low | 21.84 % | at least 20 % | met | core and array extracted |
 | trim_reach_high | 21.43 % | at least 20 % | met | core and array extracted |
@@ -58,13 +58,14 @@ From `signoff run signoff/picoz.toml` (its `spec/table.md`) in the CI run of e1b
 | loop_phase_margin | 60.1 deg at ss_cold (70.3 at tt) | at least 55 deg | met | core and array extracted |
 | startup | 6.0 us at tt (peak 3.45 uA after the ramp) | at most 50 us | met | core and array extracted |
 | supply_current | 7.90 uA at tt, code 31 | at most 16 uA | met | core and array extracted |
-| model_agreement | not measured | at most 1 % | pending, no model yet | model |
+| model_agreement | 0.0128 % at ff_hot (0.0054 at tt) | at most 1 % | met | model against core and array extracted |
+| trim_prediction (project row) | 0.00056 % at ff_hot | at most 1 % | met | model |
 | tempco_typical (stretch) | 33.0 ppm/C | at most 100 ppm/C | met | core and array extracted |
 | tempco_mismatch (stretch) | 1.00 of 50 samples below 150 ppm/C | at least 0.9 | met | core and array extracted |
 
-The last line of that run is SIGNOFF OPEN, because model_agreement stands in `signoff/pending` with the parts of the specification not built yet. `signoff/picoz_core.toml` (core_tempco) and `signoff/picoz_array.toml` (array_trim_step) end SIGNOFF PASS, with drc, lvs and pex passing and their rows met on the extracted cell. The planted faults are caught: the OTA inputs swapped (`tests/faults/ota_inputs_swapped.patch`) fails function_typical, and the centre unit of the array strapped to bit 1 (`tests/faults/centre_unit_strapped.patch`) fails lvs.
+The last line of that run is SIGNOFF PASS for each of `signoff/picoz.toml`, `signoff/picoz_core.toml` (core_tempco, 186 ppm/C at most) and `signoff/picoz_array.toml` (array_trim_step, 1.7855 %), with drc, lvs and pex passing on both drawn cells. The three planted faults are caught: the OTA inputs swapped (`tests/faults/ota_inputs_swapped.patch`) fails function_typical (58.8 uA), the trim pins of bits 0 and 1 swapped (`tests/faults/trim_pins_swapped.patch`) fails trim_prediction through the model's fitted weights (1.754 % at every corner), and the centre unit of the array strapped to bit 1 (`tests/faults/centre_unit_strapped.patch`) fails lvs.
 
-The margins are thin where the window is tight: trim_untrimmed_mismatch keeps 0.28 % and function_corners 0.1 % at ff_hot. Two crossings miss (`make crossings`, listed in `signoff/pending`): ss at 100 C reads 2.41 uA, and rhigh drawn opposite to rppd puts the untrimmed current 22.5 to 25.5 % off. The design notes have the details.
+The margins are thin where the window is tight: trim_untrimmed_mismatch keeps 0.28 % and function_corners 0.1 % at ff_hot. `signoff/pending`, which `make check` prints at its end, holds three project rows outside the locked corners and samples: ss at 100 C reads 2.41 uA (`make crossings`), rhigh drawn opposite to rppd puts the untrimmed current 22.5 to 25.5 % off, and one of 600 mismatch samples (ff_hot sample 79, `make record-trimmed`) reads 20.07 % untrimmed. The design notes have the analysis and the attempts.
 
 ## Model
 
@@ -156,6 +157,6 @@ picoz_core has vr and vn as Metal2 pins on its bottom edge and vss on its Metal1
 | `make record-tempco` | tempco of 200 mismatch samples at tt, outside CI, into `doc/records/tempco.md` |
 | `make plots` | runs the trimmed, trim, loop and start-up benches into `build/plots` and draws the datasheet plots in `doc/` (`benches/plots.py`), outside CI; it runs `make layout-png` first |
 
-`.ci/run` installs make and python3-venv, checks that the tools and the kit are there, and runs `make check`, which sets up `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) before its first run. CI_TIME
+`.ci/run` installs make and python3-venv, checks that the tools and the kit are there, and runs `make check`, which sets up `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) before its first run. On the 8-core machine, the CI run of 94b7b52 on a clean clone took 12.9 minutes, 771 s of it in `make check`.
 
 While designing, one bench at one corner is `signoff sim signoff/picoz.toml BENCH --corner tt`.
