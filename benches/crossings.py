@@ -11,7 +11,6 @@ from __future__ import annotations
 
 import argparse
 import csv
-import math
 import re
 import shutil
 import subprocess
@@ -19,6 +18,12 @@ import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from picoz.measure import finite_number  # noqa: E402
 
 CONFIG = "benches/crossings.toml"
 LIMITS = "signoff/picoz.limits.toml"
@@ -145,13 +150,7 @@ def read_corners(*paths: Path) -> dict[str, str]:
 
 
 def number(text: str, where: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise CrossingError(f"{where}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise CrossingError(f"{where}: not finite: {text!r}")
-    return value
+    return finite_number(text, where, CrossingError)
 
 
 def parse(case: Case, output: str) -> tuple[dict[tuple[str, str], dict[str, str]], str]:

@@ -19,6 +19,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from picoz.runs import RunError, post_figures  # noqa: E402
+
 CONFIG = "benches/record_trimmed.toml"
 BENCH = "trimmed_model"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -29,7 +35,6 @@ TABLE = "doc/records/trimmed_model.md"
 TIMEOUT_S = 6 * 3600
 
 FIGURES = ("trimmed_error_pct", "untrimmed_error_pct", "code")
-FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
 SAMPLE_FOLDER = re.compile(r"(?P<corner>\w+?)_sample_(?P<sample>\d+)")
 
 
@@ -49,25 +54,13 @@ class Sample:
 def read_sample(path: Path, corner: str, sample: int) -> Sample:
     """Figures of one sample from its command.log."""
     try:
-        text = path.read_text()
-    except OSError:
-        raise RecordError(f"{corner} sample {sample}: no {path.name}") from None
-    values: dict[str, float] = {}
-    for line in text.splitlines():
-        if not line.strip() or line.startswith("#"):
-            continue
-        match = FIGURE_LINE.fullmatch(line.strip())
-        if not match or match[1] not in FIGURES:
-            raise RecordError(f"{corner} sample {sample}: unexpected line {line!r}")
-        if match[1] in values:
-            raise RecordError(f"{corner} sample {sample}: {match[1]} printed twice")
-        try:
-            values[match[1]] = float(match[2])
-        except ValueError:
-            raise RecordError(f"{corner} sample {sample}: not a number: {line!r}") from None
+        values = post_figures(path)
+    except RunError as error:
+        raise RecordError(f"{corner} sample {sample}: {error}") from None
     missing = [name for name in FIGURES if name not in values]
-    if missing:
-        raise RecordError(f"{corner} sample {sample}: did not print {', '.join(missing)}")
+    extra = [name for name in values if name not in FIGURES]
+    if missing or extra:
+        raise RecordError(f"{corner} sample {sample}: printed {sorted(values)}, expected {list(FIGURES)}")
     if values["code"] != int(values["code"]):
         raise RecordError(f"{corner} sample {sample}: code {values['code']} is not whole")
     return Sample(corner, sample, values["trimmed_error_pct"], values["untrimmed_error_pct"], int(values["code"]))
@@ -100,7 +93,7 @@ def summary_row(corner: str, samples: list[Sample], expected: int) -> str:
     codes = [sample.code for sample in samples]
     untrimmed = max(sample.untrimmed_error_pct for sample in samples)
     return (f"| {corner} | {len(samples)} of {expected} | {worst.trimmed_error_pct:.3f} (sample {worst.sample}) "
-            f"| {sum(errors) / len(errors):.3f} | {inside} of {len(samples)} ({inside / expected * 100:.1f} %) "
+            f"| {sum(errors) / len(errors):.3f} | {inside} of {expected} ({inside / expected * 100:.1f} %) "
             f"| {min(codes)} to {max(codes)} | {untrimmed:.2f} |")
 
 

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import re
 from pathlib import Path
 from typing import Sequence
@@ -14,6 +15,17 @@ _NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
 class MeasureError(ValueError):
     """Input that gives no trustworthy figure."""
+
+
+def finite_number(text: str, where: str, error: type[Exception] = MeasureError) -> float:
+    """A printed number; text that is no number, or not finite, raises error."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{where}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise error(f"{where}: not finite: {text!r}")
+    return value
 
 
 def read_wrdata(

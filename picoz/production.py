@@ -56,7 +56,6 @@ from __future__ import annotations
 import argparse
 import csv
 import io
-import math
 import os
 import re
 import sys
@@ -66,7 +65,7 @@ from pathlib import Path
 
 from picoz import trimmed
 from picoz.entry import SignoffError
-from picoz.measure import MeasureError
+from picoz.measure import MeasureError, finite_number
 from picoz.spice import SimulationError
 from picoz.trim import (
     BASE_UNITS,
@@ -182,12 +181,7 @@ def error_pct(current: float) -> float:
 # Input
 
 def parse_current(text: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise Refused(f"current {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise Refused(f"current {text!r} is not finite")
+    value = finite_number(text, "current", Refused)
     if not _DECIMAL.fullmatch(text.strip()):
         raise Refused(f"current {text!r} is not a plain decimal number")
     if value <= 0:

@@ -20,7 +20,6 @@ from __future__ import annotations
 
 import argparse
 import csv
-import math
 import os
 import shutil
 import subprocess
@@ -30,7 +29,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from picoz.measure import worst_case
+from picoz.measure import finite_number, worst_case
 from picoz.production import CSV_COLUMNS, LIMITS, read_corners
 from picoz.trimmed import design_root
 
@@ -61,13 +60,7 @@ class Row:
 
 
 def number(text: str, where: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise RecordError(f"{where}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise RecordError(f"{where}: not finite: {text!r}")
-    return value
+    return finite_number(text, where, RecordError)
 
 
 def parse_row(corner: str, sample: int, output: str) -> Row:

@@ -10,6 +10,8 @@ from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
+from picoz.measure import finite_number
+
 # Drawn cells, and the schematic cells that stand for each when it is not extracted
 DRAWN = {
     "picoz_core": ("picoz_core",),
@@ -107,13 +109,7 @@ def parse(stdout: str) -> Output:
 
 
 def number(text: str, where: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise RunError(f"{where}: not a number: {text!r}") from None
-    if value != value or value in (float("inf"), float("-inf")):
-        raise RunError(f"{where}: not finite: {text!r}")
-    return value
+    return finite_number(text, where, RunError)
 
 
 def figure(result: Result, name: str) -> float:
