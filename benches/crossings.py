@@ -11,9 +11,7 @@ from __future__ import annotations
 
 import argparse
 import csv
-import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -23,12 +21,13 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from picoz import runs  # noqa: E402
 from picoz.measure import finite_number  # noqa: E402
+from picoz.runs import RunError  # noqa: E402
 
 CONFIG = "benches/crossings.toml"
 LIMITS = "signoff/picoz.limits.toml"
 OUT = "build/crossings"
-TIMEOUT_S = 3600
 
 CORNER_BENCHES = ("function", "startup", "loop", "trim", "supply")
 
@@ -80,11 +79,6 @@ JUDGED_AS = {
     "ramp.iout_ua": "function.iout_ua",
     "ramp.settle_us": "startup.settle_us",
 }
-
-FIGURE_LINE = re.compile(r"(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: [\w.]+=\S+)*): (?P<figures>.*)")
-FIGURE = re.compile(r"(\w+)=(\S+)")
-MISSED_ROW = re.compile(r"row \w+, missed ")
-TRAILER = re.compile(r"Not a sign-off\. (?P<view>.*); runs in \S+")
 
 
 class CrossingError(RuntimeError):
@@ -155,29 +149,22 @@ def number(text: str, where: str) -> float:
 
 def parse(case: Case, output: str) -> tuple[dict[tuple[str, str], dict[str, str]], str]:
     """Figure lines by bench and condition, and the view named in the trailer."""
+    try:
+        read = runs.parse(output)
+    except RunError as error:
+        raise CrossingError(f"{case.name}: {error}") from None
+    return lines_of(case, read), runs.view_text(read.schematic)
+
+
+def lines_of(case: Case, read: runs.Output) -> dict[tuple[str, str], dict[str, str]]:
     lines: dict[tuple[str, str], dict[str, str]] = {}
-    view = ""
-    for line in output.splitlines():
-        if not line.strip() or line.startswith("row "):
-            continue
-        trailer = TRAILER.fullmatch(line)
-        if trailer:
-            view = trailer["view"]
-            continue
-        match = FIGURE_LINE.fullmatch(line)
-        if not match or match["bench"] not in case.benches or match["corner"] != case.corner:
-            raise CrossingError(f"{case.name}: unexpected line: {line}")
-        where = (match["corner"] + match["at"]).strip()
-        pairs = [FIGURE.fullmatch(part) for part in match["figures"].split(", ")]
-        if not all(pairs):
-            raise CrossingError(f"{case.name}: {match['bench']} {where} failed: {match['figures']}")
-        key = (match["bench"], where)
-        if key in lines:
-            raise CrossingError(f"{case.name}: {match['bench']} {where} printed twice")
-        lines[key] = {pair[1]: pair[2] for pair in pairs}
-    if not view:
-        raise CrossingError(f"{case.name}: no closing line naming the simulated view")
-    return lines, view
+    for (bench, where, mismatch), result in read.results.items():
+        if mismatch or bench not in case.benches or where.split(" ")[0] != case.corner:
+            raise CrossingError(f"{case.name}: unexpected line: {bench} {where}: {result.text}")
+        if result.figures is None:
+            raise CrossingError(f"{case.name}: {bench} {where} failed: {result.text}")
+        lines[(bench, where)] = result.figures
+    return lines
 
 
 def expected_conditions(case: Case) -> list[str]:
@@ -217,31 +204,14 @@ def run_case(case: Case, config: str, out: Path, cores: int) -> tuple[dict[tuple
         command += ["--at", case.at]
     print(f"crossings: {case.name}: {' '.join(command)}", flush=True)
     try:
-        completed = subprocess.run(command, stdin=subprocess.DEVNULL, capture_output=True,
-                                   text=True, timeout=TIMEOUT_S, check=False)
-    except subprocess.TimeoutExpired:
-        raise CrossingError(f"{case.name}: signoff sim timed out after {TIMEOUT_S} s") from None
-    log = out / "logs" / f"{case.name}.txt"
-    log.write_text(completed.stdout + completed.stderr)
-    # signoff sim exits 1 also when a locked row misses at a crossing corner.
-    missed_row = any(MISSED_ROW.match(line) for line in completed.stdout.splitlines())
-    if completed.returncode not in (0, 1) or (completed.returncode == 1 and not missed_row):
-        tail = (completed.stdout + completed.stderr).strip().splitlines()[-3:]
-        raise CrossingError(f"{case.name}: signoff sim exited with {completed.returncode}, "
-                            f"log in {log}: " + " | ".join(tail))
-    return parse(case, completed.stdout)
+        read = runs.simulate(command, out / "logs" / f"{case.name}.txt")
+    except RunError as error:
+        raise CrossingError(f"{case.name}: {error}") from None
+    return lines_of(case, read), runs.view_text(read.schematic)
 
 
 def value_text(value: float) -> str:
     return f"{value:.5g}"
-
-
-def commit() -> str:
-    completed = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"],
-                               capture_output=True, text=True, check=False)
-    if completed.returncode != 0:
-        raise CrossingError(f"git describe failed: {completed.stderr.strip()}")
-    return completed.stdout.strip()
 
 
 def table(figures: list[Figure], corners: dict[str, str], views: set[str], revision: str) -> str:
@@ -319,7 +289,7 @@ def main(argv: list[str]) -> int:
         unknown = sorted({case.corner for case in CASES} - set(corners))
         if unknown:
             raise CrossingError(f"no corner {', '.join(unknown)} in {LIMITS} or {arguments.config}")
-        revision = commit()
+        revision = runs.revision()
     except (CrossingError, OSError, tomllib.TOMLDecodeError, KeyError) as exc:
         print(f"crossings: {exc}", file=sys.stderr)
         return 2

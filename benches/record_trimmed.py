@@ -14,7 +14,6 @@ from __future__ import annotations
 import argparse
 import datetime
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -23,6 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from picoz import runs  # noqa: E402
 from picoz.runs import RunError, post_figures  # noqa: E402
 
 CONFIG = "benches/record_trimmed.toml"
@@ -32,7 +32,6 @@ SAMPLES = 200
 LIMIT_PCT = 5.0
 OUT = "build/records/trimmed_model"
 TABLE = "doc/records/trimmed_model.md"
-TIMEOUT_S = 6 * 3600
 
 FIGURES = ("trimmed_error_pct", "untrimmed_error_pct", "code")
 SAMPLE_FOLDER = re.compile(r"(?P<corner>\w+?)_sample_(?P<sample>\d+)")
@@ -126,13 +125,6 @@ def table(results: dict[str, list[Sample]], failures: list[str], samples: int,
     return "\n".join(lines) + "\n"
 
 
-def commit_name() -> str:
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                            capture_output=True, text=True, check=True)
-    return head.stdout.strip() + (" (with uncommitted changes)" if status.stdout.strip() else "")
-
-
 def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--samples", type=int, default=SAMPLES)
@@ -141,10 +133,11 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--out", type=Path, default=Path(OUT))
     parser.add_argument("--table", type=Path, default=Path(TABLE))
     arguments = parser.parse_args(argv)
-    if arguments.samples < 1:
-        parser.error("--samples must be at least 1")
+    # signoff sim takes 0 samples, or 2 or more.
+    if arguments.samples < 2:
+        parser.error("--samples must be at least 2")
     corners = arguments.corners.split(",")
-    commit = commit_name()
+    commit = runs.revision()
     date = datetime.date.today().isoformat()
 
     results: dict[str, list[Sample]] = {}
@@ -157,13 +150,9 @@ def main(argv: list[str]) -> int:
         commands.append(" ".join(command))
         print(" ".join(command), flush=True)
         try:
-            completed = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S, check=False)
-            output = completed.stdout + completed.stderr
-        except subprocess.TimeoutExpired:
-            output = ""
-            failures.append(f"{corner}: signoff sim timed out after {TIMEOUT_S} s")
-        arguments.out.mkdir(parents=True, exist_ok=True)
-        (arguments.out / f"{corner}.log").write_text(output)
+            runs.simulate(command, arguments.out / f"{corner}.log")
+        except RunError as error:
+            failures.append(f"{corner}: {error}")
         samples, corner_failures = read_corner(out / "spec" / BENCH, corner, arguments.samples)
         results[corner] = samples
         failures += corner_failures

@@ -10,12 +10,12 @@ corner has one well-formed card.
 from __future__ import annotations
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from picoz.model import CARD_FILE, CARD_NAME
 from picoz.model_fit import MODEL_NAME, ModelParameters
+from picoz.runs import revision
 
 CARD = re.compile(rf"\.model {CARD_NAME} {MODEL_NAME}((?: \w+=\S+)+)")
 
@@ -54,11 +54,6 @@ def library(cards: dict[str, str], revision: str) -> str:
     for corner, card in cards.items():
         lines += ["", f".lib {corner}", card, f".endl {corner}"]
     return "\n".join(lines) + "\n"
-
-
-def revision() -> str:
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-    return head.stdout.strip()
 
 
 def main(argv: list[str]) -> int:

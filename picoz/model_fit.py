@@ -16,7 +16,7 @@ from typing import Sequence
 
 import numpy as np
 
-from picoz.trim import BASE_UNITS, CODE_BITS, CODE_MAX, CODE_MIN, NOMINAL_CODE, check_code
+from picoz.trim import CODE_BITS, CODE_MAX, CODE_MIN, NOMINAL_CODE, check_code, code_ratio
 
 REFERENCE_TEMP = 27.0
 REFERENCE_SUPPLY = 3.3
@@ -188,12 +188,6 @@ def fit_bias(temperature: Sequence[float], bias: Sequence[float]) -> tuple[float
     return intercept, fit_slope(temperature, bias, REFERENCE_TEMP)
 
 
-def table_weight(code: int) -> float:
-    """The production procedure's weight, relative to the nominal code."""
-    code = check_code(code)
-    return (BASE_UNITS + code) / (BASE_UNITS + NOMINAL_CODE)
-
-
 def prediction_error_pct(parameters: ModelParameters) -> tuple[float, int]:
     """Worst difference over the codes between the production table and the fitted weights.
 
@@ -204,7 +198,7 @@ def prediction_error_pct(parameters: ModelParameters) -> tuple[float, int]:
     if not nominal > 0 or not math.isfinite(nominal):
         raise FitError("fitted weight at the nominal code is not positive")
     errors = [
-        (table_weight(code) / (parameters.weight(code) / nominal) - 1.0) * 100.0
+        (code_ratio(code) / (parameters.weight(code) / nominal) - 1.0) * 100.0
         for code in range(CODE_MIN, CODE_MAX + 1)
     ]
     worst = int(np.argmax(np.abs(errors)))

@@ -68,7 +68,6 @@ from picoz.entry import SignoffError
 from picoz.measure import MeasureError, finite_number
 from picoz.spice import SimulationError
 from picoz.trim import (
-    BASE_UNITS,
     CODE_MAX,
     CODE_MIN,
     NOMINAL_CODE,
@@ -77,6 +76,7 @@ from picoz.trim import (
     TrimError,
     choose_code,
     pin_word,
+    reach_limits,
 )
 
 PROGRAM = "picoz.production"
@@ -189,15 +189,8 @@ def parse_current(text: str) -> float:
     return value
 
 
-def reach_limits() -> tuple[float, float]:
-    """Lowest and highest current at code 12 that a code brings within half a step."""
-    low = TARGET_A * (BASE_UNITS + NOMINAL_CODE) / (BASE_UNITS + CODE_MAX + 0.5)
-    high = TARGET_A * (BASE_UNITS + NOMINAL_CODE) / (BASE_UNITS + CODE_MIN - 0.5)
-    return low, high
-
-
 def trim_code(untrimmed: float) -> TrimChoice:
-    """Code for a current at code 12, or OutOfReach where choose_code would clamp."""
+    """Code for a current at code 12, or OutOfReach where choose_code clamped it."""
     low, high = reach_limits()
     reading = (f"{untrimmed * 1e6:.5g} uA at code {NOMINAL_CODE}, codes {CODE_MIN} to {CODE_MAX} "
                f"reach {low * 1e6:.4f} to {high * 1e6:.4f} uA")
@@ -205,9 +198,7 @@ def trim_code(untrimmed: float) -> TrimChoice:
         choice = choose_code(untrimmed)
     except TrimError:
         raise OutOfReach(reading) from None
-    # Half a step is half an output unit, the measured current over 2 (56 + 12).
-    half_step = untrimmed / (BASE_UNITS + NOMINAL_CODE) / 2.0
-    if abs(choice.predicted_a - TARGET_A) > half_step:
+    if not choice.in_reach:
         raise OutOfReach(f"{reading}; code {choice.code} would leave {choice.error_pct:+.3f} %")
     return choice
 

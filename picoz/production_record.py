@@ -30,6 +30,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from picoz.measure import finite_number, worst_case
+from picoz.runs import RunError, revision
 from picoz.production import CSV_COLUMNS, LIMITS, read_corners
 from picoz.trimmed import design_root
 
@@ -112,11 +113,10 @@ def worst(rows: list[Row], field: str) -> tuple[float, Row]:
 
 
 def commit(root: Path) -> str:
-    completed = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"], cwd=root,
-                               capture_output=True, text=True, check=False)
-    if completed.returncode != 0:
-        raise RecordError(f"git describe failed: {completed.stderr.strip()}")
-    return completed.stdout.strip()
+    try:
+        return revision(root)
+    except RunError as error:
+        raise RecordError(str(error)) from None
 
 
 def table(rows: list[Row], revision: str, minutes: float) -> str:

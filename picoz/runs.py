@@ -197,11 +197,11 @@ def require_extracted(schematic: tuple[str, ...]) -> None:
             raise RunError(f"{cell} was simulated as a schematic; only extracted runs count")
 
 
-def revision() -> str:
+def revision(root: Path | None = None) -> str:
     """Short commit, with 'dirty' when the tree has changes."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"],
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
                           capture_output=True, text=True, check=False)
-    status = subprocess.run(["git", "status", "--porcelain"],
+    status = subprocess.run(["git", "status", "--porcelain"], cwd=root,
                             capture_output=True, text=True, check=False)
     if head.returncode != 0 or status.returncode != 0:
         raise RunError(f"git failed: {(head.stderr + status.stderr).strip()}")

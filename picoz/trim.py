@@ -32,6 +32,8 @@ class TrimChoice:
     code: int
     predicted_a: float
     error_pct: float
+    # False where the code was clamped at 0 or 31 and misses by more than half a step
+    in_reach: bool
 
 
 @dataclass(frozen=True)
@@ -73,11 +75,22 @@ def check_measured(current: float) -> float:
     return value
 
 
+def code_ratio(code: int) -> float:
+    """Output at code over output at the nominal code, by the unit counts."""
+    code = check_code(code)
+    return (BASE_UNITS + code) / (BASE_UNITS + NOMINAL_CODE)
+
+
+def reach_limits() -> tuple[float, float]:
+    """Lowest and highest current at the nominal code that a code brings within half a step."""
+    low = TARGET_A * (BASE_UNITS + NOMINAL_CODE) / (BASE_UNITS + CODE_MAX + 0.5)
+    high = TARGET_A * (BASE_UNITS + NOMINAL_CODE) / (BASE_UNITS + CODE_MIN - 0.5)
+    return low, high
+
+
 def predicted_current(measured: float, code: int) -> float:
     """Output current at code, from a measurement at the nominal code."""
-    measured = check_measured(measured)
-    code = check_code(code)
-    return measured * (BASE_UNITS + code) / (BASE_UNITS + NOMINAL_CODE)
+    return check_measured(measured) * code_ratio(code)
 
 
 def choose_code(measured: float) -> TrimChoice:
@@ -87,10 +100,12 @@ def choose_code(measured: float) -> TrimChoice:
     # Half up rather than Python's half to even; a tie is equally good either way.
     code = min(CODE_MAX, max(CODE_MIN, math.floor(ideal + 0.5)))
     predicted = predicted_current(measured, code)
+    low, high = reach_limits()
     return TrimChoice(
         code=code,
         predicted_a=predicted,
         error_pct=(predicted / TARGET_A - 1.0) * 100.0,
+        in_reach=low <= measured <= high,
     )
 
 

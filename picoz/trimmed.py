@@ -13,7 +13,7 @@ import numpy as np
 from picoz.entry import SignoffError, comment, format_figure, required_file, run, signoff_dir
 from picoz.measure import MeasureError, read_wrdata, split_pairs, worst_case
 from picoz.spice import include_line, run_ngspice
-from picoz.trim import BASE_UNITS, CODE_MAX, CODE_MIN, NOMINAL_CODE, TARGET_A, choose_code, pin_word
+from picoz.trim import NOMINAL_CODE, TARGET_A, choose_code, pin_word
 
 # Design files and the benches' drive, relative to PICOZ_ROOT or the working directory
 DESIGN_FILES = ("build/picoz.spice", "benches/drive.spice", "benches/operating_point.spice")
@@ -168,9 +168,7 @@ def main(argv: list[str]) -> list[str]:
         f"trim code {choice.code}, pins trim_n4..trim_n0 {pin_word(choice.code)}, "
         f"predicted {choice.predicted_a * 1e6:.5f} uA ({choice.error_pct:+.3f} %)"
     ))
-    # Half a step is half an output unit; a code at either end that misses by more was clamped.
-    half_step = measured / (BASE_UNITS + NOMINAL_CODE) / 2.0
-    if choice.code in (CODE_MIN, CODE_MAX) and abs(choice.predicted_a - TARGET_A) > half_step:
+    if not choice.in_reach:
         lines.append(comment(f"outside trim reach: code clamped at {choice.code}"))
 
     # Trimmed sweeps

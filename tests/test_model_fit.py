@@ -10,7 +10,6 @@ from picoz.model_fit import (
     fit_temperature,
     fit_weights,
     prediction_error_pct,
-    table_weight,
 )
 
 TEMPERATURES = np.arange(-40.0, 101.0, 5.0)
@@ -177,10 +176,3 @@ def test_prediction_worst_in_both_orders():
     light_bit4 = parameters(bits=(1.5, 2, 4, 8, 14))
     error, code = prediction_error_pct(light_bit4)
     assert code == 16 and error == pytest.approx((72 / 70 - 1) * 100, rel=1e-9)
-
-
-def test_table_weight():
-    assert table_weight(12) == 1.0
-    assert table_weight(0) == pytest.approx(56 / 68)
-    with pytest.raises(ValueError):
-        table_weight(32)

@@ -9,6 +9,7 @@ from picoz.trim import (
     code_to_pins,
     pin_word,
     pins_to_code,
+    code_ratio,
     predicted_current,
     trim_figures,
 )
@@ -54,6 +55,26 @@ def test_code_clamps_high():
 def test_code_rejects(measured):
     with pytest.raises(TrimError):
         choose_code(measured)
+
+
+def test_code_ratio():
+    assert code_ratio(12) == 1.0
+    assert code_ratio(0) == pytest.approx(56 / 68)
+    assert code_ratio(31) == pytest.approx(87 / 68)
+    with pytest.raises(TrimError):
+        code_ratio(32)
+
+
+@pytest.mark.parametrize("measured, in_reach", [
+    (2.2e-6, True),
+    (2e-6 * 68 / 87.5, True),
+    (2e-6 * 68 / 55.5, True),
+    (1.5e-6, False),
+    (2.5e-6, False),
+])
+def test_in_reach(measured, in_reach):
+    # Half a step beyond code 31 or code 0 is the edge of reach.
+    assert choose_code(measured).in_reach is in_reach
 
 
 def test_predicted_current():
