@@ -153,4 +153,4 @@ Found while the model and the production procedure were built and run at the thr
      - The first circuit fault meant to move a figure of the model, the bit 4 leg generated two units short, drew shorted ports, which a fault run counts as no catch
      - minor
      - The fault ``trim_pins_swapped`` wires bits 0 and 1 to each other's pins. The project row trim_prediction holds the production weight table to the fitted weights within 1 %
-     - ``signoff sim signoff/picoz.toml model --corner tt`` on a patched copy at 6bd3f25: error_pct 0.0054 %, prediction_error_pct 1.754 %, trim_prediction missed. The fault check in the CI run of d8ecc97: caught by trim_prediction, 1.754 % at every corner
+     - ``signoff sim signoff/picoz.toml model --corner tt`` on a patched copy at 6bd3f25: error_pct 0.0054 %, prediction_error_pct 1.754 %, trim_prediction missed. The fault check in the CI run of 4d03797: caught by trim_prediction, 1.754 % at every corner

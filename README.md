@@ -41,7 +41,7 @@ Every ratio-setting unit is one 3 um by 10 um sg13_hv_pmos instance, so each dra
 
 ## Results
 
-From `signoff run signoff/picoz.toml` (its `spec/table.md`) in the CI run of d8ecc97 on a clean clone; later commits change only documents. picoz_core and picoz_array are simulated as extracted from their layouts, and the OTA and start-up as schematics with estimated wire loads (signoff's table calls every row "met on the schematic" because those two blocks are not drawn). The datasheet adds the long records.
+From `signoff run signoff/picoz.toml` (its `spec/table.md`) in the CI run of 4d03797 on a clean clone; later commits change only documents. picoz_core and picoz_array are simulated as extracted from their layouts, and the OTA and start-up as schematics with estimated wire loads (signoff's table calls every row "met on the schematic" because those two blocks are not drawn). The datasheet adds the long records.
 
 | row | figure | limit | status | view |
 |---|---|---|---|---|
@@ -157,6 +157,6 @@ picoz_core has vr and vn as Metal2 pins on its bottom edge and vss on its Metal1
 | `make record-tempco` | tempco of 200 mismatch samples at tt, outside CI, into `doc/records/tempco.md` |
 | `make plots` | runs the trimmed, trim, loop and start-up benches into `build/plots` and draws the datasheet plots in `doc/` (`benches/plots.py`), outside CI; it runs `make layout-png` first |
 
-`.ci/run` installs make and python3-venv, checks that the tools and the kit are there, and runs `make check`, which sets up `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) before its first run. On the 8-core machine, the CI run of d8ecc97 on a clean clone took 14.3 minutes, 854 s of it in `make check`.
+`.ci/run` installs make and python3-venv, checks that the tools and the kit are there, and runs `make check`, which sets up `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) before its first run. On the 8-core machine, the CI run of 4d03797 on a clean clone took 14.4 minutes, 863 s of it in `make check`.
 
 While designing, one bench at one corner is `signoff sim signoff/picoz.toml BENCH --corner tt`.

@@ -23,7 +23,7 @@ PICOZ is a trimmed 2.00 uA current reference, a hard macro for the 3.3 V analog 
 
 ## Figures
 
-Rows of the specification and the project's own, from `signoff run` in the CI run of d8ecc97 on a clean clone, at tt (27 C, 3.3 V), ss_cold (ss MOS, rppd bcs, −40 C, 2.97 V) and ff_hot (ff MOS, rppd wcs, 100 C, 3.63 V). picoz_core and picoz_array are extracted from their layouts, the OTA and start-up are schematics with estimated wire loads. Records are from the make targets named, each at the commit given.
+Rows of the specification and the project's own, from `signoff run` in the CI run of 4d03797 on a clean clone, at tt (27 C, 3.3 V), ss_cold (ss MOS, rppd bcs, −40 C, 2.97 V) and ff_hot (ff MOS, rppd wcs, 100 C, 3.63 V). picoz_core and picoz_array are extracted from their layouts, the OTA and start-up are schematics with estimated wire loads. Records are from the make targets named, each at the commit given.
 
 | figure | value | limit | view | run |
 |---|---|---|---|---|
