@@ -8,11 +8,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON ?= python3
 CONFIG := signoff/picoz.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ztc function tempco trim trimmed model loop startup supply zero_state
+BENCHES := ztc function tempco trim pins trimmed model loop startup supply zero_state
 GENERATED := circuits/picoz_array.spice
 # KLayout's Python where it is installed, else KLayout itself
 LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
-LAYOUTS := build/gds/picoz_core.gds build/gds/picoz_array.gds
+CORE_LAYOUTS := build/gds/picoz_core.gds build/gds/picoz_array.gds
+BLOCK_LAYOUTS := build/gds/picoz_ota.gds build/gds/picoz_startup.gds
+LAYOUTS := $(CORE_LAYOUTS) $(BLOCK_LAYOUTS)
 MODEL := build/picoz.osdi
 
 .PHONY: all views results check test signoff pending diagram trim-samples layout layout-png rules crossings \
@@ -40,8 +42,11 @@ $(GENERATED): circuits/generate_units.py
 # drawn cells, one script for all
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: layout/picoz_layout.py
+$(CORE_LAYOUTS) &: layout/picoz_layout.py
 	PDK_ROOT=$(PDK_ROOT) $(LAYOUT_RUN) layout/picoz_layout.py
+
+$(BLOCK_LAYOUTS) &: layout/picoz_blocks.py layout/picoz_layout.py circuits/picoz_ota.spice circuits/picoz_startup.spice
+	PDK_ROOT=$(PDK_ROOT) $(LAYOUT_RUN) layout/picoz_blocks.py
 
 # sizes come from the netlists
 build/gds/picoz_core.gds: circuits/picoz_core.spice
@@ -89,7 +94,7 @@ trim-samples: views
 # own layout rules on the drawn cells, see layout/rules.py
 RULE_CELLS := $(LAYOUTS)
 
-rules: $(VENV)/requirements.txt
+rules: $(VENV)/requirements.txt $(RULE_CELLS)
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/rules.py $(RULE_CELLS)
 
 # crossing corners and bench variants, outside CI (build/crossings/table.md)

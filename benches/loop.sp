@@ -15,6 +15,15 @@ iprobe 0 pg_ota dc 0 ac {probe_i}
 
 .control
 set num_threads=1
+* operating point that the ac runs linearise at
+* The same deck's op, read before the first ac, gives it, because ac prints no DC values.
+op
+let op_iout_ua = i(vcomp) * 1e6
+print op_iout_ua
+if op_iout_ua < 1 | op_iout_ua > 3
+  echo Error: op_iout_ua $&op_iout_ua uA lies outside 1 to 3 uA
+  quit 1
+end
 ac dec 20 10 100meg
 let ota_v = v(pg_ota)
 let mirror_v = v(pg)
@@ -33,8 +42,8 @@ let loop_phase = 180 / pi * cph(loop_gain)
 meas ac ugf_hz when loop_db=0 fall=1
 meas ac phase_at_ugf find loop_phase at=ugf_hz
 let pm_deg = 180 + phase_at_ugf
-let gain_db = loop_db[0]
-print pm_deg gain_db
+let gain_10hz_db = loop_db[0]
+print pm_deg gain_10hz_db
 wrdata loop.txt loop_db loop_phase
 .endc
 .end

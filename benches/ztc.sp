@@ -38,5 +38,11 @@ let idz_ua = idz * 1e6
 let itrk_ua = itrk * 1e6
 let vgz_v = vgz
 print idz_ua vgz_v itrk_ua vgs_trk_v gm_v_over_i r_exponent
+
+* A tracking point outside the design range voids the run.
+if itrk_ua < 1 | itrk_ua > 3
+  echo "Error: tracking current at $&itrk_ua uA, outside 1 to 3 uA"
+  quit 1
+end
 .endc
 .end

@@ -10,11 +10,16 @@ xztc_bottom ztc_mid vn source vss sg13_hv_nmos w=1.6u l=10u ng=1
 * It subtracts from rppd with a wider corner spread, which narrows the untrimmed current range.
 xdegeneration source vss vss rhigh w=1u l=25.6u b=0
 
-* rppd, R = V(vn) / I at the tracking point
-xres vr vss vss rppd w=1u l=111.24u b=24
+* rppd, R = V(vn) / I at the tracking point, 725 kOhm
+* Five serpentines of five 111.24 um segments in series, so that the extracted netlist spreads the resistor's own capacitance along it.
+xres1 vr res1 vss rppd w=1u l=111.24u b=4
+xres2 res1 res2 vss rppd w=1u l=111.24u b=4
+xres3 res2 res3 vss rppd w=1u l=111.24u b=4
+xres4 res3 res4 vss rppd w=1u l=111.24u b=4
+xres5 res4 vss vss rppd w=1u l=111.24u b=4
 
-* vn node capacitance
-* The loop has a right-half-plane zero while vn carries less capacitance than vr, so vn gets this MOS capacitor (about 1.8 pF).
+* vn node capacitance, cgg 0.84 pF at tt
+* The loop has a right-half-plane zero while vn carries less capacitance than vr, so vn gets this MOS capacitor.
 xcap vss vn vss vss sg13_hv_nmos w=20u l=10u ng=2
 
 .ends picoz_core

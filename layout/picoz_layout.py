@@ -23,7 +23,7 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "thick_oxide": (44, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
     "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
-    "top_via1": (125, 0), "top_metal1": (126, 0),
+    "top_via1": (125, 0), "top_metal1": (126, 0), "mim": (36, 0),
 }
 METALS = ("metal1", "metal2", "metal3", "metal4", "metal5")
 VIAS = ("via1", "via2", "via3", "via4")
@@ -199,7 +199,8 @@ def finger_device(cell, model, x, top, width, length, fingers, source_reach=()):
     drain_y = top - finger_width / 2
     for column in columns[1::2]:
         via_pad = min(0.29, finger_width)
-        rect(cell, "metal1", column - 0.145, drain_y - via_pad / 2, column + 0.145, drain_y + via_pad / 2)
+        pad_half = max(0.145, 0.05 / via_pad)  # 0.1 um2 at least, for a narrow finger
+        rect(cell, "metal1", column - pad_half, drain_y - via_pad / 2, column + pad_half, drain_y + via_pad / 2)
         square(cell, "via1", column, drain_y, VIA)
     wire(cell, "metal2", columns[1], drain_y, columns[-1 if fingers % 2 else -2], drain_y, 0.3)
 
@@ -255,9 +256,19 @@ DRAWN_NETS = {
     "xztc_top": ["vn", "vn", "ztc_mid", "vss"],
     "xztc_bottom": ["ztc_mid", "vn", "source", "vss"],
     "xdegeneration": ["source", "vss", "vss"],
-    "xres": ["vr", "vss", "vss"],
+    "xres1": ["vr", "res1", "vss"],
+    "xres2": ["res1", "res2", "vss"],
+    "xres3": ["res2", "res3", "vss"],
+    "xres4": ["res3", "res4", "vss"],
+    "xres5": ["res4", "vss", "vss"],
     "xcap": ["vss", "vn", "vss", "vss"],
 }
+RESISTOR_CHAIN = ("xres5", "xres4", "xres3", "xres2", "xres1")  # top to bottom, vss end first
+SEGMENT_PITCH = 1.18  # rppd segment and its space
+DUMMY_OFFSET = 2.0    # dummy strip from the stack's outer segment, 1 um of space, so that their implant and block layers stay apart
+DUMMY_LENGTH = 1.0    # gate length of the ZTC pair's end dummies
+DUMMY_GAP = 0.6       # diffusion space to an end dummy
+RETURN_Y = 2.3        # Metal3 return line, above the vr and vn pins
 
 
 def device(layout, devices, name, model, kind, sizes):
@@ -283,6 +294,65 @@ def gate_strap(cell, gates):
     return bar_y
 
 
+def resistor_chain(layout, devices):
+    """rppd serpentines stacked top to bottom in a cell of their own, every other one mirrored, joined end to end.
+
+    A dummy strip of the same width lies 1 um above and below the stack, its two
+    ends joined over its body. Drawn on its side, segments along x.
+    Returns the cell, the two terminals (top left, bottom right) and the dummies' ends.
+    """
+    chain = layout.create_cell("picoz_core_rppd")
+    pieces = [device(layout, devices, name, "rppd", "rppd", ("w", "l", "b", "ps")) for name in RESISTOR_CHAIN]
+    if len({piece.cell_index() for piece in pieces}) != 1:
+        raise ValueError("the rppd pieces are drawn as one serpentine repeated")
+    piece = pieces[0]
+    turned = pya.DTrans(3, False, 0, 0)
+    body = boxes(piece, "poly", turned)
+    span = piece.dbbox().transformed(turned)
+    pitch = round((max(box.top for box in body) - min(box.bottom for box in body)) / SEGMENT_PITCH) * SEGMENT_PITCH
+    mirror_shift = span.left + span.right
+
+    ends = []
+    for k in range(len(RESISTOR_CHAIN)):
+        if k % 2:
+            transformation = pya.DTrans(pya.DVector(mirror_shift, -k * pitch)) * pya.DTrans.M90 * turned
+        else:
+            transformation = pya.DTrans(pya.DVector(0, -k * pitch)) * turned
+        chain.insert(pya.DCellInstArray(piece.cell_index(), transformation))
+        first, last = sorted(boxes(piece, "metal1", transformation), key=lambda box: -box.top)
+        ends.append((first, last))
+    for (_, exit_end), (entry, _) in zip(ends, ends[1:]):
+        joined = exit_end + entry
+        rect(chain, "metal1", joined.left, joined.bottom, joined.right, joined.top)
+
+    # dummy strips, one segment long
+    width, length = (devices[RESISTOR_CHAIN[0]][2][size] for size in ("w", "l"))
+    strip = pcell(layout, "rppd", w=width, l=length, b=0)
+    dummy_ends = []
+    for y in (DUMMY_OFFSET, -len(RESISTOR_CHAIN) * pitch + SEGMENT_PITCH - DUMMY_OFFSET):
+        transformation = pya.DTrans(pya.DVector(0, y)) * turned
+        chain.insert(pya.DCellInstArray(strip.cell_index(), transformation))
+        left, right = boxes(strip, "metal1", transformation)
+        middle = (left.bottom + left.top) / 2
+        rect(chain, "metal1", left.left, middle - 0.2, right.right, middle + 0.2)
+        dummy_ends.append(left)
+    return chain, ends[0][0], ends[-1][1], dummy_ends
+
+
+def end_dummy(cell, dummy, x, y, tie_y):
+    """An off NMOS beside the ZTC pair: source, drain and gate to the bottom tie."""
+    placed = place(cell, dummy, x, y)
+    columns = boxes(dummy, "metal1", placed)
+    for column in columns:
+        rect(cell, "metal1", column.left, tie_y, column.right, column.bottom)
+    gate = boxes(dummy, "poly", placed)[0]
+    rect(cell, "poly", gate.left, gate.bottom - GATE_STRAP, gate.right, gate.bottom)
+    contact_row(cell, gate.left, gate.bottom - GATE_STRAP, gate.right, gate.bottom, 0.1)
+    pad_y = gate.bottom - GATE_STRAP / 2
+    wire(cell, "metal1", columns[0].center().x, pad_y, columns[-1].center().x, pad_y, 0.26)
+    return placed
+
+
 def draw_core(layout):
     devices = read_devices(CORE_NETLIST)
     core = layout.create_cell("picoz_core")
@@ -292,30 +362,34 @@ def draw_core(layout):
     ztc_low = device(layout, devices, "xztc_bottom", "sg13_hv_nmos", "nmosHV", ("w", "l", "ng"))
     if devices["xztc_top"][2] != devices["xztc_bottom"][2] or devices["xztc_top"][2].get("ng") != "1":
         raise ValueError("the ZTC pair is drawn as two equal devices of one finger")
+    dummy = pcell(layout, "nmosHV", w=devices["xztc_top"][2]["w"], l=f"{DUMMY_LENGTH:g}u", ng=1)
     capacitor = device(layout, devices, "xcap", "sg13_hv_nmos", "nmosHV", ("w", "l", "ng"))
     source_resistor = device(layout, devices, "xdegeneration", "rhigh", "rhigh", ("w", "l", "b", "ps"))
-    resistor = device(layout, devices, "xres", "rppd", "rppd", ("w", "l", "b", "ps"))
+    resistor, vss_end, vr_end, dummy_ends = resistor_chain(layout, devices)
 
     # sizes of the drawn pieces
     cap_active = boxes(capacitor, "activ")[0]
     cap_gate_top = boxes(capacitor, "poly")[0].top
     ztc_active = boxes(ztc, "activ")[0]
     ztc_columns = boxes(ztc, "metal1")
+    dummy_active = boxes(dummy, "activ")[0]
     source_box = source_resistor.dbbox().transformed(pya.DTrans(3, False, 0, 0))
     source_end = boxes(source_resistor, "metal1", pya.DTrans(3, False, 0, 0))[0]
-    resistor_box = resistor.dbbox().transformed(pya.DTrans(3, False, 0, 0))
+    resistor_box = resistor.dbbox()
     thick_edge = -boxes(ztc, "thick_oxide")[0].left
 
-    # row: capacitor, ZTC pair, rhigh
+    # row: capacitor, end dummy, ZTC pair, end dummy, rhigh
     cap_x = RING_TIE + MARGIN + thick_edge
     cap_y = RING_TIE + MARGIN + thick_edge
     cap_top = cap_y + cap_active.height()
-    ztc_x = cap_x + cap_active.width() + ROW_GAP
+    left_dummy_x = cap_x + cap_active.width() + ROW_GAP
+    ztc_x = left_dummy_x + dummy_active.width() + DUMMY_GAP
     ztc_y = cap_top - ztc_active.height()
     share = ztc_columns[-1].left - ztc_columns[0].left  # the second device starts on the first's source column
-    rhigh_x = ztc_x + share + ztc_active.width() + thick_edge + RHIGH_GAP - source_box.left
+    right_dummy_x = ztc_x + share + ztc_active.width() + DUMMY_GAP
+    rhigh_x = right_dummy_x + dummy_active.width() + thick_edge + RHIGH_GAP - source_box.left
 
-    # rppd above the row, on its side, vr end at the bottom right
+    # rppd above the row, vr end at the bottom right
     resistor_x = RING_TIE + MARGIN - resistor_box.left
     resistor_y = cap_y + cap_gate_top + GATE_STRAP + RESISTOR_GAP - resistor_box.bottom
     width = resistor_x + resistor_box.right + MARGIN + RING_TIE
@@ -332,6 +406,7 @@ def draw_core(layout):
     place(core, side_tie, width - RING_TIE, RING_TIE)
     tie_y = RING_TIE / 2
     left_tie_x = RING_TIE / 2
+    right_tie_x = width - RING_TIE / 2
     pin_y = RING_TIE + MARGIN / 2
 
     # vn capacitor: source, drain and body to the bottom tie
@@ -340,7 +415,9 @@ def draw_core(layout):
         rect(core, "metal1", column.left, tie_y, column.right, column.bottom)
     cap_bar_y = gate_strap(core, boxes(capacitor, "poly", cap_place))
 
-    # ZTC pair: top device's drain and both gates on vn
+    # ZTC pair between its end dummies: top device's drain and both gates on vn
+    dummy_y = cap_top - dummy_active.height()
+    dummy_places = [end_dummy(core, dummy, x, dummy_y, tie_y) for x in (left_dummy_x, right_dummy_x)]
     top_place = place(core, ztc, ztc_x, ztc_y)
     bottom_place = place(core, ztc_low, ztc_x + share, ztc_y)
     gates = boxes(ztc, "poly", top_place) + boxes(ztc_low, "poly", bottom_place)
@@ -348,21 +425,39 @@ def draw_core(layout):
     drain = boxes(ztc, "metal1", top_place)[0]
     rect(core, "metal1", drain.left, drain.top, drain.right, ztc_bar_y)
     wire(core, "metal1", cap_x + cap_active.width() - WIRE, cap_bar_y, drain.right, ztc_bar_y)
-    thick = boxes(ztc, "thick_oxide", top_place)[0] + boxes(ztc_low, "thick_oxide", bottom_place)[0]
+    thick = boxes(dummy, "thick_oxide", dummy_places[0])[0] + boxes(dummy, "thick_oxide", dummy_places[1])[0]
     rect(core, "thick_oxide", thick.left, thick.bottom, thick.right, thick.top)
 
-    # rhigh from the lower device's source to the bottom tie
+    # rhigh from the lower device's source; its vss end is the return point of both resistors
     source = boxes(ztc_low, "metal1", bottom_place)[-1]
     rhigh_y = source.center().y - source_end.center().y
     rhigh_place = place(core, source_resistor, rhigh_x, rhigh_y, rotation=3)
     rhigh_ends = boxes(source_resistor, "metal1", rhigh_place)
-    wire(core, "metal1", source.center().x, source.center().y, rhigh_ends[0].center().x, source.center().y)
-    wire(core, "metal1", rhigh_ends[-1].center().x, rhigh_ends[-1].center().y, rhigh_ends[-1].center().x, tie_y)
+    # on Metal2, over the right dummy's vss columns
+    via_stack(core, source.center().x, source.center().y, 1, 2)
+    via_stack(core, rhigh_ends[0].center().x, source.center().y, 1, 2)
+    wire(core, "metal2", source.center().x, source.center().y, rhigh_ends[0].center().x, source.center().y)
+    return_x = rhigh_ends[-1].center().x
+    wire(core, "metal1", return_x, rhigh_ends[-1].center().y, return_x, tie_y)
 
-    # rppd: vss end to the left tie, vr end down to its port
-    resistor_place = place(core, resistor, resistor_x, resistor_y, rotation=3)
-    vss_end, vr_end = boxes(resistor, "metal1", resistor_place)
-    wire(core, "metal1", left_tie_x, vss_end.center().y, vss_end.center().x, vss_end.center().y)
+    # rppd with its dummy strips
+    resistor_place = place(core, resistor, resistor_x, resistor_y)
+    vss_end = vss_end.transformed(resistor_place)
+    vr_end = vr_end.transformed(resistor_place)
+    for end in dummy_ends:
+        end = end.transformed(resistor_place)
+        wire(core, "metal1", left_tie_x, end.center().y, end.center().x, end.center().y)
+
+    # rppd's vss end down the left side and along the bottom to the return point
+    side_x = (RING_TIE + resistor_x + resistor_box.left) / 2
+    via_stack(core, vss_end.center().x, vss_end.center().y, 1, 2)
+    wire(core, "metal2", side_x, vss_end.center().y, vss_end.center().x, vss_end.center().y)
+    wire(core, "metal2", side_x, RETURN_Y, side_x, vss_end.center().y)
+    via_stack(core, side_x, RETURN_Y, 2, 3)
+    wire(core, "metal3", side_x, RETURN_Y, return_x, RETURN_Y)
+    via_stack(core, return_x, RETURN_Y, 1, 3)
+
+    # vr end down to its port
     vr_x = vr_end.center().x
     via_stack(core, vr_x, vr_end.center().y, 1, 2)
     wire(core, "metal2", vr_x, vr_end.center().y, vr_x, pin_y)
@@ -397,12 +492,12 @@ LEGS = {
     "resistor": ("drain_r", None, "xcascode_r", 2.5),
     "ztc": ("drain_n", None, "xcascode_n", 16.2),
     "bias": ("vbn", None, None, None),
-    "base": ("drain_base", "xswitch_base", "xcascode_base", 35.0),
-    "bit4": ("drain_bit4", "xswitch_bit4", "xcascode_bit4", 49.0),
-    "bit3": ("drain_bit3", "xswitch_bit3", "xcascode_bit3", 57.0),
-    "bit2": ("drain_bit2", "xswitch_bit2", "xcascode_bit2", 65.0),
-    "bit1": ("drain_bit1", "xswitch_bit1", "xcascode_bit1", 73.0),
-    "bit0": ("drain_bit0", "xswitch_bit0", "xcascode_bit0", 81.0),
+    "base": ("drain_base", "xswitch_base", "xcascode_base", 29.0),
+    "bit4": ("drain_bit4", "xswitch_bit4", "xcascode_bit4", 42.2),
+    "bit3": ("drain_bit3", "xswitch_bit3", "xcascode_bit3", 55.4),
+    "bit2": ("drain_bit2", "xswitch_bit2", "xcascode_bit2", 68.6),
+    "bit1": ("drain_bit1", "xswitch_bit1", "xcascode_bit1", 81.8),
+    "bit0": ("drain_bit0", "xswitch_bit0", "xcascode_bit0", 95.0),
 }
 
 # Metal2 tracks over each row of units, above the unit's diffusion bottom
@@ -411,16 +506,19 @@ TRACKS = {"pg": 1.0, "drain_r": 1.8, "drain_n": 2.6, "vbn": 3.4, "drain_base": 4
 TRACK_WIDTH = 0.26
 
 # Metal3 bus of each track, in the gap right of this unit column
-BUS_COLUMNS = {"drain_r": 1, "drain_n": 5, "pg": 7, "drain_base": 9, "drain_bit4": 12,
-               "drain_bit3": 14, "drain_bit2": 16, "drain_bit1": 18, "drain_bit0": 20, "vbn": 21}
+BUS_COLUMNS = {"drain_r": 1, "drain_n": 5, "pg": 7, "drain_base": 8, "drain_bit4": 10,
+               "drain_bit3": 13, "drain_bit2": 17, "drain_bit1": 20, "drain_bit0": 24, "vbn": 21}
 
 # heights under the grid, from the top of the switches' source bars
 SWITCH_TOP = -0.85    # switch diffusion
-CASCODE_TOP = -10.75  # cascode diffusion
-PC_LINE = -16.1       # Metal1
-IOUT_LINE = -16.9     # Metal2
-WELL_TIE = -18.3      # lowest n-well tie
-NMOS_BOTTOM = -23.0   # vbn diode and pc sink diffusion
+CASCODE_TOP = -14.5   # cascode diffusion, under the base switch's 11.2 um finger
+PC_LINE = -19.85      # Metal1
+IOUT_LINE = -20.65    # Metal2
+WELL_TIE = -22.05     # lowest n-well tie
+NMOS_BOTTOM = -26.75  # vbn diode and pc sink diffusion
+STUB_DEPTH = 1.65     # every drain stub ends here, above the unit's diffusion bottom
+MIM_GAP = 1.5         # substrate tie ring to the MIM
+PLATE_TIES = (4, 12, 20)  # unit columns of the bottom plate's ties
 
 
 def unit_counts(devices):
@@ -465,17 +563,16 @@ def assign_units(counts):
 
 
 def draw_units(cell, unit, placed):
-    """The grid: units, gate contacts, drain stubs, row tracks and n-well ties. Returns each leg's unit centres."""
+    """The grid: units, gate contacts, drain stubs, row tracks and n-well ties. Returns each leg's unit placements."""
     right = (COLUMNS - 1) * UNIT_PITCH_X + 3.0
-    centres = {}
+    placements = {}
     for row in range(ROWS):
         y = row * UNIT_PITCH_Y
         rect(cell, "psd", -0.4, y - 0.18, right + 0.4, y + 10.86)
         for column in range(COLUMNS):
             x = column * UNIT_PITCH_X
             leg = placed.get((column, row), FILL)
-            place(cell, unit, x + 3.0, y, rotation=1)
-            centres.setdefault(leg, []).append((x + 1.5, y + UNIT_HEIGHT / 2))
+            placements.setdefault(leg, []).append(place(cell, unit, x + 3.0, y, rotation=1))
             # gate contact
             rect(cell, "poly", x - 0.39, y + 0.85, x - 0.1, y + 1.15)
             square(cell, "cont", x - 0.24, y + 1.0, CONTACT)
@@ -488,9 +585,9 @@ def draw_units(cell, unit, placed):
                 continue
             square(cell, "metal1", x - 0.24, y + 1.0, 0.34)
             square(cell, "via1", x - 0.24, y + 1.0, VIA)
-            # drain stub down to its track
+            # drain stub to one depth, via on its track
             track = y + TRACKS[LEGS[leg][0]]
-            rect(cell, "metal1", x + 1.37, track - 0.15, x + 1.63, y + 10.61)
+            rect(cell, "metal1", x + 1.37, y + STUB_DEPTH, x + 1.63, y + 10.61)
             square(cell, "via1", x + 1.5, track, VIA)
         if 0 < row < ROWS - 1:
             for offset in TRACKS.values():
@@ -499,7 +596,7 @@ def draw_units(cell, unit, placed):
     for row in range(ROWS + 1):
         y = row * UNIT_PITCH_Y
         tie(cell, -1.6, y - 0.92, right + 1.6, y - 0.5, substrate=False)
-    return centres
+    return placements
 
 
 def draw_buses(cell):
@@ -540,14 +637,15 @@ def draw_legs(cell, devices, buses, edge):
         if cascode_name is None:
             continue
         bus_x = buses[net]
-        cascode = finger_device(cell, "pmosHV", x, top + CASCODE_TOP, *size(cascode_name),
-                                source_reach=() if switch_name else (bus_x,))
         if switch_name:
             switch = finger_device(cell, "pmosHV", x, top + SWITCH_TOP, *size(switch_name), source_reach=(bus_x,))
+            link_x = switch["drain"][1]
+        cascode = finger_device(cell, "pmosHV", x, top + CASCODE_TOP, *size(cascode_name),
+                                source_reach=(link_x,) if switch_name else (bus_x,))
+        if switch_name:
             drop(cell, bus_x, top_track + TRACKS[net], switch["source"][2])
             via_stack(cell, bus_x, switch["source"][2], 1, 3)
             # switch drain to cascode source
-            link_x = switch["drain"][1]
             wire(cell, "metal2", link_x, switch["drain"][2], link_x, cascode["source"][2], 0.3)
             via_stack(cell, link_x, cascode["source"][2], 1, 2)
             # switch gate: a trim pin, or the substrate tie for the base leg
@@ -616,7 +714,7 @@ def draw_bias(cell, devices, buses, pc_x, edge):
 
 
 def draw_wells_and_ties(cell):
-    """n-well and thick oxide over the PMOS, n-well ties at its sides and bottom, substrate tie ring. Returns the ring's bottom."""
+    """n-well and thick oxide over the PMOS, n-well ties at its sides and bottom, substrate tie ring. Returns the ring's bottom and top."""
     top = -1.46
     right = (COLUMNS - 1) * UNIT_PITCH_X + 3.0
     left_tie, right_tie, upper_tie = -1.6, right + 1.18, ROWS * UNIT_PITCH_Y - 0.5
@@ -625,7 +723,7 @@ def draw_wells_and_ties(cell):
     tie(cell, left_tie, well_tie, left_tie + TIE, upper_tie, substrate=False)
     tie(cell, right_tie, well_tie, right_tie + TIE, upper_tie, substrate=False)
     # pSD over the switches and cascodes
-    rect(cell, "psd", 0.3, well_tie + 0.5, 90.0, top + 0.1)
+    rect(cell, "psd", 0.3, well_tie + 0.5, 107.0, top + 0.1)
     well = (left_tie - 0.7, well_tie - 0.7, right_tie + TIE + 0.7, upper_tie + 0.7)
     rect(cell, "nwell", *well)
     rect(cell, "thick_oxide", *well)
@@ -635,23 +733,95 @@ def draw_wells_and_ties(cell):
     for box in ((left, bottom, right, bottom + TIE), (left, upper - TIE, right, upper),
                 (left, bottom, left + TIE, upper), (right - TIE, bottom, right, upper)):
         tie(cell, *box, substrate=True)
-    return well_tie, bottom
+    return well_tie, bottom, upper
 
 
-def draw_compensation(cell, devices, buses, centre):
-    """The MIM over the grid's centre: top plate to the pg bus, bottom plate to the n-well ties under it."""
+def draw_compensation(cell, devices, buses, ring_top):
+    """The MIM above the grid and its tie ring: top plate to the pg bus, bottom plate to the upper n-well tie."""
     width, length = (micrometres(devices["xcompensation"][2][size]) for size in ("w", "l"))
     mim = pcell(cell.layout(), "cmim", w=f"{width:g}u", l=f"{length:g}u")
-    x, y = centre
-    place(cell, mim, x - width / 2, y - length / 2)
-    pg_x, via_y = buses["pg"], y + length / 2 + 2.4
-    rect(cell, "top_metal1", pg_x - 1.5, y + length / 2 - 1.0, pg_x + 1.5, via_y + 1.0)
-    rect(cell, "metal5", pg_x - 0.5, via_y - 0.8, pg_x + 0.5, via_y + 0.8)
-    square(cell, "top_via1", pg_x, via_y, 0.42)
+    grid_middle = (COLUMNS - 1) / 2 * UNIT_PITCH_X + 1.5
+    x, y = grid_middle - width / 2, ring_top + MIM_GAP
+    place(cell, mim, x, y)
+
+    # pg: the bus runs on up past the ring to a via stack under the plate's edge
+    pg_x, via_y = buses["pg"], y - 2.4
+    drop(cell, pg_x, (ROWS - 2) * UNIT_PITCH_Y + TRACKS["pg"], via_y)
     via_stack(cell, pg_x, via_y, 3, 5)
-    for row in (4, 7):
-        for column in (8, 14, 20):
-            via_stack(cell, column * UNIT_PITCH_X + 1.5, row * UNIT_PITCH_Y - 0.71, 1, 5)
+    square(cell, "top_via1", pg_x, via_y, 0.42)
+    rect(cell, "top_metal1", pg_x - 1.5, via_y - 1.0, pg_x + 1.5, y + 1.0)
+
+    # bottom plate: Metal5 tabs down to the upper n-well tie
+    tie_y = ROWS * UNIT_PITCH_Y - 0.71
+    for column in PLATE_TIES:
+        tab_x = column * UNIT_PITCH_X + 1.5
+        rect(cell, "metal5", tab_x - 1.0, tie_y - 0.2, tab_x + 1.0, y)
+        via_stack(cell, tab_x, tie_y, 1, 5)
+
+
+# Matching of the legs, measured on the drawn shapes
+#
+# Metal over a gate shifts its threshold and mobility, which neither LVS nor
+# extraction sees, so every leg must have the same share of its channel area
+# under each layer. The bounds are stated in the design notes.
+
+MATCHING_LAYERS = ("mim", "metal5", "top_metal1", "metal1", "metal2", "metal3", "metal4")
+BOUNDED_LAYERS = ("mim", "metal5", "top_metal1", "metal1")
+CENTROID_BOUND = 0.05  # um from the grid centre
+COVERAGE_BOUND = 1.0   # spread between legs, percent of channel area
+
+
+def channel_boxes(unit, placements):
+    """Gate area (poly over active) of each placed unit, in the parent's um."""
+    layout = unit.layout()
+    gate = (pya.Region(unit.begin_shapes_rec(layout.layer(*LAYERS["poly"])))
+            & pya.Region(unit.begin_shapes_rec(layout.layer(*LAYERS["activ"]))))
+    boxes = [polygon.bbox().to_dtype(layout.dbu) for polygon in gate.each()]
+    return [box.transformed(transformation) for transformation in placements for box in boxes]
+
+
+def leg_matching(cell, channels, centre):
+    """Centroid offset (um) and coverage by each layer (percent of channel area) of every leg."""
+    layout = cell.layout()
+    dbu = layout.dbu
+    regions = {name: pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+               for name in MATCHING_LAYERS}
+    table = {}
+    for leg, boxes in channels.items():
+        gates = pya.Region()
+        for box in boxes:
+            gates.insert(box.to_itype(dbu))
+        area = sum(box.area() for box in boxes)
+        row = {
+            "units": len(boxes),
+            "dx": sum(box.center().x * box.area() for box in boxes) / area - centre[0],
+            "dy": sum(box.center().y * box.area() for box in boxes) / area - centre[1],
+        }
+        for name, region in regions.items():
+            row[name] = 100 * (gates & region).area() * dbu * dbu / area
+        table[leg] = row
+    return table
+
+
+def check_matching(table):
+    """Refuses a leg whose centroid or coverage is beyond the bounds."""
+    problems = [f"{leg} centroid {row['dx']:+.3f}, {row['dy']:+.3f} um off"
+                for leg, row in table.items() if max(abs(row["dx"]), abs(row["dy"])) > CENTROID_BOUND]
+    for name in BOUNDED_LAYERS:
+        shares = {leg: row[name] for leg, row in table.items()}
+        if max(shares.values()) - min(shares.values()) > COVERAGE_BOUND:
+            low, high = min(shares, key=shares.get), max(shares, key=shares.get)
+            problems.append(f"{name} covers {shares[low]:.1f} % of {low} and {shares[high]:.1f} % of {high}")
+    if problems:
+        raise ValueError("leg matching: " + "; ".join(problems))
+
+
+def print_matching(table):
+    print("picoz_array legs: centroid offset from the grid centre (um), channel area under each layer (%)")
+    print(f"  {'leg':9s} {'units':>5s} {'dx':>7s} {'dy':>7s} " + " ".join(f"{name:>10s}" for name in MATCHING_LAYERS))
+    for leg, row in table.items():
+        shares = " ".join(f"{row[name]:10.2f}" for name in MATCHING_LAYERS)
+        print(f"  {leg:9s} {row['units']:5d} {row['dx']:+7.3f} {row['dy']:+7.3f} {shares}")
 
 
 def draw_array(layout):
@@ -659,16 +829,16 @@ def draw_array(layout):
     devices = read_devices(ARRAY_NETLIST)
     counts = unit_counts(devices)
     unit = pcell(layout, "pmosHV", w="3u", l="10u", ng=1)
-    centres = draw_units(cell, unit, assign_units(counts))
+    placements = draw_units(cell, unit, assign_units(counts))
     centre = ((COLUMNS - 1) / 2 * UNIT_PITCH_X + 1.5, (ROWS - 1) / 2 * UNIT_PITCH_Y + UNIT_HEIGHT / 2)
     buses = draw_buses(cell)
-    well_tie, ring_bottom = draw_wells_and_ties(cell)
+    well_tie, ring_bottom, ring_top = draw_wells_and_ties(cell)
     edge = ring_bottom - 0.1  # bottom edge, where the pins are
     pins, pc_x = draw_legs(cell, devices, buses, edge)
     pins |= draw_bias(cell, devices, buses, pc_x, edge)
     drop(cell, buses["pg"], (ROWS - 2) * UNIT_PITCH_Y + TRACKS["pg"], edge)
     pins["pg"] = buses["pg"]
-    draw_compensation(cell, devices, buses, centre)
+    draw_compensation(cell, devices, buses, ring_top)
 
     # ports
     for net, x in pins.items():
@@ -676,14 +846,13 @@ def draw_array(layout):
     label(cell, "metal1", 60.0, well_tie + TIE / 2, "vdd", size=0.3)
     label(cell, "metal1", 60.0, ring_bottom + TIE / 2, "vss", size=0.3)
 
-    print("picoz_array leg centroids, offset from the array centre in um")
+    channels = {leg: channel_boxes(unit, placements[leg]) for leg in LEGS}
     for leg, (net, *_) in LEGS.items():
-        points = centres[leg]
-        if len(points) != counts[net]:
-            raise RuntimeError(f"{leg} has {len(points)} units drawn, {counts[net]} in the netlist")
-        dx = sum(point[0] for point in points) / len(points) - centre[0]
-        dy = sum(point[1] for point in points) / len(points) - centre[1]
-        print(f"  {leg:9s} {net:11s} {len(points):3d} units  dx {dx:+.3f}  dy {dy:+.3f}")
+        if len(channels[leg]) != counts[net]:
+            raise RuntimeError(f"{leg} has {len(channels[leg])} units drawn, {counts[net]} in the netlist")
+    table = leg_matching(cell, channels, centre)
+    print_matching(table)
+    check_matching(table)
     report_size(cell)
     return cell
 
