@@ -15,6 +15,7 @@ LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
 CORE_LAYOUTS := build/gds/picoz_core.gds build/gds/picoz_array.gds
 BLOCK_LAYOUTS := build/gds/picoz_ota.gds build/gds/picoz_startup.gds
 LAYOUTS := $(CORE_LAYOUTS) $(BLOCK_LAYOUTS)
+MACRO_LAYOUT := build/gds/picoz.gds build/lef/picoz.lef
 MODEL := build/picoz.osdi
 
 .PHONY: all views results check test signoff pending diagram trim-samples layout layout-png rules crossings \
@@ -22,7 +23,8 @@ MODEL := build/picoz.osdi
 
 all: views results
 
-views: $(VENV)/requirements.txt $(GENERATED) build/picoz.spice build/picoz_open.spice $(LAYOUTS) $(MODEL)
+views: $(VENV)/requirements.txt $(GENERATED) build/picoz.spice build/picoz_open.spice $(LAYOUTS) \
+	$(MACRO_LAYOUT) build/picoz_macro.spice $(MODEL)
 
 # A copy of requirements.txt marks the venv as installed.
 $(VENV)/requirements.txt: requirements.txt
@@ -40,7 +42,7 @@ $(GENERATED): circuits/generate_units.py
 	$(PYTHON) circuits/generate_units.py
 
 # drawn cells, one script for all
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MACRO_LAYOUT) build/picoz_macro.spice
 
 $(CORE_LAYOUTS) &: layout/picoz_layout.py
 	PDK_ROOT=$(PDK_ROOT) $(LAYOUT_RUN) layout/picoz_layout.py
@@ -48,18 +50,33 @@ $(CORE_LAYOUTS) &: layout/picoz_layout.py
 $(BLOCK_LAYOUTS) &: layout/picoz_blocks.py layout/picoz_layout.py circuits/picoz_ota.spice circuits/picoz_startup.spice
 	PDK_ROOT=$(PDK_ROOT) $(LAYOUT_RUN) layout/picoz_blocks.py
 
+# top cell and its abstract, from the four drawn blocks
+$(MACRO_LAYOUT) &: layout/picoz_macro.py layout/picoz_layout.py $(LAYOUTS) $(GENERATED)
+	PDK_ROOT=$(PDK_ROOT) $(LAYOUT_RUN) layout/picoz_macro.py
+
+# schematic of the drawn macro: the top level without its route loads, and every block
+build/picoz_macro.spice: build/picoz.spice layout/macro_netlist.py circuits/picoz_core.spice circuits/picoz_ota.spice \
+    circuits/picoz_startup.spice $(GENERATED)
+	$(PYTHON) layout/macro_netlist.py
+
 # sizes come from the netlists
 build/gds/picoz_core.gds: circuits/picoz_core.spice
 build/gds/picoz_array.gds: $(GENERATED)
 
-layout-png: doc/picoz_core_layout.png doc/picoz_array_layout.png
+layout-png: doc/picoz_core_layout.png doc/picoz_array_layout.png doc/picoz_layout.png
 
 # picture width in pixels, wider for the low core
 PNG_WIDTH = 600
+PNG_OPTIONS =
 doc/picoz_core_layout.png: PNG_WIDTH = 900
+doc/picoz_layout.png: PNG_WIDTH = 450
+doc/picoz_layout.png: PNG_OPTIONS = -rd upper=1
 
 doc/%_layout.png: build/gds/%.gds layout/layout_png.py
-	PDK_ROOT=$(PDK_ROOT) klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=$@ -rd width=$(PNG_WIDTH)
+	PDK_ROOT=$(PDK_ROOT) klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=$@ -rd width=$(PNG_WIDTH) $(PNG_OPTIONS)
+
+doc/picoz_layout.png: build/gds/picoz.gds layout/layout_png.py
+	PDK_ROOT=$(PDK_ROOT) klayout -zz -r layout/layout_png.py -rd gds=$< -rd png=$@ -rd width=$(PNG_WIDTH) $(PNG_OPTIONS)
 
 include xschem/rules.mk
 
@@ -92,7 +109,7 @@ trim-samples: views
 	signoff sim $(CONFIG) trim --corner tt --samples 50
 
 # own layout rules on the drawn cells, see layout/rules.py
-RULE_CELLS := $(LAYOUTS)
+RULE_CELLS := $(LAYOUTS) build/gds/picoz.gds
 
 rules: $(VENV)/requirements.txt $(RULE_CELLS)
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/rules.py $(RULE_CELLS)

@@ -34,6 +34,10 @@ def open_top(netlist: str) -> str:
     if found != set(OPENED):
         raise SystemExit(f"open_top: no instance of {', '.join(sorted(set(OPENED) - found))}")
     lines.append(".ends picoz_open")
+    # subcircuits that follow the top level, its route loads, come along
+    rest = netlist[body.end():].split("\n", 1)
+    if len(rest) > 1 and rest[1].strip():
+        lines += ["", rest[1].strip()]
     return "\n".join(lines) + "\n"
 
 

@@ -1,7 +1,8 @@
 """PNG of a drawn cell in the kit's layer colours, on white, drawing layers only.
 
 Run from the repository root after the layout:
-klayout -zz -r layout/layout_png.py -rd gds=GDS -rd png=PNG [-rd width=PIXELS]
+klayout -zz -r layout/layout_png.py -rd gds=GDS -rd png=PNG [-rd width=PIXELS] [-rd upper=1]
+upper=1 adds the top cell's layers: Metal4 filled, Metal5 and the cell boundary outlined.
 """
 
 import os
@@ -18,6 +19,9 @@ LAYER_PROPERTIES = os.path.join(
 FILLED = {(1, 0), (5, 0), (128, 0), (8, 0), (10, 0), (30, 0)}
 OUTLINED = {(31, 0), (36, 0)}
 NWELL, THICK_OXIDE = (31, 0), (44, 0)
+if globals().get("upper"):
+    FILLED.add((50, 0))
+    OUTLINED |= {(67, 0), (189, 4)}
 SOLID, HOLLOW = 0, 1
 
 # KLayout exits 0 on SystemExit, so a missing input raises an error instead.

@@ -1,5 +1,5 @@
 #!/bin/sh
-# Netlist of the picoz top level: the .subckt picoz block only.
+# Netlist of the picoz top level: the .subckt picoz block, then its route loads (picoz_routes).
 # Usage, from the repository root: xschem/netlist.sh [output, default build/picoz.spice]
 set -eu
 : "${PDK_ROOT:?set PDK_ROOT to the folder that holds ihp-sg13g2}"
@@ -32,4 +32,12 @@ then
     echo "netlist.sh: no .subckt picoz in the xschem output" >&2
     exit 1
 fi
+# The route loads come from the drawn macro, not from xschem, so their subcircuit
+# is appended here and every deck that includes the top level finds it.
+routes="$here/../circuits/picoz_routes.spice"
+if [ ! -f "$routes" ]; then
+    echo "netlist.sh: $routes is missing" >&2
+    exit 1
+fi
+{ echo; cat "$routes"; } >> "$work/picoz.cut"
 mv "$work/picoz.cut" "$out"

@@ -7,7 +7,7 @@ V {}
 S {}
 E {}
 T {picoz: 2.00 uA ZTC current reference, 3.3 V domain} -520 -400 0 0 0.5 0.5 {}
-T {wire load estimate, 100 to 200 um routes} -520 200 0 0 0.35 0.35 {}
+T {route loads from the drawn macro, circuits/picoz_routes.spice} -520 200 0 0 0.35 0.35 {}
 N -340 -40 -260 -40 {lab=vr}
 N -260 -40 -180 -40 {lab=vr}
 N -260 -220 -260 -40 {lab=vr}
@@ -44,18 +44,10 @@ C {lab_pin.sym} -80 80 0 0 {name=l12 lab=vss}
 C {lab_pin.sym} -440 80 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} 340 -40 0 1 {name=l14 lab=vdd}
 C {lab_pin.sym} 340 160 0 0 {name=l15 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -440 300 0 0 {name=cpg model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -320 300 0 0 {name=cpc model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -200 300 0 0 {name=cvr model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -80 300 0 0 {name=cvn model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 40 300 0 0 {name=cvbn model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -440 270 0 0 {name=l16 lab=pg}
-C {lab_pin.sym} -320 270 0 0 {name=l17 lab=pc}
-C {lab_pin.sym} -200 270 0 0 {name=l18 lab=vr}
-C {lab_pin.sym} -80 270 0 0 {name=l19 lab=vn}
-C {lab_pin.sym} 40 270 0 0 {name=l20 lab=vbn}
-C {lab_pin.sym} -440 330 0 0 {name=l21 lab=vss}
-C {lab_pin.sym} -320 330 0 0 {name=l22 lab=vss}
-C {lab_pin.sym} -200 330 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} -80 330 0 0 {name=l24 lab=vss}
-C {lab_pin.sym} 40 330 0 0 {name=l25 lab=vss}
+C {picoz_routes.sym} -200 300 0 0 {name=xroutes}
+C {lab_pin.sym} -280 260 0 0 {name=l16 lab=pg}
+C {lab_pin.sym} -280 280 0 0 {name=l17 lab=pc}
+C {lab_pin.sym} -280 300 0 0 {name=l18 lab=vr}
+C {lab_pin.sym} -280 320 0 0 {name=l19 lab=vn}
+C {lab_pin.sym} -280 340 0 0 {name=l20 lab=vbn}
+C {lab_pin.sym} -200 380 0 0 {name=l21 lab=vss}
