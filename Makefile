@@ -134,15 +134,27 @@ PART = $(strip $(if $(CURRENT),--current $(CURRENT)) $(if $(CORNER),--corner $(C
 production: $(VENV)/requirements.txt $(GENERATED) build/picoz.spice
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m picoz.production $(PART)
 
-# production trim of samples 1 to 20 at every locked corner (doc/records/production.md)
+# production trim of samples 1 to 20 at every locked corner (doc/records/production.md);
+# with CELLS=file give LAYOUT_COMMIT=rev, the commit whose layout was extracted
 production-record: $(VENV)/requirements.txt $(GENERATED) build/picoz.spice
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m picoz.production_record $(if $(CELLS),--cells $(CELLS))
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m picoz.production_record $(if $(CELLS),--cells $(CELLS) --layout-commit $(LAYOUT_COMMIT))
 	mkdir -p doc/records
 	cp build/production/record.md doc/records/production.md
 
 # long records, outside CI (doc/records/)
 record-startup: views
 	$(PYTHON) benches/records.py startup
+
+.PHONY: record-dips record-noise record-rejection
+
+record-dips: views
+	$(PYTHON) benches/records.py dips
+
+record-noise: views
+	$(PYTHON) benches/records.py noise
+
+record-rejection: views
+	$(PYTHON) benches/records.py rejection
 
 record-tempco: views
 	$(PYTHON) benches/records.py tempco

@@ -428,16 +428,26 @@ def draw_core(layout):
     thick = boxes(dummy, "thick_oxide", dummy_places[0])[0] + boxes(dummy, "thick_oxide", dummy_places[1])[0]
     rect(core, "thick_oxide", thick.left, thick.bottom, thick.right, thick.top)
 
-    # rhigh from the lower device's source; its vss end is the return point of both resistors
+    # rhigh at the capacitor's middle height between two dummy strips; its vss end is the return point of both resistors
     source = boxes(ztc_low, "metal1", bottom_place)[-1]
-    rhigh_y = source.center().y - source_end.center().y
+    rhigh_y = cap_y + cap_active.height() / 2 - source_end.center().y
     rhigh_place = place(core, source_resistor, rhigh_x, rhigh_y, rotation=3)
     rhigh_ends = boxes(source_resistor, "metal1", rhigh_place)
-    # on Metal2, over the right dummy's vss columns
-    via_stack(core, source.center().x, source.center().y, 1, 2)
-    via_stack(core, rhigh_ends[0].center().x, source.center().y, 1, 2)
-    wire(core, "metal2", source.center().x, source.center().y, rhigh_ends[0].center().x, source.center().y)
+    rhigh_strip = pcell(layout, "rhigh", w=devices["xdegeneration"][2]["w"], l=devices["xdegeneration"][2]["l"], b=0)
     return_x = rhigh_ends[-1].center().x
+    for offset in (-DUMMY_OFFSET, DUMMY_OFFSET):
+        strip_place = place(core, rhigh_strip, rhigh_x, rhigh_y + offset, rotation=3)
+        left, right = boxes(rhigh_strip, "metal1", strip_place)
+        middle = left.center().y
+        rect(core, "metal1", left.left, middle - 0.2, right.right, middle + 0.2)
+        wire(core, "metal1", return_x, rhigh_ends[-1].center().y, return_x, middle)
+    # source to rhigh on Metal2, over the right dummy's vss columns
+    source_x, source_y = source.center().x, source.center().y
+    start_x, start_y = rhigh_ends[0].center().x, rhigh_ends[0].center().y
+    via_stack(core, source_x, source_y, 1, 2)
+    via_stack(core, start_x, start_y, 1, 2)
+    wire(core, "metal2", source_x, source_y, start_x, source_y)
+    wire(core, "metal2", start_x, source_y, start_x, start_y)
     wire(core, "metal1", return_x, rhigh_ends[-1].center().y, return_x, tie_y)
 
     # rppd with its dummy strips

@@ -1,22 +1,32 @@
-// PICOZ behavioural model: output current against temperature, supply, trim code
-// and output voltage, with the macro's ports. Parameters come from the model
-// bench (python3 -m picoz.model), which fits them to block runs at one corner.
+// PICOZ behavioural model: output and supply current against temperature,
+// supply, trim code and output voltage, with the macro's ports. Parameters come
+// from the model bench (python3 -m picoz.model), which fits them to block runs
+// at one corner.
 //
-//   Iout = current_nominal * P(dT) * S(vdd) * W(code) * L(vout) * H(vdd - vout)
+//   Iout = current_nominal * P(dT) * S(vdd) * W(code) * L(vout) * H(vdd - vout) * F(vdd)
 //   P    = 1 + tc1 dT + tc2 dT^2 + tc3 dT^3,        dT = T - 27 C
 //   S    = 1 + supply_slope (vdd - 3.3 V)
 //   W    = weight_base + sum over bits of on_k weight_k
 //   on_k = (1 - tanh((V(trim_n_k) - vdd + pin_offset) / pin_width)) / 2
 //   L    = 1 - output_slope (vout - 1.6 V)
 //   H    = tanh((vdd - vout) / headroom), 0 at vout above vdd
-//   Idd  = Iout + bias_current (1 + bias_tc dT)
+//   F    = fade(vdd, start_knee, start_width)
+//   Idd  = Iout + bias_current (1 + bias_tc dT + bias_tc2 dT^2)
+//                 * (1 + (bias_supply_slope + bias_supply_tc dT) (vdd - 3.3 V)) * fade(vdd, bias_knee, bias_width)
+//   Ir   = diode_current(T) (exp(V(iout, vdd) / (diode_emission Vt)) - 1), from iout into vdd
+//   fade(v, knee, width) = (s(v) - s(0)) / (1 - s(0)) above 0 V, else 0, s(v) = (1 + tanh((v - knee) / width)) / 2
 //
 // Weights are relative to the output at the nominal code 12, so W(12) is 1 for
 // a fitted part. pin_offset, pin_width and headroom are set, not fitted; with
-// pins at the rails and the output in range, on_k and H differ from 0 or 1 by
-// under 1e-5. The model is continuous-time only, has no start-up, loop or
-// noise, and holds over the specification's ranges: 2.97 to 3.63 V, -40 to
-// 100 C, output at 1.0 to 2.2 V.
+// pins at the rails and the output in range, on_k, H and F differ from 0 or 1
+// by under 1e-5, and the bias fade from 1 by under 1e-4. The fades give the
+// supply sweep below 2.97 V its shape only. Ir is the drain junction of the
+// output stack, which conducts while the load node is above a low or absent
+// supply; with the supply between 0.2 and 1 V the stack's channels also conduct
+// in reverse (up to about 9 uA from a load node near 1 V), which the model leaves
+// out. The model is continuous-time only, has no start-up, loop or noise, and
+// holds over the specification's ranges: 2.97 to 3.63 V, -40 to 100 C, output
+// at 1.0 to 2.2 V.
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -41,17 +51,31 @@ module picoz_model(iout, trim_n4, trim_n3, trim_n2, trim_n1, trim_n0, vdd, vss);
     parameter real weight_bit2 = 4.0 / 68.0 from [0:inf);
     parameter real weight_bit3 = 8.0 / 68.0 from [0:inf);
     parameter real weight_bit4 = 16.0 / 68.0 from [0:inf);
-    // supply current besides the output, at 27 C, and its slope per C
+    // supply current besides the output, at 27 C and 3.3 V, with its slopes per C, C^2 and volt
     parameter real bias_current = 0.0 from [0:inf);
     parameter real bias_tc = 0.0;
-    // Pin threshold below vdd and its width: a sweep of trim_n4 at tt, 27 C,
-    // 3.3 V switched the bit 4 leg half on at 2.74 V, with a tanh width of 0.087 V.
-    parameter real pin_offset = 0.56 from (0:inf);
-    parameter real pin_width = 0.087 from (0:inf);
+    parameter real bias_tc2 = 0.0;
+    parameter real bias_supply_slope = 0.0;
+    parameter real bias_supply_tc = 0.0;
+    // fades below 2.97 V: supply at half current and the tanh width
+    parameter real start_knee = 1.2 from (0:inf);
+    parameter real start_width = 0.1 from (0:inf);
+    parameter real bias_knee = 1.0 from (0:inf);
+    parameter real bias_width = 0.4 from (0:inf);
+    // output drain diode to vdd at 27 C, scaled with temperature as a silicon junction
+    parameter real diode_current = 1e-15 from [0:inf);
+    parameter real diode_emission = 1.0 from (0:inf);
+    // Pin threshold below vdd and its width: a sweep of trim_n4 from 0 to 3.3 V at
+    // tt, 27 C, 3.3 V, code 12 otherwise (0.2 um by 10 um switch units, picoz_core,
+    // picoz_ota, picoz_array and picoz_startup extracted) switched the bit 4 leg half
+    // on at 2.39 V, with a least-squares tanh width of 0.156 V.
+    parameter real pin_offset = 0.905 from (0:inf);
+    parameter real pin_width = 0.156 from (0:inf);
     // output headroom scale
     parameter real headroom = 0.1 from (0:inf);
 
-    real delta, core, supply, weight, load, margin, room, threshold;
+    real delta, supply_volts, core, supply, weight, load, margin, room, threshold;
+    real bias, vt, ratio, saturation, junction;
 
     // A pin below the threshold turns its leg on. The switch's source sits a
     // gate drive below vdd, so the threshold follows vdd, not half of it.
@@ -61,11 +85,25 @@ module picoz_model(iout, trim_n4, trim_n3, trim_n2, trim_n1, trim_n0, vdd, vss);
         leg_on = 0.5 * (1.0 - tanh((pin - threshold) / width));
     endfunction
 
+    // Smooth rise from exactly 0 at 0 V to 1, half way at the knee.
+    analog function real fade;
+        input volts, knee, width;
+        real volts, knee, width, bottom;
+        begin
+            bottom = 0.5 * (1.0 + tanh(-knee / width));
+            if (volts > 0.0)
+                fade = (0.5 * (1.0 + tanh((volts - knee) / width)) - bottom) / (1.0 - bottom);
+            else
+                fade = 0.0;
+        end
+    endfunction
+
     analog begin
         delta = $temperature - `P_CELSIUS0 - 27.0;
+        supply_volts = V(vdd, vss);
         core = current_nominal * (1.0 + tc1 * delta + tc2 * delta * delta + tc3 * delta * delta * delta);
-        supply = 1.0 + supply_slope * (V(vdd, vss) - 3.3);
-        threshold = V(vdd, vss) - pin_offset;
+        supply = 1.0 + supply_slope * (supply_volts - 3.3);
+        threshold = supply_volts - pin_offset;
         weight = weight_base
             + weight_bit4 * leg_on(V(trim_n4, vss), threshold, pin_width)
             + weight_bit3 * leg_on(V(trim_n3, vss), threshold, pin_width)
@@ -79,7 +117,16 @@ module picoz_model(iout, trim_n4, trim_n3, trim_n2, trim_n1, trim_n0, vdd, vss);
             room = tanh(margin / headroom);
         else
             room = 0.0;
-        I(vdd, iout) <+ core * supply * weight * load * room;
-        I(vdd, vss) <+ bias_current * (1.0 + bias_tc * delta);
+        I(vdd, iout) <+ core * supply * weight * load * room * fade(supply_volts, start_knee, start_width);
+        bias = bias_current * (1.0 + bias_tc * delta + bias_tc2 * delta * delta)
+            * (1.0 + (bias_supply_slope + bias_supply_tc * delta) * (supply_volts - 3.3));
+        I(vdd, vss) <+ bias * fade(supply_volts, bias_knee, bias_width);
+        // drain junctions of the output cascodes in the vdd well
+        vt = `P_K * $temperature / `P_Q;
+        ratio = $temperature / (`P_CELSIUS0 + 27.0);
+        saturation = diode_current * pow(ratio, 3.0 / diode_emission)
+            * exp(1.12 / (diode_emission * vt) * (ratio - 1.0));
+        junction = V(iout, vdd) / (diode_emission * vt);
+        I(iout, vdd) <+ saturation * (limexp(junction) - 1.0);
     end
 endmodule

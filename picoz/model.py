@@ -1,16 +1,24 @@
 """Model bench: fit the Verilog-A model to block runs and compare it with the transistors.
 
 At one corner (one sample), in $SIGNOFF_DIR:
-1. block runs on the transistors: output current against temperature at three
-   supplies (code 12), against code at 27 C, and against output voltage;
+1. block runs on the transistors: output and supply current against
+   temperature at three supplies (code 12), output current against code at
+   27 C and against output voltage, both currents against a supply from 0 to
+   2.97 V, and the current into iout against its voltage with the supply at 0 V;
 2. the fit (picoz.model_fit) and the model card, model_card.spice;
 3. the code that the production procedure picks from the code 12 current;
-4. the transistors and the compiled model at that code, against temperature
-   at each supply and compliance of the trimmed bench.
+4. the transistors and the compiled model at conditions that the fit did not
+   use: the production code and codes 0, 15, 16 and 31, against temperature
+   half way between the fit's, at supplies and compliances half way between
+   the fit's; the supply below 2.97 V half way between the fit's points; and
+   the supply at 0 V with the load node half way between the fit's points.
 
-Prints error_pct, the worst difference of the model from the transistors, and
-prediction_error_pct, the worst difference over the codes between the
-production procedure's weight table and the fitted weights.
+Prints error_pct (the output current's worst difference from the transistors),
+supply_error_pct (the supply current's), low_supply_error_pct (below 2.97 V, in
+percent of each current's value at the top of that sweep), reverse_error_pct
+(the current into iout with the supply at 0 V), and prediction_error_pct, the
+worst difference over the codes between the production procedure's weight
+table and the fitted weights.
 
 With --record, for long mismatch records: the block runs take the supply
 slope at 27 C only, the transistors are not run at the production code, and
@@ -21,7 +29,7 @@ Prints trimmed_error_pct (a model figure), untrimmed_error_pct and code.
 from __future__ import annotations
 
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -33,7 +41,10 @@ from picoz.model_fit import (
     REFERENCE_SUPPLY,
     REFERENCE_TEMP,
     ModelParameters,
-    fit_bias,
+    fit_bias_supply,
+    fit_bias_temperature,
+    fit_diode,
+    fit_fade,
     fit_output_slope,
     fit_supply_slope,
     fit_temperature,
@@ -69,13 +80,38 @@ OUTPUT_START = 1.0
 OUTPUT_STOP = 2.2
 OUTPUT_STEP = 0.1
 
+# Supply from 0 V to the specification's lowest, compliance at 0 V so that only the supply limits the output
+LOW_START = 0.0
+LOW_STOP = SUPPLIES[0]
+LOW_STEP = 0.03
+LOW_COMPLIANCE = 0.0
+
+# Load node swept with the supply at 0 V
+REVERSE_START = 0.0
+REVERSE_STOP = 2.2
+REVERSE_STEP = 0.02
+
 SUPPLY_VECTOR = "i(vsup)"
 OUTPUT_NODE = "v(iout)"
 
-# Comparison at the production code: the nominal condition, then the trimmed bench's grid
-COMPARED = ((REFERENCE_SUPPLY, REFERENCE_OUTPUT),) + tuple(
-    (supply, compliance) for supply in SUPPLIES for compliance in COMPLIANCES
+# Comparison, each grid half way between the fit's points
+COMPARED_CODES = (0, 15, 16, 31)
+COMPARED_TEMP_START = TEMP_START + TEMP_STEP / 2
+COMPARED_TEMP_STOP = TEMP_STOP - TEMP_STEP / 2
+COMPARED = tuple(
+    (round((low + high) / 2, 4), round(compliance + OUTPUT_STEP / 2, 4))
+    for low, high in zip(SUPPLIES, SUPPLIES[1:])
+    for compliance in (COMPLIANCES[0], COMPLIANCES[-1] - OUTPUT_STEP)
 )
+# low supply at one compliance of the range, 27 C
+COMPARED_LOW_COMPLIANCE = COMPLIANCES[0] + OUTPUT_STEP / 2
+COMPARED_LOW_START = LOW_START + LOW_STEP / 2
+COMPARED_LOW_STOP = LOW_STOP - LOW_STEP / 2
+# supply at 0 V, load node over the compliance range, at the ends and the middle of the temperature range
+COMPARED_REVERSE_TEMPS = (TEMP_START, REFERENCE_TEMP, TEMP_STOP)
+COMPARED_REVERSE_START = COMPLIANCES[0] + OUTPUT_STEP / 2
+COMPARED_REVERSE_STOP = COMPLIANCES[-1] - OUTPUT_STEP / 2
+COMPARED_REVERSE_STEP = OUTPUT_STEP
 
 
 @dataclass(frozen=True)
@@ -85,12 +121,21 @@ class BlockData:
     current: np.ndarray
     # output current at each of SUPPLIES, code 12, against temperature or at 27 C alone
     supply_sweeps: dict[float, np.ndarray]
-    # supply current besides the output, 3.3 V, code 12
+    # supply current besides the output, 3.3 V, code 12, against temperature
     bias: np.ndarray
+    # the same at each of SUPPLIES, as supply_sweeps
+    bias_sweeps: dict[float, np.ndarray]
     codes: np.ndarray
     code_current: np.ndarray
     output_voltage: np.ndarray
     output_current: np.ndarray
+    # code 12, 27 C, compliance at 0 V, against supply
+    low_supply: np.ndarray
+    low_output: np.ndarray
+    low_bias: np.ndarray
+    # current into iout against its voltage, supply at 0 V, 27 C
+    reverse_voltage: np.ndarray
+    reverse_current: np.ndarray
 
 
 def grid(start: float, stop: float, step: float) -> np.ndarray:
@@ -120,6 +165,8 @@ def block_deck(includes: list[Path], directory: Path, record: bool = False) -> t
                  "supply": directory / "block_supply.txt"}
     files["codes"] = directory / "block_codes.txt"
     files["output"] = directory / "block_output.txt"
+    files["low"] = directory / "block_low_supply.txt"
+    files["reverse"] = directory / "block_reverse.txt"
     lines = deck_head("picoz model: block runs", includes, NOMINAL_CODE) + [transistor_top()]
     body = []
     for supply in (REFERENCE_SUPPLY,) if record else SUPPLIES:
@@ -133,7 +180,7 @@ def block_deck(includes: list[Path], directory: Path, record: bool = False) -> t
     if record:
         body += [
             f"dc vsup {SUPPLIES[0]:g} {SUPPLIES[-1]:g} {SUPPLIES[1] - SUPPLIES[0]:g}",
-            f"wrdata {output_path(files['supply'])} {OUTPUT_VECTOR}",
+            f"wrdata {output_path(files['supply'])} {OUTPUT_VECTOR} {SUPPLY_VECTOR}",
         ]
     body += [
         f"dc vcode {CODE_MIN} {CODE_MAX} 1",
@@ -141,34 +188,97 @@ def block_deck(includes: list[Path], directory: Path, record: bool = False) -> t
         f"alter vcode dc = {NOMINAL_CODE}",
         f"dc vcomp {OUTPUT_START:g} {OUTPUT_STOP:g} {OUTPUT_STEP:g}",
         f"wrdata {output_path(files['output'])} {OUTPUT_VECTOR} {OUTPUT_NODE}",
+        f"alter vcomp dc = {LOW_COMPLIANCE:g}",
+        f"dc vsup {LOW_START:g} {LOW_STOP:g} {LOW_STEP:g}",
+        f"wrdata {output_path(files['low'])} {OUTPUT_VECTOR} {SUPPLY_VECTOR}",
+        "alter vsup dc = 0",
+        f"dc vcomp {REVERSE_START:g} {REVERSE_STOP:g} {REVERSE_STEP:g}",
+        f"wrdata {output_path(files['reverse'])} {OUTPUT_VECTOR} {OUTPUT_NODE}",
     ]
     lines += control_lines(body)
     return "\n".join(lines) + "\n", files
 
 
+@dataclass(frozen=True)
+class CompareFiles:
+    # one temperature sweep for each code and each of COMPARED
+    sweeps: dict[tuple[int, float, float], Path]
+    low: Path
+    reverse: dict[float, Path]
+
+
+def compared_codes(code: int) -> tuple[int, ...]:
+    return (code,) + tuple(other for other in COMPARED_CODES if other != code)
+
+
 def compare_deck(title: str, includes: list[Path], top: list[str], code: int,
-                 directory: Path, prefix: str, osdi: Path | None = None) -> tuple[str, list[Path]]:
-    files = [directory / f"{prefix}_{index}.txt" for index in range(len(COMPARED))]
+                 directory: Path, prefix: str, osdi: Path | None = None,
+                 record: bool = False) -> tuple[str, CompareFiles]:
+    """Sweeps at conditions the fit did not use; with record, the trimmed bench's grid at the code alone."""
     lines = deck_head(title, includes, code) + top
     body = [f"pre_osdi {output_path(osdi)}"] if osdi is not None else []
-    for (supply, compliance), path in zip(COMPARED, files):
+    sweeps = {}
+    if record:
+        conditions = [(code, supply, compliance) for supply in SUPPLIES for compliance in COMPLIANCES]
+        start, stop = TEMP_START, TEMP_STOP
+    else:
+        conditions = [(each, supply, compliance) for each in compared_codes(code) for supply, compliance in COMPARED]
+        start, stop = COMPARED_TEMP_START, COMPARED_TEMP_STOP
+    for index, (each, supply, compliance) in enumerate(conditions):
+        path = directory / f"{prefix}_{index}.txt"
+        sweeps[(each, supply, compliance)] = path
         body += [
+            f"alter vcode dc = {each}",
             f"alter vsup dc = {supply:g}",
             f"alter vcomp dc = {compliance:g}",
-            f"dc temp {TEMP_START:g} {TEMP_STOP:g} {TEMP_STEP:g}",
-            f"wrdata {output_path(path)} {OUTPUT_VECTOR}",
+            f"dc temp {start:g} {stop:g} {TEMP_STEP:g}",
+            f"wrdata {output_path(path)} {OUTPUT_VECTOR} {SUPPLY_VECTOR}",
         ]
+    low = directory / f"{prefix}_low_supply.txt"
+    reverse = {temperature: directory / f"{prefix}_reverse_{index}.txt"
+               for index, temperature in enumerate(COMPARED_REVERSE_TEMPS)}
+    if not record:
+        body += [
+            f"alter vcode dc = {code}",
+            f"alter vcomp dc = {COMPARED_LOW_COMPLIANCE:g}",
+            f"option temp={REFERENCE_TEMP:g}",
+            f"dc vsup {COMPARED_LOW_START:g} {COMPARED_LOW_STOP:g} {LOW_STEP:g}",
+            f"wrdata {output_path(low)} {OUTPUT_VECTOR} {SUPPLY_VECTOR}",
+            "alter vsup dc = 0",
+        ]
+        for temperature, path in reverse.items():
+            body += [
+                f"option temp={temperature:g}",
+                f"dc vcomp {COMPARED_REVERSE_START:g} {COMPARED_REVERSE_STOP:g} {COMPARED_REVERSE_STEP:g}",
+                f"wrdata {output_path(path)} {OUTPUT_VECTOR}",
+            ]
     lines += control_lines(body)
-    return "\n".join(lines) + "\n", files
+    return "\n".join(lines) + "\n", CompareFiles(sweeps, low, reverse)
 
 
-def read_temperature_sweep(path: Path, columns: int = 2) -> tuple[np.ndarray, list[np.ndarray]]:
-    expected = sweep_temperatures()
+def compare_outputs(files: CompareFiles, record: bool = False) -> list[Path]:
+    paths = list(files.sweeps.values())
+    return paths if record else paths + [files.low, *files.reverse.values()]
+
+
+def read_temperature_sweep(path: Path, columns: int = 2,
+                           expected: np.ndarray | None = None) -> tuple[np.ndarray, list[np.ndarray]]:
+    expected = sweep_temperatures() if expected is None else expected
     table = read_wrdata(path, columns=columns, min_rows=expected.size, max_rows=expected.size)
     temperature, values = split_pairs(table)
     if not np.allclose(temperature, expected, rtol=0.0, atol=1e-6):
-        raise MeasureError(f"{path}: temperatures are not the sweep {TEMP_START:g} to {TEMP_STOP:g} C")
+        raise MeasureError(f"{path}: temperatures are not the sweep {expected[0]:g} to {expected[-1]:g} C")
     return temperature, values
+
+
+def read_sweep(path: Path, start: float, stop: float, step: float, columns: int, what: str) -> list[np.ndarray]:
+    """Columns of a DC sweep, checked against its scale."""
+    expected = grid(start, stop, step)
+    table = read_wrdata(path, columns=columns, min_rows=expected.size, max_rows=expected.size)
+    scale, values = split_pairs(table)
+    if not np.allclose(scale, expected, rtol=0.0, atol=1e-6):
+        raise MeasureError(f"{path}: {what} is not the sweep {start:g} to {stop:g} V")
+    return [scale, *values]
 
 
 def read_blocks(files: dict[str, Path]) -> BlockData:
@@ -176,19 +286,25 @@ def read_blocks(files: dict[str, Path]) -> BlockData:
     temperature, (current, supply_current) = read_temperature_sweep(files[f"temperature_{REFERENCE_SUPPLY:g}"], 4)
     current = OUTPUT_SIGN * current
     # i(vsup) is negative while the supply delivers current.
-    bias = -supply_current - current
+    supply_sweeps = {REFERENCE_SUPPLY: current}
+    bias_sweeps = {REFERENCE_SUPPLY: -supply_current - current}
     if "supply" in files:
-        table = read_wrdata(files["supply"], columns=2, min_rows=len(SUPPLIES), max_rows=len(SUPPLIES))
-        supplies, (points,) = split_pairs(table)
+        table = read_wrdata(files["supply"], columns=4, min_rows=len(SUPPLIES), max_rows=len(SUPPLIES))
+        supplies, (points, supply_points) = split_pairs(table)
         if not np.allclose(supplies, SUPPLIES, rtol=0.0, atol=1e-6):
             raise MeasureError(f"{files['supply']}: supplies are not {SUPPLIES}")
-        supply_sweeps = {supply: OUTPUT_SIGN * points[index : index + 1] for index, supply in enumerate(SUPPLIES)}
+        points = OUTPUT_SIGN * points
+        supply_sweeps = {supply: points[index : index + 1] for index, supply in enumerate(SUPPLIES)}
+        bias_sweeps = {supply: -supply_points[index : index + 1] - points[index : index + 1]
+                       for index, supply in enumerate(SUPPLIES)}
     else:
-        supply_sweeps = {REFERENCE_SUPPLY: current}
         for supply in SUPPLIES:
             if supply != REFERENCE_SUPPLY:
-                _, (other, _) = read_temperature_sweep(files[f"temperature_{supply:g}"], 4)
+                _, (other, other_supply) = read_temperature_sweep(files[f"temperature_{supply:g}"], 4)
                 supply_sweeps[supply] = OUTPUT_SIGN * other
+                bias_sweeps[supply] = -other_supply - OUTPUT_SIGN * other
+        supply_sweeps = {supply: supply_sweeps[supply] for supply in SUPPLIES}
+        bias_sweeps = {supply: bias_sweeps[supply] for supply in SUPPLIES}
 
     codes_expected = grid(CODE_MIN, CODE_MAX, 1)
     table = read_wrdata(files["codes"], columns=2, min_rows=codes_expected.size, max_rows=codes_expected.size)
@@ -202,15 +318,28 @@ def read_blocks(files: dict[str, Path]) -> BlockData:
     compliance, (output_current, output_voltage) = split_pairs(table)
     if not np.allclose(compliance, outputs_expected, rtol=0.0, atol=1e-6):
         raise MeasureError(f"{files['output']}: compliance is not the sweep {OUTPUT_START:g} to {OUTPUT_STOP:g} V")
+
+    low_supply, low_output, low_supply_current = read_sweep(files["low"], LOW_START, LOW_STOP, LOW_STEP, 4,
+                                                            "supply")
+    low_output = OUTPUT_SIGN * low_output
+    _, reverse_current, reverse_voltage = read_sweep(files["reverse"], REVERSE_START, REVERSE_STOP, REVERSE_STEP,
+                                                     4, "compliance")
     return BlockData(
         temperature=temperature,
         current=current,
         supply_sweeps=supply_sweeps,
-        bias=bias,
+        bias=-supply_current - current,
+        bias_sweeps=bias_sweeps,
         codes=codes,
         code_current=OUTPUT_SIGN * code_current,
         output_voltage=output_voltage,
         output_current=OUTPUT_SIGN * output_current,
+        low_supply=low_supply,
+        low_output=low_output,
+        low_bias=-low_supply_current - low_output,
+        reverse_voltage=reverse_voltage,
+        # current into iout from the load node
+        reverse_current=-OUTPUT_SIGN * reverse_current,
     )
 
 
@@ -220,43 +349,104 @@ def fit(data: BlockData) -> ModelParameters:
     supply_slope = fit_supply_slope(supplies, [data.supply_sweeps[supply] for supply in supplies])
     weight_base, weight_bits = fit_weights(data.codes, data.code_current)
     output_slope = fit_output_slope(data.output_voltage, data.output_current)
-    bias_current, bias_tc = fit_bias(data.temperature, data.bias)
-    return ModelParameters(
-        current_nominal=nominal,
-        tc1=tc1,
-        tc2=tc2,
-        tc3=tc3,
-        supply_slope=supply_slope,
-        output_slope=output_slope,
-        weight_base=weight_base,
-        weight_bits=weight_bits,
-        bias_current=bias_current,
-        bias_tc=bias_tc,
+    bias_current, bias_tc, bias_tc2 = fit_bias_temperature(data.temperature, data.bias)
+    points = data.bias_sweeps[REFERENCE_SUPPLY].size
+    bias_temperature = data.temperature if points == data.temperature.size else np.full(points, REFERENCE_TEMP)
+    bias_supply_slope, bias_supply_tc = fit_bias_supply(bias_temperature, supplies,
+                                                        [data.bias_sweeps[supply] for supply in supplies])
+    # Fades: each current against its value at the top of the sweep, the bias against its own supply line.
+    start_knee, start_width = fit_fade(data.low_supply, data.low_output / data.low_output[-1])
+    parameters = ModelParameters(
+        current_nominal=nominal, tc1=tc1, tc2=tc2, tc3=tc3, supply_slope=supply_slope,
+        output_slope=output_slope, weight_base=weight_base, weight_bits=weight_bits,
+        bias_current=bias_current, bias_tc=bias_tc, bias_tc2=bias_tc2,
+        bias_supply_slope=bias_supply_slope, bias_supply_tc=bias_supply_tc,
+        start_knee=start_knee, start_width=start_width, bias_knee=1.0, bias_width=0.4,
+        diode_current=0.0, diode_emission=1.0,
     )
+    line = parameters.bias(REFERENCE_TEMP, data.low_supply)
+    if not np.all(line > 0):
+        raise MeasureError("the fitted bias current's supply line is not positive down to 0 V")
+    bias_knee, bias_width = fit_fade(data.low_supply, data.low_bias / line)
+    diode_current, diode_emission = fit_diode(data.reverse_voltage, data.reverse_current)
+    return replace(parameters, bias_knee=bias_knee, bias_width=bias_width,
+                   diode_current=diode_current, diode_emission=diode_emission)
 
 
-def compare(transistor_files: list[Path], model_files: list[Path]) -> tuple[float, tuple[float, float, float], list[str]]:
-    """Worst relative difference of the model from the transistors, in percent."""
-    errors = []
-    where = []
+@dataclass(frozen=True)
+class Comparison:
+    error_pct: float
+    supply_error_pct: float
+    # code, supply, compliance, temperature of the worst output and supply differences
+    worst: tuple[int, float, float, float]
+    supply_worst: tuple[int, float, float, float]
+    lines: list[str]
+
+
+def relative_pct(model: np.ndarray, transistor: np.ndarray, path: Path, what: str) -> np.ndarray:
+    if not np.all(transistor > 0):
+        raise MeasureError(f"{path}: {what} is not positive")
+    return (model / transistor - 1.0) * 100.0
+
+
+def compare(transistor_files: CompareFiles, model_files: CompareFiles) -> Comparison:
+    """Worst relative differences of the model's output and supply currents from the transistors', in percent."""
+    expected = grid(COMPARED_TEMP_START, COMPARED_TEMP_STOP, TEMP_STEP)
+    errors, supply_errors, where = [], [], []
     lines = []
-    for (supply, compliance), transistor_path, model_path in zip(COMPARED, transistor_files, model_files):
-        temperature, (transistor,) = read_temperature_sweep(transistor_path)
-        _, (model,) = read_temperature_sweep(model_path)
-        transistor = OUTPUT_SIGN * transistor
-        model = OUTPUT_SIGN * model
-        if not np.all(transistor > 0):
-            raise MeasureError(f"{transistor_path}: output current is not positive")
-        error = (model / transistor - 1.0) * 100.0
+    for key, transistor_path in transistor_files.sweeps.items():
+        code, supply, compliance = key
+        temperature, (transistor, transistor_supply) = read_temperature_sweep(transistor_path, 4, expected)
+        _, (model, model_supply) = read_temperature_sweep(model_files.sweeps[key], 4, expected)
+        error = relative_pct(OUTPUT_SIGN * model, OUTPUT_SIGN * transistor, transistor_path, "output current")
+        supply_error = relative_pct(-model_supply, -transistor_supply, transistor_path, "supply current")
         errors.extend(error)
-        where.extend((supply, compliance, t) for t in temperature)
+        supply_errors.extend(supply_error)
+        where.extend((code, supply, compliance, t) for t in temperature)
         lines.append(comment(
-            f"supply {supply:g} V, compliance {compliance:g} V: transistors "
-            f"{transistor.min() * 1e6:.5f} to {transistor.max() * 1e6:.5f} uA, "
-            f"model off by {np.abs(error).max():.4f} % at most"
+            f"code {code}, supply {supply:g} V, compliance {compliance:g} V: transistors "
+            f"{OUTPUT_SIGN * transistor.min() * 1e6:.5f} to {OUTPUT_SIGN * transistor.max() * 1e6:.5f} uA, "
+            f"model off by {np.abs(error).max():.4f} %, supply current off by {np.abs(supply_error).max():.4f} %"
         ))
     worst, index = worst_case(errors)
-    return abs(worst), where[index], lines
+    supply_worst, supply_index = worst_case(supply_errors)
+    return Comparison(abs(worst), abs(supply_worst), where[index], where[supply_index], lines)
+
+
+def compare_low_supply(transistor_path: Path, model_path: Path) -> tuple[float, str]:
+    """Worst difference below 2.97 V of either current, in percent of its transistor value at the sweep's top."""
+    worst = 0.0
+    text = ""
+    tables = [read_sweep(path, COMPARED_LOW_START, COMPARED_LOW_STOP, LOW_STEP, 4, "supply")
+              for path in (transistor_path, model_path)]
+    (supply, transistor_output, transistor_supply), (_, model_output, model_supply) = tables
+    for name, transistor, model in (("output", OUTPUT_SIGN * transistor_output, OUTPUT_SIGN * model_output),
+                                    ("supply", -transistor_supply, -model_supply)):
+        full = transistor[-1]
+        if not full > 0:
+            raise MeasureError(f"{transistor_path}: {name} current at {supply[-1]:g} V is not positive")
+        error = np.abs(model - transistor) / full * 100.0
+        index = int(np.argmax(error))
+        if error[index] >= worst:
+            worst = float(error[index])
+            text = (f"{name} current at {supply[index]:g} V: transistors {transistor[index] * 1e6:.4f} uA, "
+                    f"model {model[index] * 1e6:.4f} uA")
+    return worst, text
+
+
+def compare_reverse(transistor_files: CompareFiles, model_files: CompareFiles) -> tuple[float, str]:
+    """Worst relative difference of the current into iout with the supply at 0 V, in percent."""
+    errors, where = [], []
+    for temperature, transistor_path in transistor_files.reverse.items():
+        tables = [read_sweep(path, COMPARED_REVERSE_START, COMPARED_REVERSE_STOP, COMPARED_REVERSE_STEP, 2,
+                             "compliance") for path in (transistor_path, model_files.reverse[temperature])]
+        (compliance, transistor), (_, model) = tables
+        error = relative_pct(-OUTPUT_SIGN * model, -OUTPUT_SIGN * transistor, transistor_path, "current into iout")
+        errors.extend(error)
+        where.extend(f"{temperature:g} C, load node {value:g} V, transistors {-OUTPUT_SIGN * current * 1e6:.3f} uA"
+                     for value, current in zip(compliance, transistor))
+    worst, index = worst_case(errors)
+    return abs(worst), where[index]
 
 
 def model_binary(root: Path) -> Path:
@@ -269,12 +459,12 @@ def model_binary(root: Path) -> Path:
     return path
 
 
-def trimmed_error(model_files: list[Path]) -> tuple[float, tuple[float, float, float]]:
+def trimmed_error(model_files: CompareFiles) -> tuple[float, tuple[float, float, float]]:
     """Worst difference of the model's trimmed current from 2.00 uA, in percent."""
     errors = []
     where = []
-    for (supply, compliance), path in zip(COMPARED, model_files):
-        temperature, (current,) = read_temperature_sweep(path)
+    for (_, supply, compliance), path in model_files.sweeps.items():
+        temperature, (current, _) = read_temperature_sweep(path, 4)
         errors.extend((OUTPUT_SIGN * current / TARGET_A - 1.0) * 100.0)
         where.extend((supply, compliance, t) for t in temperature)
     worst, index = worst_case(errors)
@@ -312,11 +502,10 @@ def main(argv: list[str]) -> list[str]:
         f"(pins {pin_word(choice.code)}), predicted {choice.predicted_a * 1e6:.5f} uA"
     ))
 
-    # Compiled model at that code
-    deck, model_files = compare_deck("picoz model: compiled model at the production code",
-                                     drive, model_top(card), choice.code,
-                                     directory, "compare_model", osdi)
-    simulate(directory, "compare_model", deck, model_files)
+    # Compiled model
+    deck, model_files = compare_deck("picoz model: compiled model", drive, model_top(card), choice.code,
+                                     directory, "compare_model", osdi, record)
+    simulate(directory, "compare_model", deck, compare_outputs(model_files, record))
     if record:
         error, (supply, compliance, temperature) = trimmed_error(model_files)
         lines.append(comment(
@@ -327,20 +516,28 @@ def main(argv: list[str]) -> list[str]:
         lines.append(format_figure("code", choice.code))
         return lines
 
-    # Transistors at that code
-    deck, transistor_files = compare_deck("picoz model: transistors at the production code",
-                                          transistor_includes, [transistor_top()], choice.code,
-                                          directory, "compare_transistors")
-    simulate(directory, "compare_transistors", deck, transistor_files)
-    error, (supply, compliance, temperature), compare_lines = compare(transistor_files, model_files)
-    lines += compare_lines
-    lines.append(comment(
-        f"worst model difference at supply {supply:g} V, compliance {compliance:g} V, {temperature:g} C"
-    ))
+    # Transistors at the same conditions
+    deck, transistor_files = compare_deck("picoz model: transistors", transistor_includes, [transistor_top()],
+                                          choice.code, directory, "compare_transistors")
+    simulate(directory, "compare_transistors", deck, compare_outputs(transistor_files))
+    result = compare(transistor_files, model_files)
+    lines += result.lines
+    for name, (code, supply, compliance, temperature) in (("output", result.worst),
+                                                          ("supply", result.supply_worst)):
+        lines.append(comment(f"worst {name} current difference at code {code}, supply {supply:g} V, "
+                             f"compliance {compliance:g} V, {temperature:g} C"))
+    low, low_where = compare_low_supply(transistor_files.low, model_files.low)
+    lines.append(comment(f"below {LOW_STOP:g} V at compliance {COMPARED_LOW_COMPLIANCE:g} V, code {choice.code}, "
+                         f"27 C: worst at the {low_where}"))
+    reverse, reverse_where = compare_reverse(transistor_files, model_files)
+    lines.append(comment(f"supply at 0 V: worst current into iout at {reverse_where}"))
 
     prediction, prediction_code = prediction_error_pct(parameters)
     lines.append(comment(f"production table against fitted weights: worst at code {prediction_code}"))
-    lines.append(format_figure("error_pct", error))
+    lines.append(format_figure("error_pct", result.error_pct))
+    lines.append(format_figure("supply_error_pct", result.supply_error_pct))
+    lines.append(format_figure("low_supply_error_pct", low))
+    lines.append(format_figure("reverse_error_pct", reverse))
     lines.append(format_figure("prediction_error_pct", prediction))
     return lines
 

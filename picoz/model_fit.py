@@ -5,7 +5,11 @@
     S    = 1 + supply_slope (vdd - 3.3 V)
     W    = weight_base + sum of the set bits' weight_k, W(12) = 1
     L    = 1 - output_slope (vout - 1.6 V)
-    Idd  = Iout + bias_current (1 + bias_tc dT)
+    Idd  = Iout + B, B = bias_current (1 + bias_tc dT + bias_tc2 dT^2)
+                         (1 + (bias_supply_slope + bias_supply_tc dT) (vdd - 3.3 V))
+    below 2.97 V, Iout and B fade with tanh steps (start_knee, start_width;
+    bias_knee, bias_width), and a diode (diode_current, diode_emission) conducts
+    from iout into vdd
 """
 
 from __future__ import annotations
@@ -22,6 +26,14 @@ REFERENCE_TEMP = 27.0
 REFERENCE_SUPPLY = 3.3
 REFERENCE_OUTPUT = 1.6
 TEMPERATURE_ORDER = 3
+
+# Share of the full value inside which a fade point is used for its fit
+FADE_LOW = 0.05
+FADE_HIGH = 0.95
+# Diode points at lower currents are left out, where channels in series bend the junction's curve.
+DIODE_MIN_A = 10e-6
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
 
 MODEL_NAME = "picoz_model"
 
@@ -43,6 +55,15 @@ class ModelParameters:
     weight_bits: tuple[float, float, float, float, float]
     bias_current: float
     bias_tc: float
+    bias_tc2: float
+    bias_supply_slope: float
+    bias_supply_tc: float
+    start_knee: float
+    start_width: float
+    bias_knee: float
+    bias_width: float
+    diode_current: float
+    diode_emission: float
 
     def weight(self, code: int) -> float:
         code = check_code(code)
@@ -58,15 +79,26 @@ class ModelParameters:
         load = 1.0 - self.output_slope * (np.asarray(output, dtype=float) - REFERENCE_OUTPUT)
         return self.current_nominal * core * supply_term * self.weight(code) * load
 
+    def bias(self, temperature, supply) -> np.ndarray:
+        """Supply current besides the output, above the fade."""
+        delta = np.asarray(temperature, dtype=float) - REFERENCE_TEMP
+        slope = self.bias_supply_slope + self.bias_supply_tc * delta
+        return (self.bias_current * (1.0 + self.bias_tc * delta + self.bias_tc2 * delta**2)
+                * (1.0 + slope * (np.asarray(supply, dtype=float) - REFERENCE_SUPPLY)))
+
     @staticmethod
     def names() -> tuple[str, ...]:
         """Parameter names in the order of the card."""
         return ("current_nominal", "tc1", "tc2", "tc3", "supply_slope", "output_slope", "weight_base",
-                *(f"weight_bit{bit}" for bit in range(CODE_BITS)), "bias_current", "bias_tc")
+                *(f"weight_bit{bit}" for bit in range(CODE_BITS)), "bias_current", "bias_tc", "bias_tc2",
+                "bias_supply_slope", "bias_supply_tc", "start_knee", "start_width", "bias_knee", "bias_width",
+                "diode_current", "diode_emission")
 
     def values(self) -> dict[str, float]:
         numbers = (self.current_nominal, self.tc1, self.tc2, self.tc3, self.supply_slope, self.output_slope,
-                   self.weight_base, *self.weight_bits, self.bias_current, self.bias_tc)
+                   self.weight_base, *self.weight_bits, self.bias_current, self.bias_tc, self.bias_tc2,
+                   self.bias_supply_slope, self.bias_supply_tc, self.start_knee, self.start_width,
+                   self.bias_knee, self.bias_width, self.diode_current, self.diode_emission)
         return dict(zip(self.names(), numbers, strict=True))
 
     def card(self, name: str) -> str:
@@ -180,12 +212,79 @@ def fit_output_slope(output: Sequence[float], current: Sequence[float]) -> float
     return -fit_slope(output, current, REFERENCE_OUTPUT)
 
 
-def fit_bias(temperature: Sequence[float], bias: Sequence[float]) -> tuple[float, float]:
-    """Supply current besides the output, at 27 C, and its relative slope per C."""
-    temperature = _vector(temperature, "temperature", minimum=2)
-    bias = _vector(bias, "bias current", temperature.size)
-    intercept = float(np.polyfit(temperature - REFERENCE_TEMP, bias, 1)[1])
-    return intercept, fit_slope(temperature, bias, REFERENCE_TEMP)
+def fit_bias_temperature(temperature: Sequence[float], bias: Sequence[float]) -> tuple[float, float, float]:
+    """Supply current besides the output at 27 C, and its relative slopes per C and C^2."""
+    temperature = _vector(temperature, "temperature", minimum=3)
+    bias = _positive(_vector(bias, "bias current", temperature.size), "bias current")
+    if np.unique(temperature).size < 3:
+        raise FitError("fewer than three temperatures")
+    c2, c1, c0 = np.polyfit((temperature - REFERENCE_TEMP) / 100.0, bias, 2)
+    if not c0 > 0:
+        raise FitError("fitted bias current at 27 C is not positive")
+    return float(c0), float(c1 / c0 / 100.0), float(c2 / c0 / 1e4)
+
+
+def fit_bias_supply(temperature: Sequence[float], supplies: Sequence[float],
+                    bias: Sequence[Sequence[float]]) -> tuple[float, float]:
+    """Relative supply slope of the bias current, and its change per C.
+
+    bias[i] holds the bias current at supplies[i], one of them 3.3 V, over the
+    same temperatures. Each row is divided by the 3.3 V row point by point, so
+    the temperature term drops out. One temperature gives the slope alone.
+    """
+    temperature = _vector(temperature, "temperature")
+    supplies = _vector(supplies, "supplies", minimum=2)
+    rows = [_positive(_vector(row, f"bias current at {supply:g} V", temperature.size), f"bias current at {supply:g} V")
+            for supply, row in zip(supplies, bias)]
+    if len(rows) != supplies.size:
+        raise FitError(f"{len(rows)} sweeps for {supplies.size} supplies")
+    matches = np.flatnonzero(np.isclose(supplies, REFERENCE_SUPPLY, rtol=0.0, atol=1e-9))
+    if matches.size != 1:
+        raise FitError(f"supplies must hold {REFERENCE_SUPPLY:g} V once")
+    reference = rows[int(matches[0])]
+    delta = temperature - REFERENCE_TEMP
+    volts = np.concatenate([np.full(temperature.size, supply - REFERENCE_SUPPLY) for supply in supplies])
+    ratio = np.concatenate([row / reference - 1.0 for row in rows])
+    degrees = np.tile(delta, supplies.size)
+    if np.ptp(delta) > 0:
+        (slope, slope_tc), *_ = np.linalg.lstsq(np.column_stack([volts, volts * degrees]), ratio, rcond=None)
+        return float(slope), float(slope_tc)
+    return float(np.dot(volts, ratio) / np.dot(volts, volts)), 0.0
+
+
+def fit_fade(supply: Sequence[float], share: Sequence[float]) -> tuple[float, float]:
+    """Knee and width of a tanh rise, from the share of the full value against supply.
+
+    Only the points between FADE_LOW and FADE_HIGH of the full value count, where
+    the step is neither flat nor lost in the tails.
+    """
+    supply = _vector(supply, "supply", minimum=2)
+    share = _vector(share, "share", supply.size)
+    used = (share > FADE_LOW) & (share < FADE_HIGH)
+    if np.count_nonzero(used) < 2 or np.ptp(supply[used]) <= 0:
+        raise FitError(f"fewer than two supplies between {FADE_LOW:g} and {FADE_HIGH:g} of the full value")
+    slope, intercept = np.polyfit(supply[used], np.arctanh(2.0 * share[used] - 1.0), 1)
+    if not slope > 0:
+        raise FitError("the share does not rise with the supply")
+    knee = -intercept / slope
+    if not knee > 0:
+        raise FitError(f"fitted knee {knee:.3g} V is not above 0 V")
+    return float(knee), float(1.0 / slope)
+
+
+def fit_diode(voltage: Sequence[float], current: Sequence[float],
+              temperature: float = REFERENCE_TEMP) -> tuple[float, float]:
+    """Saturation current and emission coefficient from forward points of at least DIODE_MIN_A."""
+    voltage = _vector(voltage, "diode voltage", minimum=2)
+    current = _vector(current, "diode current", voltage.size)
+    used = current >= DIODE_MIN_A
+    if np.count_nonzero(used) < 2 or np.ptp(voltage[used]) <= 0:
+        raise FitError(f"fewer than two diode points at {DIODE_MIN_A * 1e6:g} uA or more")
+    slope, intercept = np.polyfit(voltage[used], np.log(current[used]), 1)
+    if not slope > 0:
+        raise FitError("diode current does not rise with its voltage")
+    thermal = BOLTZMANN * (temperature + 273.15) / CHARGE
+    return float(np.exp(intercept)), float(1.0 / (slope * thermal))
 
 
 def prediction_error_pct(parameters: ModelParameters) -> tuple[float, int]:

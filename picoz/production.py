@@ -27,19 +27,35 @@ The plain output:
 | untrimmed | current at code 12 and its error against 2.00 uA |
 | code | chosen code, 0 to 31 |
 | pins | trim_n4..trim_n0, 1 for a pin at vdd, 0 for a pin at vss |
-| predicted | predicted current at the code and its error |
+| predicted | predicted current at the code and its error, at 27 C, 3.3 V and 1.6 V |
+| band | the predicted error with the legs' mismatch, at 27 C, 3.3 V and 1.6 V |
+| range | the band over -40 to 100 C, 2.97 to 3.63 V and 1.0 to 2.2 V, by the fitted model |
 | measured | simulated current at the code and its error, simulated parts only |
 
+The band adds the legs' mismatch, ±0.25 %: the production record of 60
+mismatch parts (doc/records/production.md, ededd63) put the simulated trimmed
+current up to 0.162 % from the prediction, with a sigma of 0.069 %. The range
+multiplies the band by the fitted model's least and greatest current over the
+conditions against its current at 27 C, 3.3 V and 1.6 V, at the chosen code
+(model/picoz_cards.lib): the part's own corner for --corner, and the widest of
+the corners for --current, whose corner is not known.
+
 The CSV columns are part, corner, sample, view, untrimmed_a, code, pins,
-predicted_a, predicted_error_pct, measured_a and measured_error_pct; the last
-two are empty for --current.
+predicted_a, predicted_error_pct, band_low_pct, band_high_pct, range_low_pct,
+range_high_pct, measured_a and measured_error_pct; the last two are empty for
+--current.
 
 | exit | meaning |
 |---|---|
 | 0 | code chosen, and for a simulated part measured |
-| 1 | the part could not be simulated or read (ngspice failure, missing design file) |
-| 2 | input refused (options, number, corner, sample, cells file) |
+| 1 | the part could not be simulated or read (ngspice failure, missing design file, model cards) |
+| 2 | input refused (options, number, a reading outside 0.5 to 5 uA, corner, sample, cells file) |
 | 3 | part outside trim reach, no code given |
+
+A reading outside 0.5 to 5 uA is no PICOZ part at code 12 (a reading typed in
+the wrong unit, such as 2.0 for 2.0e-6), so it is refused as input. The reach
+is printed in uA to six decimals, the low end rounded up and the high end
+rounded down, so that both printed ends are taken.
 
 Every refusal is one line on stderr, and nothing is printed on stdout, so no
 figure of a part that failed is ever shown.
@@ -63,13 +79,20 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import math
+
+import numpy as np
+
 from picoz import trimmed
 from picoz.entry import SignoffError
 from picoz.measure import MeasureError, finite_number
+from picoz.model_fit import ModelParameters
 from picoz.spice import SimulationError
 from picoz.trim import (
     CODE_MAX,
     CODE_MIN,
+    MEASURED_MAX_A,
+    MEASURED_MIN_A,
     NOMINAL_CODE,
     TARGET_A,
     TrimChoice,
@@ -91,6 +114,17 @@ CELL_FILES = (
 )
 CELLS = ("picoz_core", "picoz_ota", "picoz_array", "picoz_startup")
 RUNS = "build/production"
+CARDS = "model/picoz_cards.lib"
+
+# Legs' mismatch beyond the rounding, in percent (see the docstring)
+LEG_MISMATCH_PCT = 0.25
+# Conditions of the range, those of the trimmed bench
+RANGE_TEMPERATURES = tuple(float(t) for t in np.arange(trimmed.TEMP_START, trimmed.TEMP_STOP + 1e-9,
+                                                        trimmed.TEMP_STEP))
+RANGE_SUPPLIES = trimmed.SUPPLIES
+RANGE_COMPLIANCES = trimmed.COMPLIANCES
+# Reach printed to 1 pA
+REACH_RESOLUTION_A = 1e-12
 
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -102,7 +136,8 @@ CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap", "hbt"}
 
 CSV_COLUMNS = (
     "part", "corner", "sample", "view", "untrimmed_a", "code", "pins",
-    "predicted_a", "predicted_error_pct", "measured_a", "measured_error_pct",
+    "predicted_a", "predicted_error_pct", "band_low_pct", "band_high_pct",
+    "range_low_pct", "range_high_pct", "measured_a", "measured_error_pct",
 )
 
 # The repeat of code 12 in the code run must match the first run this closely.
@@ -156,6 +191,18 @@ class Part:
 
 
 @dataclass(frozen=True)
+class Band:
+    """Predicted error with the legs' mismatch, and over the operating range, in percent."""
+
+    low_pct: float
+    high_pct: float
+    range_low_pct: float
+    range_high_pct: float
+    # corners whose model cards gave the range
+    corners: tuple[str, ...]
+
+
+@dataclass(frozen=True)
 class Result:
     part: str
     corner: str
@@ -163,6 +210,7 @@ class Result:
     view: str
     untrimmed_a: float
     choice: TrimChoice
+    band: Band
     measured_a: float | None
 
     @property
@@ -186,14 +234,26 @@ def parse_current(text: str) -> float:
         raise Refused(f"current {text!r} is not a plain decimal number")
     if value <= 0:
         raise Refused(f"current {text} A is not positive")
+    if not MEASURED_MIN_A <= value <= MEASURED_MAX_A:
+        raise Refused(
+            f"current {text} A is no reading of a part at code {NOMINAL_CODE}, which lies between "
+            f"{MEASURED_MIN_A * 1e6:g} and {MEASURED_MAX_A * 1e6:g} uA; give it in A, such as 2.2e-6"
+        )
     return value
+
+
+def reach_text() -> str:
+    """The reach in uA, ends rounded inwards to 1 pA, so that each printed end is taken."""
+    low, high = reach_limits()
+    steps_low = math.ceil(low / REACH_RESOLUTION_A - 1e-6)
+    steps_high = math.floor(high / REACH_RESOLUTION_A + 1e-6)
+    return f"{steps_low * REACH_RESOLUTION_A * 1e6:.6f} to {steps_high * REACH_RESOLUTION_A * 1e6:.6f} uA"
 
 
 def trim_code(untrimmed: float) -> TrimChoice:
     """Code for a current at code 12, or OutOfReach where choose_code clamped it."""
-    low, high = reach_limits()
-    reading = (f"{untrimmed * 1e6:.5g} uA at code {NOMINAL_CODE}, codes {CODE_MIN} to {CODE_MAX} "
-               f"reach {low * 1e6:.4f} to {high * 1e6:.4f} uA")
+    reading = (f"{untrimmed * 1e6:.7g} uA at code {NOMINAL_CODE}, codes {CODE_MIN} to {CODE_MAX} "
+               f"reach {reach_text()}")
     try:
         choice = choose_code(untrimmed)
     except TrimError:
@@ -201,6 +261,87 @@ def trim_code(untrimmed: float) -> TrimChoice:
     if not choice.in_reach:
         raise OutOfReach(f"{reading}; code {choice.code} would leave {choice.error_pct:+.3f} %")
     return choice
+
+
+# Error band
+
+def read_cards(path: Path) -> dict[str, ModelParameters]:
+    """The fitted model of each corner section of the card library."""
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise SignoffError(f"cannot read model cards {path}: {exc.strerror or exc}") from None
+    cards: dict[str, ModelParameters] = {}
+    section = None
+    names = ModelParameters.names()
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        where = f"{path}:{number}"
+        if words[0] == ".lib" and len(words) == 2 and section is None:
+            section = words[1]
+        elif words[0] == ".endl" and section is not None and words[1:] == [section]:
+            if section not in cards:
+                raise SignoffError(f"{where}: section {section} has no card")
+            section = None
+        elif words[0] == ".model" and section is not None and section not in cards:
+            pairs = [word.split("=", 1) for word in words[3:]]
+            if [pair[0] for pair in pairs] != list(names) or any(len(pair) != 2 for pair in pairs):
+                raise SignoffError(f"{where}: expected the parameters {' '.join(names)}")
+            values = {name: finite_number(value, f"{where} {name}", SignoffError) for name, value in pairs}
+            bits = tuple(values.pop(f"weight_bit{bit}") for bit in range(5))
+            cards[section] = ModelParameters(weight_bits=bits, **values)
+        else:
+            raise SignoffError(f"{where}: not a card library line: {line.strip()}")
+    if section is not None:
+        raise SignoffError(f"{path}: section {section} has no .endl")
+    if not cards:
+        raise SignoffError(f"{path}: no corner sections")
+    return cards
+
+
+def condition_spread(card: ModelParameters, code: int) -> tuple[float, float]:
+    """Least and greatest current over the range, against the current at 27 C, 3.3 V and 1.6 V."""
+    temperature, supply, output = np.meshgrid(RANGE_TEMPERATURES, RANGE_SUPPLIES, RANGE_COMPLIANCES)
+    ratio = card.current(temperature, supply, code, output) / card.current(
+        trimmed.MEASURE_TEMP, trimmed.MEASURE_SUPPLY, code, trimmed.MEASURE_COMPLIANCE)
+    if not np.all(np.isfinite(ratio)) or not np.all(ratio > 0):
+        raise SignoffError("model card gives no positive current over the range")
+    return float(ratio.min()), float(ratio.max())
+
+
+def error_band(choice: TrimChoice, cards: dict[str, ModelParameters]) -> Band:
+    """The predicted error with the legs' mismatch, and over the range by the widest of the cards."""
+    if not cards:
+        raise SignoffError("no model card for the range")
+    spreads = [condition_spread(card, choice.code) for card in cards.values()]
+    least = min(low for low, _ in spreads)
+    greatest = max(high for _, high in spreads)
+    predicted = 1.0 + choice.error_pct / 100.0
+    low = predicted * (1.0 - LEG_MISMATCH_PCT / 100.0)
+    high = predicted * (1.0 + LEG_MISMATCH_PCT / 100.0)
+    return Band((low - 1.0) * 100.0, (high - 1.0) * 100.0,
+                (low * least - 1.0) * 100.0, (high * greatest - 1.0) * 100.0, tuple(cards))
+
+
+def band_cards(root: Path, corner: str | None) -> dict[str, ModelParameters]:
+    """The part's own corner card, or every card for a part whose corner is not known."""
+    path = root / CARDS
+    cards = read_cards(path)
+    if corner is None:
+        return cards
+    if corner not in cards:
+        raise SignoffError(f"{path} has no card for corner {corner}")
+    return {corner: cards[corner]}
+
+
+def relative_path(path: Path, root: Path) -> str:
+    """A path inside the repository relative to it, any other as given."""
+    try:
+        return str(path.resolve().relative_to(root.resolve()))
+    except ValueError:
+        return str(path)
 
 
 def read_corners(path: Path) -> dict[str, Corner]:
@@ -399,7 +540,7 @@ def simulate_part(part: Part, cells: Path | None, folder: Path, root: Path) -> R
     for path in netlists:
         if not path.is_file():
             raise SignoffError(f"design file {path} is missing")
-    view = f"cells {cells}" if cells else "schematic"
+    view = f"cells {relative_path(cells, root)}" if cells else "schematic"
     folder.mkdir(parents=True, exist_ok=True)
     folder = folder.resolve()
     header = folder / "header.spice"
@@ -426,7 +567,8 @@ def simulate_part(part: Part, cells: Path | None, folder: Path, root: Path) -> R
             f"not the same part"
         )
     measured = trimmed.read_measurement(code_output)
-    return Result(part.name, part.corner.name, part.sample, view, untrimmed, choice, measured)
+    band = error_band(choice, band_cards(root, part.corner.name))
+    return Result(part.name, part.corner.name, part.sample, view, untrimmed, choice, band, measured)
 
 
 # Output
@@ -446,6 +588,9 @@ def plain_lines(result: Result, corner: Corner | None, netlists: list[str]) -> l
         sample = f"mismatch sample {result.sample} (seed {result.sample})" if result.sample else "no mismatch"
         part = f"{corner.name}: {corner.describe()}; {sample}"
     choice = result.choice
+    band = result.band
+    ranges = (f"{trimmed.TEMP_START:g} to {trimmed.TEMP_STOP:g} C, {RANGE_SUPPLIES[0]:.2f} to "
+              f"{RANGE_SUPPLIES[-1]:.2f} V, {RANGE_COMPLIANCES[0]:.1f} to {RANGE_COMPLIANCES[-1]:.1f} V")
     lines = [f"part       {part}"]
     if corner is not None:
         lines.append(f"view       {view_text(result.view, netlists)}")
@@ -454,6 +599,9 @@ def plain_lines(result: Result, corner: Corner | None, netlists: list[str]) -> l
         f"code       {choice.code}",
         f"pins       trim_n4..trim_n0 {pin_word(choice.code)}",
         f"predicted  {choice.predicted_a * 1e6:.5f} uA ({choice.error_pct:+.3f} %)",
+        f"band       {band.low_pct:+.3f} to {band.high_pct:+.3f} % with the legs' mismatch (±{LEG_MISMATCH_PCT:g} %)",
+        f"range      {band.range_low_pct:+.3f} to {band.range_high_pct:+.3f} % over {ranges} "
+        f"(model cards {', '.join(band.corners)})",
     ]
     if result.measured_a is not None:
         lines.append(f"measured   {result.measured_a * 1e6:.5f} uA ({result.measured_error_pct:+.3f} %) "
@@ -475,6 +623,10 @@ def csv_lines(result: Result) -> list[str]:
         "pins": pin_word(result.choice.code),
         "predicted_a": number(result.choice.predicted_a),
         "predicted_error_pct": number(result.choice.error_pct),
+        "band_low_pct": number(result.band.low_pct),
+        "band_high_pct": number(result.band.high_pct),
+        "range_low_pct": number(result.band.range_low_pct),
+        "range_high_pct": number(result.band.range_high_pct),
         "measured_a": number(result.measured_a),
         "measured_error_pct": number(result.measured_error_pct),
     }
@@ -500,7 +652,8 @@ def main(argv: list[str]) -> list[str]:
                 raise Refused(f"--{option} needs a simulated part (--corner), not --current")
         untrimmed = parse_current(arguments.current)
         choice = trim_code(untrimmed)
-        result = Result("measured", "", None, "", untrimmed, choice, None)
+        band = error_band(choice, band_cards(root, None))
+        result = Result("measured", "", None, "", untrimmed, choice, band, None)
         return csv_lines(result) if arguments.csv else plain_lines(result, None, [])
 
     sample = parse_sample(arguments.sample)
@@ -519,7 +672,7 @@ def main(argv: list[str]) -> list[str]:
     result = simulate_part(part, cells, folder, root)
     if arguments.csv:
         return csv_lines(result)
-    netlists = [str(cells)] if cells else list(CELL_FILES)
+    netlists = [relative_path(cells, root)] if cells else list(CELL_FILES)
     return plain_lines(result, corner, netlists)
 
 

@@ -17,11 +17,17 @@ needs_tools = pytest.mark.skipif(
 )
 
 # Stand-in macro with the model's own form: a temperature polynomial, supply and
-# output slopes, leg weights and a bias current, so the fit must return them.
+# output slopes, leg weights, a bias current with its own slopes, tanh fades
+# below 2.97 V and a drain diode, so the fit must return them.
 TC1, TC2 = 2e-5, 6e-7
 SUPPLY_SLOPE = 4e-3
 OUTPUT_SLOPE = 2e-3
 BIAS = 5e-6
+BIAS_TC = -5e-4
+BIAS_SUPPLY_SLOPE = 0.05
+START_KNEE, START_WIDTH = 1.1, 0.15
+BIAS_KNEE, BIAS_WIDTH = 0.9, 0.3
+DIODE_CURRENT, DIODE_EMISSION = 1e-15, 1.5
 
 
 def stand_in_body(bits=(1, 2, 4, 8, 16), unit=2e-6 / 68):
@@ -32,8 +38,13 @@ def stand_in_body(bits=(1, 2, 4, 8, 16), unit=2e-6 / 68):
     return "\n".join([
         f"bout vdd iout i = {unit} * (56 + {legs})"
         f" * (1 + {TC1}*(temper-27) + {TC2}*(temper-27)*(temper-27))"
-        f" * (1 + {SUPPLY_SLOPE}*(v(vdd,vss)-3.3)) * (1 - {OUTPUT_SLOPE}*(v(iout,vss)-1.6))",
-        f"bbias vdd vss i = {BIAS}",
+        f" * (1 + {SUPPLY_SLOPE}*(v(vdd,vss)-3.3)) * (1 - {OUTPUT_SLOPE}*(v(iout,vss)-1.6))"
+        f" * 0.5 * (1 + tanh((v(vdd,vss) - {START_KNEE}) / {START_WIDTH}))"
+        " * (v(vdd,iout) > 0 ? tanh(v(vdd,iout) / 0.1) : 0)",
+        f"bbias vdd vss i = {BIAS} * (1 + {BIAS_TC}*(temper-27)) * (1 + {BIAS_SUPPLY_SLOPE}*(v(vdd,vss)-3.3))"
+        f" * 0.5 * (1 + tanh((v(vdd,vss) - {BIAS_KNEE}) / {BIAS_WIDTH}))",
+        "ddrain iout vdd drain",
+        f".model drain d is={DIODE_CURRENT} n={DIODE_EMISSION}",
     ])
 
 
@@ -76,10 +87,15 @@ def test_bench_fits_the_stand_in(entry, bench, figures):
     result = run_bench(entry, environment)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert set(values) == {"error_pct", "prediction_error_pct"}
+    assert set(values) == {"error_pct", "supply_error_pct", "low_supply_error_pct", "reverse_error_pct",
+                           "prediction_error_pct"}
     # The model has the stand-in's form, so what is left is the 1 TOhm shunts and the 10 kOhm output resistor's step.
     assert values["error_pct"] < 0.01
+    assert values["supply_error_pct"] < 0.01
     assert values["prediction_error_pct"] < 0.001
+    # The fitted fades are renormalised to 0 at 0 V, and ngspice scales the diode with 1.11 eV, the model with 1.12.
+    assert values["low_supply_error_pct"] < 2
+    assert values["reverse_error_pct"] < 3
     card = card_values(environment["SIGNOFF_DIR"])
     assert card["tc1"] == pytest.approx(TC1, rel=1e-3)
     assert card["tc2"] == pytest.approx(TC2, rel=1e-3)
@@ -90,6 +106,13 @@ def test_bench_fits_the_stand_in(entry, bench, figures):
     assert card["weight_bit4"] == pytest.approx(16 / 68, rel=1e-4)
     assert card["weight_base"] == pytest.approx(56 / 68, rel=1e-4)
     assert card["bias_current"] == pytest.approx(BIAS, rel=1e-3)
+    assert card["bias_tc"] == pytest.approx(BIAS_TC, rel=1e-3)
+    assert card["bias_supply_slope"] == pytest.approx(BIAS_SUPPLY_SLOPE, rel=1e-3)
+    assert abs(card["bias_tc2"]) < 1e-10 and abs(card["bias_supply_tc"]) < 1e-8
+    assert (card["start_knee"], card["start_width"]) == pytest.approx((START_KNEE, START_WIDTH), rel=0.02)
+    assert (card["bias_knee"], card["bias_width"]) == pytest.approx((BIAS_KNEE, BIAS_WIDTH), rel=1e-3)
+    assert card["diode_current"] == pytest.approx(DIODE_CURRENT, rel=0.05)
+    assert card["diode_emission"] == pytest.approx(DIODE_EMISSION, rel=1e-2)
     # 2.00 uA at code 12 needs no trim.
     assert "production code 12 (pins 10011)" in result.stdout
 
@@ -116,9 +139,10 @@ def test_bench_model_off_the_transistors(entry, bench, figures, tmp_path):
     result = run_bench(entry, environment)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    # 1.6 uA needs code 29, so the model lacks 16 of 85 units.
+    # 1.6 uA needs code 29; the comparison runs codes 29, 0, 15, 16 and 31, and at 16 the model lacks 16 of 72 units.
     assert "production code 29" in result.stdout
-    assert values["error_pct"] == pytest.approx(16 / 85 * 100, rel=1e-3)
+    assert values["error_pct"] == pytest.approx(16 / 72 * 100, rel=1e-3)
+    assert "worst output current difference at code 16" in result.stdout
 
 
 def test_bench_without_compiled_model(entry, bench):
@@ -174,6 +198,42 @@ def test_read_blocks_bias(tmp_path):
     data = model.read_blocks(write_blocks(tmp_path))
     assert data.bias == pytest.approx(np.full(29, 5e-6), rel=1e-9)
     assert data.code_current[12] == pytest.approx(2e-6, rel=1e-9)
+    assert data.low_bias[-1] == pytest.approx(5e-6, rel=1e-5)
+    assert data.reverse_current[-1] > 100e-6
+
+
+def test_fit_of_the_block_files(tmp_path):
+    parameters = model.fit(model.read_blocks(write_blocks(tmp_path)))
+    assert (parameters.start_knee, parameters.start_width) == pytest.approx((1.2, 0.1), rel=1e-3)
+    assert (parameters.bias_knee, parameters.bias_width) == pytest.approx((1.0, 0.3), rel=1e-3)
+    assert parameters.diode_current == pytest.approx(1e-14, rel=1e-3)
+    assert parameters.diode_emission == pytest.approx(1.5, rel=1e-3)
+    assert parameters.bias_supply_slope == 0.0
+
+
+@pytest.mark.parametrize("name, lines, message", [
+    ("low", slice(0, -1), "99 rows"),
+    ("low", slice(None), "not a number"),
+    ("reverse", slice(1, None), "compliance is not the sweep"),
+])
+def test_read_blocks_refuses_bad_low_and_reverse(tmp_path, name, lines, message):
+    files = write_blocks(tmp_path)
+    rows = files[name].read_text().splitlines()[lines]
+    if message == "not a number":
+        rows[5] = rows[5].replace("e-", "x-", 1)
+    if message == "compliance is not the sweep":
+        rows.append(rows[-1])
+    files[name].write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasureError, match=message):
+        model.read_blocks(files)
+
+
+def test_fit_refuses_a_dead_supply_sweep(tmp_path):
+    files = write_blocks(tmp_path)
+    # a part that never starts: no point between 5 and 95 % of the top value
+    files["low"].write_text("\n".join(f"{v:g} 2e-06 {v:g} -7e-06" for v in np.linspace(0.0, 2.97, 100)) + "\n")
+    with pytest.raises(ValueError, match="fewer than two supplies"):
+        model.fit(model.read_blocks(files))
 
 
 def write_blocks(directory: Path) -> dict[str, Path]:
@@ -190,6 +250,24 @@ def write_blocks(directory: Path) -> dict[str, Path]:
     files["output"] = directory / "block_output.txt"
     outputs = np.linspace(1.0, 2.2, 13)
     files["output"].write_text("\n".join(f"{v:g} 2e-06 {v:g} {v + 0.02:g}" for v in outputs) + "\n")
+    # both currents rise as tanh steps, output at 1.2 V, bias at 1.0 V
+    supplies = np.linspace(0.0, 2.97, 100)
+    output = 2e-6 * 0.5 * (1 + np.tanh((supplies - 1.2) / 0.1))
+    bias = 5e-6 * 0.5 * (1 + np.tanh((supplies - 1.0) / 0.3))
+    files["low"] = directory / "block_low_supply.txt"
+    files["low"].write_text("\n".join(f"{v:g} {i:.9g} {v:g} {-(i + b):.9g}"
+                                       for v, i, b in zip(supplies, output, bias)) + "\n")
+    # 1e-14 A junction with an emission of 1.5, the load node swept through 10 kOhm
+    files["reverse"] = directory / "block_reverse.txt"
+    rows = []
+    for node in np.linspace(0.0, 2.2, 111):
+        low, high = 0.0, node
+        for _ in range(100):
+            middle = (low + high) / 2
+            current = 1e-14 * (np.exp(middle / (1.5 * 0.025864)) - 1)
+            low, high = (middle, high) if (node - middle) / 1e4 > current else (low, middle)
+        rows.append(f"{node:g} {-(node - middle) / 1e4:.9g} {node:g} {middle:.9g}")
+    files["reverse"].write_text("\n".join(rows) + "\n")
     return files
 
 
@@ -218,7 +296,7 @@ def test_record_mode(entry, bench, figures):
     assert values["untrimmed_error_pct"] == pytest.approx((1 - measured / 2e-6) * 100, abs=1e-3)
     expected = max(
         abs(stand_in_current(unit, code, temperature, supply, compliance) / 2e-6 - 1) * 100
-        for supply, compliance in model.COMPARED
+        for supply in (2.97, 3.3, 3.63) for compliance in (1.0, 2.2)
         for temperature in range(-40, 101, 5)
     )
     assert values["trimmed_error_pct"] == pytest.approx(expected, abs=0.01)
@@ -231,10 +309,14 @@ def test_read_blocks_record_supply_points(tmp_path):
     for supply in (2.97, 3.63):
         files.pop(f"temperature_{supply:g}").unlink()
     files["supply"] = tmp_path / "block_supply.txt"
-    files["supply"].write_text("2.97 1.99e-06\n3.3 2e-06\n3.63 2.01e-06\n")
+    files["supply"].write_text("2.97 1.99e-06 2.97 -6.9e-06\n3.3 2e-06 3.3 -7e-06\n3.63 2.01e-06 3.63 -7.11e-06\n")
     data = model.read_blocks(files)
     assert [row.size for row in data.supply_sweeps.values()] == [1, 1, 1]
     assert data.supply_sweeps[3.63][0] == pytest.approx(2.01e-6)
-    files["supply"].write_text("2.97 1.99e-06\n3.63 2.01e-06\n")
+    assert data.bias_sweeps[3.63][0] == pytest.approx(5.1e-6)
+    parameters = model.fit(data)
+    assert parameters.bias_supply_slope == pytest.approx(((5.1 / 5 - 1) * 0.33 + (4.91 / 5 - 1) * -0.33) / (2 * 0.33**2),
+                                                         rel=1e-6)
+    files["supply"].write_text("2.97 1.99e-06 2.97 -6.9e-06\n3.63 2.01e-06 3.63 -7.11e-06\n")
     with pytest.raises(MeasureError, match="2 rows"):
         model.read_blocks(files)

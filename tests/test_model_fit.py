@@ -4,7 +4,10 @@ import pytest
 from picoz.model_fit import (
     FitError,
     ModelParameters,
-    fit_bias,
+    fit_bias_supply,
+    fit_bias_temperature,
+    fit_diode,
+    fit_fade,
     fit_output_slope,
     fit_supply_slope,
     fit_temperature,
@@ -30,7 +33,8 @@ def parameters(bits=(1, 2, 4, 8, 16), base=56):
     return ModelParameters(
         current_nominal=2e-6, tc1=1e-5, tc2=2e-7, tc3=-3e-9, supply_slope=1e-3, output_slope=1e-4,
         weight_base=float(weights[0]), weight_bits=tuple(float(w) for w in weights[1:]),
-        bias_current=5e-6, bias_tc=-4e-4,
+        bias_current=5e-6, bias_tc=-4e-4, bias_tc2=1e-6, bias_supply_slope=0.1, bias_supply_tc=-3e-4,
+        start_knee=1.0, start_width=0.2, bias_knee=1.0, bias_width=0.4, diode_current=3e-13, diode_emission=1.6,
     )
 
 
@@ -131,10 +135,77 @@ def test_output_slope_refuses_one_point():
         fit_output_slope([1.6, 1.6], [2e-6, 2e-6])
 
 
-def test_bias():
-    current, slope = fit_bias(TEMPERATURES, 5.4e-6 * (1 - 4e-4 * (TEMPERATURES - 27)))
-    assert current == pytest.approx(5.4e-6, rel=1e-9)
-    assert slope == pytest.approx(-4e-4, rel=1e-9)
+def test_bias_temperature():
+    delta = TEMPERATURES - 27
+    current, tc, tc2 = fit_bias_temperature(TEMPERATURES, 5.4e-6 * (1 - 4e-4 * delta + 2e-6 * delta**2))
+    assert (current, tc, tc2) == pytest.approx((5.4e-6, -4e-4, 2e-6), rel=1e-9)
+
+
+def test_bias_supply_slope_and_its_temperature_change():
+    delta = TEMPERATURES - 27
+    base = 5.4e-6 * (1 - 4e-4 * delta)
+    supplies = [2.97, 3.3, 3.63]
+    rows = [base * (1 + (0.1 - 3e-4 * delta) * (supply - 3.3)) for supply in supplies]
+    assert fit_bias_supply(TEMPERATURES, supplies, rows) == pytest.approx((0.1, -3e-4), rel=1e-9)
+    # in either order of the supplies, and from points at 27 C alone
+    assert fit_bias_supply(TEMPERATURES, supplies[::-1], rows[::-1]) == pytest.approx((0.1, -3e-4), rel=1e-9)
+    points = [np.array([5.4e-6 * (1 + 0.1 * (supply - 3.3))]) for supply in supplies]
+    assert fit_bias_supply([27.0], supplies, points) == pytest.approx((0.1, 0.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("supplies, rows, message", [
+    ([2.97, 3.63], [np.full(29, 5e-6)] * 2, "once"),
+    ([2.97, 3.3], [np.full(29, 5e-6), np.full(28, 5e-6)], "expected 29"),
+    ([2.97, 3.3], [np.full(29, 5e-6), np.full(29, -5e-6)], "positive"),
+    ([2.97, 3.3, 3.63], [np.full(29, 5e-6)] * 2, "2 sweeps for 3 supplies"),
+])
+def test_bias_supply_refuses(supplies, rows, message):
+    with pytest.raises(FitError, match=message):
+        fit_bias_supply(TEMPERATURES, supplies, rows)
+
+
+SUPPLY_STEPS = np.linspace(0.0, 2.97, 100)
+
+
+def test_fade_known_step():
+    share = 0.5 * (1 + np.tanh((SUPPLY_STEPS - 1.3) / 0.25))
+    assert fit_fade(SUPPLY_STEPS, share) == pytest.approx((1.3, 0.25), rel=1e-9)
+    # the order of the points does not matter
+    assert fit_fade(SUPPLY_STEPS[::-1], share[::-1]) == pytest.approx((1.3, 0.25), rel=1e-9)
+
+
+@pytest.mark.parametrize("share, message", [
+    (np.ones(100), "fewer than two"),
+    (np.where(SUPPLY_STEPS > 1.5, 1.0, 0.0), "fewer than two"),
+    (0.5 * (1 - np.tanh((SUPPLY_STEPS - 1.3) / 0.25)), "does not rise"),
+    (0.5 * (1 + np.tanh((SUPPLY_STEPS + 0.3) / 0.25)), "not above 0 V"),
+    (np.where(SUPPLY_STEPS == 0, np.nan, 0.5), "nan"),
+])
+def test_fade_refuses(share, message):
+    with pytest.raises(FitError, match=message):
+        fit_fade(SUPPLY_STEPS, share)
+
+
+def test_diode_known_junction():
+    thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
+    voltage = np.linspace(0.0, 0.9, 91)
+    current = 3e-13 * (np.exp(voltage / (1.6 * thermal)) - 1)
+    saturation, emission = fit_diode(voltage, current)
+    assert saturation == pytest.approx(3e-13, rel=1e-6)
+    assert emission == pytest.approx(1.6, rel=1e-6)
+    # Points below 10 uA are left out: a different curve there changes nothing.
+    bent = np.where(current < 10e-6, current / 3, current)
+    assert fit_diode(voltage, bent) == pytest.approx((saturation, emission), rel=1e-9)
+
+
+@pytest.mark.parametrize("voltage, current, message", [
+    (np.linspace(0, 0.5, 6), np.full(6, 1e-6), "fewer than two"),
+    (np.linspace(0, 0.5, 6), np.linspace(1e-4, 2e-5, 6), "does not rise"),
+    (np.linspace(0, 0.5, 6), np.full(5, 1e-4), "expected 6"),
+])
+def test_diode_refuses(voltage, current, message):
+    with pytest.raises(FitError, match=message):
+        fit_diode(voltage, current)
 
 
 # Model equation and card
@@ -151,7 +222,15 @@ def test_card():
     card = parameters().card("picoz_fit")
     assert card.startswith(".model picoz_fit picoz_model current_nominal=2e-06 tc1=1e-05 ")
     assert "weight_bit4=0.235294118" in card
-    assert card.endswith("bias_current=5e-06 bias_tc=-0.0004")
+    assert " bias_current=5e-06 bias_tc=-0.0004 bias_tc2=1e-06 bias_supply_slope=0.1 " in card
+    assert card.endswith("bias_knee=1 bias_width=0.4 diode_current=3e-13 diode_emission=1.6")
+
+
+def test_bias_equation():
+    model = parameters()
+    assert model.bias(27.0, 3.3) == pytest.approx(5e-6, rel=1e-12)
+    assert model.bias(77.0, 3.63) == pytest.approx(5e-6 * (1 - 0.02 + 0.0025) * (1 + (0.1 - 0.015) * 0.33),
+                                                   rel=1e-12)
 
 
 # Production table against the fitted weights

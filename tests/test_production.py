@@ -5,6 +5,8 @@ from pathlib import Path
 import pytest
 
 from picoz import production, production_record
+from picoz.model_cards import library
+from picoz.model_fit import ModelParameters
 from picoz.production_record import RecordError, Row
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,6 +47,36 @@ def stand_in_current(scale: float, code: int) -> float:
     return ideal / (1 + ideal * SCALE_OUTPUT * 10e3)
 
 
+def card(tc1: float, supply_slope: float = 0.0) -> ModelParameters:
+    """A model whose range comes from tc1 and the supply slope alone."""
+    return ModelParameters(
+        current_nominal=2e-6, tc1=tc1, tc2=0.0, tc3=0.0, supply_slope=supply_slope, output_slope=0.0,
+        weight_base=56 / 68, weight_bits=tuple(w / 68 for w in (1, 2, 4, 8, 16)),
+        bias_current=5e-6, bias_tc=0.0, bias_tc2=0.0, bias_supply_slope=0.1, bias_supply_tc=0.0,
+        start_knee=1.0, start_width=0.2, bias_knee=1.0, bias_width=0.4, diode_current=3e-13, diode_emission=1.6,
+    )
+
+
+# tt rises 1e-4 per C, ss_cold falls 2e-4 per C: the range is ss_cold's at both ends.
+CARDS = {"tt": card(1e-4), "ss_cold": card(-2e-4), "ff_hot": card(0.0, supply_slope=0.01)}
+LEAST = 1 - 2e-4 * 73
+GREATEST = 1 + 2e-4 * 67
+
+
+def write_cards(root: Path, cards: dict[str, ModelParameters] = CARDS) -> Path:
+    path = root / production.CARDS
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(library({corner: parameters.card("picoz_fit") for corner, parameters in cards.items()}, "abc"))
+    return path
+
+
+@pytest.fixture
+def cards_root(tmp_path):
+    root = tmp_path / "cards_root"
+    write_cards(root)
+    return root
+
+
 def cells_text(array_body: str) -> str:
     cells = [f".subckt {name} {ports}\nrtie {ports.split()[0]} vss 1e6\n.ends {name}"
              for name, ports in CELL_PORTS.items()]
@@ -72,6 +104,7 @@ def stand_in(tmp_path):
             start = text.index(f".subckt {name} ")
             end = text.index(f".ends {name}") + len(f".ends {name}")
             (root / "circuits" / f"{name}.spice").write_text(text[start:end] + "\n")
+        write_cards(root)
         return root
 
     return make
@@ -97,34 +130,62 @@ def assert_refused(result, code, message):
 
 # Code from a measured current
 
-def test_current_code_and_prediction(entry):
+def test_current_code_and_prediction(entry, cards_root):
     # 68 * 2.00 / 2.20 - 56 = 5.818, so code 6; pins are the inverted 00110.
-    result = run_command(entry, "--current", "2.2e-6")
+    result = run_command(entry, "--current", "2.2e-6", root=cards_root)
     assert result.returncode == 0, result.stderr
-    assert "code       6" in result.stdout.splitlines()
-    assert "pins       trim_n4..trim_n0 11001" in result.stdout.splitlines()
-    assert "predicted  2.00588 uA (+0.294 %)" in result.stdout.splitlines()
+    lines = result.stdout.splitlines()
+    assert "code       6" in lines
+    assert "pins       trim_n4..trim_n0 11001" in lines
+    assert "predicted  2.00588 uA (+0.294 %)" in lines
+    # 1.0029412 * (1 -+ 0.0025), then times ss_cold's 0.9854 and 1.0134
+    assert "band       +0.043 to +0.545 % with the legs' mismatch (±0.25 %)" in lines
+    assert ("range      -1.417 to +1.892 % over -40 to 100 C, 2.97 to 3.63 V, 1.0 to 2.2 V "
+            "(model cards tt, ss_cold, ff_hot)") in lines
     assert "measured " not in result.stdout
 
 
-def test_current_csv(entry):
-    result = run_command(entry, "--current", "2.2e-6", "--csv")
+def test_current_csv(entry, cards_root):
+    result = run_command(entry, "--current", "2.2e-6", "--csv", root=cards_root)
     assert result.returncode == 0, result.stderr
     row = csv_row(result.stdout)
     assert row["code"] == "6"
     assert row["pins"] == "11001"
+    predicted = 2.2 * 62 / 68 / 2
     assert float(row["predicted_a"]) == pytest.approx(2.2e-6 * 62 / 68, rel=1e-9)
-    assert float(row["predicted_error_pct"]) == pytest.approx((2.2 * 62 / 68 / 2 - 1) * 100, rel=1e-8)
+    assert float(row["predicted_error_pct"]) == pytest.approx((predicted - 1) * 100, rel=1e-8)
+    assert float(row["band_low_pct"]) == pytest.approx((predicted * 0.9975 - 1) * 100, rel=1e-8)
+    assert float(row["band_high_pct"]) == pytest.approx((predicted * 1.0025 - 1) * 100, rel=1e-8)
+    assert float(row["range_low_pct"]) == pytest.approx((predicted * 0.9975 * LEAST - 1) * 100, rel=1e-8)
+    assert float(row["range_high_pct"]) == pytest.approx((predicted * 1.0025 * GREATEST - 1) * 100, rel=1e-8)
     assert row["measured_a"] == row["measured_error_pct"] == ""
 
 
-@pytest.mark.parametrize("current, code", [(1.56e-6, 31), (2.44e-6, 0), (2.00e-6, 12)])
+@pytest.mark.parametrize("order", [("tt", "ss_cold", "ff_hot"), ("ff_hot", "ss_cold", "tt"), ("ss_cold", "tt")])
+def test_band_widest_card_in_any_order(order):
+    choice = production.trim_code(2.2e-6)
+    band = production.error_band(choice, {corner: CARDS[corner] for corner in order})
+    predicted = 1 + choice.error_pct / 100
+    assert band.range_low_pct == pytest.approx((predicted * 0.9975 * LEAST - 1) * 100, rel=1e-10)
+    assert band.range_high_pct == pytest.approx((predicted * 1.0025 * GREATEST - 1) * 100, rel=1e-10)
+    assert band.corners == order
+
+
+def test_band_supply_slope_alone():
+    # ff_hot's card: 1 % per volt, so 3.63 V gives +0.33 % and 2.97 V -0.33 %, at any code
+    low, high = production.condition_spread(CARDS["ff_hot"], 31)
+    assert (low, high) == pytest.approx((1 - 0.0033, 1 + 0.0033), rel=1e-12)
+
+
+@pytest.mark.parametrize("current, code", [(1.56e-6, 31), (2.44e-6, 0), (2.00e-6, 12),
+                                           (1.554286e-6, 31), (2.450450e-6, 0)])
 def test_reach_edges_accepted(current, code):
-    # 68 * 2 / 1.56 - 56 = 31.18 and 68 * 2 / 2.44 - 56 = -0.26: within half a code of the ends
+    # 68 * 2 / 1.56 - 56 = 31.18 and 68 * 2 / 2.44 - 56 = -0.26: within half a code of the ends.
+    # The printed ends of the reach are taken too.
     assert production.trim_code(current).code == code
 
 
-@pytest.mark.parametrize("current", [1.55e-6, 2.46e-6, 0.6e-6, 4.9e-6, 6e-6])
+@pytest.mark.parametrize("current", [1.55e-6, 2.46e-6, 0.6e-6, 4.9e-6, 6e-6, 1.554285e-6, 2.450451e-6, 2.4505e-6])
 def test_reach_refused(current):
     # 31.74 and -0.72 codes: clamped a code's half step or more short
     with pytest.raises(production.OutOfReach):
@@ -135,6 +196,8 @@ def test_reach_limits():
     low, high = production.reach_limits()
     assert low == pytest.approx(2e-6 * 68 / 87.5, rel=1e-12)
     assert high == pytest.approx(2e-6 * 68 / 55.5, rel=1e-12)
+    # 1.5542857 and 2.4504505 uA, rounded inwards
+    assert production.reach_text() == "1.554286 to 2.450450 uA"
 
 
 # Refusals
@@ -159,10 +222,39 @@ def test_refused_input(entry, arguments, message):
     assert_refused(run_command(entry, *arguments), production.EXIT_REFUSED, message)
 
 
-@pytest.mark.parametrize("current", ["1.5e-6", "2.5e-6", "9e-6"])
+@pytest.mark.parametrize("current", ["1.5e-6", "2.5e-6", "2.4505e-6"])
 def test_refused_outside_reach(entry, current):
-    assert_refused(run_command(entry, "--current", current), production.EXIT_OUT_OF_REACH,
-                   "part outside trim reach")
+    result = run_command(entry, "--current", current)
+    assert_refused(result, production.EXIT_OUT_OF_REACH, "part outside trim reach")
+    assert "reach 1.554286 to 2.450450 uA" in result.stderr
+
+
+@pytest.mark.parametrize("current", ["2.0", "2e-3", "9e-6", "0.4e-6", "2.2"])
+def test_refused_outside_plausible_window(entry, current):
+    # A reading in the wrong unit is bad input, not a part out of reach.
+    assert_refused(run_command(entry, "--current", current), production.EXIT_REFUSED,
+                   f"current {current} A is no reading of a part at code 12, which lies between 0.5 and 5 uA")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("tc1=0.0001", "tc1=nan"), "not finite"),
+    (lambda text: text.replace("tc1=0.0001", "tc1=1e-4x"), "not a number"),
+    (lambda text: text.replace(" diode_emission=1.6", "", 1), "expected the parameters"),
+    (lambda text: text.replace(".endl tt\n", "", 1), "not a card library line"),
+    (lambda text: text.replace(".endl ff_hot\n", ""), "has no .endl"),
+    (lambda text: "* nothing\n", "no corner sections"),
+    (lambda text: text + "garbage\n", "not a card library line"),
+])
+def test_garbled_cards_fail(entry, cards_root, edit, message):
+    path = cards_root / production.CARDS
+    path.write_text(edit(path.read_text()))
+    assert_refused(run_command(entry, "--current", "2.2e-6", root=cards_root), production.EXIT_FAILED, message)
+
+
+def test_missing_cards_fail(entry, tmp_path):
+    (tmp_path / "empty").mkdir()
+    assert_refused(run_command(entry, "--current", "2.2e-6", root=tmp_path / "empty"), production.EXIT_FAILED,
+                   "cannot read model cards")
 
 
 @pytest.mark.parametrize("text, message", [
@@ -221,7 +313,7 @@ def test_locked_corners():
 # Record
 
 def row(corner, sample, predicted, measured):
-    return Row(corner, sample, 2e-6, 12, "10011", predicted, measured, "schematic")
+    return Row(corner, sample, 2e-6, 12, "10011", predicted, measured, "schematic", predicted - 0.25, predicted + 0.25)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -232,17 +324,58 @@ def test_record_worst_either_order(order):
     measured, measured_row = production_record.worst(rows, "measured_error_pct")
     assert (predicted, predicted_row.corner) == (-0.7, "ff_hot")
     assert (measured, measured_row.corner) == (-0.9, "tt")
-    text = production_record.table(rows, "abc", 1.0)
+    text = production_record.table(rows, "abc", 1.0, "2026-12-25 13:00 UTC")
     assert "Worst predicted error -0.700 % (ff_hot sample 2), worst measured error -0.900 % (tt sample 1)" in text
+    # tt sample 1 lies 1.4 % off its prediction, ff_hot sample 2 1.0 %
+    assert "in the predicted band with the legs' mismatch for 0 of 2 parts" in text
+    assert "| ff_hot | 2 | 2.00000 | 12 | 10011 | -0.700 | -0.950 to -0.450 | +0.300 |" in text
+
+
+def test_record_band_count():
+    rows = [row("tt", 1, 0.5, 0.6), row("tt", 2, 0.5, 0.76), row("tt", 3, -0.5, -0.75)]
+    text = production_record.table(rows, "abc", 1.0, "2026-12-25 13:00 UTC")
+    assert "for 2 of 3 parts" in text
+
+
+def test_record_names_date_view_and_layout_commit():
+    rows = [Row("tt", 1, 2e-6, 12, "10011", 0.1, 0.2, "cells build/model_cards/spec/model/tt/cells.spice", -0.15, 0.35)]
+    text = production_record.table(rows, "4d03797", 5.3, "2026-12-25 13:00 UTC", "1bd4e68")
+    assert ("(`make production-record`) on 2026-12-25 13:00 UTC at commit 4d03797, in 5.3 minutes; do not edit. "
+            "View: cells build/model_cards/spec/model/tt/cells.spice, extracted from the layout at commit 1bd4e68."
+            ) in text
+    schematic = production_record.table([Row("tt", 1, 2e-6, 12, "10011", 0.1, 0.2, "schematic", -0.15, 0.35)],
+                                        "4d03797", 5.3, "2026-12-25 13:00 UTC")
+    assert "View: schematic." in schematic
+
+
+def test_record_layout_commit():
+    head = production_record.layout_commit("HEAD", ROOT)
+    assert head and all(character in "0123456789abcdef" for character in head)
+    with pytest.raises(RecordError, match="no commit"):
+        production_record.layout_commit("nosuchcommit", ROOT)
+
+
+@pytest.mark.parametrize("arguments", [["--cells", "cells.spice"], ["--layout-commit", "HEAD"]])
+def test_record_cells_need_layout_commit(arguments, capsys):
+    assert production_record.main(arguments) == 2
+    assert "go together" in capsys.readouterr().err
+
+
+def test_cells_view_relative_to_the_repository(tmp_path):
+    assert production.relative_path(ROOT / "build" / "cells.spice", ROOT) == "build/cells.spice"
+    assert production.relative_path(tmp_path / "cells.spice", ROOT) == str(tmp_path / "cells.spice")
 
 
 def test_record_row():
     output = "\n".join([
         ",".join(production.CSV_COLUMNS),
-        "ss_cold sample 7,ss_cold,7,schematic,2.3e-06,1,11110,1.98e-06,-0.8,1.99e-06,-0.7",
+        "ss_cold sample 7,ss_cold,7,schematic,2.3e-06,1,11110,1.98e-06,-0.8,-1.05,-0.55,-2.1,0.4,1.99e-06,-0.7",
     ])
     parsed = production_record.parse_row("ss_cold", 7, output)
     assert (parsed.code, parsed.pins, parsed.measured_error_pct) == (1, "11110", -0.7)
+    assert (parsed.band_low_pct, parsed.band_high_pct, parsed.in_band) == (-1.05, -0.55, True)
+    with pytest.raises(RecordError, match="band_low_pct: not a number"):
+        production_record.parse_row("ss_cold", 7, output.replace("-1.05", "x"))
     with pytest.raises(RecordError, match="output is for"):
         production_record.parse_row("ss_cold", 8, output)
     with pytest.raises(RecordError, match="not finite"):
@@ -296,7 +429,7 @@ def test_cells_file_stand_in(entry, stand_in, tmp_path):
 @needs_ngspice
 def test_simulated_part_outside_reach(entry, stand_in):
     result = run_command(entry, "--corner", "tt", root=stand_in(0.75))
-    assert_refused(result, production.EXIT_OUT_OF_REACH, "tt sample 0: 1.5")
+    assert_refused(result, production.EXIT_OUT_OF_REACH, "tt sample 0: 1.49995")
 
 
 @needs_ngspice
