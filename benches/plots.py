@@ -285,6 +285,40 @@ def plot_loop(loop: dict[str, tuple[np.ndarray, np.ndarray, np.ndarray]],
     finish(figure_, path, caption)
 
 
+def plot_output_noise(frequency: np.ndarray, density: np.ndarray, rppd: np.ndarray,
+                      bands: dict[str, float], path: Path, caption: str) -> None:
+    """Output current noise density at tt, with the rppd's share; bands by name, in A rms.
+
+    Drawn by benches/records.py noise.
+    """
+    figure_, axes = new_figure()
+    axes.loglog(frequency, density * 1e12, color=COLOURS["tt"], label="output current, tt")
+    axes.loglog(frequency, rppd * 1e12, "--", color="0.4", label="share of the rppd")
+    for band, value in bands.items():
+        axes.plot([], [], " ", label=f"{band}: {value * 1e9:.3g} nA rms")
+    axes.set_xlabel("frequency, Hz")
+    axes.set_ylabel("current noise, pA/sqrt(Hz)")
+    axes.set_title("Output current noise density, tt, code 12, 3.3 V, 1.6 V output", fontsize=10)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3, which="both")
+    finish(figure_, path, caption)
+
+
+def plot_supply_rejection(curves: dict[str, tuple[np.ndarray, np.ndarray]], path: Path,
+                          caption: str) -> None:
+    """Relative output change per volt of supply; drawn by benches/records.py rejection."""
+    figure_, axes = new_figure()
+    for corner, (frequency, relative_db) in curves.items():
+        axes.semilogx(frequency, relative_db, color=COLOURS[corner], label=corner)
+    axes.set_xlabel("frequency, Hz")
+    axes.set_ylabel("20 log10(|dI/I| per V), dB")
+    axes.set_title(f"Output current against supply ripple\n{', '.join(curves)}; code 12, "
+                   "1.6 V output through 10 kOhm with 2 pF", fontsize=10)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3, which="both")
+    finish(figure_, path, caption)
+
+
 def error_range(sweep: Sweep) -> tuple[float, float]:
     """Least and greatest error against 2.00 uA over the temperature sweep, in %."""
     error = (sweep.current / TARGET_A - 1.0) * 100.0

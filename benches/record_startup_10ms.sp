@@ -1,4 +1,4 @@
-PICOZ record start-up: settling after a 10 ms supply ramp, injector and pull-up currents
+PICOZ record start-up: settling after a 10 ms supply ramp, injector current
 
 .include build/picoz_open.spice
 .include benches/drive.spice
@@ -14,11 +14,9 @@ vinjector pg pg_startup 0
 
 .control
 set num_threads=1
-save i(vcomp) i(vinjector) @n.xdut.xstartup.xpullup.nsg13_hv_pmos[ids]
+* No device probe here, because the extracted start-up renumbers its devices.
+save i(vcomp) i(vinjector)
 tran 0.5u 10.14m
-meas tran pullup_a find @n.xdut.xstartup.xpullup.nsg13_hv_pmos[ids] at=10.14m
-let pullup_ua = abs(pullup_a) * 1e6
-print pullup_ua
 let injector = i(vinjector)
 wrdata startup.txt i(vcomp) injector
 .endc

@@ -16,7 +16,11 @@ from picoz.measure import finite_number
 DRAWN = {
     "picoz_core": ("picoz_core",),
     "picoz_array": ("picoz_array", "picoz_mirror", "picoz_trim"),
+    "picoz_ota": ("picoz_ota",),
+    "picoz_startup": ("picoz_startup",),
 }
+# signoff's closing view when every listed cell was simulated extracted
+EXTRACTED_VIEW = "Configured netlists"
 
 LINE = re.compile(
     r"(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: [\w.]+=\S+)*)(?P<mismatch> mismatch)?: (?P<text>.*)"
@@ -101,6 +105,9 @@ def parse(stdout: str) -> Output:
         output.results[key] = Result(match["bench"], where, mismatch, match["text"], figures)
     if trailer is None:
         raise RunError("no closing line naming the simulated view")
+    if trailer == EXTRACTED_VIEW:
+        output.schematic = ()
+        return output
     schematic = SCHEMATIC.fullmatch(trailer)
     if not schematic:
         raise RunError(f"view not understood: {trailer}")
@@ -184,10 +191,15 @@ def view_text(schematic: tuple[str, ...]) -> str:
     extracted = [cell for cell, names in DRAWN.items() if not set(names) & set(schematic)]
     parts = []
     if extracted:
-        parts.append(f"{' and '.join(extracted)} extracted")
+        parts.append(f"{listed(extracted)} extracted")
     if schematic:
-        parts.append(f"{' and '.join(schematic)} as schematics")
+        parts.append(f"{listed(list(schematic))} as schematics")
     return ", ".join(parts)
+
+
+def listed(names: list[str]) -> str:
+    """a, b and c"""
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
 
 def require_extracted(schematic: tuple[str, ...]) -> None:

@@ -24,7 +24,7 @@ def read(cases, name):
 
 def test_corner_case(cases, limits):
     lines, view = crossings.parse(CASE["ss_hot"], read(cases, "crossings_corner.txt"))
-    assert view == "picoz_core and picoz_ota and picoz_startup and picoz_mirror and picoz_trim as schematics"
+    assert view == "picoz_core, picoz_ota, picoz_startup, picoz_mirror and picoz_trim as schematics"
     figures = crossings.figures_of(CASE["ss_hot"], lines, limits)
     found = {(f.bench, f.where, f.name): f for f in figures}
     assert len(found) == len(figures) == 8

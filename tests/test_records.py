@@ -38,12 +38,13 @@ def test_parse_reads_figures_failures_and_view(cases):
     assert found.schematic == ("picoz_ota", "picoz_startup")
     assert runs.view_text(found.schematic) == (
         "picoz_core and picoz_array extracted, picoz_ota and picoz_startup as schematics")
-    runs.require_extracted(found.schematic)
+    with pytest.raises(runs.RunError, match="picoz_ota was simulated as a schematic"):
+        runs.require_extracted(found.schematic)
 
 
 def test_schematic_run_does_not_count(cases):
     found = output(cases, "crossings_corner.txt")
-    assert runs.view_text(found.schematic).startswith("picoz_core and picoz_ota")
+    assert runs.view_text(found.schematic).startswith("picoz_core, picoz_ota")
     with pytest.raises(runs.RunError, match="picoz_core was simulated as a schematic"):
         runs.require_extracted(found.schematic)
 
@@ -262,3 +263,238 @@ def test_document_without_failures():
     text = records.document(records.RECORDS["startup"], STAMP, ["## Settle time and peak"], [])
     assert "Incomplete" not in text
     assert text.rstrip().endswith("## Failures\n\nNone.")
+
+
+# dips and ramps
+
+DIP = records.DIPS[0]
+RAMP_EVENT = next(event for event in records.RAMP_EVENTS if event.bench == "startup_100us")
+TAU = 10e-6
+
+
+def dips_output(lines):
+    return runs.parse("\n".join(lines + ["Not a sign-off. Schematic of picoz_ota; runs in here"]))
+
+
+def write_waveform(out, bench, corner, time_s, current):
+    folder = out / "spec" / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = [f"{t:.12e} {i:.12e} {t:.12e} 0.0" for t, i in zip(time_s, current)]
+    (folder / "startup.txt").write_text("\n".join(rows) + "\n")
+
+
+def dip_waveform(before=2e-6, peak=5e-6, least=-40e-6, final=2e-6):
+    """Output before, during and after a dip; after the supply's return it decays from peak with TAU."""
+    time_s = np.arange(0, DIP.stop + 0.05e-6, 0.1e-6)
+    time_s[-1] = DIP.stop
+    current = np.full(time_s.size, before)
+    current[(time_s >= DIP.start) & (time_s < DIP.end)] = least
+    after = time_s >= DIP.end
+    current[after] = final + (peak - final) * np.exp(-(time_s[after] - DIP.end) / TAU)
+    return time_s, current
+
+
+def test_dip_known_answer(tmp_path):
+    write_waveform(tmp_path, DIP.bench, "tt", *dip_waveform())
+    found = records.read_recovery(dips_output([f"{DIP.bench} tt: before_ua=2"]), tmp_path, DIP, "tt")
+    assert found.recovered and found.reference_ua == pytest.approx(2.0)
+    # within 1 % of 2 uA once 3 uA * exp(-t / tau) < 0.02 uA
+    assert found.recovery_us == pytest.approx(TAU * math.log(3 / 0.02) * 1e6, abs=0.1)
+    assert (found.peak_ua, found.least_ua) == (pytest.approx(5.0), pytest.approx(-40.0))
+
+
+def test_dip_that_ends_elsewhere_has_not_recovered(tmp_path):
+    write_waveform(tmp_path, DIP.bench, "tt", *dip_waveform(final=2.5e-6))
+    found = records.read_recovery(dips_output([f"{DIP.bench} tt: before_ua=2"]), tmp_path, DIP, "tt")
+    assert not found.recovered and found.recovery_us is not None
+
+
+def test_dead_end_is_a_result_and_other_failures_raise(tmp_path):
+    write_waveform(tmp_path, DIP.bench, "tt", *dip_waveform(final=1e-12, peak=1e-12))
+    dead = dips_output([f"{DIP.bench} tt: the post exited with 1: no start-up"])
+    found = records.read_recovery(dead, tmp_path, DIP, "tt")
+    assert not found.recovered and found.recovery_us is None
+    write_waveform(tmp_path, DIP.bench, "tt", *dip_waveform())
+    stopped = dips_output([f"{DIP.bench} tt: ngspice: timestep too small"])
+    with pytest.raises(runs.RunError, match="timestep too small"):
+        records.read_recovery(stopped, tmp_path, DIP, "tt")
+    time_s, current = dip_waveform()
+    write_waveform(tmp_path, DIP.bench, "tt", time_s[:2000], current[:2000])
+    with pytest.raises(runs.RunError, match="timestep too small"):
+        records.read_recovery(stopped, tmp_path, DIP, "tt")
+
+
+@pytest.mark.parametrize("cut, message", [
+    (-5, "the run ends at"),
+    (None, "no such file"),
+])
+def test_garbled_dip_fails(tmp_path, cut, message):
+    if cut is None:
+        (tmp_path / "spec" / DIP.bench / "tt").mkdir(parents=True)
+    else:
+        time_s, current = dip_waveform()
+        write_waveform(tmp_path, DIP.bench, "tt", time_s[:cut], current[:cut])
+    with pytest.raises(runs.RunError, match=message):
+        records.read_recovery(dips_output([f"{DIP.bench} tt: before_ua=2"]), tmp_path, DIP, "tt")
+
+
+def recovery(corner, slow, peak, least, event=DIP):
+    return records.Recovery(event, corner, 2.0, slow, peak, least, 0.1, 2.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_dip_worst_in_either_order(order):
+    cells = [recovery("tt", 5.0, 3.0, -1.0), recovery("ss_cold", None, 9.0, 1.0),
+             recovery("ff_hot", 8.0, 2.0, -7.0)][::order]
+    assert records.worst(cells, lambda c: c.recovery_us).corner == "ff_hot"
+    assert records.worst(cells, lambda c: c.peak_ua).corner == "ss_cold"
+    assert records.least(cells, lambda c: c.least_ua).corner == "ff_hot"
+
+
+def test_ramps_take_the_corner_reference():
+    cells = [recovery("tt", 5.0, 3.0, 0.0), records.Recovery(records.DIPS[1], "tt", 2.0, 4.0, 3.0, 0.0, 0.1, 2.001)]
+    assert records.corner_reference(cells, "tt") == pytest.approx(2.0)
+    cells[1] = records.Recovery(records.DIPS[1], "tt", 2.0, 4.0, 3.0, 0.0, 0.1, 2.1)
+    with pytest.raises(runs.RunError, match="before the dip"):
+        records.corner_reference(cells, "tt")
+    with pytest.raises(runs.RunError, match="no dip run"):
+        records.corner_reference(cells, "ff_hot")
+
+
+def test_events_follow_their_decks():
+    with (ROOT / "benches/records.toml").open("rb") as handle:
+        own = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
+    for event in records.DIPS:
+        deck = (ROOT / own[event.bench]["deck"]).read_text()
+        assert spice_seconds(re.search(r"^tran \S+ (\S+)", deck, re.MULTILINE)[1]) == pytest.approx(event.stop)
+        assert "100u {vdd} {100u + edge}" in deck and "{200u + 2 * edge} {vdd}" in deck
+        assert re.search(r"edge=1u\b", deck)
+    for event in records.RAMP_EVENTS:
+        assert event.bench in own or event.bench == "startup"
+
+
+# noise
+
+def test_band_known_answers():
+    frequency = np.logspace(-1, 6, 141)
+    flat = np.full(frequency.size, 2e-12)
+    assert records.band_rms(frequency, flat, 10, 1e5) == pytest.approx(2e-12 * math.sqrt(1e5 - 10), rel=1e-9)
+    # 1/f power: the integral is K ln(high / low), band edges between the points
+    pink = np.sqrt(1e-22 / frequency)
+    assert records.band_rms(frequency, pink, 0.13, 7.7e5) == pytest.approx(
+        math.sqrt(1e-22 * math.log(7.7e5 / 0.13)), rel=1e-9)
+    with pytest.raises(runs.RunError, match="outside the analysis"):
+        records.band_rms(frequency, flat, 0.01, 10)
+    with pytest.raises(runs.RunError, match="rise"):
+        records.band_rms(frequency[::-1], flat, 1, 10)
+
+
+def write_raw(path, names, values, points=None, flags="real"):
+    header = [
+        "Title: test", "Date: today", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+        f"No. Variables: {len(names)}", f"No. Points: {points or values.shape[0]}", "Variables:",
+        *[f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)], "Binary:",
+    ]
+    path.write_bytes(("\n".join(header) + "\n").encode() + values.astype("<f8").tobytes())
+
+
+def test_raw_reads_back_and_garbled_raw_fails(tmp_path):
+    values = np.array([[1.0, 2.0, 3.0], [10.0, 20.0, 30.0]])
+    write_raw(tmp_path / "good.raw", ["frequency", "onoise_spectrum", "onoise_r1"], values)
+    names, found = records.read_raw(tmp_path / "good.raw")
+    assert names == ["frequency", "onoise_spectrum", "onoise_r1"] and np.array_equal(found, values)
+    write_raw(tmp_path / "short.raw", ["frequency", "onoise_spectrum", "onoise_r1"], values, points=3)
+    with pytest.raises(runs.RunError, match="bytes of values"):
+        records.read_raw(tmp_path / "short.raw")
+    write_raw(tmp_path / "complex.raw", ["frequency", "onoise_spectrum", "onoise_r1"], values,
+              flags="complex")
+    with pytest.raises(runs.RunError, match="complex"):
+        records.read_raw(tmp_path / "complex.raw")
+    (tmp_path / "text.raw").write_text("Title: test\n")
+    with pytest.raises(runs.RunError, match="no binary section"):
+        records.read_raw(tmp_path / "text.raw")
+
+
+def test_rppd_pieces_without_dummies():
+    netlist = """.subckt picoz_core vr vn vss
+X0 ztc_mid vn vn vss sg13_hv_nmos w=1.6u l=10u
+X1 a vr vss rppd l=111.24u w=1u b=4 ps=0.18u
+X7 vss vss vss rppd l=0.11124m w=1u b=0
+X12 vss a vss rppd l=111.24u w=1u b=4 ps=0.18u
+.ends
+.subckt other a b
+X1 a b b rppd w=2u l=1u
+.ends
+"""
+    found = records.rppd_instances(netlist, "picoz_core")
+    assert found == [("x1", (1e-6, 111.24e-6, 4.0)), ("x12", (1e-6, 111.24e-6, 4.0))]
+    deck = (ROOT / "benches/record_noise.sp").read_text()
+    core = (ROOT / "circuits/picoz_core.spice").read_text()
+    assert sorted(s for _, s in records.rppd_instances(deck, None)) == sorted(
+        s for _, s in records.rppd_instances(core, "picoz_core"))
+    with pytest.raises(runs.RunError, match="no rppd"):
+        records.rppd_instances(".subckt picoz_core a b\nR1 a b 1k\n.ends\n", "picoz_core")
+
+
+# supply rejection
+
+def write_rejection(out, corner, frequency, relative_db):
+    folder = out / "spec" / "rejection" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "rejection.txt").write_text(
+        "".join(f"{f:.12e} {v:.12e}\n" for f, v in zip(frequency, relative_db)))
+
+
+REJECTION_LINE = "rejection tt: op_iout_ua=2, dc_db=-80, worst_db=6"
+
+
+def test_rejection_known_answer(tmp_path):
+    frequency = np.logspace(-1, 7, 161)
+    # first-order rise from -80 dB with a corner at 1 kHz
+    relative_db = -80 + 10 * np.log10(1 + (frequency / 1e3) ** 2)
+    write_rejection(tmp_path, "tt", frequency, relative_db)
+    curve = records.read_rejection(dips_output([REJECTION_LINE]), tmp_path, "tt")
+    assert curve.at(0.1) == pytest.approx(-80, abs=1e-6)
+    assert curve.at(1e3) == pytest.approx(-80 + 10 * math.log10(2), abs=1e-6)
+    assert curve.worst() == (pytest.approx(relative_db[-1]), pytest.approx(1e7))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rejection_worst_in_either_order(tmp_path, order):
+    frequency = np.logspace(-1, 7, 9)
+    relative_db = np.array([-80, -70, -60, -20, 5, -10, -30, -40, -50], dtype=float)
+    curve = records.Rejection("tt", frequency, relative_db[::order])
+    level, at = curve.worst()
+    assert level == 5 and at == pytest.approx(frequency[4])
+
+
+@pytest.mark.parametrize("stop, message", [(1e6, "the analysis runs"), (None, "no such file")])
+def test_garbled_rejection_fails(tmp_path, stop, message):
+    if stop is None:
+        (tmp_path / "spec" / "rejection" / "tt").mkdir(parents=True)
+    else:
+        frequency = np.logspace(-1, 6, 141)
+        write_rejection(tmp_path, "tt", frequency, np.zeros(frequency.size))
+    with pytest.raises(runs.RunError, match=message):
+        records.read_rejection(dips_output([REJECTION_LINE]), tmp_path, "tt")
+
+
+def test_every_cell_extracted(tmp_path):
+    log = tmp_path / "signoff.txt"
+    script = ("import sys; print('rejection tt: dc_db=-80'); "
+              "print('Not a sign-off. Configured netlists; runs in x/spec')")
+    output = runs.simulate([sys.executable, "-c", script], log)
+    assert output.schematic == ()
+    assert runs.view_text(output.schematic) == (
+        "picoz_core, picoz_array, picoz_ota and picoz_startup extracted")
+    runs.require_extracted(output.schematic)
+    assert runs.figure(output.result("rejection", "tt"), "dc_db") == -80
+
+
+def test_failed_runs_are_listed_as_failed():
+    lines = records.recovery_tables([recovery("tt", 5.0, 3.0, -1.0)], [(DIP, "ss_cold")])
+    assert f"| {DIP.label} | ss_cold | failed |" + " failed |" * 6 in lines
+    assert any(line.startswith(f"| {DIP.label} | 5 | tt |") and line.endswith("| none | ss_cold |")
+               for line in lines)
+    lines = records.rejection_tables([], ["ff_hot"])
+    assert "| ff_hot |" + " failed |" * 7 in lines

@@ -1,0 +1,23 @@
+PICOZ record start-up: settling after a 5 ms supply ramp, injector current
+
+.include build/picoz_open.spice
+.include benches/drive.spice
+.param vout=1.6
+vsup vdd 0 pwl(0 0 {ramp} {vdd})
+.param code=12
+* The drive's ramp is 10 us, and ngspice takes this later definition.
+.param ramp=5m
+
+xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss pg pg pg_startup picoz_open
+* injector ammeter
+vinjector pg pg_startup 0
+
+.control
+set num_threads=1
+* No device probe here, because the extracted start-up renumbers its devices.
+save i(vcomp) i(vinjector)
+tran 0.5u 5.14m
+let injector = i(vinjector)
+wrdata startup.txt i(vcomp) injector
+.endc
+.end
