@@ -57,29 +57,71 @@ The rhigh gain rests on the kit's corner files, which move rhigh and rppd togeth
 
 ## Start-up
 
-The pull-up is four 0.3 um by 10 um PMOS in series with their gates at vss, since 10 um is the longest gate that the model takes. It carries 0.76 uA at tt (0.69 at ss_cold, 0.81 at ff_hot), against 3.0 uA for the single device of the first cut. The injector is 0.5 um by 1 um. The start-up bench prints the pull-up current (pullup_ua) and the highest output current after the ramp (peak_ua).
+The pull-up is four 0.3 um by 10 um PMOS in series with their gates at vss, since 10 um is the longest gate that the model takes. It carries 0.76 uA at tt (0.69 at ss_cold, 0.81 at ff_hot), against 3.0 uA for the single device of the first cut. The injector is 0.5 um by 1 um. The start-up bench prints the highest output current after the ramp (peak_ua). It no longer prints the pull-up current, because the drawn start-up is simulated extracted and its devices are renumbered there, so the pull-up is counted only within supply_current.
 
 The output overshoots during and after the ramp because the OTA slews pg back up at its tail current over about 25 pF of mirror gates and MIM. The peak after the ramp is 3.45 uA at tt, 4.96 uA at ss_cold and 2.03 uA at ff_hot (CI run of e1b887f). A weaker injector, a larger sense device and a larger MIM were tried at tt, ss_cold and ff_hot, and none lowered it by more than 10 %. The 0.5 um injector was kept because it lowers the peak at ff_hot from 5.35 to 4.41 uA and costs no row.
 
 In the ramp benches the compliance source rises with the supply over the same ramp, so iout no longer sinks current through the output drain junction while vdd is at 0 V.
 
+## Loop
+
+The plan put the unity-gain frequency at 200 to 300 kHz at every corner. The OTA's tail follows the core current, which is 1.47 times higher at ss_cold than at ff_hot, and both the input pair and the mirror units run in weak inversion, so the loop gain goes as the tail current over the thermal voltage at each end. The frequency therefore spreads about 3 to 1 between ss_cold and ff_hot, twice the window's 1.5 to 1, and no tail size holds the window at every corner.
+
+| attempt | tail | unity-gain frequency tt / ss_cold / ff_hot | phase margin at ss_cold | outcome |
+|---|---|---|---|---|
+| before | 1 um by 4 um | 190 / 324 / 106 kHz | 60.1 degrees, extracted core and array | ss_cold above the window |
+| 1 | 1 um by 5 um | not recorded / about 250 kHz / not recorded | 55.7 degrees with 130 fF more on vr | too little margin for the routes and shield |
+| 2 | 1 um by 6 um | 132 / 226 / 74 kHz | 72.2 degrees, all four blocks extracted | kept |
+
+Runs: attempt 2 from `signoff sim signoff/picoz.toml loop --corner tt,ss_cold,ff_hot` with all four blocks extracted at da178b8; the others from the OTA's sizing runs on a scratch copy of the deck. The tail is sized so that ss_cold, the corner with the least margin, sits in the window with 60 degrees kept against 130 fF more on vr. tt and ff_hot stay below the window, which costs them nothing but settling speed. Holding the window everywhere needs a tail current that rises with temperature or a degenerated pair, a change of the OTA's topology, and it is listed in `signoff/pending`.
+
+## Trim pins
+
+The port table promises the output at pin highs of vdd − 0.3 V and lows of 0.3 V. The first switches (1 um by 0.5 um a unit) leaked at ff_hot, where a high pin leaves 0.3 V of source-gate voltage, and the output moved 10.4 % at code 0 (`benches/pins.sp` at ff_hot, schematic). A single sg13_hv_pmos at ff and 100 C with 0.3 V of source-gate voltage carries about 1.1 nA for each unit of W/L, nearly independent of L from 4 to 10 um, so the off legs must sum to a W/L well under 1.5 for 0.1 % of a 1.6 uA output.
+
+| attempt | switch, a unit | W/L of the 31 off units | pin_shift_pct at ff_hot | outcome |
+|---|---|---|---|---|
+| first cut | 1 um by 0.5 um | 62 | 10.4 | missed |
+| 1 | 0.3 um by 10 um | 0.93 | 0.081 | met, 19 % margin |
+| 2 | 0.15 um by 5 um (0.3 um at least) | 0.96 | 0.094 | met, 6 % margin |
+| 3 | 0.2 um by 10 um (0.3 um at least) | 0.63 | 0.056 | kept |
+
+Runs: `signoff sim signoff/picoz.toml pins --corner ff_hot --schematic` for each size, and the last with all four blocks extracted (0.0563 %). The pins bench compares codes 0, 12 and 31 at the stated levels with the same codes at the rails, and the project row pin_levels holds the result to 0.1 %. The switch drop when on is the same in every leg, because W follows the unit count, and the trimmed bench with the new switches reads 1.33 % at ss_cold, where the output stack has the least headroom (schematic). The base switch's 11.2 um finger lowered the cascodes by 3.75 um in the array.
+
 ## Layout
 
-One script, `layout/picoz_layout.py`, draws both cells with the kit's PCells (`make layout`). It reads device sizes from the netlists, so a retuned core is redrawn from `circuits/picoz_core.spice`.
+Five cells are drawn with the kit's PCells. `layout/picoz_layout.py` draws picoz_core and picoz_array, `layout/picoz_blocks.py` picoz_ota and picoz_startup, and `layout/picoz_macro.py` the top cell picoz with its LEF (`make layout`). The scripts read device sizes from the netlists and refuse a netlist whose devices differ from what they draw.
 
-picoz_array holds the 233 mirror and trim units (3 um by 10 um) in a 27 by 9 grid inside a ring of dummies, with an n-well tie strip under every row. Every leg is placed in point-symmetric pairs and bit 0 takes the centre, so each leg's centroid offset from the array centre prints as 0.000 um. Cascodes, switches and the pc diode are below the grid in the same n-well, the two NMOS sit in a substrate tie ring, and the MIM is centred over the grid.
+picoz_array holds the 233 mirror and trim units (3 um by 10 um) in a 27 by 9 grid inside a ring of dummies, with an n-well tie strip under every row. Every leg is placed in point-symmetric pairs and bit 0 takes the centre. Switches, cascodes and the pc diode are below the grid in the same n-well, and the two NMOS sit in a substrate tie ring. The compensation MIM (112.5 um by 50 um, 8.4 pF) lies above the grid's tie ring, so no leg has a plate over its channels, and every drain stub runs to one depth whatever its track.
 
-picoz_core has one row with the vn capacitor, the ZTC pair and rhigh under the rppd serpentine, inside a ptap1 ring. The ZTC devices share one diffusion through their middle column, conduct in the same direction and have one gate strap. rppd is the kit's bent PCell turned on its side.
+Metal over a gate shifts its threshold and mobility, which neither LVS nor extraction sees. The layout script therefore measures, on the drawn shapes, each leg's gate-area centroid and the share of its gate area under each layer, prints the table below and stops when a leg's centroid is more than 0.05 um from the grid centre or when the shares of MIM, Metal5, TopMetal1 or Metal1 differ by more than 1 % of gate area between legs. `tests/test_layout_matching.py` draws cases that it must refuse.
 
-| cell | size | area | drc, lvs, pex | own rules (`make rules`) |
+| leg | units | centroid dx, dy (um) | MIM, Metal5, TopMetal1 | Metal1 | Metal2 | Metal3, Metal4 |
+|---|---|---|---|---|---|---|
+| resistor, ztc | 68 each | 0.000, 0.000 | 0 % | 7.53 % | 26.00 % | 0 % |
+| bias | 10 | 0.000, 0.000 | 0 % | 7.53 % | 26.00 % | 0 % |
+| base | 56 | 0.000, 0.000 | 0 % | 7.53 % | 26.00 % | 0 % |
+| bit4 to bit0 | 16, 8, 4, 2, 1 | 0.000, 0.000 | 0 % | 7.53 % | 26.00 % | 0 % |
+
+With the MIM over the grid's centre the shares had been 15.5 to 100 % from leg to leg, and the Metal1 stubs 2 to 7.5 %.
+
+picoz_core has one row with the vn capacitor, the ZTC pair between two end dummies (1 um gates, off, on vss) and rhigh, under the rppd. rppd is five serpentines of five segments in series, every other one mirrored, so the extracted netlist spreads the resistor's own capacitance along it, with a dummy strip 1 um above and below the stack. rppd's vss end runs down the left side and along the bottom on Metal3 to rhigh's vss end, which is the one return point of both resistors into the tie ring.
+
+The OTA's input pair is one row of ten gates on the tail (dummy, inp, inp, inn, inn, inn, inn, inp, inp, dummy), two halves of two fingers each with their sources at the row ends, and the load mirror is drawn the same way in its n-well. The start-up has its pull-up stack in one n-well and the sense and injector NMOS in a substrate ring.
+
+The top cell places the array on top, the OTA and start-up in a band under it and the core at the bottom, mirrored so that vr and vn face the OTA. Signals are routed on Metal3 and Metal4 outside the blocks, vss and vdd are Metal5 combs, and the vss teeth over the rppd (strips of at most 12 um) are its shield. The pins iout and trim_n4 to trim_n0 are Metal3 on the right edge, in order. Fill is kept out of the core and the unit grid with GatPoly.nofill and NoMetFiller markers.
+
+| cell | size | area | drc, lvs, pex | worst N+ to tie |
 |---|---|---|---|---|
-| picoz_core | 119.5 by 46.35 um | 5538 um2 | pass | worst N+ to tie 11.8 um |
-| picoz_array | 123.64 by 162.05 um | 20036 um2 | pass | worst N+ to tie 3.6 um |
+| picoz_core | 119.02 by 50.35 um | 5993 um2 | pass | |
+| picoz_array | 123.64 by 217.80 um | 26929 um2 | pass | |
+| picoz_ota | 37.44 by 22.39 um | 838 um2 | pass | 6.0 um |
+| picoz_startup | 26.22 by 19.08 um | 500 um2 | pass | 4.5 um |
+| picoz | 139.64 by 318.54 um | 44481 um2 | pass, and lef | 11.78 um |
 
-![picoz_core layout](picoz_core_layout.png)
-![picoz_array layout](picoz_array_layout.png)
+![picoz layout](picoz_layout.png)
 
-Extraction moves little. With picoz_array extracted the trim step is 1.7855 % at every corner, pg carries 1.38 pF of wiring (0.91 pF of it to vdd), vbn 229 fF and pc 43 fF. Magic puts the rppd and rhigh bodies on their own nets, with 0.305 pF from the rppd body to vss, while the rppd model keeps its own capacitance.
+The routes between the blocks are loads in the top netlist that `signoff/picoz.toml` simulates (`circuits/picoz_routes.spice`, written by `layout/route_loads.py`): each net's capacitance in the extracted macro less what the blocks' own extractions carry, 24.9 fF on vr, 16.4 fF on vn, 11.5 fF on pg and 19.6 fF on vbn. Magic puts the rppd body on a net of its own, so the shield's load on it is counted by hand: 2639 um2 of Metal5 over the five pieces with the kit's Metal5-to-poly area and fringe values give 55.8 fF (61.8 fF at high capacitance). Lumped on vr it takes the phase margin at ss_cold from 71.96 to 67.74 degrees, which is pessimistic because the load really spreads along the resistor.
 
 ## Crossings
 
@@ -137,3 +179,18 @@ The project row trim_prediction holds the production procedure's weight table to
 | core_tempco and array_trim_step judged on the schematic | In kind analog signoff judges a row on the schematic while any listed cell has no layout, and the OTA and start-up are never drawn | Each drawn cell's configuration lists that cell alone and takes the other blocks as plain netlists through `[spice] include` |
 | The first model fault, the bit 4 leg generated with 14 units, gave no figure | The layout script drew the 14 um single-finger switch of that leg into the pc and trim_n4 wires, so extraction found shorted ports, and a run that gives no value is no catch | The fault wires the switches of bits 0 and 1 to each other's pins, which the script draws as it is. The script draws cleanly only the leg counts of the design |
 | The first model put the trim pins' threshold at half the supply | The switch's source sits a gate drive below vdd, and the crossing runs had already shown a pin at 0.75 of vdd turning its leg fully on | A sweep of trim_n4 at tt, 27 C, 3.3 V, picoz_core and picoz_array extracted, switched the leg half on at 2.74 V. The model's threshold is vdd − 0.56 V with a tanh width of 0.087 V |
+| The output moved 10.4 % at ff_hot with the trim pins at vdd − 0.3 V and 0.3 V | The 1 um by 0.5 um switches leak in weak inversion with 0.3 V of source-gate voltage at 100 C | Switches of 0.2 um by 10 um a unit, 0.056 % (Trim pins, above) |
+| The pins bench stopped on its operating point at tt | The pins followed the drive's B-sources, and the operating point did not converge with them | Plain sources from the code parameter |
+| zero_state stopped at "trouble with node trim_n4" as a sweep from 0 V | Below 1.6 V of supply the DC compliance node drives the output junction | The sweep runs from 1.0 V with the compliance node at 1.0 V, up to 3.63 V and back to 2.97 V, and only its first point takes gmin stepping |
+| LVS of the array failed after the switches grew | The base switch's drain end lay beyond its cascode's source bar | The cascode's source bar reaches the switch's drain column |
+| M1.d and M1.b at bit 0 of the array | A 0.3 um switch finger left a drain pad of 0.084 um2, and the bit 0 bus sat 0.07 um from a source column | Narrow fingers get a wider pad, and the bus moved one column |
+| LVS of the core lost rhigh | The ZTC source wire to rhigh crossed the right end dummy's vss columns on Metal1 | That wire on Metal2 |
+| Sal.e and Rppd.a at the ends of the rppd dummy strips | A strip at the segment pitch merged its implant and salicide-block layers with the serpentine's bends | The strips 1 um from the stack |
+| LVS of the OTA counted 4 NMOS and 3 PMOS against 3 and 2 | End dummies shared a drain column, and signoff drops only dummies with drain, gate and source on one net | Four fingers a device as two halves of two, sources at the row ends, dummies on tail and vdd |
+| NW.e1 and TGO.a at the OTA's n-well ties | The n-well and thick oxide reached only 0.24 um past the ntap1 strip | 0.7 um past it |
+| M1.d in the start-up | The pull-up rows' middle columns join nothing, and the PCell's Metal1 there is 0.16 by 0.3 um | Metal1 drawn 0.15 um past the diffusion |
+| startup_settle voided on the drawn start-up | The deck probed the pull-up by its schematic device name, which the extracted netlist renumbers | No device probe in the start-up bench |
+| The macro's LVS lost the core's rppd and rhigh and the array's unit merge | Magic reads Activ.nofill (1/23) as an active obstruction | GatPoly.nofill, which keeps active and poly fill out too, since a fill tile needs both |
+| The macro's extracted capacitance fell from 3012 to 2023 fF | Magic reads Metal*.nofill as obstructions that replace the metal | NoMetFiller (160/0), which every metal filler of the kit honours |
+| M3.b at an off-grid pin of the macro | A via pad at the pin and the pad at the next grid point stood 0.05 um proud of a 0.3 um bar | The bar along the grid line is as wide as a pad |
+| The LEF's cover check failed | The pin net's metal next to each edge pin was neither PIN nor OBS | The obstructions are the drawn metal less the pin shapes only |
