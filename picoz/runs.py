@@ -26,7 +26,7 @@ LINE = re.compile(
     r"(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: [\w.]+=\S+)*)(?P<mismatch> mismatch)?: (?P<text>.*)"
 )
 PAIR = re.compile(r"(\w+)=(\S+)")
-MISSED_ROW = re.compile(r"row \w+, missed ")
+MISSED_ROW = re.compile(r"row \w+, missed[ :]")
 TRAILER = re.compile(r"Not a sign-off\. (?P<view>.*); runs in \S+")
 SCHEMATIC = re.compile(r"Schematic of (?P<cells>\w+(?:, \w+)*)")
 # tc_ppm=31.421..34.047(sigma 1.41)

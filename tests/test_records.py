@@ -498,3 +498,14 @@ def test_failed_runs_are_listed_as_failed():
                for line in lines)
     lines = records.rejection_tables([], ["ff_hot"])
     assert "| ff_hot |" + " failed |" * 7 in lines
+
+
+def test_missed_row_of_an_extracted_run():
+    found = runs.parse("\n".join([
+        "function ss_hot: iout_a=2.41e-06, iout_ua=2.41",
+        "row function_corners, missed: 2.41 uA (at least 1.6, at most 2.4) at ss_hot",
+        "row startup, met: 11.2 us (at most 50) at ss_hot",
+        "Not a sign-off. Configured netlists; runs in x/spec",
+    ]))
+    assert found.missed_rows == ["row function_corners, missed: 2.41 uA (at least 1.6, at most 2.4) at ss_hot"]
+    assert found.schematic == ()
