@@ -154,3 +154,103 @@ Found while the model and the production procedure were built and run at the thr
      - minor
      - The fault ``trim_pins_swapped`` wires bits 0 and 1 to each other's pins. The project row trim_prediction holds the production weight table to the fitted weights within 1 %
      - ``signoff sim signoff/picoz.toml model --corner tt`` on a patched copy at 6bd3f25: error_pct 0.0054 %, prediction_error_pct 1.754 %, trim_prediction missed. The fault check in the CI run of 4d03797: caught by trim_prediction, 1.754 % at every corner
+
+Third review
+------------
+
+The design with picoz_core and picoz_array drawn, the model, the production procedure and the datasheet was read as netlists, layout, decks and documents, and run at tt, ss_cold, ff_hot and ss at 100 C. Each finding below was worked as a case and fixed while the rest of the macro was drawn. Runs named ``CI`` are the CI run of CI_COMMIT, with all four blocks extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 38
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and what it showed
+   * - R23
+     - The MIM and its plates covered the legs' channels unequally (15.5 to 100 %), and the Metal1 drain stubs ran to different depths (2 to 7.5 %)
+     - major
+     - The MIM lies above the grid's tie ring, every drain stub runs to one depth, and the layout script measures each leg's gate-area centroid and its share under each layer from the placed shapes, prints the table and stops beyond 0.05 um or 1 % of gate area
+     - ``make layout``: every leg at 0.000 um, 0 % under MIM, Metal5 and TopMetal1, 7.53 % under Metal1, 26.00 % under Metal2. ``tests/test_layout_matching.py`` draws a plate over one leg and an off centroid, and both are refused
+   * - R24
+     - No top cell, boundary or abstract; OTA and start-up undrawn; the blocks' pins inside their rings
+     - major
+     - OTA, start-up and the top cell ``picoz`` drawn, with a boundary, pins on its edge, Metal5 supply straps and a LEF
+     - CI, ``signoff/picoz_macro.toml``: drc, lvs, pex and lef pass, macro_function MACRO_FUNCTION. The fault ``macro_inputs_crossed`` (vr and vn crossed at the OTA) fails lvs
+   * - R25
+     - Trim pins at vdd − 0.3 V moved the output 5.3 % at ff_hot (10.4 % at code 0): the 0.5 um switches leak
+     - major
+     - Switches of 0.2 um by 10 um a unit (0.3 um at least); the ``pins`` bench and the project row pin_levels (at most 0.1 %)
+     - CI: pin_levels 0.056 % at ff_hot, code 0. Attempts in the design notes, Trim pins
+   * - R26
+     - ngspice stopped at tt with "timestep too small, trouble with node trim_n4" on fast supply falls and slow ramps
+     - major
+     - trim_n4 is only the first free node in ngspice's order: tying the pins or changing their drive moves the report and not the stop, and itl4 = 100 stops at the same instants, so Newton fails inside the macro. With the drawn OTA and start-up and gear integration every case runs; the records list any stop as failed
+     - ``make record-dips`` and ``make record-startup`` at RECORDS_COMMIT: DIPS_SENTENCE
+   * - R27
+     - DC decks did not check their own operating point, and zero_state reached its state by gmin stepping
+     - minor
+     - ztc, tempco, trim, pins and loop print their operating-point current and void the run outside 1 to 3 uA. zero_state is a supply sweep up from 1.0 V to 3.63 V and back to 2.97 V, where only the first point may step, held by the project rows zero_state_up and zero_state_down
+     - CI: ZERO_STATE_SENTENCE. Copies of the pins and loop decks with the window at 2.5 to 3 uA voided their runs; the other decks were not tried that way
+   * - R28
+     - Comments disagreed with sizes (vn capacitor, OTA load), and several sizes had no reason
+     - minor
+     - Every comment rechecked against its size; the vn capacitor's cgg is 0.84 pF at tt; reasons for the injector, sense, pull-up, tail, pair, load, switches, cascodes and pc generator
+     - Read in ``circuits/``; loop in CI after the OTA changed, 71.96 degrees at ss_cold
+   * - R29
+     - Unity-gain frequency 324 kHz at ss_cold, above the planned 200 to 300 kHz; gain_db read at 10 Hz without saying so
+     - minor
+     - Tail 1 um by 6 um, which brings ss_cold to 226 kHz with 60 degrees kept against 130 fF more on vr; the figure is gain_10hz_db. The weak-inversion OTA spreads the frequency about 3 to 1 over the corners, so tt (132 kHz) and ff_hot (74 kHz) stay below the window, listed in ``signoff/pending`` with three attempts
+     - CI loop: 132, 226 and 74 kHz, phase margin 78.3, 72.0 and 82.8 degrees
+   * - R30
+     - model_agreement was scored on the fit's own grid; the model's supply current had no supply term, drew 5.43 uA from 0 V, and the model had no output drain diode
+     - major
+     - Scored at codes 0, 15, 16, 31 and the production code, −37.5 to 97.5 C, 3.135 and 3.465 V, 1.05 and 2.15 V; supply current compared (supply_error_pct); supply slope and temperature terms for the bias, fades below 2.97 V, and the drain diode fitted at vdd = 0
+     - CI model: error_pct MODEL_WORST, supply_error_pct SUPPLY_WORST. The reverse channel current at 0.2 to 1 V of supply is left out and listed
+   * - R31
+     - 2.0 typed as amps was called out of reach (exit 3); the reach printed as 1.5543 to 2.4505 uA refused 2.4505e-6; the predicted error was the rounding only
+     - minor
+     - A reading outside 0.5 to 5 uA is bad input (exit 2, its own message); the reach printed to 1 pA, rounded inwards (1.554286 to 2.450450 uA); a band of ±0.25 % for the legs' mismatch and a range from the model cards over conditions
+     - ``tests/test_production.py``: 2.0 and 2e-3 exit 2, both printed reach ends accepted, the band and range of a known reading
+   * - R32
+     - The production record named a machine path as its view, with no date or layout commit
+     - minor
+     - Every record names paths relative to the repository, its date, its commit and its view; ``make production-record`` takes LAYOUT_COMMIT with CELLS
+     - ``tests/test_production.py`` and ``tests/test_records.py`` on the writers. The production record itself was not run again
+   * - R33
+     - The datasheet had no electrical characteristics over corners, no ratings, no supply rejection or noise, no outline or pin map and no application notes
+     - minor
+     - Those sections, each figure naming its run; records of noise and supply rejection with curves
+     - ``make record-noise``: 1.165 nA rms from 0.1 Hz to 1 MHz at tt, rppd at 1.0008 times 4kT/R. ``make record-rejection``: −72.8 dB/V at DC at worst, +17.3 dB/V at 10 MHz
+   * - R34
+     - No dummies at the ZTC pair or the resistors, two return points for the resistors, no fill exclusion, nothing over the rppd, ``make rules`` not depending on the GDS
+     - minor
+     - End dummies (off, on vss) beside the ZTC pair, dummy strips 1 um beside the rppd stack and rhigh, rppd's vss end routed to rhigh's on Metal3 as one return point, GatPoly.nofill and NoMetFiller markers, a Metal5 vss shield over the rppd, and ``make rules`` on the GDS files
+     - CI: picoz_core drc, lvs and pex pass, core_tempco CORE_TEMPCO. ``make rules`` passes on all five cells
+
+Plan review of the whole macro
+------------------------------
+
+The plan's section on the whole macro was read by one reviewer with only the specification and the plan. R35, R36, R38 and R39 concern the slope trim, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 38
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and what it showed
+   * - R37
+     - No configuration saw the rppd shield or the routes between the blocks; a Metal1 shield adds about 0.35 pF to the rppd and takes ss_cold under 55 degrees
+     - major
+     - The shield is Metal5 strips of at most 12 um; its load on the rppd body, which extraction cannot see, counted from the kit's Metal5-to-poly values; the routes' capacitance from the macro's extraction is a subcircuit of loads in the top netlist that ``signoff/picoz.toml`` simulates
+     - Shield load 55.8 fF (61.8 fF at high capacitance). Loop at ss_cold with 61.8 fF lumped on vr beside the plain run: 67.74 against 71.96 degrees. Route loads 24.9 fF on vr, 16.4 fF on vn, 11.5 fF on pg, 19.6 fF on vbn
+   * - R40
+     - The loop view lumped the rppd's capacitance at vr, about 5 degrees pessimistic
+     - minor
+     - rppd drawn as five serpentines in series, so the extracted netlist spreads its capacitance
+     - CI: picoz_core lvs passes with the five pieces merged; loop 71.96 degrees at ss_cold

@@ -1,15 +1,21 @@
 # PICOZ datasheet
 
-PICOZ is a trimmed 2.00 uA current reference, a hard macro for the 3.3 V analog domain of IHP SG13G2. A diode-connected pair of sg13_hv_nmos sits just above its zero-temperature-coefficient point, where its gate-source voltage rises with temperature at the rate of the rppd resistor beside it. A five-transistor OTA holds the resistor voltage at that gate-source voltage, a cascoded PMOS mirror closes the loop, and a 5-bit binary-weighted PMOS array of 56 + code units out of the core's 68 sets the output. One measurement at 27 C and 3.3 V picks the code, after which the output stays within a few percent of 2.00 uA over supply, temperature and compliance. The core and the mirror-and-trim array are drawn; the OTA and the start-up are schematics with estimated wire loads.
+PICOZ is a trimmed 2.00 uA current reference, a hard macro for the 3.3 V analog domain of IHP SG13G2. A diode-connected pair of sg13_hv_nmos sits just above its zero-temperature-coefficient point, where its gate-source voltage rises with temperature at the rate of the rppd resistor beside it. A five-transistor OTA holds the resistor voltage at that gate-source voltage, a cascoded PMOS mirror closes the loop, and a 5-bit binary-weighted PMOS array of 56 + code units out of the core's 68 sets the output. One measurement at 27 C and 3.3 V picks the code, after which the output stays within a few percent of 2.00 uA over supply, temperature and compliance. Every block is drawn, and the macro is one cell, `picoz`, 139.64 by 318.54 um, with its LEF.
 
 ## Ports
 
-| port | direction | description |
-|---|---|---|
-| vdd | supply | 2.97 to 3.63 V |
-| vss | ground | substrate tie |
-| iout | output | sourced current, 2.00 uA after trim, into a node at 1.0 to 2.2 V |
-| trim_n4 .. trim_n0 | input | trim word, active low: a pin at vss turns its leg on, so the code is the inverted pin word. Highs at least vdd − 0.3 V, lows at most 0.3 V, never open |
+| port | direction | layer and place | description |
+|---|---|---|---|
+| vdd | supply | Metal5 strap on the right, x 134.64 to 138.64 um, full height | 2.97 to 3.63 V |
+| vss | ground | Metal5 strap on the left, x 1 to 5 um, full height | substrate tie |
+| iout | output | Metal3, right edge, y 88.00 um | sourced current, 2.00 uA after trim, into a node at 1.0 to 2.2 V |
+| trim_n4 .. trim_n0 | input | Metal3, right edge, y 89.60 to 96.00 um, 1.6 um apart in that order | trim word, active low: a pin at vss turns its leg on, so the code is the inverted pin word. Highs at least vdd − 0.3 V, lows at most 0.3 V, never open |
+
+Pin shapes are 1.0 by 0.3 um on the cell edge. The LEF (`build/lef/picoz.lef`, written by `make layout`) gives each trim pin's gate area for the chip's antenna check: 32, 16, 8, 4 and 3 um2 for trim_n4 to trim_n0. Everything else in the cell is an obstruction on the metal that draws it.
+
+![PICOZ layout, 139.64 by 318.54 um](picoz_layout.png)
+
+The array with its compensation MIM is at the top, the OTA and start-up in the band below it, and the core at the bottom, under vss shield strips on Metal5.
 
 ## Operating conditions
 
@@ -21,40 +27,75 @@ PICOZ is a trimmed 2.00 uA current reference, a hard macro for the 3.3 V analog 
 | supply ramp | 10 us in the binding start-up row; 1 us to 10 ms recorded |
 | trim | one measurement at code 12 (pins 10011), 27 C, 3.3 V, output at 1.6 V |
 
-## Figures
+## Absolute maximum ratings
 
-Rows of the specification and the project's own, from `signoff run` in the CI run of 4d03797 on a clean clone, at tt (27 C, 3.3 V), ss_cold (ss MOS, rppd bcs, −40 C, 2.97 V) and ff_hot (ff MOS, rppd wcs, 100 C, 3.63 V). picoz_core and picoz_array are extracted from their layouts, the OTA and start-up are schematics with estimated wire loads. Records are from the make targets named, each at the commit given.
+| quantity | minimum | maximum | note |
+|---|---|---|---|
+| vdd to vss | −0.3 V | 3.63 V | the highest supply simulated; the kit's process specification (SG13G2 Process Specification, sections HV-NMOS and HV-PMOS) states 3.3 V as the hv gates' maximum at 27 C and a drain breakdown of 5.3 V or more, and every gate of the macro can see the whole supply |
+| trim pins | −0.3 V | vdd + 0.3 V | gate inputs only, with no protection inside the macro |
+| iout | −0.3 V | vdd + 0.3 V | the output's p+ drains sit in the vdd n-well and conduct to vdd above it |
+| temperature | −40 C | 100 C | the range simulated |
 
-| figure | value | limit | view | run |
-|---|---|---|---|---|
-| output current, untrimmed, typical (function_typical) | 1.955 uA | 1.90 to 2.10 uA | extracted | CI, tt |
-| output current, untrimmed, corners (function_corners) | 1.602 uA at ff_hot to 2.355 uA at ss_cold | 1.60 to 2.40 uA | extracted | CI |
-| error after one-point trim over supply, temperature and compliance (trimmed_accuracy) | 1.61 % at ff_hot (1.11 % at tt) | at most 5 % | extracted | CI |
-| the same, 200 mismatch samples at each corner | 2.699 % worst (ss_cold), 600 of 600 inside ±5 % | at most 5 % | model | `make record-trimmed`, 4463d16 |
-| temperature coefficient, box method, 3.3 V (tempco) | 33, 170 and 186 ppm/C at tt, ss_cold, ff_hot | at most 200 ppm/C | extracted | CI |
-| the same, picoz_core's own configuration (core_tempco) | 186 ppm/C at most | at most 200 ppm/C | picoz_core extracted | CI, `signoff/picoz_core.toml` |
-| temperature coefficient at tt (tempco_typical, stretch) | 33.0 ppm/C | at most 100 ppm/C | extracted | CI |
-| share of 50 samples below 150 ppm/C (tempco_mismatch, stretch) | 1.00 | at least 0.9 | extracted | CI |
-| temperature coefficient, 200 samples at tt | worst 44.87 ppm/C, 90th percentile 39.41 ppm/C, 200 below 150 ppm/C | | extracted | `make record-tempco`, 642b913 |
-| trim reach below and above 2.00 uA (trim_reach_low, trim_reach_high) | 21.84 % and 21.43 % | at least 20 % | extracted | CI |
-| largest trim step (trim_step) | 1.786 % | at most 2 % | extracted | CI |
-| the same, picoz_array's own configuration (array_trim_step) | 1.7855 % | at most 2 % | picoz_array extracted | CI, `signoff/picoz_array.toml` |
-| untrimmed error (trim_untrimmed) | 18.99 % at ff_hot | at most 20 % | extracted | CI |
-| untrimmed error, 50 samples at each corner (trim_untrimmed_mismatch) | 19.72 % at ss_cold, none outside | at most 20 % | extracted | CI |
-| untrimmed error, 200 samples at each corner | 20.07 % at ff_hot sample 79, one of 600 outside | at most 20 % | extracted | `make record-trimmed`, 4463d16 |
-| local mismatch sigma/mean, untrimmed (mismatch_sigma) | 0.42 % | at most 1.5 % | extracted | CI, tt, 50 samples |
-| loop phase margin (loop_phase_margin) | 60.1, 70.3 and 77.8 deg at ss_cold, tt, ff_hot | at least 55 deg | extracted | CI |
-| settle within 1 % after a 10 us supply ramp (startup) | 6.0 us at tt | at most 50 us | extracted | CI |
-| settle after ramps of 1 us to 10 ms | 20.86 us worst (1 us ramp, ff_hot), all 15 runs start | | extracted | `make record-startup`, 913fd95 |
-| supply current, output included, code 31 (supply_current) | 7.90 uA | at most 16 uA | extracted | CI, tt |
-| model against transistors, trimmed current against temperature (model_agreement) | 0.0128 % at ff_hot | at most 1 % | model and extracted | CI |
-| production weight table against fitted weights (trim_prediction, project row) | 0.00056 % | at most 1 % | model | CI |
-| production record, error after trim, 20 samples at each corner | 0.973 % measured, 0.832 % predicted | | extracted | `make production-record`, ededd63 |
-| area of picoz_core, picoz_array | 5538 um2, 20036 um2 | | layout | CI |
+## Electrical characteristics
+
+From `signoff run` in the CI run of CI_COMMIT on a clean clone, with all four blocks extracted from their layouts and the routes between them as loads taken from the macro's extraction. Corners: tt (27 C, 3.3 V), ss_cold (ss MOS, rppd bcs, −40 C, 2.97 V) and ff_hot (ff MOS, rppd wcs, 100 C, 3.63 V); the crossings column is the widest value of `make crossings` (CROSSINGS_COMMIT), which runs ten more pairings of process, resistor corner, temperature and supply.
+
+| quantity | conditions | minimum | typical | maximum | crossings |
+|---|---|---|---|---|---|
+| output current, untrimmed | code 12, corner's temperature and supply, 1.6 V | 1.6049 uA (ff_hot) | 1.9583 uA | 2.3584 uA (ss_cold) | CROSSINGS_FUNCTION |
+| output current after one-point trim | −40 to 100 C, 2.97 to 3.63 V, 1.0 to 2.2 V | | 2.00 uA | | |
+| error after one-point trim | as above | | 0.61 % (tt) | 1.82 % (ff_hot) | |
+| temperature coefficient, box method | 3.3 V, −40 to 100 C | | 32.3 ppm/C (tt) | 185.8 ppm/C (ff_hot) | |
+| trim step | 27 C, 3.3 V | | 1.79 % | 1.79 % | |
+| trim reach below and above 2.00 uA | 27 C, 3.3 V | 21.43 % | | | |
+| supply current, output included | code 0 / 12 / 31 | 5.91 / 6.19 / 6.64 uA (ff_hot) | 6.98 / 7.32 / 7.87 uA | 8.17 / 8.59 / 9.25 uA (ss_cold) | CROSSINGS_SUPPLY |
+| settling after a 10 us supply ramp, to 1 % | code 12 | 10.05 us | 13.18 us (tt) | 13.18 us | CROSSINGS_SETTLE |
+| loop phase margin | | 71.96 deg (ss_cold) | 78.33 deg | 82.78 deg (ff_hot) | CROSSINGS_PM |
+| loop unity-gain frequency | | 74 kHz (ff_hot) | 132 kHz | 226 kHz (ss_cold) | |
+| local mismatch, sigma/mean of the untrimmed current | tt, 50 samples | | 0.44 % | | |
+| output change at pin levels vdd − 0.3 V and 0.3 V against the rails | codes 0, 12, 31 | | 0.0006 % | 0.056 % (ff_hot, code 0) | |
+| supply rejection, dI/I per volt | DC / 1 kHz / 100 kHz / 10 MHz | | −73.8 / −54.0 / −14.4 / +17.2 dB | −72.8 / −52.3 / −12.9 / +17.3 dB (ff_hot) | |
+| output noise, integrated | tt, 0.1 Hz to 1 MHz / 10 Hz to 100 kHz | | 1.165 / 0.409 nA rms | | |
+| output noise density | tt, 1 Hz / 1 kHz / 100 kHz | | 34.0 / 1.49 / 1.22 pA/sqrt(Hz) | | |
+
+Supply current over codes is from `signoff sim signoff/picoz.toml supply --corner tt,ss_cold,ff_hot --at code=0,12,31` at 129eccc. Supply rejection and noise are from `make record-rejection` and `make record-noise` (`doc/records/rejection.md` and `noise.md`, RECORDS_COMMIT). In the noise record the rppd's own noise is 1.0008 times 4kT/R, and it is under 3 % of the output's noise power in the loop.
+
+## Rows of the specification
+
+Rows of the specification and the project's own, from the same CI run, all with the four blocks extracted. Records are from the make targets named, each at the commit given.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| output current, untrimmed, typical (function_typical) | 1.958 uA | 1.90 to 2.10 uA | CI, tt |
+| output current, untrimmed, corners (function_corners) | 1.605 uA at ff_hot to 2.358 uA at ss_cold | 1.60 to 2.40 uA | CI |
+| the same, whole macro extracted from its top cell (macro_function) | 1.605 to 2.358 uA | 1.60 to 2.40 uA | CI, `signoff/picoz_macro.toml` |
+| error after one-point trim over supply, temperature and compliance (trimmed_accuracy) | 1.82 % at ff_hot (0.61 % at tt) | at most 5 % | CI |
+| the same, 200 mismatch samples at each corner | 2.699 % worst (ss_cold), 600 of 600 inside ±5 % | at most 5 % | `make record-trimmed`, 4463d16, model |
+| temperature coefficient, box method, 3.3 V (tempco) | 32, 169 and 186 ppm/C at tt, ss_cold, ff_hot | at most 200 ppm/C | CI |
+| the same, picoz_core's own configuration (core_tempco) | 186 ppm/C at most | at most 200 ppm/C | CI, `signoff/picoz_core.toml` |
+| temperature coefficient at tt (tempco_typical, stretch) | 32.3 ppm/C | at most 100 ppm/C | CI |
+| share of 50 samples below 150 ppm/C (tempco_mismatch, stretch) | 1.00 | at least 0.9 | CI |
+| trim reach below and above 2.00 uA (trim_reach_low, trim_reach_high) | 21.84 % and 21.43 % | at least 20 % | CI |
+| largest trim step (trim_step) | 1.786 % | at most 2 % | CI |
+| the same, picoz_array's own configuration (array_trim_step) | 1.786 % | at most 2 % | CI, `signoff/picoz_array.toml` |
+| untrimmed error (trim_untrimmed) | 18.82 % at ff_hot | at most 20 % | CI |
+| untrimmed error, 50 samples at each corner (trim_untrimmed_mismatch) | 19.97 % at ff_hot sample 28, none outside | at most 20 % | CI |
+| local mismatch sigma/mean, untrimmed (mismatch_sigma) | 0.44 % | at most 1.5 % | CI, tt, 50 samples |
+| loop phase margin (loop_phase_margin) | 71.96 deg at ss_cold | at least 55 deg | CI |
+| the same, picoz_ota's own configuration (ota_phase_margin) | OTA_PM | at least 55 deg | CI, `signoff/picoz_ota.toml` |
+| settle within 1 % after a 10 us supply ramp (startup) | 13.18 us at tt | at most 50 us | CI |
+| the same, picoz_startup's own configuration (startup_settle) | STARTUP_SETTLE | at most 50 us | CI, `signoff/picoz_startup.toml` |
+| supply current, output included, code 31 (supply_current) | 7.87 uA at tt | at most 16 uA | CI |
+| model against transistors, trimmed current (model_agreement) | 0.0079 % at ff_hot | at most 1 % | CI |
+| production weight table against fitted weights (trim_prediction, project row) | 0.00042 % | at most 1 % | CI |
+| output change at the pins' stated levels (pin_levels, project row) | 0.056 % at ff_hot | at most 0.1 % | CI |
+| supply swept up from 1.0 V and back from 3.63 V (zero_state_up, zero_state_down, project rows) | ZERO_STATE | 1.60 to 2.40 uA | CI |
+
+The untrimmed rows have thin margins: trim_untrimmed_mismatch keeps 0.03 % at ff_hot sample 28, and function_corners 0.3 % at ff_hot.
 
 ## Curves
 
-`make plots` runs the trimmed, trim, loop and start-up benches without mismatch, with picoz_core and picoz_array extracted, and draws these; each picture names its corners and commit (711675d). The layout pictures come from `make layout-png`.
+`make plots` runs the trimmed, trim, loop and start-up benches without mismatch, with every block extracted, and draws these; each picture names its corners and commit. The records draw the noise and rejection curves, and `make layout-png` the layouts.
 
 ![Output current after trim against temperature](trimmed_temperature.png)
 
@@ -66,40 +107,47 @@ Rows of the specification and the project's own, from `signoff run` in the CI ru
 
 ![OTA loop gain and phase](loop_gain.png)
 
-![picoz_core layout, 119.5 by 46.35 um](picoz_core_layout.png)
+![Supply rejection](supply_rejection.png)
 
-![picoz_array layout, 123.64 by 162.05 um](picoz_array_layout.png)
+![Output noise at tt](output_noise.png)
+
+## Start-up and supply events
+
+The start-up is static: the zero-current state is no DC solution, and a DC sweep of the supply up from 1.0 V reaches the operating point at every corner (project row zero_state_up). After a 10 us supply ramp the output settles within 1 % in 10 to 14 us at the three corners. `make record-startup` and `make record-dips` (RECORDS_COMMIT) give the rest:
+
+| event | longest recovery to 1 % | highest output peak |
+|---|---|---|
+| supply ramp of 1 us | RAMP1_SETTLE | RAMP1_PEAK |
+| supply ramp of 10 us | RAMP10_SETTLE | RAMP10_PEAK |
+| supply ramps of 100 us to 10 ms | RAMPSLOW_SETTLE | RAMPSLOW_PEAK |
+| dip from the corner's supply to 1.5 V, 1 us edges | DIP15_SETTLE | DIP15_PEAK |
+| dip to 0.5 V, 1 us edges | DIP05_SETTLE | DIP05_PEAK |
+
+Every run recovers. The output overshoots after fast ramps and deep dips, and the specification sets no limit on the peak, so a bias tree that cannot take it should be held off until the settle time has passed.
 
 ## Model
 
 `model/picoz.va`, compiled by OpenVAF (`make` writes `build/picoz.osdi`), has the macro's ports and gives
 
-    Iout = current_nominal · (1 + tc1·dT + tc2·dT² + tc3·dT³) · (1 + supply_slope·(vdd − 3.3 V)) · W(code) · (1 − output_slope·(vout − 1.6 V))
-    Idd  = Iout + bias_current · (1 + bias_tc·dT),   dT = T − 27 C
+    Iout = current_nominal · P(dT) · (1 + supply_slope·(vdd − 3.3 V)) · W(code) · (1 − output_slope·(vout − 1.6 V)) · H(vdd − vout) · F(vdd)
+    P    = 1 + tc1·dT + tc2·dT² + tc3·dT³,   dT = T − 27 C
+    Idd  = Iout + bias_current · (1 + bias_tc·dT + bias_tc2·dT²) · (1 + (bias_supply_slope + bias_supply_tc·dT)·(vdd − 3.3 V)) · F_bias(vdd)
+    Ir   = diode_current(T) · (exp(V(iout, vdd) / (diode_emission·Vt)) − 1)
 
-where W is the weight of the base leg plus those of the legs whose pins are low, relative to code 12. The model bench (`python3 -m picoz.model`, bench `model`) fits these parameters at each corner from block runs on the transistors: the output at code 12 against temperature at three supplies, against code at 27 C and against output voltage. It then compares the compiled model with the transistors at the code that the production procedure picks, over −40 to 100 C at the trimmed bench's supplies and compliances. `make model-cards` writes the three corners' fitted cards to `model/picoz_cards.lib`:
+W is the weight of the base leg plus those of the legs whose pins are low, relative to code 12. H fades the output as its headroom closes, F and F_bias take the output and the supply current smoothly to zero below 2.97 V, and Ir is the output's drain junction to vdd, which conducts while the load node is up and the supply is not. The model bench (`python3 -m picoz.model`, bench `model`) fits the parameters at each corner from block runs on the transistors. It then compares the compiled model with the transistors only at conditions that the fit did not use (codes 0, 15, 16, 31 and the production code, −37.5 to 97.5 C between the fit's points, 3.135 and 3.465 V, 1.05 and 2.15 V), and prints error_pct for the output (row model_agreement) and supply_error_pct for the supply current. `make model-cards` writes the three corners' fitted cards to `model/picoz_cards.lib`:
 
     .lib model/picoz_cards.lib tt
     N1 iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss picoz_fit
     (in .control: pre_osdi build/picoz.osdi)
 
-Fitted at f465f4d (`make model-cards`, picoz_core and picoz_array extracted), with the model's difference from the transistors at the production code:
-
-| parameter | tt | ss_cold | ff_hot |
+| figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| current_nominal (code 12, 27 C, 3.3 V, 1.6 V) | 1.95522 uA | 2.37080 uA | 1.62011 uA |
-| tc1 | 4.89 ppm/C | 187.6 ppm/C | −168.1 ppm/C |
-| tc2 | 7.84e-7 /C² | 9.75e-7 /C² | 6.14e-7 /C² |
-| tc3 | −4.69e-9 /C³ | −4.78e-9 /C³ | −4.47e-9 /C³ |
-| supply_slope | 0.0106 %/V | 0.0084 %/V | 0.0135 %/V |
-| output_slope | 6.2e-6 /V | 5.8e-6 /V | 6.6e-6 /V |
-| weight_base, weight_bit0 .. bit4 | 0.823533; 0.014704, 0.029410, 0.058821, 0.117645, 0.235293 | the same to 1e-6 | the same to 1e-6 |
-| bias_current (27 C, 3.3 V) | 5.43 uA | 6.35 uA | 4.69 uA |
-| production code | 14 | 1 | 28 |
-| error_pct, model against transistors | 0.0054 % | 0.0064 % | 0.0128 % |
-| prediction_error_pct, weight table against fit | 0.00047 % | 0.00039 % | 0.00056 % |
+| current_nominal (code 12, 27 C, 3.3 V, 1.6 V) | CARD_TT | CARD_SS | CARD_FF |
+| error_pct, output | MODEL_TT | MODEL_SS | MODEL_FF |
+| supply_error_pct, supply current | SUPPLY_TT | SUPPLY_SS | SUPPLY_FF |
+| production code | 13 | 1 | 28 |
 
-The model holds over the operating conditions with the pins at their rails. It has no start-up, loop dynamics or noise. Its pin threshold (vdd − 0.56 V, from a sweep of trim_n4 at tt) and output headroom are set, not fitted.
+The pins switch at vdd − 0.905 V with a width of 0.156 V, from a sweep of trim_n4 at tt with every block extracted, so a high at vdd − 0.3 V leaves a leg 4e-4 on in the model (under 1e-5 in the transistors). The model has no start-up, loop dynamics or noise. With the supply between about 0.2 and 1 V and the load node up, the transistors conduct back through the output stack's channels (up to about 9 uA), which the model leaves out.
 
 ## Production procedure
 
@@ -107,25 +155,29 @@ Measure the output once at code 12 (pins 10011), 27 C, 3.3 V, with the output at
 
     python3 -m picoz.production --current 2.2e-6      (or make production CURRENT=2.2e-6)
 
-prints the code, the pin word and the predicted current with its error. The code is the one that brings (56 + code)/68 of the measured current nearest 2.00 uA. A current that no code brings within half a step, outside 1.5543 to 2.4505 uA, is refused with exit 3; input that is no number, or a malformed option, with exit 2. `--corner NAME --sample N` measures a simulated part instead and simulates it again at its code.
+prints the code, the pin word and the predicted current with its error, a band of ±0.25 % around that error for the legs' mismatch, and the range that the model cards give over temperature, supply and compliance. The code is the one that brings (56 + code)/68 of the measured current nearest 2.00 uA. For 2.2e-6 A it picks code 6 (pins 11001), predicts +0.294 %, band +0.043 to +0.545 %, range −1.042 to +2.276 %.
 
-`make production-record CELLS=build/model_cards/spec/model/tt/cells.spice` at ededd63 trimmed samples 1 to 20 of each corner with picoz_core and picoz_array extracted, and simulated each again at its code (`doc/records/production.md`):
+| input | exit | result |
+|---|---|---|
+| a reading from 1.554286 to 2.450450 uA | 0 | code, pins, prediction |
+| a reading from 0.5 to 5 uA outside that reach | 3 | refused, with the reach and what code 0 or 31 would leave |
+| a reading outside 0.5 to 5 uA (such as 2.0 for 2.0e-6), no number, or a malformed option | 2 | refused as bad input |
 
-| corner | untrimmed at code 12 | codes | worst predicted error | worst measured error |
-|---|---|---|---|---|
-| tt | 1.939 to 1.972 uA | 13, 14 | 0.679 % | 0.686 % |
-| ss_cold | 2.353 to 2.390 uA | 1, 2 | 0.832 % | 0.973 % |
-| ff_hot | 1.606 to 1.636 uA | 27 to 29 | 0.578 % | 0.736 % |
+`--corner NAME --sample N` measures a simulated part instead and simulates it again at its code. The 60-part record (`make production-record`, `doc/records/production.md`, ededd63, with picoz_core and picoz_array extracted and the switches of that time) found the worst measured error 0.973 % at ss_cold, and the largest gap between prediction and measurement 0.162 %, which sets the band.
 
-A code step is 1/(56 + code) of the output, 1.75 % at code 1 and 1.19 % at code 28, so the prediction is within half a step; the measured error adds the mismatch of the legs.
+## Application notes
+
+- Tie every trim pin to vdd or vss, or drive it from the 3.3 V domain. A pin left open, at mid-rail or driven from 1.2 V logic turns its leg on, since the switch's source sits a gate drive below vdd. The legs switch half on at about vdd − 0.9 V.
+- While the load node is up and vdd is not, iout conducts into vdd through the output's drain junctions: 78 uA from a 1.6 V node with vdd at 0 V, and up to about 45 uA drawn from the load node during a dip to 0.5 V (`make record-dips`). Power the load node from the same domain, or limit its current, where that matters.
+- Decouple vdd to vss next to the macro. Supply ripple is rejected by about 74 dB at DC but by only 14 dB at 100 kHz, and above a few MHz it reaches the output amplified (supply rejection, above).
+- The core and the unit grid carry fill-exclusion markers (GatPoly.nofill and NoMetFiller), so the chip's fill keeps off them. Keep the chip's routes off the core as well: the vss shield strips over it are on Metal5, and a route over the rppd couples into vr.
+- The macro's vdd and vss straps are Metal5; drop the chip's grid onto them. The pins are on Metal3 at the right edge.
 
 ## Known limits
 
-- The untrimmed current spans the whole ±20 % that trim reaches. Between ss at 100 C and 2.97 V (2.4106 uA) and ff at 100 C (1.602 uA) the ratio is 1.505 against the window's 1.5, so ss at 100 C misses function_corners' 2.40 uA by 0.4 % (`make crossings` at effbee6). Trimmed parts are not affected.
+- The untrimmed current spans the whole ±20 % that trim reaches. Between ss at 100 C and 2.97 V and ff at 100 C the ratio is above the window's 1.5, so ss at 100 C misses function_corners' 2.40 uA (CROSSINGS_SSHOT, `make crossings` at CROSSINGS_COMMIT). Trimmed parts are not affected.
 - The kit's corner files move rhigh with rppd, and its statistical file draws them apart. With rhigh at its opposite corner the untrimmed current at 27 C reads 2.5095 uA (25.5 %) at ss_cold and 1.5498 uA (22.5 %) at ff_hot, outside the trim reach (`make crossings` at effbee6). Such a part is refused by the production procedure (exit 3).
-- Margins are thin on two rows: trim_untrimmed_mismatch keeps 0.28 % and function_corners 0.1 % at ff_hot. Over 200 samples at each corner (`make record-trimmed` at 4463d16), ff_hot sample 79 reads 20.07 % untrimmed (1.5986 uA), one of 600 outside ±20 %. It is within trim reach and trims to 1.25 % through the model.
-- The output peaks during and after the supply ramp: 3.45 uA at tt and 4.96 uA at ss_cold after a 10 us ramp, and up to 29.25 uA after a 1 us ramp at ss_cold (`make record-startup` at 913fd95). The specification sets no limit on the peak.
-- Trim pins switch their legs at about vdd − 0.56 V (2.74 V at 3.3 V, tt). A high below that, a pin left open or one driven from a 1.2 V domain turns its leg on.
-- The OTA and the start-up are not drawn. Their rows are judged with estimated wire loads on their nets (20 fF on pg, vr and vn, 10 fF on pc and vbn).
-- Noise is not characterised, and the model has no noise.
+- Over 200 samples at each corner (`make record-trimmed` at 4463d16), ff_hot sample 79 reads 20.07 % untrimmed (1.5986 uA), one of 600 outside ±20 %. It is within trim reach and trims to 1.25 % through the model.
+- The loop's unity-gain frequency is 132, 226 and 74 kHz at tt, ss_cold and ff_hot, under the 200 to 300 kHz of the plan at tt and ff_hot; it only slows the settling there.
+- The model leaves out the reverse channel current at supplies between about 0.2 and 1 V.
 - The specification names a second trim, of the temperature slope at two test temperatures, as later work. It is not built.

@@ -63,6 +63,8 @@ The output overshoots during and after the ramp because the OTA slews pg back up
 
 In the ramp benches the compliance source rises with the supply over the same ramp, so iout no longer sinks current through the output drain junction while vdd is at 0 V.
 
+Supply dips with 1 us edges and slow ramps used to stop ngspice at tt with "timestep too small, trouble with node trim_n4". trim_n4 is only the bench's first free node in ngspice's own order: moving the macro ahead of the drive names vr at the same instant, tying trim_n4 to vdd names trim_n3, and tying all five pins to the rails names iout, with the stop still there. Five other pin drives and `itl4=100` stop at the same instants, so Newton fails inside the macro and not in the drive, and the drive is unchanged. Code 0, with every bit leg off, stopped most often. With the OTA and start-up drawn and gear integration, every dip and ramp of `make record-dips` runs and recovers at every corner; the records list any stop as failed. No single device was found to be the cause.
+
 ## Loop
 
 The plan put the unity-gain frequency at 200 to 300 kHz at every corner. The OTA's tail follows the core current, which is 1.47 times higher at ss_cold than at ff_hot, and both the input pair and the mirror units run in weak inversion, so the loop gain goes as the tail current over the thermal voltage at each end. The frequency therefore spreads about 3 to 1 between ss_cold and ff_hot, twice the window's 1.5 to 1, and no tail size holds the window at every corner.
@@ -194,3 +196,13 @@ The project row trim_prediction holds the production procedure's weight table to
 | The macro's extracted capacitance fell from 3012 to 2023 fF | Magic reads Metal*.nofill as obstructions that replace the metal | NoMetFiller (160/0), which every metal filler of the kit honours |
 | M3.b at an off-grid pin of the macro | A via pad at the pin and the pad at the next grid point stood 0.05 um proud of a 0.3 um bar | The bar along the grid line is as wide as a pad |
 | The LEF's cover check failed | The pin net's metal next to each edge pin was neither PIN nor OBS | The obstructions are the drawn metal less the pin shapes only |
+| model_agreement could not move for a real change of the macro | It was scored on the fit's own temperatures, supplies and compliance ends | Scored at codes 0, 15, 16, 31 and the production code, −37.5 to 97.5 C, 3.135 and 3.465 V, 1.05 and 2.15 V |
+| The model's supply current was 3.5 % off over supply and drew 5.43 uA from a supply at 0 V | The bias had no supply term and no region below 2.97 V | Bias quadratic in temperature, a supply slope that changes with temperature, and fitted fades below 2.97 V; supply_error_pct 0.08 % |
+| The model sourced nothing back while the load node was up and vdd at 0 V (transistors 78 uA at 1.6 V) | No output drain junction | A diode from iout to vdd fitted at vdd = 0 on points of 10 uA or more (3.2e-13 A, emission 1.64 at tt); 76.6 uA in a ramp |
+| The model sinks 0.5 uA where the transistors sink 5.6 to 9.1 uA, with the supply near 0.4 V and the load node near 1 V | The output stack's channels conduct in reverse while their gates sit near vss | Left out, stated in the model's header and listed in `signoff/pending` |
+| The model's pin threshold was out of date after the longer switches | The 0.56 V offset was measured on 1 um by 0.5 um switches | A sweep of trim_n4 at tt, 27 C, 3.3 V, every block extracted: half on at 2.39 V, pin_offset 0.905 V, pin_width 0.156 V |
+| A reading typed in amps (2.0) was called out of reach (exit 3) | The plausible window was checked on the trim-code path | The window is checked on input, exit 2 with its own message |
+| 2.4505e-6 was refused while the printed reach ended at 2.4505 uA | The reach was printed to four decimals, and its true end is 2.4504505 uA | Ends printed to 1 pA and rounded inwards, 1.554286 to 2.450450 uA |
+| The predicted error was the rounding alone | Leg mismatch (up to 0.162 % in the 60-part record) and the spread over conditions were left out | A band of ±0.25 % and a range from the model cards over −40 to 100 C, 2.97 to 3.63 V and 1.0 to 2.2 V |
+| The production record named a machine path as its view, with no date or layout commit | The writer printed the resolved path and the tree's commit only | The view relative to the repository, the date, and LAYOUT_COMMIT with CELLS |
+| The crossings and records stopped on "view not understood" | With every listed cell drawn, signoff closes with "Configured netlists", which the parser did not know, and an extracted run's missed row reads "missed:" | `picoz.runs` reads both |
