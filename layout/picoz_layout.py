@@ -218,15 +218,15 @@ def finger_device(cell, model, x, top, width, length, fingers, source_reach=()):
     }
 
 
-def write_cell(layout, cell):
-    """The cell and what it holds, to build/gds/{cell}.gds."""
+def write_cell(layout, cell, name=None):
+    """The cell and what it holds, to build/gds/{cell}.gds or build/gds/{name}."""
     GDS_FOLDER.mkdir(parents=True, exist_ok=True)
     options = pya.SaveLayoutOptions()
     options.format = "GDS2"
     options.write_context_info = False
     options.gds2_write_timestamps = False
     options.select_cell(cell.cell_index())
-    path = GDS_FOLDER / f"{cell.name}.gds"
+    path = GDS_FOLDER / (name or f"{cell.name}.gds")
     layout.write(str(path), options)
     print(f"wrote {path.relative_to(ROOT)}")
 

@@ -26,6 +26,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from picoz_layout import (  # noqa: E402
     GDS_FOLDER, LABEL, LAYERS, PIN, ROOT, VIA, kit_library, micrometres, pya, read_devices, rect, snap, square,
+    write_cell,
 )
 
 LEF_PATH = ROOT / "build" / "lef" / "picoz.lef"
@@ -650,7 +651,7 @@ def main(argv):
         top.shapes(layout.layer(LAYERS["metal3"][0], LABEL)).insert(
             pya.DText(net, pya.DTrans(pya.DVector(snap(box.center().x), snap(box.center().y)))))
 
-    write_top(layout, top, "picoz_bare.gds" if bare else "picoz.gds")
+    write_cell(layout, top, "picoz_bare.gds" if bare else "picoz.gds")
     if bare:
         return
     pins = {net: ("OUTPUT" if net == "iout" else "INPUT", "SIGNAL", [("Metal3", edge_pins[net])]) for net in EDGE_PINS}
@@ -663,16 +664,6 @@ def main(argv):
     report(blocks, width, height, edge_pins, straps, lengths, covered)
 
 
-def write_top(layout, top, name):
-    GDS_FOLDER.mkdir(parents=True, exist_ok=True)
-    options = pya.SaveLayoutOptions()
-    options.format = "GDS2"
-    options.write_context_info = False
-    options.gds2_write_timestamps = False
-    options.select_cell(top.cell_index())
-    path = GDS_FOLDER / name
-    layout.write(str(path), options)
-    print(f"wrote {path.relative_to(ROOT)}")
 
 
 def report(blocks, width, height, edge_pins, straps, lengths, covered):
