@@ -209,15 +209,21 @@ def require_extracted(schematic: tuple[str, ...]) -> None:
             raise RunError(f"{cell} was simulated as a schematic; only extracted runs count")
 
 
+# generated outputs, which no run reads back
+OUTPUTS = ("doc/", "model/picoz_cards.lib")
+
+
 def revision(root: Path | None = None) -> str:
-    """Short commit, with 'dirty' when the tree has changes."""
+    """Short commit, with 'dirty' when the tree has changes beyond the generated outputs."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
                           capture_output=True, text=True, check=False)
     status = subprocess.run(["git", "status", "--porcelain"], cwd=root,
                             capture_output=True, text=True, check=False)
     if head.returncode != 0 or status.returncode != 0:
         raise RunError(f"git failed: {(head.stderr + status.stderr).strip()}")
-    return head.stdout.strip() + (" dirty" if status.stdout.strip() else "")
+    changed = [line[3:] for line in status.stdout.splitlines() if line.strip()]
+    dirty = [path for path in changed if not path.startswith(OUTPUTS)]
+    return head.stdout.strip() + (" dirty" if dirty else "")
 
 
 def now() -> str:

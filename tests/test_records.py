@@ -3,6 +3,7 @@
 import math
 import re
 import shutil
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -509,3 +510,28 @@ def test_missed_row_of_an_extracted_run():
     ]))
     assert found.missed_rows == ["row function_corners, missed: 2.41 uA (at least 1.6, at most 2.4) at ss_hot"]
     assert found.schematic == ()
+
+
+def test_revision_ignores_generated_outputs(tmp_path):
+    def git(*words):
+        subprocess.run(["git", "-c", "user.name=picoz", "-c", "user.email=picoz@localhost", *words],
+                       cwd=tmp_path, check=True, capture_output=True)
+
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "doc" / "record.md").write_text("one\n")
+    (tmp_path / "circuits" / "cell.spice").write_text("one\n")
+    git("init", "-q")
+    git("add", ".")
+    git("commit", "-q", "-m", "first")
+    assert not runs.revision(tmp_path).endswith("dirty")
+    (tmp_path / "doc" / "record.md").write_text("two\n")
+    (tmp_path / "doc" / "curve.png").write_text("new\n")
+    assert not runs.revision(tmp_path).endswith("dirty")
+    (tmp_path / "circuits" / "cell.spice").write_text("two\n")
+    assert runs.revision(tmp_path).endswith(" dirty")
+
+
+def test_revision_outside_a_repository_fails(tmp_path):
+    with pytest.raises(runs.RunError, match="git failed"):
+        runs.revision(tmp_path)

@@ -38,19 +38,19 @@ The array with its compensation MIM is at the top, the OTA and start-up in the b
 
 ## Electrical characteristics
 
-From `signoff run` in the CI run of CI_COMMIT on a clean clone, with all four blocks extracted from their layouts and the routes between them as loads taken from the macro's extraction. Corners: tt (27 C, 3.3 V), ss_cold (ss MOS, rppd bcs, −40 C, 2.97 V) and ff_hot (ff MOS, rppd wcs, 100 C, 3.63 V); the crossings column is the widest value of `make crossings` (CROSSINGS_COMMIT), which runs ten more pairings of process, resistor corner, temperature and supply.
+From `signoff run` in the CI run of CI_COMMIT on a clean clone, with all four blocks extracted from their layouts and the routes between them as loads taken from the macro's extraction. Corners: tt (27 C, 3.3 V), ss_cold (ss MOS, rppd bcs, −40 C, 2.97 V) and ff_hot (ff MOS, rppd wcs, 100 C, 3.63 V); the crossings column is the widest value of `make crossings` (54df514), which runs ten more pairings of process, resistor corner, temperature and supply.
 
 | quantity | conditions | minimum | typical | maximum | crossings |
 |---|---|---|---|---|---|
-| output current, untrimmed | code 12, corner's temperature and supply, 1.6 V | 1.6049 uA (ff_hot) | 1.9583 uA | 2.3584 uA (ss_cold) | CROSSINGS_FUNCTION |
+| output current, untrimmed | code 12, corner's temperature and supply, 1.6 V | 1.6049 uA (ff_hot) | 1.9583 uA | 2.3584 uA (ss_cold) | 1.5436 to 2.5155 uA (rhigh opposed); 1.6049 to 2.4150 uA otherwise |
 | output current after one-point trim | −40 to 100 C, 2.97 to 3.63 V, 1.0 to 2.2 V | | 2.00 uA | | |
 | error after one-point trim | as above | | 0.61 % (tt) | 1.82 % (ff_hot) | |
 | temperature coefficient, box method | 3.3 V, −40 to 100 C | | 32.3 ppm/C (tt) | 185.8 ppm/C (ff_hot) | |
 | trim step | 27 C, 3.3 V | | 1.79 % | 1.79 % | |
 | trim reach below and above 2.00 uA | 27 C, 3.3 V | 21.43 % | | | |
-| supply current, output included | code 0 / 12 / 31 | 5.91 / 6.19 / 6.64 uA (ff_hot) | 6.98 / 7.32 / 7.87 uA | 8.17 / 8.59 / 9.25 uA (ss_cold) | CROSSINGS_SUPPLY |
-| settling after a 10 us supply ramp, to 1 % | code 12 | 10.05 us | 13.18 us (tt) | 13.18 us | CROSSINGS_SETTLE |
-| loop phase margin | | 71.96 deg (ss_cold) | 78.33 deg | 82.78 deg (ff_hot) | CROSSINGS_PM |
+| supply current, output included | code 0 / 12 / 31 | 5.91 / 6.19 / 6.64 uA (ff_hot) | 6.98 / 7.32 / 7.87 uA | 8.17 / 8.59 / 9.25 uA (ss_cold) | 6.35 to 9.82 uA at code 12 |
+| settling after a 10 us supply ramp, to 1 % | code 12 | 10.05 us | 13.18 us (tt) | 13.18 us | 4.4 to 15.7 us |
+| loop phase margin | | 71.96 deg (ss_cold) | 78.33 deg | 82.78 deg (ff_hot) | 72.0 to 82.8 deg |
 | loop unity-gain frequency | | 74 kHz (ff_hot) | 132 kHz | 226 kHz (ss_cold) | |
 | local mismatch, sigma/mean of the untrimmed current | tt, 50 samples | | 0.44 % | | |
 | output change at pin levels vdd − 0.3 V and 0.3 V against the rails | codes 0, 12, 31 | | 0.0006 % | 0.056 % (ff_hot, code 0) | |
@@ -58,7 +58,7 @@ From `signoff run` in the CI run of CI_COMMIT on a clean clone, with all four bl
 | output noise, integrated | tt, 0.1 Hz to 1 MHz / 10 Hz to 100 kHz | | 1.165 / 0.409 nA rms | | |
 | output noise density | tt, 1 Hz / 1 kHz / 100 kHz | | 34.0 / 1.49 / 1.22 pA/sqrt(Hz) | | |
 
-Supply current over codes is from `signoff sim signoff/picoz.toml supply --corner tt,ss_cold,ff_hot --at code=0,12,31` at 129eccc. Supply rejection and noise are from `make record-rejection` and `make record-noise` (`doc/records/rejection.md` and `noise.md`, RECORDS_COMMIT). In the noise record the rppd's own noise is 1.0008 times 4kT/R, and it is under 3 % of the output's noise power in the loop.
+Supply current over codes is from `signoff sim signoff/picoz.toml supply --corner tt,ss_cold,ff_hot --at code=0,12,31` at 129eccc. Supply rejection and noise are from `make record-rejection` and `make record-noise` (`doc/records/rejection.md` and `noise.md`, 54df514). In the noise record the rppd's own noise is 1.0008 times 4kT/R, and it is under 3 % of the output's noise power in the loop.
 
 ## Rows of the specification
 
@@ -113,15 +113,15 @@ The untrimmed rows have thin margins: trim_untrimmed_mismatch keeps 0.03 % at ff
 
 ## Start-up and supply events
 
-The start-up is static: the zero-current state is no DC solution, and a DC sweep of the supply up from 1.0 V reaches the operating point at every corner (project row zero_state_up). After a 10 us supply ramp the output settles within 1 % in 10 to 14 us at the three corners. `make record-startup` and `make record-dips` (RECORDS_COMMIT) give the rest:
+The start-up is static: the zero-current state is no DC solution, and a DC sweep of the supply up from 1.0 V reaches the operating point at every corner (project row zero_state_up). After a 10 us supply ramp the output settles within 1 % in 10 to 14 us at the three corners. `make record-startup` and `make record-dips` (54df514) give the rest:
 
 | event | longest recovery to 1 % | highest output peak |
 |---|---|---|
-| supply ramp of 1 us | RAMP1_SETTLE | RAMP1_PEAK |
-| supply ramp of 10 us | RAMP10_SETTLE | RAMP10_PEAK |
-| supply ramps of 100 us to 10 ms | RAMPSLOW_SETTLE | RAMPSLOW_PEAK |
-| dip from the corner's supply to 1.5 V, 1 us edges | DIP15_SETTLE | DIP15_PEAK |
-| dip to 0.5 V, 1 us edges | DIP05_SETTLE | DIP05_PEAK |
+| supply ramp of 1 us | 31.6 us (ff_hot) | 25.5 uA (ss_cold) |
+| supply ramp of 10 us | 13.2 us (tt) | 10.1 uA (ss_cold), during the ramp |
+| supply ramps of 100 us to 10 ms | 0.06 us | 2.47 uA (ss_cold) |
+| dip from the corner's supply to 1.5 V, 1 us edges | 4.5 us (ff_hot) | 4.2 uA (ss_cold) |
+| dip to 0.5 V, 1 us edges | 17.4 us (tt) | 13.4 uA (ss_cold) |
 
 Every run recovers. The output overshoots after fast ramps and deep dips, and the specification sets no limit on the peak, so a bias tree that cannot take it should be held off until the settle time has passed.
 
@@ -140,11 +140,13 @@ W is the weight of the base leg plus those of the legs whose pins are low, relat
     N1 iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss picoz_fit
     (in .control: pre_osdi build/picoz.osdi)
 
+Fitted at 54df514 (`make model-cards`, every block extracted):
+
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| current_nominal (code 12, 27 C, 3.3 V, 1.6 V) | CARD_TT | CARD_SS | CARD_FF |
-| error_pct, output | MODEL_TT | MODEL_SS | MODEL_FF |
-| supply_error_pct, supply current | SUPPLY_TT | SUPPLY_SS | SUPPLY_FF |
+| current_nominal (code 12, 27 C, 3.3 V, 1.6 V) | 1.95912 uA | 2.37522 uA | 1.62355 uA |
+| error_pct, output | 0.0050 % | 0.0040 % | 0.0079 % |
+| supply_error_pct, supply current | 0.084 % | 0.079 % | 0.088 % |
 | production code | 13 | 1 | 28 |
 
 The pins switch at vdd − 0.905 V with a width of 0.156 V, from a sweep of trim_n4 at tt with every block extracted, so a high at vdd − 0.3 V leaves a leg 4e-4 on in the model (under 1e-5 in the transistors). The model has no start-up, loop dynamics or noise. With the supply between about 0.2 and 1 V and the load node up, the transistors conduct back through the output stack's channels (up to about 9 uA), which the model leaves out.
@@ -175,8 +177,8 @@ prints the code, the pin word and the predicted current with its error, a band o
 
 ## Known limits
 
-- The untrimmed current spans the whole ±20 % that trim reaches. Between ss at 100 C and 2.97 V and ff at 100 C the ratio is above the window's 1.5, so ss at 100 C misses function_corners' 2.40 uA (CROSSINGS_SSHOT, `make crossings` at CROSSINGS_COMMIT). Trimmed parts are not affected.
-- The kit's corner files move rhigh with rppd, and its statistical file draws them apart. With rhigh at its opposite corner the untrimmed current at 27 C reads 2.5095 uA (25.5 %) at ss_cold and 1.5498 uA (22.5 %) at ff_hot, outside the trim reach (`make crossings` at effbee6). Such a part is refused by the production procedure (exit 3).
+- The untrimmed current spans the whole ±20 % that trim reaches. Between ss at 100 C and 2.97 V and ff at 100 C the ratio is above the window's 1.5, so ss at 100 C misses function_corners' 2.40 uA (2.4150 uA, `make crossings` at 54df514). Trimmed parts are not affected.
+- The kit's corner files move rhigh with rppd, and its statistical file draws them apart. With rhigh at its opposite corner the untrimmed current at 27 C reads 2.5144 uA (25.7 %) at ss_cold and 1.5530 uA (22.3 %) at ff_hot, outside the trim reach (`make crossings` at 54df514). Such a part is refused by the production procedure (exit 3).
 - Over 200 samples at each corner (`make record-trimmed` at 4463d16), ff_hot sample 79 reads 20.07 % untrimmed (1.5986 uA), one of 600 outside ±20 %. It is within trim reach and trims to 1.25 % through the model.
 - The loop's unity-gain frequency is 132, 226 and 74 kHz at tt, ss_cold and ff_hot, under the 200 to 300 kHz of the plan at tt and ff_hot; it only slows the settling there.
 - The model leaves out the reverse channel current at supplies between about 0.2 and 1 V.

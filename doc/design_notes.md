@@ -53,7 +53,7 @@ Attempt 4 is the design. On the way to it, W was swept from 1.56 to 1.8 um at tw
 
 A group-wise mismatch run at attempt 2 (20 samples at tt, mismatch kept in one group of devices and switched off in the rest with the kit's mm_ok parameter, resistors always on) gave sigma/mean of 0.23 % for the OTA, 0.15 % for the ZTC pair with the resistors, 0.23 % for the core mirror legs and 0.17 % for the output legs, 0.40 % in root sum. Halving the OTA part needs a pair four times larger, which costs 9 degrees of phase margin at ss_cold (attempt 3), and the mirror parts need larger units than the 233 drawn ones. Neither was taken.
 
-The rhigh gain rests on the kit's corner files, which move rhigh and rppd together. Its statistical file draws them apart (sigma 8.3 % and 3.3 %), and with rhigh opposed to rppd the ss_cold current at 27 C reads 2.5095 uA, 25.5 % over 2.00 uA (crossings below). That case is listed in `signoff/pending`.
+The rhigh gain rests on the kit's corner files, which move rhigh and rppd together. Its statistical file draws them apart (sigma 8.3 % and 3.3 %), and with rhigh opposed to rppd the ss_cold current at 27 C reads 2.5144 uA, 25.7 % over 2.00 uA (crossings below). That case is listed in `signoff/pending`.
 
 ## Start-up
 
@@ -127,38 +127,40 @@ The routes between the blocks are loads in the top netlist that `signoff/picoz.t
 
 ## Crossings
 
-`make crossings` runs the shortest benches once at the corners that the specification's ranges allow beyond the three locked ones (`benches/crossings.toml`), with picoz_core and picoz_array extracted. Run on 2026-12-25 at effbee6, in 5.3 minutes on 2 cores. The trim figure is the untrimmed current at 27 C and 3.3 V.
+`make crossings` runs the shortest benches once at the corners that the specification's ranges allow beyond the three locked ones (`benches/crossings.toml`). Run on 2026-12-25 at 54df514 with all four blocks extracted, on 3 cores. The trim figure is the untrimmed current at 27 C and 3.3 V.
 
 | case | process, resistors, temperature, supply | function | trim at 27 C | phase margin | settle | supply current |
 |---|---|---|---|---|---|---|
-| ss_cold_high_supply | ss, bcs, −40 C, 3.63 V | 2.3545 uA | 2.3708 uA | 60.1 deg | 5.1 us | 9.70 uA |
-| ff_hot_low_supply | ff, wcs, 100 C, 2.97 V | 1.6020 uA | 1.6202 uA | 77.8 deg | 4.6 us | 6.37 uA |
-| ff_cold | ff, wcs, −40 C, 3.63 V | 1.6446 uA | 1.6202 uA | 63.5 deg | 7.1 us | 7.28 uA |
-| ss_hot | ss, bcs, 100 C, 2.97 V | **2.4106 uA** | 2.3708 uA | 75.0 deg | 1.4 us | 9.25 uA |
-| ss_high_resistance | ss, wcs, 27 C, 3.3 V | 1.8612 uA | 1.8617 uA | 69.2 deg | 7.7 us | 7.50 uA |
-| ff_low_resistance | ff, bcs, 27 C, 3.3 V | 2.0647 uA | 2.0653 uA | 71.5 deg | 4.3 us | 8.36 uA |
-| ss_cold_high_resistance | ss, wcs, −40 C, 2.97 V | 1.8779 uA | 1.8617 uA | 60.2 deg | 8.3 us | 7.55 uA |
-| ff_hot_low_resistance | ff, bcs, 100 C, 3.63 V | 2.0821 uA | 2.0653 uA | 77.3 deg | 0.3 us | 8.42 uA |
-| ss_cold_rhigh_opposed | ss, rppd bcs, rhigh 1700 ohm/sq, −40 C, 2.97 V | **2.5111 uA** | **2.5095 uA** (25.5 %) | 59.8 deg | 5.7 us | 9.86 uA |
-| ff_hot_rhigh_opposed | ff, rppd wcs, rhigh 1020 ohm/sq, 100 C, 3.63 V | **1.5409 uA** | **1.5498 uA** (22.5 %) | 77.9 deg | 5.5 us | 6.44 uA |
+| ss_cold_high_supply | ss, bcs, −40 C, 3.63 V | 2.3585 uA | 2.3753 uA | 72.0 deg | 11.2 us | 9.65 uA |
+| ff_hot_low_supply | ff, wcs, 100 C, 2.97 V | 1.6049 uA | 1.6236 uA | 82.8 deg | 9.3 us | 6.35 uA |
+| ff_cold | ff, wcs, −40 C, 3.63 V | 1.6477 uA | 1.6236 uA | 74.1 deg | 14.7 us | 7.25 uA |
+| ss_hot | ss, bcs, 100 C, 2.97 V | **2.4150 uA** | 2.3753 uA | 81.2 deg | 5.0 us | 9.21 uA |
+| ss_high_resistance | ss, wcs, 27 C, 3.3 V | 1.8648 uA | 1.8655 uA | 77.7 deg | 15.7 us | 7.47 uA |
+| ff_low_resistance | ff, bcs, 27 C, 3.3 V | 2.0684 uA | 2.0693 uA | 79.1 deg | 10.6 us | 8.33 uA |
+| ss_cold_high_resistance | ss, wcs, −40 C, 2.97 V | 1.8813 uA | 1.8655 uA | 72.0 deg | 15.3 us | 7.52 uA |
+| ff_hot_low_resistance | ff, bcs, 100 C, 3.63 V | 2.0857 uA | 2.0693 uA | 82.5 deg | 4.4 us | 8.38 uA |
+| ss_cold_rhigh_opposed | ss, rppd bcs, rhigh 1700 ohm/sq, −40 C, 2.97 V | **2.5155 uA** | **2.5144 uA** (25.7 %) | 72.0 deg | 11.0 us | 9.82 uA |
+| ff_hot_rhigh_opposed | ff, rppd wcs, rhigh 1020 ohm/sq, 100 C, 3.63 V | **1.5436 uA** | **1.5530 uA** (22.3 %) | 82.7 deg | 11.0 us | 6.42 uA |
 
-A 1 ms supply ramp starts the macro at ss_cold and ff_hot, settled by the end of the ramp (2.3545 and 1.6020 uA). trim_n4 at 0.5 or 0.75 of vdd switches its leg fully on (1.9786 uA at ff_hot against 1.602 at the nominal code, 2.4146 uA at tt), so the switch threshold lies above 0.75 of vdd. That is outside the pin levels of the port table (a high at least vdd − 0.3 V), and it is why a pin must never be left open or driven from a lower domain.
+A 1 ms supply ramp starts the macro at ss_cold and ff_hot, settled by the end of the ramp (2.3584 and 1.6049 uA). trim_n4 at 0.5 of vdd switches its leg on (1.9825 uA at ff_hot against 1.6049 at the nominal code, 2.419 uA at tt), and at 0.75 of vdd about half on (1.9194 and 2.0838 uA), since the longer switches turn on at about vdd − 0.9 V. Both levels are outside the port table's pin levels, which is why a pin must never be left open or driven from a lower domain.
 
-Three cases miss a row's limit, in bold. ss_hot reads 2.4106 uA against the 2.40 uA of function_corners. Between ss_hot and ff_hot the current spans a ratio of 1.505, more than the 1.5 of the window, so no centring holds both, and every variant of the core study missed this pair. The two rhigh-opposed cases miss by 5 and 2.5 % (R17 in `doc/design_review.rst`). All three are listed in `signoff/pending`. Start-up and loop hold at every crossing.
+Three cases miss a row's limit, in bold. ss_hot reads 2.4150 uA against the 2.40 uA of function_corners. Between ss_hot and ff_hot the current spans a ratio of 1.505, more than the 1.5 of the window, so no centring holds both, and every variant of the core study missed this pair. The two rhigh-opposed cases miss by 5.7 and 2.3 % (R17 in `doc/design_review.rst`). All three are listed in `signoff/pending`. Start-up and loop hold at every crossing. The effbee6 run, with only the core and the array drawn, read 2.4106, 2.5111 and 1.5409 uA for the same three.
 
 ## Model
 
-`model/picoz.va` is the output current as a product: a cubic in temperature about 27 C, a supply slope, the weights of the base leg and the five bit legs relative to code 12, an output slope, and a bias current for the supply. The model bench fits it at each corner from block runs on the transistors and then compares it with the transistors at the production code over −40 to 100 C at the trimmed bench's seven supply and compliance pairs. From `make model-cards` at f465f4d, picoz_core and picoz_array extracted:
+`model/picoz.va` is the output current as a product: a cubic in temperature about 27 C, a supply slope, the weights of the base leg and the five bit legs relative to code 12, an output slope, a headroom fade, and a fade to zero below 2.97 V. The supply current is the output plus a bias with a quadratic in temperature and a supply slope that changes with temperature, fading the same way, and a diode from iout to vdd stands for the output's drain junctions. The model bench fits it at each corner from block runs on the transistors, then compares the compiled model with the transistors at conditions the fit did not use: codes 0, 15, 16, 31 and the production code, −37.5 to 97.5 C half way between the fit's points, 3.135 and 3.465 V, and 1.05 and 2.15 V on the output. From `make model-cards` at 54df514, every block extracted:
 
-| corner | current_nominal | tc1, ppm/C | weight_base | error_pct | prediction_error_pct |
-|---|---|---|---|---|---|
-| tt | 1.95522 uA | 4.9 | 0.823533 | 0.0054 | 0.00047 |
-| ss_cold | 2.37080 uA | 187.6 | 0.823533 | 0.0064 | 0.00039 |
-| ff_hot | 1.62011 uA | −168.1 | 0.823534 | 0.0128 | 0.00056 |
+| corner | current_nominal | tc1, ppm/C | error_pct | supply_error_pct | prediction_error_pct | production code |
+|---|---|---|---|---|---|---|
+| tt | 1.95912 uA | 6.8 | 0.0050 | 0.084 | 0.00029 | 13 |
+| ss_cold | 2.37522 uA | 189.5 | 0.0040 | 0.079 | 0.00018 | 1 |
+| ff_hot | 1.62355 uA | −166.0 | 0.0079 | 0.088 | 0.00041 | 28 |
 
-Fitted to the same block data at tt in a trial before the bench existed, a cubic left 0.005 % where a quadratic left 0.06 %. The supply slope is 0.008 to 0.014 %/V and the output slope 6e-6 per volt, so neither term matters to the agreement, and their change with temperature is left out. The weights match 56 and the binary legs over 68 to 1e-5, since every unit is one cascoded 3 um by 10 um device.
+Scored on the fit's own grid, the first model read 0.0054 to 0.0128 %; scored between the grid's points it reads 0.0040 to 0.0079 %. The supply current agrees within 0.09 %. Below 1 V of supply with the load node up, the transistors conduct back through the output stack's channels (5.6 to 9.1 uA near 0.4 V), which the diode cannot describe, so low_supply_error_pct reads 254 to 419 % and the limit is listed in `signoff/pending`. The diode is fitted at 27 C and scaled as a silicon junction, and reverse_error_pct (6.5 to 7 % over −40 to 100 C) is that scaling.
 
-The project row trim_prediction holds the production procedure's weight table to the fitted weights within 1 %, the bound of model_agreement. The planted fault trim_pins_swapped wires bits 0 and 1 to each other's pins: the model follows it (error_pct 0.0054 % at tt), and the prediction figure reads 1.754 % (`signoff sim signoff/picoz.toml model --corner tt` on a patched copy at 6bd3f25).
+The pins switch half on at 2.39 V at tt, 3.3 V with the 0.2 um by 10 um switch units (a sweep of trim_n4 with every block extracted), so the model's pin_offset is 0.905 V and its width 0.156 V.
+
+The project row trim_prediction holds the production procedure's weight table to the fitted weights within 1 %, the bound of model_agreement. The planted fault trim_pins_swapped wires bits 0 and 1 to each other's pins: the model follows it, and the prediction figure reads 1.754 % at every corner (a patched copy of the tree, `make layout`, then the model bench at the three corners).
 
 ## Design failures
 
