@@ -62,13 +62,29 @@ A part is measured once at code 12 (pins 10011), 27 C and 3.3 V with its output 
     make production CURRENT=2.2e-6                 # python3 -m picoz.production --current 2.2e-6
     make production CORNER=ss_cold SAMPLE=7        # a simulated part, then simulated again at its code
 
-prints the code, the pin word, the predicted current with its error, the band with the legs' mismatch (±0.25 %) and the range over temperature, supply and compliance from the model cards; for a simulated part it prints the measured current beside them. A current that no code brings within half a step (outside 1.554286 to 2.450450 uA) is refused with exit 3. A reading outside 0.5 to 5 uA (such as 2.0 for 2.0e-6), no number, or a malformed option is refused with exit 2. `make production-record CELLS=FILE LAYOUT_COMMIT=REV` trims samples 1 to 20 of each corner with the cell netlist FILE; its last run, at ededd63 with picoz_core and picoz_array extracted and the trim switches of that time (`doc/records/production.md`), found a worst measured error of 0.973 % at ss_cold.
+prints the code, the pin word, the predicted current with its error, the band with the legs' mismatch (±0.25 %) and the range over temperature, supply and compliance from the model cards; for a simulated part it prints the measured current beside them. A current that no code brings within half a step (outside 1.554286 to 2.450450 uA) is refused with exit 3. A reading outside 0.5 to 5 uA (such as 2.0 for 2.0e-6), no number, or a malformed option is refused with exit 2. `make production-record CELLS=FILE LAYOUT_COMMIT=REV` trims samples 1 to 20 of each corner with the cell netlist FILE (`doc/records/production.md`, a918e48, every block extracted at 54df514):
+
+| corner | untrimmed at code 12 | codes | worst predicted error | worst measured error |
+|---|---|---|---|---|
+| tt | 1.945 to 1.974 uA | 13, 14 | +0.715 % | −0.720 % |
+| ss_cold | 2.360 to 2.391 uA | 1, 2 | −0.850 % | −0.930 % |
+| ff_hot | 1.611 to 1.637 uA | 27, 28 | +0.517 % | +0.536 % |
+
+Every measured error lies inside its predicted band. The worst, −0.930 % at ss_cold sample 7 (code 1), is half a step (0.88 % there) plus the mismatch of the legs.
 
 ## Records and plots
 
 Long runs outside CI leave generated tables in `doc/records/`, each with its date, commit, command and view:
 
-RECORDS_TABLE
+| target | record | result |
+|---|---|---|
+| `make record-dips` | recovery from supply dips to 1.5 V and 0.5 V with 1 us edges, and from ramps of 1 us to 10 ms, at tt, ss_cold and ff_hot (`dips.md`, 54df514) | all 24 recover; longest 31.6 us after a 1 us ramp at ff_hot; highest peak 25.5 uA after a 1 us ramp at ss_cold; down to −45.2 uA from the load node during the dip to 0.5 V at ff_hot |
+| `make record-startup` | start-up after supply ramps of 1 us to 10 ms at the three corners, with a time-step check of the 10 ms ramp (`startup.md`, a918e48) | all 15 start; longest settle 31.6 us (1 us ramp, ff_hot), 13.2 us after the 10 us ramp; highest peak after the ramp 25.5 uA (1 us ramp, ss_cold) |
+| `make record-noise` | output noise at tt from 0.1 Hz to 1 MHz, and the rppd's noise against 4kT/R (`noise.md`, a918e48) | 1.165 nA rms from 0.1 Hz to 1 MHz, 0.409 nA rms from 10 Hz to 100 kHz; the rppd at 1.0008 times 4kT/R |
+| `make record-rejection` | supply rejection from DC to 10 MHz at the three corners (`rejection.md`, a918e48) | −72.8 dB/V at DC at worst (ff_hot), +17.3 dB/V at 10 MHz |
+| `make record-trimmed` | trimmed accuracy of 200 mismatch samples at each corner, through the model (`trimmed_model.md`, 4463d16, before the OTA and start-up were drawn) | all 600 samples trimmed inside ±5 %; worst 2.699 % at ss_cold. Untrimmed, ff_hot sample 79 reads 20.07 %, one of 600 outside ±20 %, listed in `signoff/pending` |
+| `make record-tempco` | tempco of 200 mismatch samples at tt (`tempco.md`, 642b913, before the OTA and start-up were drawn) | worst 44.87 ppm/C, all 200 below 150 ppm/C |
+| `make production-record` | production trim of samples 1 to 20 at each corner, every block extracted at 54df514 (`production.md`, a918e48) | worst predicted error −0.850 %, worst measured −0.930 % (ss_cold sample 7); all 60 measured errors inside their predicted bands |
 
 `make plots` runs its own benches with every block extracted and draws the datasheet's curves, each naming its corners and commit.
 

@@ -165,7 +165,7 @@ prints the code, the pin word and the predicted current with its error, a band o
 | a reading from 0.5 to 5 uA outside that reach | 3 | refused, with the reach and what code 0 or 31 would leave |
 | a reading outside 0.5 to 5 uA (such as 2.0 for 2.0e-6), no number, or a malformed option | 2 | refused as bad input |
 
-`--corner NAME --sample N` measures a simulated part instead and simulates it again at its code. The 60-part record (`make production-record`, `doc/records/production.md`, ededd63, with picoz_core and picoz_array extracted and the switches of that time) found the worst measured error 0.973 % at ss_cold, and the largest gap between prediction and measurement 0.162 %, which sets the band.
+`--corner NAME --sample N` measures a simulated part instead and simulates it again at its code. An earlier 60-part record (ededd63) found gaps of up to 0.162 % between prediction and measurement, which set the band. The record of a918e48 (`make production-record`, `doc/records/production.md`, every block extracted at 54df514) trimmed samples 1 to 20 of each corner: the worst predicted error is −0.850 % and the worst measured −0.930 % (ss_cold sample 7), and all 60 measured errors lie inside their bands.
 
 ## Application notes
 
