@@ -188,7 +188,7 @@ The design with picoz_core and picoz_array drawn, the model, the production proc
      - ngspice stopped at tt with "timestep too small, trouble with node trim_n4" on fast supply falls and slow ramps
      - major
      - trim_n4 is only the first free node in ngspice's order: tying the pins or changing their drive moves the report and not the stop, and itl4 = 100 stops at the same instants, so Newton fails inside the macro. With the drawn OTA and start-up and gear integration every case runs; the records list any stop as failed
-     - ``make record-dips`` and ``make record-startup`` at RECORDS_COMMIT: DIPS_SENTENCE
+     - ``make record-dips`` at 54df514 and ``make record-startup`` at a918e48: every dip to 1.5 V and 0.5 V and every ramp of 1 us to 10 ms runs and recovers at tt, ss_cold and ff_hot, the longest in 31.6 us after a 1 us ramp at ff_hot
    * - R27
      - DC decks did not check their own operating point, and zero_state reached its state by gmin stepping
      - minor

@@ -104,7 +104,11 @@ Five cells are drawn with the kit's PCells: picoz_core and picoz_array by `layou
 
 | cell | size | area | drc, lvs, pex | own rules, worst N+ to tie |
 |---|---|---|---|---|
-LAYOUT_ROWS
+| picoz_core | 119.02 by 50.35 um | 5993 um2 | pass | 11.78 um |
+| picoz_array | 123.64 by 217.80 um | 26929 um2 | pass | 3.60 um |
+| picoz_ota | 37.44 by 22.39 um | 838 um2 | pass | 6.01 um |
+| picoz_startup | 26.22 by 19.08 um | 500 um2 | pass | 4.45 um |
+| picoz (the macro) | 139.64 by 318.54 um | 44481 um2 | pass, and lef | 11.78 um |
 
 Areas are from the CI run of CI_COMMIT, and tie distances from its `make rules`. In the top cell the array is at the top, the OTA and start-up in a band under it, and the core at the bottom, mirrored so that vr and vn face the OTA. Signals between the blocks run on Metal3 and Metal4, vss and vdd are Metal5 combs, and the vss teeth over the core shield the rppd. GatPoly.nofill and NoMetFiller markers keep the chip's fill off the core and the unit grid.
 
