@@ -158,7 +158,7 @@ Found while the model and the production procedure were built and run at the thr
 Third review
 ------------
 
-The design with picoz_core and picoz_array drawn, the model, the production procedure and the datasheet was read as netlists, layout, decks and documents, and run at tt, ss_cold, ff_hot and ss at 100 C. Each finding below was worked as a case and fixed while the rest of the macro was drawn. Runs named ``CI`` are the CI run of CI_COMMIT, with all four blocks extracted.
+The design with picoz_core and picoz_array drawn, the model, the production procedure and the datasheet was read as netlists, layout, decks and documents, and run at tt, ss_cold, ff_hot and ss at 100 C. Each finding below was worked as a case and fixed while the rest of the macro was drawn. Runs named ``CI`` are the CI run of 1849701, with all four blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +178,7 @@ The design with picoz_core and picoz_array drawn, the model, the production proc
      - No top cell, boundary or abstract; OTA and start-up undrawn; the blocks' pins inside their rings
      - major
      - OTA, start-up and the top cell ``picoz`` drawn, with a boundary, pins on its edge, Metal5 supply straps and a LEF
-     - CI, ``signoff/picoz_macro.toml``: drc, lvs, pex and lef pass, macro_function MACRO_FUNCTION. The fault ``macro_inputs_crossed`` (vr and vn crossed at the OTA) fails lvs
+     - CI, ``signoff/picoz_macro.toml``: drc, lvs, pex and lef pass, macro_function 1.6049 to 2.3584 uA. The fault ``macro_inputs_crossed`` (vr and vn crossed at the OTA) fails lvs
    * - R25
      - Trim pins at vdd − 0.3 V moved the output 5.3 % at ff_hot (10.4 % at code 0): the 0.5 um switches leak
      - major
@@ -193,7 +193,7 @@ The design with picoz_core and picoz_array drawn, the model, the production proc
      - DC decks did not check their own operating point, and zero_state reached its state by gmin stepping
      - minor
      - ztc, tempco, trim, pins and loop print their operating-point current and void the run outside 1 to 3 uA. zero_state is a supply sweep up from 1.0 V to 3.63 V and back to 2.97 V, where only the first point may step, held by the project rows zero_state_up and zero_state_down
-     - CI: ZERO_STATE_SENTENCE. Copies of the pins and loop decks with the window at 2.5 to 3 uA voided their runs; the other decks were not tried that way
+     - CI: zero_state_up and zero_state_down read 1.606 to 2.359 uA at the three corners, the same on the way up and down, and the sweep's first point (1.0 V) takes the only gmin stepping. Copies of the pins and loop decks with the window at 2.5 to 3 uA voided their runs; the other decks were not tried that way
    * - R28
      - Comments disagreed with sizes (vn capacitor, OTA load), and several sizes had no reason
      - minor
@@ -202,13 +202,13 @@ The design with picoz_core and picoz_array drawn, the model, the production proc
    * - R29
      - Unity-gain frequency 324 kHz at ss_cold, above the planned 200 to 300 kHz; gain_db read at 10 Hz without saying so
      - minor
-     - Tail 1 um by 6 um, which brings ss_cold to 226 kHz with 60 degrees kept against 130 fF more on vr; the figure is gain_10hz_db. The weak-inversion OTA spreads the frequency about 3 to 1 over the corners, so tt (132 kHz) and ff_hot (74 kHz) stay below the window, listed in ``signoff/pending`` with three attempts
-     - CI loop: 132, 226 and 74 kHz, phase margin 78.3, 72.0 and 82.8 degrees
+     - Tail 1 um by 6 um, which brings ss_cold to 225 kHz with 60 degrees kept against 130 fF more on vr; the figure is gain_10hz_db. The weak-inversion OTA spreads the frequency about 3 to 1 over the corners, so tt (131 kHz) and ff_hot (74 kHz) stay below the window, listed in ``signoff/pending`` with three attempts
+     - CI loop: 131, 225 and 74 kHz, phase margin 78.3, 72.0 and 82.8 degrees
    * - R30
      - model_agreement was scored on the fit's own grid; the model's supply current had no supply term, drew 5.43 uA from 0 V, and the model had no output drain diode
      - major
      - Scored at codes 0, 15, 16, 31 and the production code, −37.5 to 97.5 C, 3.135 and 3.465 V, 1.05 and 2.15 V; supply current compared (supply_error_pct); supply slope and temperature terms for the bias, fades below 2.97 V, and the drain diode fitted at vdd = 0
-     - CI model: error_pct MODEL_WORST, supply_error_pct SUPPLY_WORST. The reverse channel current at 0.2 to 1 V of supply is left out and listed
+     - CI model: error_pct 0.0079 % at ff_hot, supply_error_pct 0.088 % at ff_hot. The reverse channel current at 0.2 to 1 V of supply is left out and listed
    * - R31
      - 2.0 typed as amps was called out of reach (exit 3); the reach printed as 1.5543 to 2.4505 uA refused 2.4505e-6; the predicted error was the rounding only
      - minor
@@ -218,17 +218,17 @@ The design with picoz_core and picoz_array drawn, the model, the production proc
      - The production record named a machine path as its view, with no date or layout commit
      - minor
      - Every record names paths relative to the repository, its date, its commit and its view; ``make production-record`` takes LAYOUT_COMMIT with CELLS
-     - ``tests/test_production.py`` and ``tests/test_records.py`` on the writers. The production record itself was not run again
+     - ``tests/test_production.py`` and ``tests/test_records.py`` on the writers. ``make production-record`` at a918e48 wrote ``doc/records/production.md`` with its date, the view build/model_cards/spec/model/tt/cells.spice and the layout commit 54df514
    * - R33
      - The datasheet had no electrical characteristics over corners, no ratings, no supply rejection or noise, no outline or pin map and no application notes
      - minor
      - Those sections, each figure naming its run; records of noise and supply rejection with curves
-     - ``make record-noise``: 1.165 nA rms from 0.1 Hz to 1 MHz at tt, rppd at 1.0008 times 4kT/R. ``make record-rejection``: −72.8 dB/V at DC at worst, +17.3 dB/V at 10 MHz
+     - ``make record-noise`` at a918e48: 1.165 nA rms from 0.1 Hz to 1 MHz at tt, rppd at 1.0008 times 4kT/R. ``make record-rejection`` at a918e48: −72.8 dB/V at DC at worst, +17.3 dB/V at 10 MHz
    * - R34
      - No dummies at the ZTC pair or the resistors, two return points for the resistors, no fill exclusion, nothing over the rppd, ``make rules`` not depending on the GDS
      - minor
      - End dummies (off, on vss) beside the ZTC pair, dummy strips 1 um beside the rppd stack and rhigh, rppd's vss end routed to rhigh's on Metal3 as one return point, GatPoly.nofill and NoMetFiller markers, a Metal5 vss shield over the rppd, and ``make rules`` on the GDS files
-     - CI: picoz_core drc, lvs and pex pass, core_tempco CORE_TEMPCO. ``make rules`` passes on all five cells
+     - CI: picoz_core drc, lvs and pex pass, core_tempco 185.75 ppm/C at ff_hot. ``make rules`` passes on all five cells
 
 Plan review of the whole macro
 ------------------------------

@@ -41,15 +41,35 @@ Every ratio-setting unit is one 3 um by 10 um sg13_hv_pmos instance, so each dra
 
 ## Results
 
-From `signoff run` on each configuration (its `spec/table.md`) in the CI run of CI_COMMIT on a clean clone; later commits change only documents. In `signoff/picoz.toml` all four leaf blocks are simulated as extracted from their layouts, and the top netlist carries the routes between them as loads from the macro's extraction.
+From `signoff run` on each configuration (its `spec/table.md`) in the CI run of 1849701 on a clean clone; later commits change only documents. In `signoff/picoz.toml` all four leaf blocks are simulated as extracted from their layouts, and the top netlist carries the routes between them as loads from the macro's extraction.
 
-RESULTS_TABLE
+| row | figure | limit | status |
+|---|---|---|---|
+| function_typical | 1.958 uA at tt | 1.90 to 2.10 uA | met |
+| function_corners | 1.605 uA at ff_hot (2.358 at ss_cold) | 1.60 to 2.40 uA | met |
+| trimmed_accuracy | 1.82 % at ff_hot (1.27 at ss_cold, 0.61 at tt) | at most 5 % | met |
+| tempco | 185.8 ppm/C at ff_hot (171.3 at ss_cold, 32.3 at tt) | at most 200 ppm/C | met |
+| trim_reach_low | 21.84 % | at least 20 % | met |
+| trim_reach_high | 21.43 % | at least 20 % | met |
+| trim_step | 1.786 % | at most 2 % | met |
+| trim_untrimmed | 18.82 % at ff_hot | at most 20 % | met |
+| trim_untrimmed_mismatch | 20.48 % at ss_cold sample 39, one of 150 outside | at most 20 % | missed, in `signoff/pending` |
+| mismatch_sigma | 0.50 % | at most 1.5 % | met |
+| loop_phase_margin | 71.96 deg at ss_cold (78.33 at tt) | at least 55 deg | met |
+| startup | 13.18 us at tt | at most 50 us | met |
+| supply_current | 7.87 uA at tt, code 31 | at most 16 uA | met |
+| model_agreement | 0.0079 % at ff_hot (0.0050 at tt) | at most 1 % | met |
+| tempco_typical (stretch) | 32.3 ppm/C | at most 100 ppm/C | met |
+| tempco_mismatch (stretch) | 1.00 of 50 samples below 150 ppm/C | at least 0.9 | met |
+| trim_prediction (project) | 0.00041 % at ff_hot | at most 1 % | met |
+| pin_levels (project) | 0.056 % at ff_hot | at most 0.1 % | met |
+| zero_state_up, zero_state_down (project) | 1.606 uA at ff_hot to 2.359 uA at ss_cold, both ways | 1.60 to 2.40 uA | met |
 
-CONFIG_SENTENCE
+The other five configurations end SIGNOFF PASS, each with drc, lvs and pex passing on its drawn cell: `signoff/picoz_core.toml` (core_tempco, 185.75 ppm/C at most), `signoff/picoz_array.toml` (array_trim_step, 1.7857 %), `signoff/picoz_ota.toml` (ota_phase_margin, 72.06 deg at least), `signoff/picoz_startup.toml` (startup_settle, 22.85 us at ff_hot with the other blocks as plain netlists) and `signoff/picoz_macro.toml` (macro_function, 1.6049 to 2.3584 uA on the whole extracted macro, and its LEF). `signoff/picoz.toml` ends SIGNOFF OPEN, because trim_untrimmed_mismatch is missed by one sample and stands in `signoff/pending`.
 
-FAULT_SENTENCE
+The four planted faults are caught: the top-level schematic crossing vr and vn at the OTA inputs (`tests/faults/ota_inputs_swapped.patch`) fails function_typical (55.4 uA at tt), the trim pins of bits 0 and 1 swapped (`tests/faults/trim_pins_swapped.patch`) fails trim_prediction through the model's fitted weights (1.754 % at every corner), the centre unit of the array strapped to bit 1 (`tests/faults/centre_unit_strapped.patch`) fails lvs of picoz_array, and vr and vn crossed by the top cell's routes (`tests/faults/macro_inputs_crossed.patch`) fail lvs of the macro.
 
-The margins are thin where the window is tight: trim_untrimmed_mismatch keeps MARGIN_MISMATCH and function_corners MARGIN_CORNERS at ff_hot. `signoff/pending`, which `make check` prints at its end, holds the project's open items outside the locked rows: the crossing ss at 100 C, rhigh drawn opposite to rppd, one of 600 mismatch samples (ff_hot sample 79) at 20.07 % untrimmed, the loop's unity-gain frequency under the plan's window at tt and ff_hot, the model's reverse current at supplies under 1 V, a tool row on fill markers, and the slope trim, which is not built. The design notes have the analysis and the attempts.
+The margins are thin where the window is tight: one sample of 150 (ss_cold sample 39, 1.5 % above its corner at all three) misses trim_untrimmed_mismatch by 0.48 %, and function_corners keeps 0.3 % at ff_hot. `signoff/pending`, which `make check` prints at its end, holds that row with its cause, and the project's open items outside the locked rows: the crossing ss at 100 C, rhigh drawn opposite to rppd, one of 600 mismatch samples (ff_hot sample 79) at 20.07 % untrimmed, the loop's unity-gain frequency under the plan's window at tt and ff_hot, the model's reverse current at supplies under 1 V, a tool row on fill markers, and the slope trim, which is not built. The design notes have the analysis and the attempts.
 
 ## Model
 
@@ -110,7 +130,7 @@ Five cells are drawn with the kit's PCells: picoz_core and picoz_array by `layou
 | picoz_startup | 26.22 by 19.08 um | 500 um2 | pass | 4.45 um |
 | picoz (the macro) | 139.64 by 318.54 um | 44481 um2 | pass, and lef | 11.78 um |
 
-Areas are from the CI run of CI_COMMIT, and tie distances from its `make rules`. In the top cell the array is at the top, the OTA and start-up in a band under it, and the core at the bottom, mirrored so that vr and vn face the OTA. Signals between the blocks run on Metal3 and Metal4, vss and vdd are Metal5 combs, and the vss teeth over the core shield the rppd. GatPoly.nofill and NoMetFiller markers keep the chip's fill off the core and the unit grid.
+Areas are from the CI run of 1849701, and tie distances from its `make rules`. In the top cell the array is at the top, the OTA and start-up in a band under it, and the core at the bottom, mirrored so that vr and vn face the OTA. Signals between the blocks run on Metal3 and Metal4, vss and vdd are Metal5 combs, and the vss teeth over the core shield the rppd. GatPoly.nofill and NoMetFiller markers keep the chip's fill off the core and the unit grid.
 
 ![picoz layout](doc/picoz_layout.png)
 

@@ -38,7 +38,7 @@ The array with its compensation MIM is at the top, the OTA and start-up in the b
 
 ## Electrical characteristics
 
-From `signoff run` in the CI run of CI_COMMIT on a clean clone, with all four blocks extracted from their layouts and the routes between them as loads taken from the macro's extraction. Corners: tt (27 C, 3.3 V), ss_cold (ss MOS, rppd bcs, −40 C, 2.97 V) and ff_hot (ff MOS, rppd wcs, 100 C, 3.63 V); the crossings column is the widest value of `make crossings` (54df514), which runs ten more pairings of process, resistor corner, temperature and supply.
+From `signoff run` in the CI run of 1849701 on a clean clone, with all four blocks extracted from their layouts and the routes between them as loads taken from the macro's extraction. Corners: tt (27 C, 3.3 V), ss_cold (ss MOS, rppd bcs, −40 C, 2.97 V) and ff_hot (ff MOS, rppd wcs, 100 C, 3.63 V); the crossings column is the widest value of `make crossings` (54df514), which runs ten more pairings of process, resistor corner, temperature and supply.
 
 | quantity | conditions | minimum | typical | maximum | crossings |
 |---|---|---|---|---|---|
@@ -51,8 +51,8 @@ From `signoff run` in the CI run of CI_COMMIT on a clean clone, with all four bl
 | supply current, output included | code 0 / 12 / 31 | 5.91 / 6.19 / 6.64 uA (ff_hot) | 6.98 / 7.32 / 7.87 uA | 8.17 / 8.59 / 9.25 uA (ss_cold) | 6.35 to 9.82 uA at code 12 |
 | settling after a 10 us supply ramp, to 1 % | code 12 | 10.05 us | 13.18 us (tt) | 13.18 us | 4.4 to 15.7 us |
 | loop phase margin | | 71.96 deg (ss_cold) | 78.33 deg | 82.78 deg (ff_hot) | 72.0 to 82.8 deg |
-| loop unity-gain frequency | | 74 kHz (ff_hot) | 132 kHz | 226 kHz (ss_cold) | |
-| local mismatch, sigma/mean of the untrimmed current | tt, 50 samples | | 0.44 % | | |
+| loop unity-gain frequency | | 74 kHz (ff_hot) | 131 kHz | 225 kHz (ss_cold) | |
+| local mismatch, sigma/mean of the untrimmed current | tt, 50 samples | | 0.50 % | | |
 | output change at pin levels vdd − 0.3 V and 0.3 V against the rails | codes 0, 12, 31 | | 0.0006 % | 0.056 % (ff_hot, code 0) | |
 | supply rejection, dI/I per volt | DC / 1 kHz / 100 kHz / 10 MHz | | −73.8 / −54.0 / −14.4 / +17.2 dB | −72.8 / −52.3 / −12.9 / +17.3 dB (ff_hot) | |
 | output noise, integrated | tt, 0.1 Hz to 1 MHz / 10 Hz to 100 kHz | | 1.165 / 0.409 nA rms | | |
@@ -69,29 +69,29 @@ Rows of the specification and the project's own, from the same CI run, all with 
 | output current, untrimmed, typical (function_typical) | 1.958 uA | 1.90 to 2.10 uA | CI, tt |
 | output current, untrimmed, corners (function_corners) | 1.605 uA at ff_hot to 2.358 uA at ss_cold | 1.60 to 2.40 uA | CI |
 | the same, whole macro extracted from its top cell (macro_function) | 1.605 to 2.358 uA | 1.60 to 2.40 uA | CI, `signoff/picoz_macro.toml` |
-| error after one-point trim over supply, temperature and compliance (trimmed_accuracy) | 1.82 % at ff_hot (0.61 % at tt) | at most 5 % | CI |
+| error after one-point trim over supply, temperature and compliance (trimmed_accuracy) | 1.82 % at ff_hot (1.27 % at ss_cold, 0.61 % at tt) | at most 5 % | CI |
 | the same, 200 mismatch samples at each corner | 2.699 % worst (ss_cold), 600 of 600 inside ±5 % | at most 5 % | `make record-trimmed`, 4463d16, model |
-| temperature coefficient, box method, 3.3 V (tempco) | 32, 169 and 186 ppm/C at tt, ss_cold, ff_hot | at most 200 ppm/C | CI |
-| the same, picoz_core's own configuration (core_tempco) | 186 ppm/C at most | at most 200 ppm/C | CI, `signoff/picoz_core.toml` |
+| temperature coefficient, box method, 3.3 V (tempco) | 32, 171 and 186 ppm/C at tt, ss_cold, ff_hot | at most 200 ppm/C | CI |
+| the same, picoz_core's own configuration (core_tempco) | 185.75 ppm/C at most | at most 200 ppm/C | CI, `signoff/picoz_core.toml` |
 | temperature coefficient at tt (tempco_typical, stretch) | 32.3 ppm/C | at most 100 ppm/C | CI |
 | share of 50 samples below 150 ppm/C (tempco_mismatch, stretch) | 1.00 | at least 0.9 | CI |
 | trim reach below and above 2.00 uA (trim_reach_low, trim_reach_high) | 21.84 % and 21.43 % | at least 20 % | CI |
 | largest trim step (trim_step) | 1.786 % | at most 2 % | CI |
-| the same, picoz_array's own configuration (array_trim_step) | 1.786 % | at most 2 % | CI, `signoff/picoz_array.toml` |
+| the same, picoz_array's own configuration (array_trim_step) | 1.7857 % | at most 2 % | CI, `signoff/picoz_array.toml` |
 | untrimmed error (trim_untrimmed) | 18.82 % at ff_hot | at most 20 % | CI |
-| untrimmed error, 50 samples at each corner (trim_untrimmed_mismatch) | 19.97 % at ff_hot sample 28, none outside | at most 20 % | CI |
-| local mismatch sigma/mean, untrimmed (mismatch_sigma) | 0.44 % | at most 1.5 % | CI, tt, 50 samples |
+| untrimmed error, 50 samples at each corner (trim_untrimmed_mismatch) | 20.48 % at ss_cold sample 39, one of 150 outside, missed and in `signoff/pending` | at most 20 % | CI |
+| local mismatch sigma/mean, untrimmed (mismatch_sigma) | 0.50 % | at most 1.5 % | CI, tt, 50 samples |
 | loop phase margin (loop_phase_margin) | 71.96 deg at ss_cold | at least 55 deg | CI |
-| the same, picoz_ota's own configuration (ota_phase_margin) | OTA_PM | at least 55 deg | CI, `signoff/picoz_ota.toml` |
+| the same, picoz_ota's own configuration (ota_phase_margin) | 72.06 deg at ss_cold | at least 55 deg | CI, `signoff/picoz_ota.toml` |
 | settle within 1 % after a 10 us supply ramp (startup) | 13.18 us at tt | at most 50 us | CI |
-| the same, picoz_startup's own configuration (startup_settle) | STARTUP_SETTLE | at most 50 us | CI, `signoff/picoz_startup.toml` |
+| the same, picoz_startup's own configuration (startup_settle) | 22.85 us at ff_hot, the other blocks as plain netlists | at most 50 us | CI, `signoff/picoz_startup.toml` |
 | supply current, output included, code 31 (supply_current) | 7.87 uA at tt | at most 16 uA | CI |
 | model against transistors, trimmed current (model_agreement) | 0.0079 % at ff_hot | at most 1 % | CI |
 | production weight table against fitted weights (trim_prediction, project row) | 0.00042 % | at most 1 % | CI |
 | output change at the pins' stated levels (pin_levels, project row) | 0.056 % at ff_hot | at most 0.1 % | CI |
-| supply swept up from 1.0 V and back from 3.63 V (zero_state_up, zero_state_down, project rows) | ZERO_STATE | 1.60 to 2.40 uA | CI |
+| supply swept up from 1.0 V and back from 3.63 V (zero_state_up, zero_state_down, project rows) | 1.606 uA at ff_hot to 2.359 uA at ss_cold, both ways | 1.60 to 2.40 uA | CI |
 
-The untrimmed rows have thin margins: trim_untrimmed_mismatch keeps 0.03 % at ff_hot sample 28, and function_corners 0.3 % at ff_hot.
+The untrimmed rows have thin margins. One sample of 150, ss_cold sample 39, lies 1.5 % above its corner at all three corners and misses trim_untrimmed_mismatch by 0.48 %; the row stands in `signoff/pending`, and the part is within trim reach. function_corners keeps 0.3 % at ff_hot.
 
 ## Curves
 
@@ -180,6 +180,7 @@ prints the code, the pin word and the predicted current with its error, a band o
 - The untrimmed current spans the whole ±20 % that trim reaches. Between ss at 100 C and 2.97 V and ff at 100 C the ratio is above the window's 1.5, so ss at 100 C misses function_corners' 2.40 uA (2.4150 uA, `make crossings` at 54df514). Trimmed parts are not affected.
 - The kit's corner files move rhigh with rppd, and its statistical file draws them apart. With rhigh at its opposite corner the untrimmed current at 27 C reads 2.5144 uA (25.7 %) at ss_cold and 1.5530 uA (22.3 %) at ff_hot, outside the trim reach (`make crossings` at 54df514). Such a part is refused by the production procedure (exit 3).
 - Over 200 samples at each corner (`make record-trimmed` at 4463d16), ff_hot sample 79 reads 20.07 % untrimmed (1.5986 uA), one of 600 outside ±20 %. It is within trim reach and trims to 1.25 % through the model.
-- The loop's unity-gain frequency is 132, 226 and 74 kHz at tt, ss_cold and ff_hot, under the 200 to 300 kHz of the plan at tt and ff_hot; it only slows the settling there.
+- The loop's unity-gain frequency is 131, 225 and 74 kHz at tt, ss_cold and ff_hot, under the 200 to 300 kHz of the plan at tt and ff_hot; it only slows the settling there.
+- One of the 150 mismatch samples of the locked untrimmed row, ss_cold sample 39, reads 20.48 % untrimmed, 0.48 % outside the window, and the row stands in `signoff/pending` (design notes, Untrimmed spread). The part is within trim reach.
 - The model leaves out the reverse channel current at supplies between about 0.2 and 1 V.
 - The specification names a second trim, of the temperature slope at two test temperatures, as later work. It is not built.

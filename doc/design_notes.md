@@ -123,6 +123,8 @@ The top cell places the array on top, the OTA and start-up in a band under it an
 | picoz_startup | 26.22 by 19.08 um | 500 um2 | pass | 4.45 um |
 | picoz | 139.64 by 318.54 um | 44481 um2 | pass, and lef | 11.78 um |
 
+Sizes, areas and the drc, lvs, pex and lef results are from the CI run of 1849701, and the tie distances from its `make rules`.
+
 ![picoz layout](picoz_layout.png)
 
 The routes between the blocks are loads in the top netlist that `signoff/picoz.toml` simulates (`circuits/picoz_routes.spice`, written by `layout/route_loads.py`): each net's capacitance in the extracted macro less what the blocks' own extractions carry, 24.9 fF on vr, 16.4 fF on vn, 11.5 fF on pg and 19.6 fF on vbn. Magic puts the rppd body on a net of its own, so the shield's load on it is counted by hand: 2639 um2 of Metal5 over the five pieces with the kit's Metal5-to-poly area and fringe values give 55.8 fF (61.8 fF at high capacitance). Lumped on vr it takes the phase margin at ss_cold from 71.96 to 67.74 degrees, which is pessimistic because the load really spreads along the resistor.
