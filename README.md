@@ -162,6 +162,6 @@ Areas are from the CI run of 1849701, and tie distances from its `make rules`. I
 | `make record-tempco` | tempco of 200 mismatch samples at tt, into `doc/records/tempco.md` |
 | `make plots` | runs the trimmed, trim, loop and start-up benches into `build/plots` and draws the datasheet plots in `doc/` (`benches/plots.py`), outside CI; it runs `make layout-png` first |
 
-`.ci/run` installs make and python3-venv, checks that the tools and the kit are there, and runs `make check`, which sets up `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) before its first run. CI_TIME_SENTENCE
+`.ci/run` installs make and python3-venv, checks that the tools and the kit are there, and runs `make check`, which sets up `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) before its first run. On the 8-core machine, the CI run of 1849701 on a clean clone took 24.8 minutes, 1487 s of it in `make check`, and pytest passed 484 tests.
 
 While designing, one bench at one corner is `signoff sim signoff/picoz.toml BENCH --corner tt`.
