@@ -74,7 +74,7 @@ The plan put the unity-gain frequency at 200 to 300 kHz at every corner. The OTA
 | attempt | tail | unity-gain frequency tt / ss_cold / ff_hot | phase margin at ss_cold | outcome |
 |---|---|---|---|---|
 | before | 1 um by 4 um | 190 / 324 / 106 kHz | 60.1 degrees, extracted core and array | ss_cold above the window |
-| 1 | 1 um by 5 um | not recorded / about 250 kHz / not recorded | 55.7 degrees with 130 fF more on vr | too little margin for the routes and shield |
+| 1 | 1 um by 5 um | not recorded | 55.7 degrees with 130 fF more on vr | too little margin for the routes and shield |
 | 2 | 1 um by 6 um | 132 / 226 / 74 kHz | 72.2 degrees, all four blocks extracted | kept |
 
 Runs: attempt 2 from `signoff sim signoff/picoz.toml loop --corner tt,ss_cold,ff_hot` with all four blocks extracted at da178b8; the others from the OTA's sizing runs on a scratch copy of the deck. The tail is sized so that ss_cold, the corner with the least margin, sits in the window with 60 degrees kept against 130 fF more on vr. tt and ff_hot stay below the window, which costs them nothing but settling speed. Holding the window everywhere needs a tail current that rises with temperature or a degenerated pair, a change of the OTA's topology, and it is listed in `signoff/pending`.
