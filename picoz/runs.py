@@ -209,12 +209,12 @@ def require_extracted(schematic: tuple[str, ...]) -> None:
             raise RunError(f"{cell} was simulated as a schematic; only extracted runs count")
 
 
-# generated outputs, which no run reads back
-OUTPUTS = ("doc/", "model/picoz_cards.lib")
+# generated documents, which no run reads back; the model cards are read by the production command, so they count
+OUTPUTS = ("doc/",)
 
 
 def revision(root: Path | None = None) -> str:
-    """Short commit, with 'dirty' when the tree has changes beyond the generated outputs."""
+    """Short commit, with 'dirty' when the tree has changes beyond the generated documents."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
                           capture_output=True, text=True, check=False)
     status = subprocess.run(["git", "status", "--porcelain"], cwd=root,

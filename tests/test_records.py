@@ -532,6 +532,20 @@ def test_revision_ignores_generated_outputs(tmp_path):
     assert runs.revision(tmp_path).endswith(" dirty")
 
 
+def test_revision_counts_the_model_cards(tmp_path):
+    def git(*words):
+        subprocess.run(["git", "-c", "user.name=picoz", "-c", "user.email=picoz@localhost", *words],
+                       cwd=tmp_path, check=True, capture_output=True)
+
+    (tmp_path / "model").mkdir()
+    (tmp_path / "model" / "picoz_cards.lib").write_text("one\n")
+    git("init", "-q")
+    git("add", ".")
+    git("commit", "-q", "-m", "first")
+    (tmp_path / "model" / "picoz_cards.lib").write_text("two\n")
+    assert runs.revision(tmp_path).endswith(" dirty")
+
+
 def test_revision_outside_a_repository_fails(tmp_path):
     with pytest.raises(runs.RunError, match="git failed"):
         runs.revision(tmp_path)
