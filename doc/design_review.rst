@@ -158,7 +158,7 @@ Found while the model and the production procedure were built and run at the thr
 Third review
 ------------
 
-The design with picoz_core and picoz_array drawn, the model, the production procedure and the datasheet was read as netlists, layout, decks and documents, and run at tt, ss_cold, ff_hot and ss at 100 C. Each finding below was worked as a case and fixed while the rest of the macro was drawn. Runs named ``CI`` are the CI run of 1849701, with all four blocks extracted.
+The design with picoz_core and picoz_array drawn, the model, the production procedure and the datasheet was read as netlists, layout, decks and documents, and run at tt, ss_cold, ff_hot and ss at 100 C. Each finding below was worked as a case and fixed while the rest of the macro was drawn. Runs named ``CI`` are the CI run of a52c3e5, with all four blocks extracted.
 
 .. list-table::
    :header-rows: 1

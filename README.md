@@ -41,7 +41,7 @@ Every ratio-setting unit is one 3 um by 10 um sg13_hv_pmos instance, so each dra
 
 ## Results
 
-From `signoff run` on each configuration (its `spec/table.md`) in the CI run of 1849701 on a clean clone; later commits change only documents. In `signoff/picoz.toml` all four leaf blocks are simulated as extracted from their layouts, and the top netlist carries the routes between them as loads from the macro's extraction.
+From `signoff run` on each configuration (its `spec/table.md`) in the CI run of a52c3e5 on a clean clone; later commits change only documents. In `signoff/picoz.toml` all four leaf blocks are simulated as extracted from their layouts, and the top netlist carries the routes between them as loads from the macro's extraction.
 
 | row | figure | limit | status |
 |---|---|---|---|
@@ -130,7 +130,7 @@ Five cells are drawn with the kit's PCells: picoz_core and picoz_array by `layou
 | picoz_startup | 26.22 by 19.08 um | 500 um2 | pass | 4.45 um |
 | picoz (the macro) | 139.64 by 318.54 um | 44481 um2 | pass, and lef | 11.78 um |
 
-Areas are from the CI run of 1849701, and tie distances from its `make rules`. In the top cell the array is at the top, the OTA and start-up in a band under it, and the core at the bottom, mirrored so that vr and vn face the OTA. Signals between the blocks run on Metal3 and Metal4, vss and vdd are Metal5 combs, and the vss teeth over the core shield the rppd. GatPoly.nofill and NoMetFiller markers keep the chip's fill off the core and the unit grid.
+Areas are from the CI run of a52c3e5, and tie distances from its `make rules`. In the top cell the array is at the top, the OTA and start-up in a band under it, and the core at the bottom, mirrored so that vr and vn face the OTA. Signals between the blocks run on Metal3 and Metal4, vss and vdd are Metal5 combs, and the vss teeth over the core shield the rppd. GatPoly.nofill and NoMetFiller markers keep the chip's fill off the core and the unit grid.
 
 ![picoz layout](doc/picoz_layout.png)
 
@@ -162,6 +162,6 @@ Areas are from the CI run of 1849701, and tie distances from its `make rules`. I
 | `make record-tempco` | tempco of 200 mismatch samples at tt, into `doc/records/tempco.md` |
 | `make plots` | runs the trimmed, trim, loop and start-up benches into `build/plots` and draws the datasheet plots in `doc/` (`benches/plots.py`), outside CI; it runs `make layout-png` first |
 
-`.ci/run` installs make and python3-venv, checks that the tools and the kit are there, and runs `make check`, which sets up `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) before its first run. On the 8-core machine, the CI run of 1849701 on a clean clone took 24.8 minutes, 1487 s of it in `make check`, and pytest passed 484 tests.
+`.ci/run` installs make and python3-venv, checks that the tools and the kit are there, and runs `make check`, which sets up `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) before its first run. On the 8-core machine, the CI run of a52c3e5 on a clean clone took 24.5 minutes, 1470 s of it in `make check`, and pytest passed 485 tests.
 
 While designing, one bench at one corner is `signoff sim signoff/picoz.toml BENCH --corner tt`.

@@ -38,7 +38,7 @@ The array with its compensation MIM is at the top, the OTA and start-up in the b
 
 ## Electrical characteristics
 
-From `signoff run` in the CI run of 1849701 on a clean clone, with all four blocks extracted from their layouts and the routes between them as loads taken from the macro's extraction. Corners: tt (27 C, 3.3 V), ss_cold (ss MOS, rppd bcs, −40 C, 2.97 V) and ff_hot (ff MOS, rppd wcs, 100 C, 3.63 V); the crossings column is the widest value of `make crossings` (54df514), which runs ten more pairings of process, resistor corner, temperature and supply.
+From `signoff run` in the CI run of a52c3e5 on a clean clone, with all four blocks extracted from their layouts and the routes between them as loads taken from the macro's extraction. Corners: tt (27 C, 3.3 V), ss_cold (ss MOS, rppd bcs, −40 C, 2.97 V) and ff_hot (ff MOS, rppd wcs, 100 C, 3.63 V); the crossings column is the widest value of `make crossings` (54df514), which runs ten more pairings of process, resistor corner, temperature and supply.
 
 | quantity | conditions | minimum | typical | maximum | crossings |
 |---|---|---|---|---|---|

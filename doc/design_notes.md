@@ -123,7 +123,7 @@ The top cell places the array on top, the OTA and start-up in a band under it an
 | picoz_startup | 26.22 by 19.08 um | 500 um2 | pass | 4.45 um |
 | picoz | 139.64 by 318.54 um | 44481 um2 | pass, and lef | 11.78 um |
 
-Sizes, areas and the drc, lvs, pex and lef results are from the CI run of 1849701, and the tie distances from its `make rules`.
+Sizes, areas and the drc, lvs, pex and lef results are from the CI run of a52c3e5, and the tie distances from its `make rules`.
 
 ![picoz layout](picoz_layout.png)
 
