@@ -1,4 +1,5 @@
 * PICOZ DC benches: convergence aid for the operating point
 * The self-biased loop and the floating switch and cascode nodes of off bit legs defeat gmin and source stepping, and ngspice then falls back to an unsettled transient operating point (5.1 uA at tt).
-* 1 TOhm from every node costs at most 3.6 pA. The transient benches go without it, so that the injector current is read clean.
-.option rshunt=1e12
+* ngspice puts rshunt on every node, the seven internal nodes of each PSP device included, so it also loads the internal gate node of every mirror unit from pg. At 1 TOhm the 233 unit gates drew 0.6 nA out of pg, which moved the OTA input by 0.4 mV and the output by 0.04 % (tt), and code steps at ff still fell back to gmin stepping. At 100 TOhm the load is 6 pA.
+* The transient benches go without it, so that the injector current is read clean.
+.option rshunt=1e14

@@ -8,13 +8,35 @@ vsup vdd 0 {vdd}
 
 xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss picoz
 
+* output hold for the code steps
+* A bit that turns on with iout free swings iout in the first Newton steps, and ngspice then falls back to gmin stepping (27 of 32 points, 47 s a run). So iout is held to the compliance node by 1 Ohm while the code steps, released for the reading, and held again. Released, the hold carries no current.
+vrelease release 0 0
+bhold iout compliance i = abs(1 - v(release)) * (v(iout) - v(compliance))
+
 .control
 set num_threads=1
-dc vcode 0 31 1
-wrdata trim.txt i(vcomp)
+* held, released and held at each code, from code 31 down
+dc vrelease 0 2 1 vcode 31 0 -1
+let swept = abs(i(vcomp))
+let points = length(swept)
+if points ne 96
+  echo "Error: $&points points in the code sweep, not 96"
+  quit 1
+end
+
+* released readings in code order
+setplot new
+let code = vector(32)
+let output = vector(32)
+let index = 0
+while index < 32
+  let output[31 - index] = dc1.swept[3 * index + 1]
+  let index = index + 1
+end
+setscale code
+wrdata trim.txt output
 
 * nominal code
-let output = abs(i(vcomp))
 let op_iout_ua = output[12] * 1e6
 print op_iout_ua
 
