@@ -2,14 +2,14 @@
 .subckt picoz_ota inp inn out vbn vdd vss
 
 * input pair, W/L 10 for weak inversion at 47 nA a side (gm/Id 30 /V at tt)
-* 40 um2 each keeps the pair offset near 1.6 mV. Four fingers make two halves of two, drawn common-centroid.
-xinp mirror inp tail vss sg13_hv_nmos w=20u l=2u ng=4
-xinn out inn tail vss sg13_hv_nmos w=20u l=2u ng=4
+* 160 um2 each halves the pair offset to near 0.8 mV. Eight fingers make two halves of four, drawn common-centroid.
+xinp mirror inp tail vss sg13_hv_nmos w=40u l=4u ng=8
+xinn out inn tail vss sg13_hv_nmos w=40u l=4u ng=8
 
-* load mirror, W/L 3, so that it carries the whole tail and pulls pg out of the 150 uA state
-* At 47 nA it is in weak inversion (gm/Id 23 /V at tt). 12 um2 each adds 1.4 mV of offset sigma at the input and keeps the mirror pole near 2.5 MHz. Four fingers as in the pair.
-xload_diode mirror mirror vdd vdd sg13_hv_pmos w=6u l=2u ng=4
-xload_out out mirror vdd vdd sg13_hv_pmos w=6u l=2u ng=4
+* load mirror, W/L 0.19 like the ten-unit bias leg, so that it carries the whole tail and pulls pg out of the high-current state
+* The long gate lowers gm/Id to near 12 /V, and 13.4 um2 each holds its share of the input offset near 0.5 mV. Two fingers, one a side of the row's centre.
+xload_diode mirror mirror vdd vdd sg13_hv_pmos w=1.6u l=8.4u ng=2
+xload_out out mirror vdd vdd sg13_hv_pmos w=1.6u l=8.4u ng=2
 
 * tail, W/L 1/6 against the vbn diode's 0.5, 94 nA at tt
 * It sets the loop's unity-gain frequency, 223 kHz at ss_cold, low enough for 60 degrees with 130 fF more on vr.
