@@ -63,9 +63,9 @@ def mirror():
         "",
         "* pc generator",
         "* sink on vbn, the vbn diode's size, so it carries the bias leg's 0.29 uA",
-        "* The long diode sets pc near vdd - 1 V.",
+        "* The 20 um diode sets pc near vdd - 1.4 V at ss_cold. With iout at 2.2 V that leaves each unit 0.41 V and each cascode 0.31 V, so the units' drain gates and the cascodes keep 0.2 V over their VDSAT.",
         "xpc_sink pc vbn vss vss sg13_hv_nmos w=2u l=4u ng=1",
-        "xpc_diode pc pc vdd vdd sg13_hv_pmos w=1u l=10u ng=1",
+        "xpc_diode pc pc vdd vdd sg13_hv_pmos w=1u l=20u ng=1",
         "",
         ".ends picoz_mirror",
     ]

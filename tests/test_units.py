@@ -9,6 +9,7 @@ from picoz.trim import BASE_UNITS, CODE_BITS, CORE_UNITS
 
 ROOT = Path(__file__).resolve().parents[1]
 ARRAY_FILE = ROOT / "circuits" / "picoz_array.spice"
+BIAS_UNITS = 10  # the vbn leg
 
 
 def subcircuit(name):
@@ -19,7 +20,8 @@ def subcircuit(name):
 
 
 def unit_count(name, prefix):
-    return len(re.findall(rf"(?m)^x{prefix}\d+ ", subcircuit(name)))
+    """Units of a leg, by their drain-side gates."""
+    return len(re.findall(rf"(?m)^x{prefix}\d+_drain ", subcircuit(name)))
 
 
 def test_three_subcircuits():
@@ -45,8 +47,20 @@ def test_trim_legs():
 
 
 def test_every_unit_alike():
-    sizes = set(re.findall(r"(?m)^xunit_\S+ \S+ pg vdd vdd (sg13_hv_pmos .*)$", ARRAY_FILE.read_text()))
-    assert sizes == {"sg13_hv_pmos w=3u l=10u ng=1"}
+    sizes = set(re.findall(r"(?m)^xunit_\S+ \S+ pg \S+ vdd (sg13_hv_pmos .*)$", ARRAY_FILE.read_text()))
+    assert sizes == {"sg13_hv_pmos w=1u l=10u ng=1"}
+
+
+def test_unit_is_three_gates_in_series():
+    gates = {}
+    for name, drain, source in re.findall(r"(?m)^x(unit_\S+)_(?:drain|middle|source) (\S+) pg (\S+) vdd ",
+                                          ARRAY_FILE.read_text()):
+        gates.setdefault(name, []).append((drain, source))
+    assert len(gates) == 2 * CORE_UNITS + BIAS_UNITS + BASE_UNITS + 2**CODE_BITS - 1
+    for name, (drain, middle, source) in gates.items():
+        assert drain[1] == middle[0] == f"{name}_1"
+        assert middle[1] == source[0] == f"{name}_2"
+        assert source[1] == "vdd"
 
 
 def test_no_multiplier():
