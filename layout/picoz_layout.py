@@ -1,7 +1,8 @@
 """Layout of the drawn PICOZ cells, picoz_core and picoz_array, with the kit's PCells.
 
-Run from the repository root: $PYTHON_EXE layout/picoz_layout.py (or klayout -zz -r).
-Each cell is written to build/gds/{cell}.gds. Device sizes come from the cells'
+Run from the repository root: $PYTHON_EXE layout/picoz_layout.py [CELL ...]
+(or klayout -zz -r layout/picoz_layout.py -rd cells=CELL). Each cell named, or
+both, is written to build/gds/{cell}.gds. Device sizes come from the cells'
 netlists in circuits/; straps and routes are typed out for each floorplan; all
 other sizes are in um.
 """
@@ -23,7 +24,7 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "thick_oxide": (44, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
     "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
-    "top_via1": (125, 0), "top_metal1": (126, 0), "mim": (36, 0),
+    "top_via1": (125, 0), "top_metal1": (126, 0), "mim": (36, 0), "top_metal2": (134, 0),
 }
 METALS = ("metal1", "metal2", "metal3", "metal4", "metal5")
 VIAS = ("via1", "via2", "via3", "via4")
@@ -489,13 +490,23 @@ def draw_core(layout):
 
 ARRAY_NETLIST = ROOT / "circuits" / "picoz_array.spice"
 
-# Units: 3 um by 10 um sg13_hv_pmos, turned upright, in a grid with a ring of dummies.
-UNIT_PITCH_X = 4.0   # 3 um of diffusion, then the next unit's gate contact
-UNIT_PITCH_Y = 12.1  # 10.68 um of diffusion, then an n-well tie strip
-UNIT_HEIGHT = 10.68
-COLUMNS = 29
-ROWS = 11
-FILL = "fill"        # places of the inner grid beyond the legs' units: dummies, in pairs
+# Units: three 1 um by 10 um sg13_hv_pmos gates in series in one upright diffusion stripe, source at the
+# bottom, drain at the top, every unit alike, in a grid inside a ring of dummies. The gates of a row are three
+# poly lines that run through its units and join pg in every gap between two units.
+STRIPE_WIDTH = 1.0   # the gates' W
+GATE_LENGTH = 10.0   # each gate's L
+STRIPE_END = 0.34    # diffusion end to the outer gate, a contact row
+GATE_SPACE = 0.38    # between gates, a contact row on each inner node
+UNIT_LENGTH = 2 * STRIPE_END + 3 * GATE_LENGTH + 2 * GATE_SPACE
+NODES = ("source", "inner_1", "inner_2", "drain")  # contact rows, bottom to top
+UNIT_PITCH_X = 1.55  # stripe and a gap that holds a pg contact or a poly cut
+UNIT_PITCH_Y = UNIT_LENGTH + 1.42  # 0.5 um on each side of an n-well tie strip
+COLUMNS = 81
+ROWS = 5
+DUMMY = "dummy"      # the ring, and the ends of the middle row beyond the legs' units
+ENDCAP = 0.18        # poly past the stripe
+SPINE = 0.26         # Metal1 in a gap, on its gate contacts
+PAD_HALF = 0.31      # half width of the Metal1 pad on a contact row
 
 # leg: drain net of its units, its switch and cascode, left edge of the two under the grid
 LEGS = {
@@ -510,14 +521,15 @@ LEGS = {
     "bit0": ("drain_bit0", "xswitch_bit0", "xcascode_bit0", 95.0),
 }
 
-# Metal2 tracks over each row of units, above the unit's diffusion bottom
+# Metal2 tracks over each row of units, depth below the diffusion top
 TRACKS = {"pg": 1.0, "drain_r": 1.8, "drain_n": 2.6, "vbn": 3.4, "drain_base": 4.2,
           "drain_bit4": 5.0, "drain_bit3": 5.8, "drain_bit2": 6.6, "drain_bit1": 7.4, "drain_bit0": 8.2}
 TRACK_WIDTH = 0.26
+STUB_DEPTH = 8.35    # every drain stub ends here, below the diffusion top
 
 # Metal3 bus of each track, in the gap right of this unit column
-BUS_COLUMNS = {"drain_r": 1, "drain_n": 5, "pg": 7, "drain_base": 8, "drain_bit4": 10,
-               "drain_bit3": 13, "drain_bit2": 17, "drain_bit1": 20, "drain_bit0": 24, "vbn": 21}
+BUS_GAPS = {"drain_r": 4, "drain_n": 14, "pg": 20, "drain_base": 22, "drain_bit4": 27,
+            "drain_bit3": 36, "drain_bit2": 45, "drain_bit1": 53, "drain_bit0": 63, "vbn": 56}
 
 # heights under the grid, from the top of the switches' source bars
 SWITCH_TOP = -0.85    # switch diffusion
@@ -526,43 +538,80 @@ PC_LINE = -19.85      # Metal1
 IOUT_LINE = -20.65    # Metal2
 WELL_TIE = -22.05     # lowest n-well tie
 NMOS_BOTTOM = -26.75  # vbn diode and pc sink diffusion
-STUB_DEPTH = 1.65     # every drain stub ends here, above the unit's diffusion bottom
-MIM_GAP = 1.5         # substrate tie ring to the MIM
-PLATE_TIES = (4, 12, 20)  # unit columns of the bottom plate's ties
+SIDE_TIE = 0.78       # grid diffusion to the n-well tie strips at its sides
+
+
+def grid_right():
+    """Right edge of the last column's diffusion."""
+    return (COLUMNS - 1) * UNIT_PITCH_X + STRIPE_WIDTH
+
+
+def gap_x(gap):
+    """Centre of the gap right of unit column gap."""
+    return gap * UNIT_PITCH_X + (UNIT_PITCH_X + STRIPE_WIDTH) / 2
+
+
+def track_y(row, net):
+    return row * UNIT_PITCH_Y + UNIT_LENGTH - TRACKS[net]
+
+
+def gate_bottoms():
+    return [STRIPE_END + k * (GATE_LENGTH + GATE_SPACE) for k in range(3)]
+
+
+def node_heights():
+    """Centre of each contact row of a unit, bottom to top."""
+    inner = [bottom + GATE_LENGTH + GATE_SPACE / 2 for bottom in gate_bottoms()[:2]]
+    return dict(zip(NODES, [STRIPE_END / 2 - 0.02, *inner, UNIT_LENGTH - STRIPE_END / 2 + 0.02]))
 
 
 def unit_counts(devices):
-    """Units of each leg, by drain net; every unit must be the 3 um by 10 um device."""
+    """Units of each leg, by drain net; every unit must be three 1 um by 10 um gates in series from its drain to vdd."""
     counts = {}
+    shape = ("sg13_hv_pmos", STRIPE_WIDTH, GATE_LENGTH, 1)
     for name, (nodes, model, size) in devices.items():
-        if name.startswith("xunit_"):
-            shape = (model, micrometres(size["w"]), micrometres(size["l"]), int(size.get("ng", "1")))
-            if shape != ("sg13_hv_pmos", 3.0, 10.0, 1):
-                raise ValueError(f"{name} is not a 3 um by 10 um unit")
+        if not name.startswith("xunit_"):
+            continue
+        if (model, micrometres(size["w"]), micrometres(size["l"]), int(size.get("ng", "1"))) != shape:
+            raise ValueError(f"{name} is not a 1 um by 10 um gate")
+        if name.endswith("_drain"):
+            unit = name[1:-len("_drain")]
+            chain = [devices.get(f"x{unit}_{part}", ([None],))[0][::2] for part in ("drain", "middle", "source")]
+            if chain[1:] != [[f"{unit}_1", f"{unit}_2"], [f"{unit}_2", "vdd"]] or chain[0][1] != f"{unit}_1":
+                raise ValueError(f"{unit} is not three gates in series from its drain to vdd")
             counts[nodes[0]] = counts.get(nodes[0], 0) + 1
     return counts
 
 
+def unit_places(count):
+    """Grid places of the legs' units: the inner grid less its middle row's ends, as many as count."""
+    centre = ((COLUMNS - 1) // 2, (ROWS - 1) // 2)
+    places = {(column, row) for column in range(1, COLUMNS - 1) for row in range(1, ROWS - 1)}
+    spare = len(places) - count
+    if spare < 0 or spare % 2 or spare // 2 >= centre[0]:
+        raise ValueError(f"{count} units do not fill the inner grid of {len(places)} places")
+    for k in range(1, spare // 2 + 1):
+        places -= {(k, centre[1]), (COLUMNS - 1 - k, centre[1])}
+    return places
+
+
 def assign_units(counts):
-    """Leg of every inner grid place: point-symmetric pairs, legs spread by largest deficit.
+    """Leg of every unit place: point-symmetric pairs, legs spread by largest deficit.
 
     Returns {(column, row): leg}; the one unit of bit 0 takes the centre.
     """
-    inner_columns, inner_rows = range(1, COLUMNS - 1), range(1, ROWS - 1)
     centre = ((COLUMNS - 1) // 2, (ROWS - 1) // 2)
     units = {leg: counts[net] for leg, (net, *_) in LEGS.items()}
     if units["bit0"] != 1 or any(count % 2 for leg, count in units.items() if leg != "bit0"):
         raise ValueError(f"a common centroid needs one centre unit and even legs, not {units}")
+    places = unit_places(sum(units.values()))
     pairs = {leg: count // 2 for leg, count in units.items()}
-    pairs[FILL] = (len(inner_columns) * len(inner_rows) - sum(units.values())) // 2
     # upper half, rows from the centre out, every other row reversed
     half = []
-    for row in range(centre[1], inner_rows[-1] + 1):
-        columns = [c for c in inner_columns if row > centre[1] or c > centre[0]]
+    for row in range(centre[1], ROWS - 1):
+        columns = [c for c in range(COLUMNS) if (c, row) in places and (row > centre[1] or c > centre[0])]
         half += [(c, row) for c in (columns if (row - centre[1]) % 2 == 0 else columns[::-1])]
     total = sum(pairs.values())
-    if total != len(half) or pairs[FILL] < 0:
-        raise ValueError(f"{sum(units.values())} units do not fill the inner grid")
     given = dict.fromkeys(pairs, 0)
     placed = {centre: "bit0"}
     for step, (column, row) in enumerate(half, start=1):
@@ -572,49 +621,86 @@ def assign_units(counts):
     return placed
 
 
+def draw_unit(layout):
+    """One unit in a cell of its own: the stripe, its three gates with their end caps, a contact row with a Metal1 pad
+    on each node, and the drain stub."""
+    unit = layout.create_cell("picoz_array_unit")
+    rect(unit, "activ", 0, 0, STRIPE_WIDTH, UNIT_LENGTH)
+    for bottom in gate_bottoms():
+        rect(unit, "poly", -ENDCAP, bottom, STRIPE_WIDTH + ENDCAP, bottom + GATE_LENGTH)
+    middle = STRIPE_WIDTH / 2
+    for y in node_heights().values():
+        contact_row(unit, 0, y - CONTACT / 2, STRIPE_WIDTH, y + CONTACT / 2, 0.07)
+        rect(unit, "metal1", middle - PAD_HALF, y - 0.13, middle + PAD_HALF, y + 0.13)
+    # drain stub to one depth, over every track
+    rect(unit, "metal1", middle - 0.13, UNIT_LENGTH - STUB_DEPTH, middle + 0.13, node_heights()["drain"])
+    return unit
+
+
+def gap_nets(legs):
+    """Net of the gate contacts in each gap of a row, from the left edge (gap -1) on: pg between units, vdd beside
+    dummies only, and None where a unit meets a dummy and the poly is cut."""
+    nets = {}
+    for gap in range(-1, COLUMNS):
+        sides = {legs[column] == DUMMY for column in (gap, gap + 1) if 0 <= column < COLUMNS}
+        nets[gap] = None if len(sides) == 2 else ("vdd" if sides == {True} else "pg")
+    return nets
+
+
 def draw_units(cell, unit, placed):
-    """The grid: units, gate contacts, drain stubs, row tracks and n-well ties. Returns each leg's unit placements."""
-    right = (COLUMNS - 1) * UNIT_PITCH_X + 3.0
+    """The grid: units, gate contacts in the gaps, sources to the ties, drain vias and Metal2 tracks. Returns each
+    leg's unit placements.
+
+    Dummies have every node and their gates on vdd, so LVS drops them as shorted. Their poly is cut off the units'
+    beside them, and their gates join vdd in the gaps beside dummies and at the row ends.
+    """
+    right = grid_right()
+    middle = STRIPE_WIDTH / 2
+    nodes = node_heights()
+    half_gap = (UNIT_PITCH_X - STRIPE_WIDTH) / 2
     placements = {}
     for row in range(ROWS):
         y = row * UNIT_PITCH_Y
-        rect(cell, "psd", -0.4, y - 0.18, right + 0.4, y + 10.86)
-        for column in range(COLUMNS):
-            x = column * UNIT_PITCH_X
-            leg = placed.get((column, row), FILL)
-            placements.setdefault(leg, []).append(place(cell, unit, x + 3.0, y, rotation=1))
-            # gate contact
-            rect(cell, "poly", x - 0.39, y + 0.85, x - 0.1, y + 1.15)
-            square(cell, "cont", x - 0.24, y + 1.0, CONTACT)
-            # source to the tie below
-            rect(cell, "metal1", x + 1.2, y - 0.6, x + 1.8, y + 0.1)
-            if leg == FILL:
-                # dummy off: gate and drain to vdd
-                rect(cell, "metal1", x - 0.41, y - 0.6, x + 0.3, y + 1.17)
-                rect(cell, "metal1", x + 1.2, y + 10.5, x + 1.8, y + UNIT_PITCH_Y - 0.6)
+        rect(cell, "psd", -0.6, y - 0.18, right + 0.6, y + UNIT_LENGTH + 0.18)
+        legs = [placed.get((column, row), DUMMY) for column in range(COLUMNS)]
+        nets = gap_nets(legs)
+        for gap, net in nets.items():
+            if net is None:
                 continue
-            square(cell, "metal1", x - 0.24, y + 1.0, 0.34)
-            square(cell, "via1", x - 0.24, y + 1.0, VIA)
-            # drain stub to one depth, via on its track
-            track = y + TRACKS[LEGS[leg][0]]
-            rect(cell, "metal1", x + 1.37, y + STUB_DEPTH, x + 1.63, y + 10.61)
-            square(cell, "via1", x + 1.5, track, VIA)
+            x = gap_x(gap)
+            for bottom in gate_bottoms():
+                rect(cell, "poly", x - half_gap, bottom + y, x + half_gap, bottom + y + GATE_LENGTH)
+                square(cell, "cont", x, y + bottom + GATE_LENGTH / 2, CONTACT)
+            # a pg spine meets the pg track, a vdd spine runs down to the tie below
+            low = y + 0.02 if net == "pg" else y - 0.6
+            rect(cell, "metal1", x - SPINE / 2, low, x + SPINE / 2, y + UNIT_LENGTH - 0.02)
+            if net == "pg" and gap != BUS_GAPS["pg"]:
+                square(cell, "via1", x, track_y(row, "pg"), VIA)
+        for column, leg in enumerate(legs):
+            x = column * UNIT_PITCH_X
+            placements.setdefault(leg, []).append(place(cell, unit, x, y))
+            # source to the tie below
+            rect(cell, "metal1", x + middle - 0.2, y - 0.6, x + middle + 0.2, y + nodes["source"])
+            if leg != DUMMY:
+                square(cell, "via1", x + middle, track_y(row, LEGS[leg][0]), VIA)
+                continue
+            # dummy: inner nodes and drain to the nearest vdd spine
+            spine = gap_x(column - 1 if nets[column - 1] == "vdd" else column)
+            for name in ("inner_1", "inner_2", "drain"):
+                rect(cell, "metal1", x + middle, y + nodes[name] - 0.13, spine, y + nodes[name] + 0.13)
         if 0 < row < ROWS - 1:
-            for offset in TRACKS.values():
-                wire(cell, "metal2", -0.5, y + offset, right + 0.2, y + offset, TRACK_WIDTH)
-    # n-well ties under every row and over the last
-    for row in range(ROWS + 1):
-        y = row * UNIT_PITCH_Y
-        tie(cell, -1.6, y - 0.92, right + 1.6, y - 0.5, substrate=False)
+            for net in TRACKS:
+                wire(cell, "metal2", -0.5, track_y(row, net), right + 0.5, track_y(row, net), TRACK_WIDTH)
     return placements
 
 
 def draw_buses(cell):
-    """Metal3 buses over the grid, each joined to its track in every row. Returns {net: x}."""
-    buses = {net: column * UNIT_PITCH_X + 3.5 for net, column in BUS_COLUMNS.items()}
+    """Metal3 buses over the gaps of the grid, each joined to its track in every row. Returns {net: x}."""
+    buses = {net: gap_x(gap) for net, gap in BUS_GAPS.items()}
     for net, x in buses.items():
         for row in range(1, ROWS - 1):
-            square(cell, "via2", x, row * UNIT_PITCH_Y + TRACKS[net], VIA)
+            square(cell, "via2", x, track_y(row, net), VIA)
+        drop(cell, x, track_y(1, net), track_y(ROWS - 2, net))
     return buses
 
 
@@ -625,7 +711,6 @@ def drop(cell, x, y_from, y_to):
 def draw_legs(cell, devices, buses, edge):
     """Switches and cascodes under the grid, with the pc diode and the pc and iout lines. Returns pin places."""
     top = -1.46  # top of the switches' source bars
-    top_track = (ROWS - 2) * UNIT_PITCH_Y
     pins, iout_drops = {}, []
 
     def size(name):
@@ -653,7 +738,7 @@ def draw_legs(cell, devices, buses, edge):
         cascode = finger_device(cell, "pmosHV", x, top + CASCODE_TOP, *size(cascode_name),
                                 source_reach=(link_x,) if switch_name else (bus_x,))
         if switch_name:
-            drop(cell, bus_x, top_track + TRACKS[net], switch["source"][2])
+            drop(cell, bus_x, track_y(1, net), switch["source"][2])
             via_stack(cell, bus_x, switch["source"][2], 1, 3)
             # switch drain to cascode source
             wire(cell, "metal2", link_x, switch["drain"][2], link_x, cascode["source"][2], 0.3)
@@ -670,7 +755,7 @@ def draw_legs(cell, devices, buses, edge):
                 drop(cell, gate_x, gate_y, edge)
                 pins[gate_net] = gate_x
         else:
-            drop(cell, bus_x, top_track + TRACKS[net], cascode["source"][2])
+            drop(cell, bus_x, track_y(1, net), cascode["source"][2])
             via_stack(cell, bus_x, cascode["source"][2], 1, 3)
         # cascode gate to the pc line
         gate_x = (cascode["gate"][0] + cascode["gate"][1]) / 2
@@ -713,7 +798,7 @@ def draw_bias(cell, devices, buses, pc_x, edge):
     wire(cell, "metal1", buses["vbn"], gate_y, sink_x + 0.34 + length / 2, gate_y, 0.26)
     rect(cell, "metal1", diode_x + span - 0.23, bottom + width - 0.1, diode_x + span - 0.07, gate_y)
     via_stack(cell, buses["vbn"], gate_y, 1, 3)
-    drop(cell, buses["vbn"], (ROWS - 2) * UNIT_PITCH_Y + TRACKS["vbn"], edge)
+    drop(cell, buses["vbn"], track_y(1, "vbn"), edge)
     # pc: the sink's drain and the pc line
     sink_drain = sink_x + span - 0.15
     wire(cell, "metal1", pc_x, top + PC_LINE, sink_drain, top + PC_LINE, 0.3)
@@ -724,11 +809,16 @@ def draw_bias(cell, devices, buses, pc_x, edge):
 
 
 def draw_wells_and_ties(cell):
-    """n-well and thick oxide over the PMOS, n-well ties at its sides and bottom, substrate tie ring. Returns the ring's bottom and top."""
+    """n-well and thick oxide over the PMOS, n-well ties between the rows, at the sides and at the bottom, substrate
+    tie ring. Returns the lowest n-well tie and the ring's bottom and top."""
     top = -1.46
-    right = (COLUMNS - 1) * UNIT_PITCH_X + 3.0
-    left_tie, right_tie, upper_tie = -1.6, right + 1.18, ROWS * UNIT_PITCH_Y - 0.5
+    left_tie, right_tie = -SIDE_TIE - TIE, grid_right() + SIDE_TIE
+    upper_tie = ROWS * UNIT_PITCH_Y - 0.5
     well_tie = top + WELL_TIE
+    # between the rows, under the first and over the last
+    for row in range(ROWS + 1):
+        y = row * UNIT_PITCH_Y
+        tie(cell, left_tie, y - 0.92, right_tie + TIE, y - 0.5, substrate=False)
     tie(cell, left_tie, well_tie, right_tie + TIE, well_tie + TIE, substrate=False)
     tie(cell, left_tie, well_tie, left_tie + TIE, upper_tie, substrate=False)
     tie(cell, right_tie, well_tie, right_tie + TIE, upper_tie, substrate=False)
@@ -746,37 +836,14 @@ def draw_wells_and_ties(cell):
     return well_tie, bottom, upper
 
 
-def draw_compensation(cell, devices, buses, ring_top):
-    """The MIM above the grid and its tie ring: top plate to the pg bus, bottom plate to the upper n-well tie."""
-    width, length = (micrometres(devices["xcompensation"][2][size]) for size in ("w", "l"))
-    mim = pcell(cell.layout(), "cmim", w=f"{width:g}u", l=f"{length:g}u")
-    grid_middle = (COLUMNS - 1) / 2 * UNIT_PITCH_X + 1.5
-    x, y = grid_middle - width / 2, ring_top + MIM_GAP
-    place(cell, mim, x, y)
-
-    # pg: the bus runs on up past the ring to a via stack under the plate's edge
-    pg_x, via_y = buses["pg"], y - 2.4
-    drop(cell, pg_x, (ROWS - 2) * UNIT_PITCH_Y + TRACKS["pg"], via_y)
-    via_stack(cell, pg_x, via_y, 3, 5)
-    square(cell, "top_via1", pg_x, via_y, 0.42)
-    rect(cell, "top_metal1", pg_x - 1.5, via_y - 1.0, pg_x + 1.5, y + 1.0)
-
-    # bottom plate: Metal5 tabs down to the upper n-well tie
-    tie_y = ROWS * UNIT_PITCH_Y - 0.71
-    for column in PLATE_TIES:
-        tab_x = column * UNIT_PITCH_X + 1.5
-        rect(cell, "metal5", tab_x - 1.0, tie_y - 0.2, tab_x + 1.0, y)
-        via_stack(cell, tab_x, tie_y, 1, 5)
-
-
 # Matching of the legs, measured on the drawn shapes
 #
 # Metal over a gate shifts its threshold and mobility, which neither LVS nor
 # extraction sees, so every leg must have the same share of its channel area
 # under each layer. The bounds are stated in the design notes.
 
-MATCHING_LAYERS = ("mim", "metal5", "top_metal1", "metal1", "metal2", "metal3", "metal4")
-BOUNDED_LAYERS = ("mim", "metal5", "top_metal1", "metal1")
+MATCHING_LAYERS = ("metal1", "metal2", "metal3", "metal4", "metal5", "mim", "top_metal1", "top_metal2")
+BOUNDED_LAYERS = MATCHING_LAYERS
 CENTROID_BOUND = 0.05  # um from the grid centre
 COVERAGE_BOUND = 1.0   # spread between legs, percent of channel area
 
@@ -803,7 +870,7 @@ def leg_matching(cell, channels, centre):
             gates.insert(box.to_itype(dbu))
         area = sum(box.area() for box in boxes)
         row = {
-            "units": len(boxes),
+            "gates": len(boxes),
             "dx": sum(box.center().x * box.area() for box in boxes) / area - centre[0],
             "dy": sum(box.center().y * box.area() for box in boxes) / area - centre[1],
         }
@@ -828,27 +895,26 @@ def check_matching(table):
 
 def print_matching(table):
     print("picoz_array legs: centroid offset from the grid centre (um), channel area under each layer (%)")
-    print(f"  {'leg':9s} {'units':>5s} {'dx':>7s} {'dy':>7s} " + " ".join(f"{name:>10s}" for name in MATCHING_LAYERS))
+    print(f"  {'leg':9s} {'gates':>5s} {'dx':>7s} {'dy':>7s} " + " ".join(f"{name:>10s}" for name in MATCHING_LAYERS))
     for leg, row in table.items():
         shares = " ".join(f"{row[name]:10.2f}" for name in MATCHING_LAYERS)
-        print(f"  {leg:9s} {row['units']:5d} {row['dx']:+7.3f} {row['dy']:+7.3f} {shares}")
+        print(f"  {leg:9s} {row['gates']:5d} {row['dx']:+7.3f} {row['dy']:+7.3f} {shares}")
 
 
 def draw_array(layout):
     cell = layout.create_cell("picoz_array")
     devices = read_devices(ARRAY_NETLIST)
     counts = unit_counts(devices)
-    unit = pcell(layout, "pmosHV", w="3u", l="10u", ng=1)
+    unit = draw_unit(layout)
     placements = draw_units(cell, unit, assign_units(counts))
-    centre = ((COLUMNS - 1) / 2 * UNIT_PITCH_X + 1.5, (ROWS - 1) / 2 * UNIT_PITCH_Y + UNIT_HEIGHT / 2)
+    centre = ((COLUMNS - 1) / 2 * UNIT_PITCH_X + STRIPE_WIDTH / 2, (ROWS - 1) / 2 * UNIT_PITCH_Y + UNIT_LENGTH / 2)
     buses = draw_buses(cell)
     well_tie, ring_bottom, ring_top = draw_wells_and_ties(cell)
     edge = ring_bottom - 0.1  # bottom edge, where the pins are
     pins, pc_x = draw_legs(cell, devices, buses, edge)
     pins |= draw_bias(cell, devices, buses, pc_x, edge)
-    drop(cell, buses["pg"], (ROWS - 2) * UNIT_PITCH_Y + TRACKS["pg"], edge)
+    drop(cell, buses["pg"], track_y(1, "pg"), edge)
     pins["pg"] = buses["pg"]
-    draw_compensation(cell, devices, buses, ring_top)
 
     # ports
     for net, x in pins.items():
@@ -858,8 +924,8 @@ def draw_array(layout):
 
     channels = {leg: channel_boxes(unit, placements[leg]) for leg in LEGS}
     for leg, (net, *_) in LEGS.items():
-        if len(channels[leg]) != counts[net]:
-            raise RuntimeError(f"{leg} has {len(channels[leg])} units drawn, {counts[net]} in the netlist")
+        if len(channels[leg]) != 3 * counts[net]:
+            raise RuntimeError(f"{leg} has {len(channels[leg])} gates drawn, {3 * counts[net]} in the netlist")
     table = leg_matching(cell, channels, centre)
     print_matching(table)
     check_matching(table)
@@ -867,11 +933,18 @@ def draw_array(layout):
     return cell
 
 
-def main():
+def main(names):
+    """Draws the cells named, or both."""
+    drawings = {"picoz_core": draw_core, "picoz_array": draw_array}
+    unknown = set(names) - set(drawings)
+    if unknown:
+        raise SystemExit(f"picoz_layout: no cell {', '.join(sorted(unknown))}")
     layout = new_layout()
-    for draw in (draw_core, draw_array):
-        write_cell(layout, draw(layout))
+    for name, draw in drawings.items():
+        if name in names or not names:
+            write_cell(layout, draw(layout))
 
 
 if __name__ == "__main__":
-    main()
+    # cells named as arguments, or by KLayout's -rd cells=NAME
+    main(sys.argv[1:] or globals().get("cells", "").split())
