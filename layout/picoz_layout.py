@@ -546,6 +546,17 @@ def grid_right():
     return (COLUMNS - 1) * UNIT_PITCH_X + STRIPE_WIDTH
 
 
+def unit_origin(column, row):
+    """Lower left corner of a unit's stripe."""
+    return column * UNIT_PITCH_X, row * UNIT_PITCH_Y
+
+
+def grid_centre():
+    """The point about which every leg is placed."""
+    x, y = unit_origin((COLUMNS - 1) / 2, (ROWS - 1) / 2)
+    return x + STRIPE_WIDTH / 2, y + UNIT_LENGTH / 2
+
+
 def gap_x(gap):
     """Centre of the gap right of unit column gap."""
     return gap * UNIT_PITCH_X + (UNIT_PITCH_X + STRIPE_WIDTH) / 2
@@ -660,7 +671,7 @@ def draw_units(cell, unit, placed):
     half_gap = (UNIT_PITCH_X - STRIPE_WIDTH) / 2
     placements = {}
     for row in range(ROWS):
-        y = row * UNIT_PITCH_Y
+        _, y = unit_origin(0, row)
         rect(cell, "psd", -0.6, y - 0.18, right + 0.6, y + UNIT_LENGTH + 0.18)
         legs = [placed.get((column, row), DUMMY) for column in range(COLUMNS)]
         nets = gap_nets(legs)
@@ -677,7 +688,7 @@ def draw_units(cell, unit, placed):
             if net == "pg" and gap != BUS_GAPS["pg"]:
                 square(cell, "via1", x, track_y(row, "pg"), VIA)
         for column, leg in enumerate(legs):
-            x = column * UNIT_PITCH_X
+            x, _ = unit_origin(column, row)
             placements.setdefault(leg, []).append(place(cell, unit, x, y))
             # source to the tie below
             rect(cell, "metal1", x + middle - 0.2, y - 0.6, x + middle + 0.2, y + nodes["source"])
@@ -907,7 +918,6 @@ def draw_array(layout):
     counts = unit_counts(devices)
     unit = draw_unit(layout)
     placements = draw_units(cell, unit, assign_units(counts))
-    centre = ((COLUMNS - 1) / 2 * UNIT_PITCH_X + STRIPE_WIDTH / 2, (ROWS - 1) / 2 * UNIT_PITCH_Y + UNIT_LENGTH / 2)
     buses = draw_buses(cell)
     well_tie, ring_bottom, ring_top = draw_wells_and_ties(cell)
     edge = ring_bottom - 0.1  # bottom edge, where the pins are
@@ -926,7 +936,7 @@ def draw_array(layout):
     for leg, (net, *_) in LEGS.items():
         if len(channels[leg]) != 3 * counts[net]:
             raise RuntimeError(f"{leg} has {len(channels[leg])} gates drawn, {3 * counts[net]} in the netlist")
-    table = leg_matching(cell, channels, centre)
+    table = leg_matching(cell, channels, grid_centre())
     print_matching(table)
     check_matching(table)
     report_size(cell)
