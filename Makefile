@@ -44,8 +44,9 @@ $(GENERATED): circuits/generate_units.py
 # drawn cells, one script for all
 layout: $(LAYOUTS) $(MACRO_LAYOUT) build/picoz_macro.spice
 
-$(CORE_LAYOUTS) &: layout/picoz_layout.py
-	PDK_ROOT=$(PDK_ROOT) $(LAYOUT_RUN) layout/picoz_layout.py
+# a run for each cell, so that the array's fault builds the array alone
+$(CORE_LAYOUTS): build/gds/%.gds: layout/picoz_layout.py
+	PDK_ROOT=$(PDK_ROOT) $(LAYOUT_RUN) layout/picoz_layout.py $(if $(PYTHON_EXE),$*,-rd cells=$*)
 
 $(BLOCK_LAYOUTS) &: layout/picoz_blocks.py layout/picoz_layout.py circuits/picoz_ota.spice circuits/picoz_startup.spice
 	PDK_ROOT=$(PDK_ROOT) $(LAYOUT_RUN) layout/picoz_blocks.py
