@@ -784,8 +784,9 @@ def draw_legs(cell, devices, buses, edge):
             drop(cell, drain_x, drain_y, edge)
             pins[output] = drain_x
     wire(cell, "metal2", min(iout_drops), top + IOUT_LINE, max(iout_drops), top + IOUT_LINE, 0.3)
-    drop(cell, iout_drops[0], top + IOUT_LINE, edge)
-    pins["iout"] = iout_drops[0]
+    # iout leaves under bit 4's cascode, more than two of the macro's route pitches from every other pin
+    drop(cell, iout_drops[1], top + IOUT_LINE, edge)
+    pins["iout"] = iout_drops[1]
     return pins, pc_x
 
 

@@ -339,7 +339,7 @@ def route_nets(top, grid, blocks, width):
         targets[net] = [node]
         y = Grid.y(row)
         box = pya.DBox(snap(width - EDGE_PIN_LENGTH), snap(y - ROUTE_WIDTH / 2), snap(width), snap(y + ROUTE_WIDTH / 2))
-        rect(top, "metal3", Grid.x(grid.columns - 1), box.bottom, box.right, box.top)
+        rect(top, "metal3", min(Grid.x(grid.columns - 1), box.left), box.bottom, box.right, box.top)
         edge_pins[net] = box
 
     lengths = {}
