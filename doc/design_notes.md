@@ -96,18 +96,18 @@ Runs: `signoff sim signoff/picoz.toml pins --corner ff_hot --schematic` for each
 
 Five cells are drawn with the kit's PCells. `layout/picoz_layout.py` draws picoz_core and picoz_array, `layout/picoz_blocks.py` picoz_ota and picoz_startup, and `layout/picoz_macro.py` the top cell picoz with its LEF (`make layout`). The scripts read device sizes from the netlists and refuse a netlist whose devices differ from what they draw.
 
-picoz_array holds the 233 mirror and trim units (3 um by 10 um) in a 27 by 9 grid inside a ring of dummies, with an n-well tie strip under every row. Every leg is placed in point-symmetric pairs and bit 0 takes the centre. Switches, cascodes and the pc diode are below the grid in the same n-well, and the two NMOS sit in a substrate tie ring. The compensation MIM (112.5 um by 50 um, 8.4 pF) lies above the grid's tie ring, so no leg has a plate over its channels, and every drain stub runs to one depth whatever its track.
+picoz_array holds the 233 mirror and trim units in a grid of 81 by 5 places: three rows of units between a dummy row above and below, a dummy at each row end, and two more at each end of the middle row, so that the units fill the rest exactly. A unit is one upright diffusion stripe 1 um wide with its three 10 um gates in series, source at the bottom and drain at the top, a contact row on each of its four nodes. It is drawn from the kit's layers in a cell of its own, since the PCells draw one device a call, and every unit has the same orientation at a pitch of 1.55 um by 32.86 um. The gates of a row are three poly lines through its units, contacted in every gap between two units by a Metal1 spine on the pg track. Dummies have every node and their gates on vdd, with their poly cut off the units' beside them. An n-well tie strip lies between every two rows. Every leg is placed in point-symmetric pairs and bit 0 takes the centre. Every drain stub runs 8.35 um down from the drain over its row's ten Metal2 tracks, and the Metal3 buses run in the gaps, off the channels. Switches, cascodes and the pc diode are below the grid in the same n-well, and the two NMOS sit in a substrate tie ring. The compensation MIM is gone with the change to three-gate units.
 
-Metal over a gate shifts its threshold and mobility, which neither LVS nor extraction sees. The layout script therefore measures, on the drawn shapes, each leg's gate-area centroid and the share of its gate area under each layer, prints the table below and stops when a leg's centroid is more than 0.05 um from the grid centre or when the shares of MIM, Metal5, TopMetal1 or Metal1 differ by more than 1 % of gate area between legs. `tests/test_layout_matching.py` draws cases that it must refuse.
+Metal over a gate shifts its threshold and mobility, which neither LVS nor extraction sees. The layout script therefore measures, on the drawn shapes, each leg's gate-area centroid and the share of its gate area under each layer, prints the table below and stops when a leg's centroid is more than 0.05 um from the grid centre or when the shares of any layer from Metal1 up (Metal1 to Metal5, MIM, TopMetal1, TopMetal2) differ by more than 1 % of gate area between legs. `tests/test_layout_matching.py` draws cases that it must refuse, and refuses Metal4 over the drawn array's centre unit.
 
-| leg | units | centroid dx, dy (um) | MIM, Metal5, TopMetal1 | Metal1 | Metal2 | Metal3, Metal4 |
-|---|---|---|---|---|---|---|
-| resistor, ztc | 68 each | 0.000, 0.000 | 0 % | 7.53 % | 26.00 % | 0 % |
-| bias | 10 | 0.000, 0.000 | 0 % | 7.53 % | 26.00 % | 0 % |
-| base | 56 | 0.000, 0.000 | 0 % | 7.53 % | 26.00 % | 0 % |
-| bit4 to bit0 | 16, 8, 4, 2, 1 | 0.000, 0.000 | 0 % | 7.53 % | 26.00 % | 0 % |
+| leg | units | centroid dx, dy (um) | Metal1 | Metal2 | Metal3 and above |
+|---|---|---|---|---|---|
+| resistor, ztc | 68 each | 0.000, 0.000 | 6.94 % | 8.67 % | 0 % |
+| bias | 10 | 0.000, 0.000 | 6.94 % | 8.67 % | 0 % |
+| base | 56 | 0.000, 0.000 | 6.94 % | 8.67 % | 0 % |
+| bit4 to bit0 | 16, 8, 4, 2, 1 | 0.000, 0.000 | 6.94 % | 8.67 % | 0 % |
 
-With the MIM over the grid's centre the shares had been 15.5 to 100 % from leg to leg, and the Metal1 stubs 2 to 7.5 %.
+With the MIM over the grid's centre, before the three-gate units, the shares had been 15.5 to 100 % from leg to leg, and the Metal1 stubs 2 to 7.5 %.
 
 picoz_core has one row with the vn capacitor, the ZTC pair between two end dummies (1 um gates, off, on vss) and rhigh, under the rppd. rppd is five serpentines of five segments in series, every other one mirrored, so the extracted netlist spreads the resistor's own capacitance along it, with a dummy strip 1 um above and below the stack. rppd's vss end runs down the left side and along the bottom on Metal3 to rhigh's vss end, which is the one return point of both resistors into the tie ring.
 
@@ -212,3 +212,6 @@ The project row trim_prediction holds the production procedure's weight table to
 | The predicted error was the rounding alone | Leg mismatch (up to 0.162 % in the 60-part record) and the spread over conditions were left out | A band of ±0.25 % and a range from the model cards over −40 to 100 C, 2.97 to 3.63 V and 1.0 to 2.2 V |
 | The production record named a machine path as its view, with no date or layout commit | The writer printed the resolved path and the tree's commit only | The view relative to the repository, the date, and LAYOUT_COMMIT with CELLS |
 | The crossings and records stopped on "view not understood" | With every listed cell drawn, signoff closes with "Configured netlists", which the parser did not know, and an extracted run's missed row reads "missed:" | `picoz.runs` reads both |
+| The extracted array put a junction of 3779 um2 and 29 mm of perimeter from pg to vdd on one dummy | Magic gives a device whose drain, gate and source share one net that net's whole Metal1 area and perimeter as its source junction, and the first three-gate dummies had every node on pg so that the row's poly could run unbroken | Dummies on vdd with their poly cut off the units beside them, so that the junction lies from vdd to vdd |
+| The macro's LVS found iout and trim_n4 shorted with the three-gate array | The two array pins lay 0.94 um apart, and their Metal3 bars out to the route grid shared a grid column | iout leaves the array under bit 4's cascode, 5.4 um from trim_n4 |
+| Pin.f_M3 at the six edge pins of a 148.84 um wide macro | The last route column lay 0.16 um inside the pins' inner end, and the pin bar started at the column | The pin bar reaches the pin's inner end |
