@@ -12,8 +12,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from picoz_layout import (  # noqa: E402
-    CONTACT, PAD, ROOT, VIA, label, micrometres, new_layout, pcell, place, read_devices, rect, report_size, square,
-    wire, write_cell,
+    CONTACT, PAD, ROOT, VIA, label, micrometres, new_layout, pcell, place, read_devices, rect, report_size,
+    ring_corners, snap, square, wire, write_cell,
 )
 
 OTA_NETLIST = ROOT / "circuits" / "picoz_ota.spice"
@@ -131,13 +131,15 @@ def equal_sizes(devices, names, fingers):
 # picoz_ota
 #
 # Floorplan, bottom to top: inside a substrate tie ring the tail and the input
-# pair, the pair as one row of ten gates on the tail (dummy, inp, inp, inn, inn,
-# inn, inn, inp, inp, dummy); above the ring the load mirror in its n-well as one
-# row of the same pitch on vdd (dummy, diode, diode, out, out, out, out, diode,
-# diode, dummy) and the n-well tie. Each device's two halves are mirror images
-# about the row's centre, its sources face the row ends, so the dummies sit on
-# the tail and on vdd, and no metal crosses a gate. Ports inp, inn and vbn are
-# Metal2 pins on the bottom edge, out on the top edge.
+# pair, the pair as one row on the tail (dummy, half of inp, inn, the other
+# half of inp, dummy); above the ring the load mirror in its n-well as one row
+# of six gates centred over the pair (dummy, out, diode, diode, out, dummy) and
+# the n-well tie. Each device's two halves are mirror images about the row's
+# centre, and no metal crosses a gate. The pair's sources face the row ends, so
+# its dummies sit on the tail. The load's halves are one finger each, so its
+# out drains face the row ends and its dummies sit wholly on out, where the pg
+# node's capacitance dwarfs theirs. Ports inp, inn and vbn are Metal2 pins on
+# the bottom edge, out on the top edge.
 
 OTA_NETS = {
     "xinp": (["mirror", "inp", "tail", "vss"], "sg13_hv_nmos"),
@@ -146,27 +148,51 @@ OTA_NETS = {
     "xload_out": (["out", "mirror", "vdd", "vdd"], "sg13_hv_pmos"),
     "xtail": (["tail", "vbn", "vss", "vss"], "sg13_hv_nmos"),
 }
-QUAD_FINGERS = 4     # each pair and load device: two halves of two fingers
 TAIL_GAP = 1.5       # tail diffusion to the pair's
+OUT_RISER = 0.8      # load diffusion's right edge to the out riser
 
-# columns of a quad row (dummy, A, A, B, B, B, B, A, A, dummy): sources, A drains, B drains
-QUAD_SOURCES = (0, 1, 3, 5, 7, 9, 10)
-QUAD_A_DRAINS = (2, 8)
-QUAD_B_DRAINS = (4, 6)
+# gates of the load row, left to right, and the nets of its columns; out includes the dummies' outer ends
+LOAD_GATES = ("dummy", "xload_out", "xload_diode", "xload_diode", "xload_out", "dummy")
+LOAD_SOURCES = (2, 4)
+LOAD_DIODE_DRAINS = (3,)
+LOAD_OUT_COLUMNS = (0, 1, 5, 6)
+LOAD_FINGERS = LOAD_GATES.count("xload_out")
+
+
+def pair_row(fingers):
+    """Gates of the pair row, left to right, and the columns of each net: (gates, {net: columns}).
+
+    The row is a dummy, half of inp, all of inn, the other half of inp and a
+    dummy; every half has an even number of fingers, so odd columns and the row
+    ends are sources and each drain column lies inside one device.
+    """
+    if fingers % 4:
+        raise ValueError(f"the input pair is drawn as two halves of an even number of fingers, not {fingers}")
+    half = fingers // 2
+    gates = ("dummy",) + ("xinp",) * half + ("xinn",) * fingers + ("xinp",) * half + ("dummy",)
+    columns = {"tail": (0, *range(1, len(gates), 2), len(gates))}
+    for device in ("xinp", "xinn"):
+        columns[device] = tuple(k for k in range(2, len(gates), 2) if gates[k] == device)
+    return gates, columns
+
+
+def gate_run(gates, device, side):
+    """First and last gate of a device's half on one side of the row's centre, side 0 left and 1 right."""
+    found = [k for k, owner in enumerate(gates) if owner == device and (k >= len(gates) / 2) == bool(side)]
+    return found[0], found[-1]
 
 
 def draw_ota(layout):
     devices = read_devices(OTA_NETLIST)
     check_devices(devices, OTA_NETS, OTA_NETLIST)
-    pair_w, pair_l, _ = equal_sizes(devices, ("xinp", "xinn"), QUAD_FINGERS)
-    load_w, load_l, _ = equal_sizes(devices, ("xload_diode", "xload_out"), QUAD_FINGERS)
+    pair_gates, pair_columns = pair_row(sizes(devices, "xinp")[2])
+    pair_w, pair_l, pair_fingers = equal_sizes(devices, ("xinp", "xinn"), pair_gates.count("xinp"))
+    pair_sources, inp_drains, inn_drains = (pair_columns[net] for net in ("tail", "xinp", "xinn"))
+    load_w, load_l, _ = equal_sizes(devices, ("xload_diode", "xload_out"), LOAD_FINGERS)
     tail_w, tail_l, tail_fingers = sizes(devices, "xtail")
     if tail_fingers != 1:
         raise ValueError("the tail is drawn as one finger")
-    if pair_l != load_l:
-        raise ValueError("the pair and the load are drawn on one column pitch, so their lengths must agree")
     cell = layout.create_cell("picoz_ota")
-    fingers = 2 * QUAD_FINGERS + 2
 
     # heights, bottom up
     ring_bottom = 0.0
@@ -175,58 +201,75 @@ def draw_ota(layout):
     gate_line = pair_bottom - 0.39   # gate contacts
     tail_bar = pair_bottom - 1.1
     inp_bar = pair_bottom - 2.4
-    pair_top = pair_bottom + pair_w / QUAD_FINGERS
+    pair_top = pair_bottom + pair_w / pair_fingers
     out_bar = pair_top + 0.55
     mirror_bar = pair_top + 1.25
     ring_top = mirror_bar + 0.15 + MARGIN + RING_TIE
     well_bottom = ring_top + WELL_GAP
-    load_mirror_bar = well_bottom + WELL_MARGIN + 0.3
-    load_out_bar = load_mirror_bar + 0.7
-    load_bottom = load_mirror_bar + 1.7
-    load_top = load_bottom + load_w / QUAD_FINGERS
+    load_out_bar = well_bottom + WELL_MARGIN + 0.3
+    load_bottom = load_out_bar + 1.0
+    load_top = load_bottom + load_w / LOAD_FINGERS
     tie_bottom = load_top + 1.3
     well_top = tie_bottom + WELL_TIE + TIE_ENCLOSURE
 
-    # widths, left to right
+    # widths, left to right; the load centred over the pair
     tail_x = RING_TIE + MARGIN + 0.27
     pair_x = tail_x + tail_l + 0.68 + TAIL_GAP
     tail = Row(cell, "nmosHV", tail_x, pair_bottom, tail_w, tail_l, 1)
-    pair = Row(cell, "nmosHV", pair_x, pair_bottom, pair_w / QUAD_FINGERS, pair_l, fingers)
-    load = Row(cell, "pmosHV", pair_x, load_bottom, load_w / QUAD_FINGERS, load_l, fingers)
-    ring_right = pair_x + pair.width + 0.27 + MARGIN + RING_TIE
+    pair = Row(cell, "nmosHV", pair_x, pair_bottom, pair_w / pair_fingers, pair_l, len(pair_gates))
+    c = pair.columns
+    centre = c[len(pair_gates) // 2]
+    load_width = len(LOAD_GATES) * (load_l + COLUMN_PITCH) + 0.30
+    load_x = snap(centre - load_width / 2)
+    load = Row(cell, "pmosHV", load_x, load_bottom, load_w / LOAD_FINGERS, load_l, len(LOAD_GATES))
+    d = load.columns
+    well = (load_x - WELL_MARGIN - TIE_ENCLOSURE, well_bottom,
+            load_x + load.width + WELL_MARGIN + TIE_ENCLOSURE, well_top)
+    if well[0] < 0:
+        raise ValueError("the load's n-well reaches past the cell's left edge")
+    ring_right = max(pair_x + pair.width + 0.27 + MARGIN + RING_TIE, well[2])
+    out_x = load_x + load.width + OUT_RISER
+    out_drop = c[inn_drains[-1]]
+    if not d[0] < out_drop < out_x:
+        raise ValueError("the pair's out drop misses the load's out bar")
 
     # substrate ring, thick oxide over the NMOS
     ring = substrate_ring(cell, 0.0, ring_bottom, ring_right, ring_top)
+    ring_corners(cell, 0.0, ring_bottom, ring_right, ring_top, RING_TIE)
     rect(cell, "thick_oxide", tail_x - 0.27, pair_bottom - 1.0, pair_x + pair.width + 0.27, pair_top + 0.52)
 
-    c = pair.columns
     # pair, above: drains to the out bar and the mirror bar
-    for k in QUAD_B_DRAINS:
+    for k in inn_drains:
         pair.riser(k, out_bar)
-    wire(cell, "metal1", c[4], out_bar, c[6], out_bar)
-    for k in QUAD_A_DRAINS:
+    wire(cell, "metal1", c[inn_drains[0]], out_bar, c[inn_drains[-1]], out_bar)
+    for k in inp_drains:
         pair.riser(k, mirror_bar)
-    wire(cell, "metal1", c[2], mirror_bar, c[8], mirror_bar)
+    wire(cell, "metal1", c[inp_drains[0]], mirror_bar, c[inp_drains[-1]], mirror_bar)
     # pair, below: sources and dummies to the tail bar
-    for k in QUAD_SOURCES:
+    for k in pair_sources:
         pair.riser(k, tail_bar)
-    for k, source in ((0, 1), (fingers - 1, fingers - 1)):
+    for k, source in ((0, 1), (len(pair_gates) - 1, len(pair_gates) - 1)):
         x, y = pair.gate_contact(k, k, at_top=False)
         wire(cell, "metal1", x, y, c[source], y, 0.26)
-    # inn: one poly pad on its four gates, contacts on both drain columns, down the middle on Metal2
-    for k in QUAD_B_DRAINS:
-        x, y = pair.gate_contact(3, 6, at_top=False, x=c[k])
+    # inn: one poly pad on its gates, contacts on its drain columns, down the middle on Metal2
+    first, _ = gate_run(pair_gates, "xinn", 0)
+    _, last = gate_run(pair_gates, "xinn", 1)
+    for k in inn_drains:
+        x, y = pair.gate_contact(first, last, at_top=False, x=c[k])
         via1(cell, x, y)
-    wire(cell, "metal2", c[4], gate_line, c[6], gate_line)
-    wire(cell, "metal2", c[5], gate_line, c[5], pin_y)
-    # inp: a poly pad on each half, down on Metal2 to a Metal1 bar under the tail bar
-    for first, k in ((1, 2), (7, 8)):
-        x, y = pair.gate_contact(first, first + 1, at_top=False, x=c[k])
+    wire(cell, "metal2", c[inn_drains[0]], gate_line, c[inn_drains[-1]], gate_line)
+    wire(cell, "metal2", centre, gate_line, centre, pin_y)
+    # inp: a poly pad on each half, contacts on its outer drain columns, down on Metal2 to a Metal1 bar under the
+    # tail bar; the pin on the right, towards the core's vr
+    inp_columns = (inp_drains[0], inp_drains[-1])
+    for side, k in enumerate(inp_columns):
+        x, y = pair.gate_contact(*gate_run(pair_gates, "xinp", side), at_top=False, x=c[k])
         via1(cell, x, y)
         via1(cell, x, inp_bar)
-    wire(cell, "metal1", c[2], inp_bar, c[8], inp_bar)
-    wire(cell, "metal2", c[8], gate_line, c[8], inp_bar)
-    wire(cell, "metal2", c[2], gate_line, c[2], pin_y)
+    left, right = (c[k] for k in inp_columns)
+    wire(cell, "metal1", left, inp_bar, right, inp_bar)
+    wire(cell, "metal2", left, gate_line, left, inp_bar)
+    wire(cell, "metal2", right, gate_line, right, pin_y)
 
     # tail: drain to the tail bar, source down to the ring, gate to the vbn pin
     tail.riser(1, tail_bar)
@@ -236,46 +279,42 @@ def draw_ota(layout):
     via1(cell, vbn_x, vbn_y)
     wire(cell, "metal2", vbn_x, vbn_y, vbn_x, pin_y)
 
-    # load, below: the active gates on one poly pad, tied to the diode drains next to its two contacts
-    d = load.columns
-    rect(cell, "poly", load.gates[1][0], load_bottom - 0.60, load.gates[-2][1], load_bottom - 0.18)
-    for k, drain in ((3, 2), (7, 8)):
-        x, y = d[k], load_bottom - 0.39
-        square(cell, "cont", x, y, CONTACT)
-        square(cell, "metal1", x, y, 0.34)
-        wire(cell, "metal1", x, y, d[drain], y, 0.26)
-    for k in QUAD_B_DRAINS:
+    # load, below: the four active gates on one poly pad, contacted on the diode drain between them
+    first, _ = gate_run(LOAD_GATES, "xload_out", 0)
+    _, last = gate_run(LOAD_GATES, "xload_out", 1)
+    mirror_x, mirror_y = load.gate_contact(first, last, at_top=False, x=d[LOAD_DIODE_DRAINS[0]])
+    load.riser(LOAD_DIODE_DRAINS[0], mirror_y)
+    via1(cell, mirror_x, mirror_y)
+    # load, below: out drains, the dummies' outer ends and the dummy gates to the out bar
+    for k in LOAD_OUT_COLUMNS:
         load.riser(k, load_out_bar)
-    wire(cell, "metal1", d[4], load_out_bar, d[6], load_out_bar)
-    for k in QUAD_A_DRAINS:
-        load.riser(k, load_mirror_bar)
-    wire(cell, "metal1", d[2], load_mirror_bar, d[8], load_mirror_bar)
-    # load, above: sources and dummy gates to the n-well tie
-    tie_line = well_tie(cell, pair_x - WELL_MARGIN, tie_bottom, pair_x + load.width + WELL_MARGIN)
-    for k in QUAD_SOURCES:
+    for k in (0, len(LOAD_GATES) - 1):
+        x, y = load.gate_contact(k, k, at_top=False)
+        wire(cell, "metal1", x, y, x, load_out_bar)
+    wire(cell, "metal1", d[0], load_out_bar, out_x, load_out_bar)
+    # load, above: sources to the n-well tie
+    tie_line = well_tie(cell, load_x - WELL_MARGIN, tie_bottom, load_x + load.width + WELL_MARGIN)
+    for k in LOAD_SOURCES:
         load.riser(k, tie_line)
-    for k in (0, fingers - 1):
-        x, y = load.gate_contact(k, k, at_top=True)
-        wire(cell, "metal1", x, y, x, tie_line)
-    well = (pair_x - WELL_MARGIN - TIE_ENCLOSURE, well_bottom, pair_x + load.width + WELL_MARGIN + TIE_ENCLOSURE, well_top)
     rect(cell, "nwell", *well)
     rect(cell, "thick_oxide", *well)
-    rect(cell, "psd", pair_x - 0.18, load_mirror_bar - 0.5, pair_x + load.width + 0.18, load_top + 0.4)
+    rect(cell, "psd", load_x - 0.18, load_out_bar - 0.5, load_x + load.width + 0.18, load_top + 0.4)
 
-    # mirror and out between the rows on Metal2, out on to its pin
-    via1(cell, c[8], mirror_bar)
-    via1(cell, d[8], load_mirror_bar)
-    wire(cell, "metal2", c[8], mirror_bar, d[8], load_mirror_bar)
-    via1(cell, c[5], out_bar)
-    via1(cell, d[5], load_out_bar)
-    wire(cell, "metal2", c[5], out_bar, d[5], well_top - PIN / 2)
+    # mirror and out between the rows on Metal2, out beside the load on to its pin
+    via1(cell, mirror_x, mirror_bar)
+    wire(cell, "metal2", mirror_x, mirror_bar, mirror_x, mirror_y)
+    via1(cell, out_drop, out_bar)
+    via1(cell, out_drop, load_out_bar)
+    wire(cell, "metal2", out_drop, out_bar, out_drop, load_out_bar)
+    via1(cell, out_x, load_out_bar)
+    wire(cell, "metal2", out_x, load_out_bar, out_x, well_top - PIN / 2)
 
     # ports
-    label(cell, "metal2", c[2], pin_y, "inp", PIN)
-    label(cell, "metal2", c[5], pin_y, "inn", PIN)
+    label(cell, "metal2", right, pin_y, "inp", PIN)
+    label(cell, "metal2", centre, pin_y, "inn", PIN)
     label(cell, "metal2", vbn_x, pin_y, "vbn", PIN)
-    label(cell, "metal2", d[5], well_top - PIN / 2, "out", PIN)
-    label(cell, "metal1", pair_x + 0.5, tie_line, "vdd", 0.3)
+    label(cell, "metal2", out_x, well_top - PIN / 2, "out", PIN)
+    label(cell, "metal1", load_x + 0.5, tie_line, "vdd", 0.3)
     label(cell, "metal1", ring["right"], (ring_bottom + ring_top) / 2, "vss", 0.3)
     report_size(cell)
     return cell

@@ -131,6 +131,18 @@ def tie(cell, x1, y1, x2, y2, substrate, margin=0.8):
         rect(cell, "psd", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
 
 
+def ring_corners(cell, left, bottom, right, top, tie_width):
+    """Metal1 over the four corners of a ring of ptap1 strips, from each strip across into the next.
+
+    The ptap1 PCell sets its Metal1 ends by its contact pitch, so at some widths
+    the strips' Metal1 meet at a corner closer than the 0.18 um space (M1.b).
+    """
+    inset = 0.09
+    for x1, x2 in ((left + inset, left + tie_width - inset), (right - tie_width + inset, right - inset)):
+        rect(cell, "metal1", x1, bottom + inset, x2, bottom + tie_width + 0.2)
+        rect(cell, "metal1", x1, top - tie_width - 0.2, x2, top - inset)
+
+
 def label(cell, metal, x, y, text, size):
     """A port: text of label type, a pin shape and the metal under both."""
     number, _ = LAYERS[metal]
@@ -239,22 +251,24 @@ def report_size(cell):
 # picoz_core
 #
 # Floorplan, bottom to top inside a substrate tie ring: the vn capacitor, the ZTC
-# pair and rhigh in one row, then the rppd serpentine turned on its side. Ports vr
+# stack and rhigh in one row, then the rppd serpentine turned on its side. Ports vr
 # and vn are Metal2 pads just above the bottom tie strip, vss is the ring.
 
 CORE_NETLIST = ROOT / "circuits" / "picoz_core.spice"
 
 RING_TIE = 0.78     # ptap1 strip width, the PCell's minimum
 MARGIN = 1.5        # tie ring to devices
-ROW_GAP = 3.0       # capacitor to ZTC pair, room for the vn via
+ROW_GAP = 3.0       # capacitor to ZTC stack, room for the vn via
 RHIGH_GAP = 0.6     # thick oxide edge to rhigh
 RESISTOR_GAP = 1.2  # device row to rppd
 GATE_STRAP = 0.36   # poly strap above a gate: contact 0.16 with 0.10 around
 
 # nets of each instance as the floorplan wires them
 DRAWN_NETS = {
-    "xztc_top": ["vn", "vn", "ztc_mid", "vss"],
-    "xztc_bottom": ["ztc_mid", "vn", "source", "vss"],
+    "xztc_1": ["vn", "vn", "ztc_1", "vss"],
+    "xztc_2": ["ztc_1", "vn", "ztc_2", "vss"],
+    "xztc_3": ["ztc_2", "vn", "ztc_3", "vss"],
+    "xztc_4": ["ztc_3", "vn", "source", "vss"],
     "xdegeneration": ["source", "vss", "vss"],
     "xres1": ["vr", "res1", "vss"],
     "xres2": ["res1", "res2", "vss"],
@@ -263,10 +277,11 @@ DRAWN_NETS = {
     "xres5": ["res4", "vss", "vss"],
     "xcap": ["vss", "vn", "vss", "vss"],
 }
+ZTC_STACK = ("xztc_1", "xztc_2", "xztc_3", "xztc_4")  # left to right, drain end first
 RESISTOR_CHAIN = ("xres5", "xres4", "xres3", "xres2", "xres1")  # top to bottom, vss end first
 SEGMENT_PITCH = 1.18  # rppd segment and its space
 DUMMY_OFFSET = 2.0    # dummy strip from the stack's outer segment, 1 um of space, so that their implant and block layers stay apart
-DUMMY_LENGTH = 1.0    # gate length of the ZTC pair's end dummies
+DUMMY_LENGTH = 1.0    # gate length of the ZTC stack's end dummies
 DUMMY_GAP = 0.6       # diffusion space to an end dummy
 RETURN_Y = 2.3        # Metal3 return line, above the vr and vn pins
 
@@ -340,7 +355,7 @@ def resistor_chain(layout, devices):
 
 
 def end_dummy(cell, dummy, x, y, tie_y):
-    """An off NMOS beside the ZTC pair: source, drain and gate to the bottom tie."""
+    """An off NMOS beside the ZTC stack: source, drain and gate to the bottom tie."""
     placed = place(cell, dummy, x, y)
     columns = boxes(dummy, "metal1", placed)
     for column in columns:
@@ -355,14 +370,17 @@ def end_dummy(cell, dummy, x, y, tie_y):
 
 def draw_core(layout):
     devices = read_devices(CORE_NETLIST)
+    if set(devices) != set(DRAWN_NETS):
+        raise ValueError(f"{CORE_NETLIST.name} holds {sorted(devices)}, drawn are {sorted(DRAWN_NETS)}")
     core = layout.create_cell("picoz_core")
 
-    # ZTC pair: two separate devices, same orientation, one diffusion
-    ztc = device(layout, devices, "xztc_top", "sg13_hv_nmos", "nmosHV", ("w", "l", "ng"))
-    ztc_low = device(layout, devices, "xztc_bottom", "sg13_hv_nmos", "nmosHV", ("w", "l", "ng"))
-    if devices["xztc_top"][2] != devices["xztc_bottom"][2] or devices["xztc_top"][2].get("ng") != "1":
-        raise ValueError("the ZTC pair is drawn as two equal devices of one finger")
-    dummy = pcell(layout, "nmosHV", w=devices["xztc_top"][2]["w"], l=f"{DUMMY_LENGTH:g}u", ng=1)
+    # ZTC stack: separate devices, same orientation, one diffusion
+    stack = [device(layout, devices, name, "sg13_hv_nmos", "nmosHV", ("w", "l", "ng")) for name in ZTC_STACK]
+    stack_sizes = [devices[name][2] for name in ZTC_STACK]
+    if any(sizes != stack_sizes[0] for sizes in stack_sizes) or stack_sizes[0].get("ng") != "1":
+        raise ValueError(f"the ZTC stack is drawn as {len(ZTC_STACK)} equal devices of one finger")
+    ztc = stack[0]
+    dummy = pcell(layout, "nmosHV", w=stack_sizes[0]["w"], l=f"{DUMMY_LENGTH:g}u", ng=1)
     capacitor = device(layout, devices, "xcap", "sg13_hv_nmos", "nmosHV", ("w", "l", "ng"))
     source_resistor = device(layout, devices, "xdegeneration", "rhigh", "rhigh", ("w", "l", "b", "ps"))
     resistor, vss_end, vr_end, dummy_ends = resistor_chain(layout, devices)
@@ -378,15 +396,15 @@ def draw_core(layout):
     resistor_box = resistor.dbbox()
     thick_edge = -boxes(ztc, "thick_oxide")[0].left
 
-    # row: capacitor, end dummy, ZTC pair, end dummy, rhigh
+    # row: capacitor, end dummy, ZTC stack, end dummy, rhigh
     cap_x = RING_TIE + MARGIN + thick_edge
     cap_y = RING_TIE + MARGIN + thick_edge
     cap_top = cap_y + cap_active.height()
     left_dummy_x = cap_x + cap_active.width() + ROW_GAP
     ztc_x = left_dummy_x + dummy_active.width() + DUMMY_GAP
     ztc_y = cap_top - ztc_active.height()
-    share = ztc_columns[-1].left - ztc_columns[0].left  # the second device starts on the first's source column
-    right_dummy_x = ztc_x + share + ztc_active.width() + DUMMY_GAP
+    share = ztc_columns[-1].left - ztc_columns[0].left  # each device starts on the one before's source column
+    right_dummy_x = ztc_x + (len(stack) - 1) * share + ztc_active.width() + DUMMY_GAP
     rhigh_x = right_dummy_x + dummy_active.width() + thick_edge + RHIGH_GAP - source_box.left
 
     # rppd above the row, vr end at the bottom right
@@ -404,6 +422,7 @@ def draw_core(layout):
     place(core, bottom_tie, 0, height - RING_TIE)
     place(core, side_tie, 0, RING_TIE)
     place(core, side_tie, width - RING_TIE, RING_TIE)
+    ring_corners(core, 0, 0, width, height, RING_TIE)
     tie_y = RING_TIE / 2
     left_tie_x = RING_TIE / 2
     right_tie_x = width - RING_TIE / 2
@@ -415,21 +434,20 @@ def draw_core(layout):
         rect(core, "metal1", column.left, tie_y, column.right, column.bottom)
     cap_bar_y = gate_strap(core, boxes(capacitor, "poly", cap_place))
 
-    # ZTC pair between its end dummies: top device's drain and both gates on vn
+    # ZTC stack between its end dummies: the first device's drain and every gate on vn
     dummy_y = cap_top - dummy_active.height()
     dummy_places = [end_dummy(core, dummy, x, dummy_y, tie_y) for x in (left_dummy_x, right_dummy_x)]
-    top_place = place(core, ztc, ztc_x, ztc_y)
-    bottom_place = place(core, ztc_low, ztc_x + share, ztc_y)
-    gates = boxes(ztc, "poly", top_place) + boxes(ztc_low, "poly", bottom_place)
+    stack_places = [place(core, piece, ztc_x + k * share, ztc_y) for k, piece in enumerate(stack)]
+    gates = [gate for piece, placed in zip(stack, stack_places) for gate in boxes(piece, "poly", placed)]
     ztc_bar_y = gate_strap(core, gates)
-    drain = boxes(ztc, "metal1", top_place)[0]
+    drain = boxes(ztc, "metal1", stack_places[0])[0]
     rect(core, "metal1", drain.left, drain.top, drain.right, ztc_bar_y)
     wire(core, "metal1", cap_x + cap_active.width() - WIRE, cap_bar_y, drain.right, ztc_bar_y)
     thick = boxes(dummy, "thick_oxide", dummy_places[0])[0] + boxes(dummy, "thick_oxide", dummy_places[1])[0]
     rect(core, "thick_oxide", thick.left, thick.bottom, thick.right, thick.top)
 
     # rhigh at the capacitor's middle height between two dummy strips; its vss end is the return point of both resistors
-    source = boxes(ztc_low, "metal1", bottom_place)[-1]
+    source = boxes(stack[-1], "metal1", stack_places[-1])[-1]
     rhigh_y = cap_y + cap_active.height() / 2 - source_end.center().y
     rhigh_place = place(core, source_resistor, rhigh_x, rhigh_y, rotation=3)
     rhigh_ends = boxes(source_resistor, "metal1", rhigh_place)
@@ -472,7 +490,7 @@ def draw_core(layout):
     via_stack(core, vr_x, vr_end.center().y, 1, 2)
     wire(core, "metal2", vr_x, vr_end.center().y, vr_x, pin_y)
 
-    # vn down between capacitor and ZTC pair to its port
+    # vn down between capacitor and ZTC stack to its port
     vn_x = cap_x + cap_active.width() + ROW_GAP / 2
     via_stack(core, vn_x, cap_bar_y, 1, 2)
     wire(core, "metal2", vn_x, cap_bar_y, vn_x, pin_y)

@@ -94,22 +94,46 @@ def test_every_n_plus_area_near_a_substrate_tie(cells, name):
     assert (n_plus - ties.sized(int(round(20.0 / dbu)))).is_empty()
 
 
-def test_ota_rows_common_centroid():
-    """Sources, and the drains of each device, mirror about the row's centre column."""
-    last = 2 * picoz_blocks.QUAD_FINGERS + 2
-    centre = last / 2
-    for columns in (picoz_blocks.QUAD_SOURCES, picoz_blocks.QUAD_A_DRAINS, picoz_blocks.QUAD_B_DRAINS):
+LOAD_ROW = (picoz_blocks.LOAD_GATES, {"vdd": picoz_blocks.LOAD_SOURCES, "xload_diode": picoz_blocks.LOAD_DIODE_DRAINS,
+                                      "xload_out": picoz_blocks.LOAD_OUT_COLUMNS})
+
+
+@pytest.mark.parametrize("gates, nets", [picoz_blocks.pair_row(4), picoz_blocks.pair_row(8), LOAD_ROW],
+                         ids=["pair of 4 fingers", "pair of 8 fingers", "load"])
+def test_ota_rows_common_centroid(gates, nets):
+    """Every column on one net, each net's columns mirror about the row's centre, and so do each device's gates."""
+    last = len(gates)
+    found = sorted(k for columns in nets.values() for k in columns)
+    assert found == list(range(last + 1))
+    for columns in nets.values():
         assert {last - k for k in columns} == set(columns)
-    # gates beside the A drains, and beside the B drains, with the same centre
-    a_gates = [k + side for k in picoz_blocks.QUAD_A_DRAINS for side in (-1, 0)]
-    b_gates = [k + side for k in picoz_blocks.QUAD_B_DRAINS for side in (-1, 0)]
-    assert sum(a_gates) / len(a_gates) + 0.5 == centre == sum(b_gates) / len(b_gates) + 0.5
+    assert list(gates) == list(reversed(gates)) and gates[0] == gates[-1] == "dummy"
+    for device, columns in nets.items():
+        placed = [k for k, owner in enumerate(gates) if owner == device]
+        if not placed:
+            continue
+        assert sum(k + 0.5 for k in placed) / len(placed) == last / 2
+        # each gate of the device has one of its drain columns beside it
+        assert all(k in columns or k + 1 in columns for k in placed), device
+
+
+def test_ota_draws_a_pair_of_eight_fingers(tmp_path, monkeypatch):
+    path = tmp_path / picoz_blocks.OTA_NETLIST.name
+    text = picoz_blocks.OTA_NETLIST.read_text()
+    path.write_text(re.sub(r"(w=40u l=4u) ng=4", r"\g<1> ng=8", text))
+    assert path.read_text().count("ng=8") == 2
+    monkeypatch.setattr(picoz_blocks, "OTA_NETLIST", path)
+    layout = new_layout()
+    cell = picoz_blocks.draw_ota(layout)
+    gates = region(cell, "poly") & region(cell, "activ")
+    assert gates.count() == len(picoz_blocks.pair_row(8)[0]) + len(picoz_blocks.LOAD_GATES) + 1
 
 
 def test_no_metal_over_an_ota_gate(cells):
     cell = cells["picoz_ota"]
     gates = region(cell, "poly") & region(cell, "activ")
-    assert gates.count() == 2 * (2 * picoz_blocks.QUAD_FINGERS + 2) + 1
+    fingers = int(picoz_blocks.read_devices(picoz_blocks.OTA_NETLIST)["xinp"][2]["ng"])
+    assert gates.count() == len(picoz_blocks.pair_row(fingers)[0]) + len(picoz_blocks.LOAD_GATES) + 1
     for layer in ("metal1", "metal2"):
         assert (gates & region(cell, layer)).is_empty(), layer
 
@@ -125,9 +149,10 @@ def write_netlist(tmp_path, source, pattern, replacement):
 
 @pytest.mark.parametrize("pattern, replacement, says", [
     (r"^(xinn out )inn", r"\g<1>inp", "xinn is a"),
-    (r"^(xload_out .* ng=)\d+", r"\g<1>2", "equal devices"),
+    (r"^(xload_out .* ng=)\d+", r"\g<1>4", "equal devices"),
     (r"^\.ends", "xspare tail vbn vss vss sg13_hv_nmos w=1u l=6u ng=1\n.ends", "drawn are"),
     (r"^(xtail .* w=)[0-9.]+u(.*ng=)1", r"\g<1>0.5u\g<2>2", "under the 0.3 um"),
+    (r"^(xinp .* ng=)\d+", r"\g<1>6", "two halves of an even number"),
 ])
 def test_ota_refuses_a_netlist_it_does_not_draw(tmp_path, monkeypatch, pattern, replacement, says):
     path = write_netlist(tmp_path, picoz_blocks.OTA_NETLIST, pattern, replacement)

@@ -109,9 +109,9 @@ Metal over a gate shifts its threshold and mobility, which neither LVS nor extra
 
 With the MIM over the grid's centre the shares had been 15.5 to 100 % from leg to leg, and the Metal1 stubs 2 to 7.5 %.
 
-picoz_core has one row with the vn capacitor, the ZTC pair between two end dummies (1 um gates, off, on vss) and rhigh, under the rppd. rppd is five serpentines of five segments in series, every other one mirrored, so the extracted netlist spreads the resistor's own capacitance along it, with a dummy strip 1 um above and below the stack. rppd's vss end runs down the left side and along the bottom on Metal3 to rhigh's vss end, which is the one return point of both resistors into the tie ring.
+picoz_core has one row with the vn capacitor, the ZTC device's four gates in one diffusion between two end dummies (1 um gates, off, on vss) and rhigh, under the rppd. rppd is five serpentines of five segments in series, every other one mirrored, so the extracted netlist spreads the resistor's own capacitance along it, with a dummy strip 1 um above and below the stack. rppd's vss end runs down the left side and along the bottom on Metal3 to rhigh's vss end, which is the one return point of both resistors into the tie ring.
 
-The OTA's input pair is one row of ten gates on the tail (dummy, inp, inp, inn, inn, inn, inn, inp, inp, dummy), two halves of two fingers each with their sources at the row ends, and the load mirror is drawn the same way in its n-well. The start-up has its pull-up stack in one n-well and the sense and injector NMOS in a substrate ring.
+The OTA's input pair is one row of ten gates on the tail (dummy, inp, inp, inn, inn, inn, inn, inp, inp, dummy), two halves of two 10 um fingers each with their sources at the row ends; eight 5 um fingers would make a row of 79 um and an OTA band wider than the array. The load mirror is one row of six gates in its n-well (dummy, out, diode, diode, out, dummy): its halves are one finger each, so its out drains face the row ends and its dummies sit wholly on out, where pg's capacitance dwarfs theirs. The start-up has its pull-up stack in one n-well and the sense and injector NMOS in a substrate ring.
 
 The top cell places the array on top, the OTA and start-up in a band under it and the core at the bottom, mirrored so that vr and vn face the OTA. Signals are routed on Metal3 and Metal4 outside the blocks, vss and vdd are Metal5 combs, and the vss teeth over the rppd (strips of at most 12 um) are its shield. The pins iout and trim_n4 to trim_n0 are Metal3 on the right edge, in order. Fill is kept out of the core and the unit grid with GatPoly.nofill and NoMetFiller markers.
 
