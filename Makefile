@@ -145,7 +145,7 @@ production-record: $(VENV)/requirements.txt $(GENERATED) build/picoz.spice
 record-startup: views
 	$(PYTHON) benches/records.py startup
 
-.PHONY: record-dips record-noise record-rejection
+.PHONY: record-dips record-noise record-rejection record-mismatch
 
 record-dips: views
 	$(PYTHON) benches/records.py dips
@@ -158,6 +158,17 @@ record-rejection: views
 
 record-tempco: views
 	$(PYTHON) benches/records.py tempco
+
+# untrimmed current's mismatch by device group, on the design's netlists and on those of the three-gate
+# candidate (doc/records/mismatch.md); schematic netlists, so no layout is drawn
+MISMATCH_DESIGN := 50fdb05
+MISMATCH_CANDIDATE := 229acfb
+
+record-mismatch: $(VENV)/requirements.txt $(GENERATED) build/picoz.spice
+	@status=0; \
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) benches/record_mismatch.py before --netlists $(MISMATCH_DESIGN) || status=1; \
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) benches/record_mismatch.py after --netlists $(MISMATCH_CANDIDATE) || status=1; \
+	exit $$status
 
 # datasheet plots, outside CI (doc/*.png)
 plots: views layout-png

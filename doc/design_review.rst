@@ -254,3 +254,58 @@ The plan's section on the whole macro was read by one reviewer with only the spe
      - minor
      - rppd drawn as five serpentines in series, so the extracted netlist spreads its capacitance
      - CI: picoz_core lvs passes with the five pieces merged; loop 71.96 degrees at ss_cold
+
+Fourth review and plan review of the matching margin
+----------------------------------------------------
+
+The whole macro was read at 50fdb05, and the plan's section on the matching margin by one reviewer with only the specification, the plan and the landed netlists. The matching change was built as a candidate and not adopted (design notes, Matching), so most rows below stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 38
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and what it showed
+   * - R41
+     - trim_untrimmed_mismatch missed by ss_cold sample 39; sigma/mean 0.46 to 0.54 % leaves 2.2 to 2.6 sigma inside the window
+     - major
+     - Strong-inversion units, the OTA pair four times larger, a long OTA load and a four-gate ZTC device, for sigma/mean of 0.25 % or less. Built as a candidate (d97787e) and not adopted, because its benches run about 25 times longer
+     - ``make record-mismatch``: sigma/mean at tt 0.367 % on the design and 0.245 % on the candidate (schematic, 50 samples). CI: trim_untrimmed_mismatch still missed, in ``signoff/pending``
+   * - R42
+     - ``make check`` took 160 CPU minutes, 120 of them in the trim bench, whose code sweep fell back to gmin stepping at 27 of 32 codes
+     - major
+     - The trim bench holds iout while the code steps and reads it released, from code 31 down; the model bench's code sweep does the same; rshunt at 10 TOhm in place of 1 TOhm, which loaded pg through every unit's internal gate node
+     - One run at tt before and after, for every bench (design notes, Simulation time). The CI time of ``make check`` is in the README
+   * - R43
+     - Supply rejection at 10 and 100 kHz about three times worse than at 4d03797
+     - minor
+     - Cause found: the trim switches of 53493e6 hold four times the gate area, and vdd ripple drives current through it out of the output. A short base switch would win it back; not made, since the array would be redrawn
+     - The rejection bench at 4d03797, 53493e6, da178b8 and 50fdb05, and one change at a time on the deck of 50fdb05 (design notes, Supply rejection)
+   * - R44
+     - Four 3.2 um ZTC gates sit 21 mV lower in VGS than two 1.6 um ones, and ff_hot falls out of the window
+     - major
+     - rppd re-centred with the larger gate
+     - Candidate only: rppd pieces of 109.56 um (714 kOhm), 1.9633 uA at tt on the schematic; the corners were not re-centred
+   * - R45
+     - Without the MIM the unit gates hold about 23 pF on pg, the unity-gain frequency falls and start-up may slow past 50 us
+     - major
+     - MIM out, tail kept; 60 degrees, the mirror pole three times the unity-gain frequency at ss_cold, start-up within 40 us
+     - Candidate only: ota_phase_margin 76.7, 70.3 and 81.1 degrees with the OTA extracted; start-up 31.8 us at tt with the array extracted; the other corners not run
+   * - R46
+     - Every series gate is a device of its own, so the benches slow by about 3.7
+     - medium
+     - Time the benches on the new array before it is drawn
+     - Candidate: trim 159 s a run on the schematic and 372 s with the array extracted, start-up 1046 s, against 13 and 19 s; most of it numerical, not the device count (design notes, Matching)
+   * - R47
+     - An OTA load of gm/Id 8 /V would be too narrow to pull pg out of the high-current state
+     - medium
+     - Load at W/L 0.19 with a longer gate, 13.4 um2
+     - Candidate only: drawn and passing drc, lvs and pex; zero_state not run on it
+   * - R48
+     - The unit's sigma left out the kit's width error and the drain-side gate's weight
+     - minor
+     - Budget corrected
+     - ``tools/unit_study.py 3x1x10``: leg-ratio sigma 0.114, 0.123 and 0.107 % at tt, ss and ff

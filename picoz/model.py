@@ -71,6 +71,7 @@ from picoz.trimmed import (
 )
 
 MODEL_SOURCE = "model/picoz.va"
+CODE_HOLD = "benches/code_hold.spice"
 MODEL_BINARY = "build/picoz.osdi"
 CARD_NAME = "picoz_fit"
 CARD_FILE = "model_card.spice"
@@ -157,6 +158,26 @@ def model_top(card: str) -> list[str]:
     return ["ndut iout " + " ".join(PINS) + f" vdd vss {CARD_NAME}", card]
 
 
+def code_sweep_lines(path: Path) -> list[str]:
+    """Every code, stepped with the output held and read released (benches/code_hold.spice), in code order."""
+    count = CODE_MAX - CODE_MIN + 1
+    return [
+        f"dc vrelease 0 2 1 vcode {CODE_MAX} {CODE_MIN} -1",
+        f"let swept = {OUTPUT_VECTOR}",
+        "set swept_plot = $curplot",
+        "setplot new",
+        f"let code = vector({count}) + {CODE_MIN}",
+        f"let current = vector({count})",
+        "let index = 0",
+        f"while index < {count}",
+        f"  let current[{count - 1} - index] = {{$swept_plot}}.swept[3 * index + 1]",
+        "  let index = index + 1",
+        "end",
+        "setscale code",
+        f"wrdata {output_path(path)} current",
+    ]
+
+
 def block_deck(includes: list[Path], directory: Path, record: bool = False) -> tuple[str, dict[str, Path]]:
     files = {f"temperature_{supply:g}": directory / f"block_temperature_{index}.txt"
              for index, supply in enumerate(SUPPLIES)}
@@ -182,9 +203,8 @@ def block_deck(includes: list[Path], directory: Path, record: bool = False) -> t
             f"dc vsup {SUPPLIES[0]:g} {SUPPLIES[-1]:g} {SUPPLIES[1] - SUPPLIES[0]:g}",
             f"wrdata {output_path(files['supply'])} {OUTPUT_VECTOR} {SUPPLY_VECTOR}",
         ]
+    body += code_sweep_lines(files["codes"])
     body += [
-        f"dc vcode {CODE_MIN} {CODE_MAX} 1",
-        f"wrdata {output_path(files['codes'])} {OUTPUT_VECTOR}",
         f"alter vcode dc = {NOMINAL_CODE}",
         f"dc vcomp {OUTPUT_START:g} {OUTPUT_STOP:g} {OUTPUT_STEP:g}",
         f"wrdata {output_path(files['output'])} {OUTPUT_VECTOR} {OUTPUT_NODE}",
@@ -480,6 +500,10 @@ def main(argv: list[str]) -> list[str]:
     osdi = model_binary(root)
     transistor_includes = [required_file("SIGNOFF_HEADER"), required_file("SIGNOFF_NETLIST")]
     transistor_includes += design_files(root)
+    hold = root / CODE_HOLD
+    if not hold.is_file():
+        raise SignoffError(f"design file {hold} is missing")
+    transistor_includes.append(hold)
     drive = [path for path in design_files(root) if path.name == "drive.spice"]
     lines = []
 

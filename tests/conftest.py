@@ -41,7 +41,7 @@ def stand_in_tree(tmp_path: Path, body: str, design: bool = True, header: str = 
     (root / "build").mkdir()
     if design:
         (root / "benches").mkdir()
-        for name in ("drive.spice", "operating_point.spice"):
+        for name in ("drive.spice", "operating_point.spice", "code_hold.spice"):
             shutil.copyfile(REPO_ROOT / "benches" / name, root / "benches" / name)
         (root / "build" / "picoz.spice").write_text(f".subckt picoz {PORTS}\n{body}\n.ends\n")
     header_path = tmp_path / "header.spice"

@@ -104,6 +104,7 @@ Long runs outside CI leave generated tables in `doc/records/`, each with its dat
 | `make record-rejection` | supply rejection from DC to 10 MHz at the three corners (`rejection.md`, a918e48) | −72.8 dB/V at DC at worst (ff_hot), +17.3 dB/V at 10 MHz |
 | `make record-trimmed` | trimmed accuracy of 200 mismatch samples at each corner, through the model (`trimmed_model.md`, 4463d16, before the OTA and start-up were drawn) | all 600 samples trimmed inside ±5 %; worst 2.699 % at ss_cold. Untrimmed, ff_hot sample 79 reads 20.07 %, one of 600 outside ±20 %, listed in `signoff/pending` |
 | `make record-tempco` | tempco of 200 mismatch samples at tt (`tempco.md`, 642b913, before the OTA and start-up were drawn) | worst 44.87 ppm/C, all 200 below 150 ppm/C |
+| `make record-mismatch` | untrimmed current at tt with mismatch in one group of devices at a time, 50 samples each, on the schematic netlists of the design (50fdb05) and of the three-gate candidate (229acfb) (`mismatch.md`) | sigma/mean 0.367 % with every group on the design (root sum of squares 0.411 %), largest the core legs at 0.274 %; 0.245 % on the candidate |
 | `make production-record` | production trim of samples 1 to 20 at each corner, every block extracted at 54df514 (`production.md`, a918e48) | worst predicted error −0.850 %, worst measured −0.930 % (ss_cold sample 7); all 60 measured errors inside their predicted bands |
 
 `make plots` runs its own benches with every block extracted and draws the datasheet's curves, each naming its corners and commit.
@@ -160,6 +161,7 @@ Areas are from the CI run of a52c3e5, and tie distances from its `make rules`. I
 | `make record-noise` | output noise at tt from 0.1 Hz to 1 MHz with the rppd's thermal noise checked against 4kT/R, into `doc/records/noise.md` and `doc/output_noise.png` |
 | `make record-rejection` | supply rejection from DC to 10 MHz at the three corners, into `doc/records/rejection.md` and `doc/supply_rejection.png` |
 | `make record-tempco` | tempco of 200 mismatch samples at tt, into `doc/records/tempco.md` |
+| `make record-mismatch` | untrimmed current's mismatch by device group at tt, on the netlists of the design and of the three-gate candidate, into `doc/records/mismatch.md` |
 | `make plots` | runs the trimmed, trim, loop and start-up benches into `build/plots` and draws the datasheet plots in `doc/` (`benches/plots.py`), outside CI; it runs `make layout-png` first |
 
 `.ci/run` installs make and python3-venv, checks that the tools and the kit are there, and runs `make check`, which sets up `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) before its first run. On the 8-core machine, the CI run of a52c3e5 on a clean clone took 24.5 minutes, 1470 s of it in `make check`, and pytest passed 485 tests.

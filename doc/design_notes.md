@@ -57,6 +57,55 @@ A group-wise mismatch run at attempt 2 (20 samples at tt, mismatch kept in one g
 
 The rhigh gain rests on the kit's corner files, which move rhigh and rppd together. Its statistical file draws them apart (sigma 8.3 % and 3.3 %), and with rhigh opposed to rppd the ss_cold current at 27 C reads 2.5144 uA, 25.7 % over 2.00 uA (crossings below). That case is listed in `signoff/pending`.
 
+## Simulation time
+
+`make check` took 160 CPU minutes at 50fdb05, and the trim bench's 153 runs were about 120 of them. Its DC sweep of the 32 codes fell back to dynamic gmin stepping at 27 of the 32 codes. Two things caused it. A bit that turns on with iout free swings iout in the first Newton steps: with iout tied to the compliance node by 1 Ohm, 31 of the 32 code steps converged directly at tt. And ngspice puts rshunt on every node, the seven internal nodes of each PSP device included, so at 1 TOhm the internal gate nodes of the 233 mirror units drew 0.6 nA out of pg. That moved the OTA input by 0.4 mV and every DC figure by about 0.04 % against the transient benches (the trim bench read 1.95916 uA at tt, the function bench 1.958 uA), and it left code steps at ff falling back. The trim bench now steps the code from 31 down with iout held by `benches/code_hold.spice`, reads each code released, and holds it again, and it runs with rshunt at 100 TOhm. The other DC benches take rshunt at 10 TOhm (60 pA from pg, 0.004 %), because at 100 TOhm the model bench's operating point at ss_cold with the supply at 0 V fell back to a transient one. The model bench's code sweep is held the same way. Every figure of the benches is the same reading as before, at the same codes, conditions and samples, and the DC figures moved by the 0.04 % of the shunt (tt untrimmed 1.9583 uA).
+
+One run of each bench at tt with every block extracted, user CPU seconds (`/usr/bin/time signoff sim signoff/picoz.toml BENCH --corner tt --samples 0`, ten benches at a time and trim alone, before at 50fdb05):
+
+| bench | before | after | change |
+|---|---|---|---|
+| trim | 75.4 | 11.2 | held code steps, rshunt 100 TOhm |
+| model | 223.3 | 86.1 | held code sweep, rshunt 10 TOhm |
+| trimmed | 39.4 | 29.4 | rshunt 10 TOhm |
+| pins | 33.5 | 31.5 | rshunt 10 TOhm |
+| tempco | 10.3 | 8.3 | rshunt 10 TOhm |
+| loop | 19.1 | 15.4 | rshunt 10 TOhm |
+| zero_state | 11.6 | 9.5 | rshunt 10 TOhm |
+| ztc | 2.2 | 1.8 | none |
+| function, startup, supply | 16.7, 19.2, 18.2 | 12.2, 16.6, 11.9 | none, transients; the difference is the machine's load |
+
+Over the three corners with 50 samples each, 142 of the 153 trim runs fell back only for their first operating point and the other 11 one to six times more (9.2 s a run on 6 cores). The whole `signoff run signoff/picoz.toml` took 54 CPU minutes with the other DC benches at 10 TOhm, before the trim bench's own shunt. The CPU time of `make check` in CI is in the README. The three-gate candidate of the next section is far slower (Matching).
+
+## Matching
+
+With every block drawn, sigma/mean of the untrimmed current is 0.46 to 0.54 % and the paired corners sit at ±18.8 %, so 2.2 to 2.6 sigma is left inside the ±20 % window, and trim_untrimmed_mismatch misses by one sample of 150 (Untrimmed spread, above). The record of mismatch by device group (`make record-mismatch`, `doc/records/mismatch.md`) shows where it comes from. It runs 50 samples at tt on the schematic netlists with the kit's mismatch kept in one group at a time (mm_ok=0 on every other device):
+
+| group | design (netlists of 50fdb05) | three-gate candidate (netlists of 229acfb) |
+|---|---|---|
+| OTA | 0.200 % | 0.102 % |
+| ZTC pair and resistors | 0.148 % | 0.162 % |
+| core legs | 0.274 % | 0.137 % |
+| output legs | 0.178 % | 0.084 % |
+| start-up and bias | 0.001 % | 0.003 % |
+| root sum of squares | 0.411 % | 0.250 % |
+| every group at once | 0.367 % | 0.245 % |
+
+The mirror units cause most of it. A 3 um by 10 um unit carries 29 nA at W/L 0.3, which is moderate inversion with gm/Id near 16 /V, the worst matching for its area. The candidate replaces every ratio unit with three 1 um by 10 um gates in series. `tools/unit_study.py 3x1x10` of the plan (two 68-unit legs, 40 seeds, reltol 1e-5) gives VSG 0.890, 1.009 and 0.750 V, gm/Id 7.4, 7.8 and 7.0 /V and a leg-ratio sigma of 0.114, 0.123 and 0.107 % at tt, ss at −40 C and ff at 100 C. Four 0.75 um gates measured no better in the plan's study (0.122 to 0.129 %) at 1.6 times the simulation time, so three gates were taken although gm/Id stays above 6 /V. The candidate also has the ZTC device as four 3.2 um by 10 um gates in series with rppd re-centred to 714 kOhm (five pieces of 109.56 um), the vn capacitor halved, the OTA pair at 40 um by 4 um, the OTA load at 1.6 um by 8.4 um (W/L 0.19), no MIM, and the pc diode at 1 um by 20 um.
+
+The candidate was built and drawn, and each block passes on its own. In the runs of each block's configuration, picoz_array passes drc, lvs and pex with array_trim_step at 1.7855 % (132.84 by 197.00 um, the units in upright three-gate stripes inside a ring of vdd dummies, every leg at the grid centre with equal coverage on every layer from Metal1 up), picoz_core passes with core_tempco at 26.9, 179.0 and 176.3 ppm/C (117.34 by 45.35 um), and picoz_ota passes with ota_phase_margin at 76.7, 70.3 and 81.1 degrees (60.83 by 25.99 um). At ss_cold with 2.2 V on the output, every unit's drain-side gate keeps 0.21 V or more over its VDSAT and every cascode 0.21 V or more (operating-point values of the schematic). The whole macro with all three new blocks was not drawn. At tt on the schematic the output is 1.9633 uA, the tempco 26.9 ppm/C and the phase margin 77.3 degrees at 70 kHz. The corners were not re-centred, and no mismatch row was run on the candidate.
+
+It was not adopted, because its simulation time is far beyond the CI budget:
+
+| run at tt, user CPU | design | candidate |
+|---|---|---|
+| trim, held code steps, rshunt 1 TOhm | 13.1 s, every block extracted | 159 s on the schematic, every code step falls back to gmin stepping |
+| trim, plain code sweep, rshunt 1 TOhm | 75.4 s, every block extracted | 372 s with the array extracted, the other blocks schematic |
+| startup | 19.2 s, every block extracted | 1046 s with the array extracted, the other blocks schematic |
+| function | 16.7 s, every block extracted | stops on the schematic with "Timestep too small" at 4.06 us of the supply ramp |
+
+The trim bench's 153 runs alone would take about 950 CPU minutes. The array's 516 dummy gates are 45 % of the extracted trim run and 28 % of the start-up run, but most of the cost is numerical. A leg of three-gate units behind an on switch and a cascode needs 200 to 300 Newton iterations for its operating point with rshunt at 1 TOhm and converges directly without it, while the full macro without rshunt still falls back at most code steps. The candidate is kept in the history at d97787e (`git log d97787e`), so the next attempt starts from its drawn blocks and needs a bench method that converges on series units first. trim_untrimmed_mismatch stays in `signoff/pending`.
+
 ## Start-up
 
 The pull-up is four 0.3 um by 10 um PMOS in series with their gates at vss, since 10 um is the longest gate that the model takes. It carries 0.76 uA at tt (0.69 at ss_cold, 0.81 at ff_hot), against 3.0 uA for the single device of the first cut. The injector is 0.5 um by 1 um. The start-up bench prints the highest output current after the ramp (peak_ua). It no longer prints the pull-up current, because the drawn start-up is simulated extracted and its devices are renumbered there, so the pull-up is counted only within supply_current.
@@ -91,6 +140,75 @@ The port table promises the output at pin highs of vdd − 0.3 V and lows of 0.3
 | 3 | 0.2 um by 10 um (0.3 um at least) | 0.63 | 0.056 | kept |
 
 Runs: `signoff sim signoff/picoz.toml pins --corner ff_hot --schematic` for each size, and the last with all four blocks extracted (0.0563 %). The pins bench compares codes 0, 12 and 31 at the stated levels with the same codes at the rails, and the project row pin_levels holds the result to 0.1 %. The switch drop when on is the same in every leg, because W follows the unit count, and the trimmed bench with the new switches reads 1.33 % at ss_cold, where the output stack has the least headroom (schematic). The base switch's 11.2 um finger lowered the cascodes by 3.75 um in the array.
+
+## Supply rejection
+
+The rejection record (code 12, 1 V of ripple on vdd) lost about 10 dB at every frequency from 1 kHz to 100 kHz between 4d03797 and 50fdb05: at 10 kHz the output moves 1.97 %/V against 0.58 %/V. The whole loss came with 53493e6, and almost all of it from the trim switches, which grew from 1 um by 0.5 um to 0.2 um by 10 um a unit. An on switch's channel sits between its units' drains and its cascode's source, and both follow vdd because pc hangs a diode drop below vdd, while its gate is held at vss (base switch) or at a low pin. The ripple therefore drives current through the switch's gate capacitance, and that current leaves the output. At code 12 the on switches hold 136 um² of gate (base 112, bits 2 and 3 24) against 34 um² before, a ratio of 4.0 or 12.0 dB, and the schematic lost 12.2 dB.
+
+The tail's change from 4 to 6 um lowered the loop gain (unity-gain frequency 192 to 134 kHz at tt), but it moves the rejection by 0.1 dB. The loop and the MIM hold pg within 0.02 mV/V of vdd at 10 kHz, so the path through the mirror gates gives −68.5 dB/V there, 34 dB below the output stack's. The MIM's new shape (the same 5625 um²), the OTA's fingers, the split rppd and the route loads move it by 0.3 dB or less.
+
+Commits, with the rejection bench of `benches/records.toml` copied into the older trees (dB/V, 20 log10 of |dI/I| per volt), and the loop bench at tt:
+
+| commit | view | 1 kHz | 10 kHz | 100 kHz | loop gain at 10 Hz | unity-gain frequency |
+|---|---|---|---|---|---|---|
+| 4d03797 | schematic | −66.8 | −47.1 | −27.2 | 74.0 dB | 192 kHz |
+| 4d03797 | core and array extracted (OTA and start-up not drawn) | −64.6 | −44.7 | −24.6 | 74.0 dB | 190 kHz |
+| 53493e6 | schematic | −55.0 | −35.1 | −15.0 | not run | not run |
+| 53493e6 | every block extracted | −54.2 | −34.2 | −14.6 | not run | not run |
+| da178b8 | schematic | −54.8 | −34.9 | −14.9 | not run | not run |
+| da178b8 | every block extracted | −54.0 | −34.1 | −14.4 | not run | not run |
+| 50fdb05 | schematic | −54.8 | −34.9 | −14.9 | 73.6 dB | 134 kHz |
+| 50fdb05 | every block extracted | −54.0 | −34.1 | −14.4 | 73.5 dB | 131 kHz |
+
+Runs: `make views`, then `signoff sim benches/records.toml rejection --corner tt --samples 0` (with `--schematic` for the schematic) and `signoff sim signoff/picoz.toml loop --corner tt --samples 0`, in a worktree of each commit. da178b8 and 50fdb05 agree to 0.1 dB, so the commits between them were not run.
+
+One change at a time on the schematic deck of 50fdb05 (the run deck of the schematic rejection run, edited and run with ngspice at tt):
+
+| variant | 1 kHz | 10 kHz | 100 kHz | share of the 12.2 dB at 10 kHz | loop gain at 10 Hz, unity-gain frequency |
+|---|---|---|---|---|---|
+| 50fdb05 | −54.8 | −34.9 | −14.9 | | 73.6 dB, 134 kHz |
+| trim switches of 4d03797 | −66.6 | −47.1 | −27.1 | 12.2 dB | 73.6 dB, 134 kHz |
+| tail 1 um by 4 um | −54.7 | −34.8 | −14.8 | 0.1 dB | 74.0 dB, 195 kHz |
+| MIM 75 um by 75 um | −54.8 | −34.9 | −14.9 | 0 | not run |
+| OTA pair and load with the fingers of 4d03797 | −54.8 | −34.9 | −14.9 | 0 | not run |
+| rppd in one piece | −54.8 | −34.9 | −14.9 | 0 | not run |
+| top level of 4d03797 (fixed loads in place of the route loads) | −55.0 | −35.1 | −15.0 | 0.2 dB | not run |
+| no route loads | −54.6 | −34.6 | −14.7 | −0.3 dB | not run |
+| all six changes of 4d03797 | −66.8 | −47.1 | −27.2 | 12.2 dB | not run |
+| on switches' gates rippled with vdd | −74.8 | −61.3 | −40.6 | | not run |
+| ripple on the output legs alone (supply, pg, pc and high pins) | −54.7 | −34.7 | −14.7 | | not run |
+| the rest: full run less the output legs' run, as phasors | −79.9 | −68.5 | −46.9 | | |
+
+The last three rows are the mechanism: with the switch gates rippled the rejection improves by 26.4 dB at 10 kHz, 14.2 dB past 4d03797, and the output legs alone, with pg and pc following vdd exactly, give the full figure. With all six changes of 4d03797, which reproduce its schematic figures, the output legs alone gave −46.5 dB/V at 10 kHz against −47.1 in full, so the old switches already set its rejection.
+
+The same changes on the extracted deck of 50fdb05, at the three corners (a switch's junction areas kept as extracted):
+
+| variant | corner | 1 kHz | 10 kHz | 100 kHz |
+|---|---|---|---|---|
+| 50fdb05 | tt | −54.0 | −34.1 | −14.4 |
+| 50fdb05 | ss_cold | −55.7 | −35.8 | −15.9 |
+| 50fdb05 | ff_hot | −52.3 | −32.4 | −12.9 |
+| 4d03797, core and array extracted | tt | −64.6 | −44.7 | −24.6 |
+| 4d03797, core and array extracted | ss_cold | −66.0 | −46.1 | −25.9 |
+| 4d03797, core and array extracted | ff_hot | −63.3 | −43.5 | −23.7 |
+| trim switches of 4d03797 | tt | −65.4 | −45.7 | −25.9 |
+| trim switches of 4d03797 | ss_cold | −66.6 | −46.8 | −26.8 |
+| trim switches of 4d03797 | ff_hot | −64.4 | −44.9 | −25.5 |
+| base switch 1.12 um by 1 um | tt | −65.7 | −46.4 | −26.5 |
+| base switch 1.12 um by 1 um | ss_cold | −66.9 | −47.5 | −27.4 |
+| base switch 1.12 um by 1 um | ff_hot | −65.0 | −45.7 | −26.1 |
+
+Extracted, the old switches alone win back 11.6 dB of the 10.6 dB lost at 10 kHz at tt, and the other changes together gain 1.0 dB.
+
+The base switch is always on, so it needs the long gate of the bit switches only for an equal drop, which W/L sets. At 1.12 um by 1 um (W/L 1.12, as now) it holds 1.1 um² of gate in place of 112 um², and the rejection at code 12 is 0.48 %/V at 10 kHz and 4.7 %/V at 100 kHz at tt, better than at 4d03797. The code 12 current moves by 0.001 % or less at the three corners, the loop keeps 78.3, 72.0 and 82.8 degrees of phase margin at tt, ss_cold and ff_hot (as now), and start-up settles in 12.2, 11.5 and 9.2 us (13.2, 11.5 and 10.1 us now). Runs: the extracted rejection, loop and start-up decks of 50fdb05 with that device edited, the start-up figures from `picoz.startup_post --ramp-end 10e-6` on each. Today every on unit brings 2 um² of switch gate with it, so the relative figure does not depend on the code: −34.0 dB/V at 10 kHz at codes 0 and 31 at tt, extracted (`signoff sim benches/records.toml rejection --corner tt --samples 0 --at code=0,31`). With the short base switch only the bit switches follow the current, and the figure worsens with the code:
+
+| code | 50fdb05, 10 kHz | short base switch, 10 kHz | short base switch, 100 kHz | trim switches of 4d03797, 10 kHz |
+|---|---|---|---|---|
+| 0 | −34.0 | −55.1 (0.18 %/V) | −34.1 | −45.4 |
+| 12 | −34.1 | −46.4 (0.48 %/V) | −26.5 | −45.7 |
+| 31 | −34.0 | −41.8 (0.81 %/V) | −22.5 | −46.0 |
+
+Runs: the extracted rejection decks of those runs at tt, with the switches edited. At the top codes the short base switch falls 4 dB short of 4d03797's switches, and the bit switches need their long gates against leakage (Trim pins, above). The change is not made: the array would be redrawn, and the drop's match between the base and bit legs would rest on W/L alone.
 
 ## Layout
 
@@ -212,3 +330,8 @@ The project row trim_prediction holds the production procedure's weight table to
 | The predicted error was the rounding alone | Leg mismatch (up to 0.162 % in the 60-part record) and the spread over conditions were left out | A band of ±0.25 % and a range from the model cards over −40 to 100 C, 2.97 to 3.63 V and 1.0 to 2.2 V |
 | The production record named a machine path as its view, with no date or layout commit | The writer printed the resolved path and the tree's commit only | The view relative to the repository, the date, and LAYOUT_COMMIT with CELLS |
 | The crossings and records stopped on "view not understood" | With every listed cell drawn, signoff closes with "Configured netlists", which the parser did not know, and an extracted run's missed row reads "missed:" | `picoz.runs` reads both |
+| The trim bench fell back to gmin stepping at 27 of its 32 codes, 47 to 75 s a run and 120 of the 160 CPU minutes of `make check` | A bit that turns on with iout free swings iout in the first Newton steps; rshunt at 1 TOhm also loaded pg through every unit's internal gate node | iout held by 1 Ohm while the code steps and read released, codes from 31 down, rshunt 100 TOhm in that bench; 11 s a run (Simulation time) |
+| Every DC figure read about 0.04 % above the transient benches | rshunt at 1 TOhm on the 233 units' internal gate nodes drew 0.6 nA out of pg, 0.4 mV at the OTA input | rshunt 10 TOhm in the DC benches (0.004 %) |
+| The model bench's operating point at ss_cold with the supply at 0 V fell back to a transient one | rshunt at 100 TOhm leaves the nodes of an unpowered macro too loosely tied | 10 TOhm for every DC bench but trim, whose supply never leaves the corner's |
+| Three-gate units ran every bench 10 to 50 times longer, and the function bench stopped on the schematic | A leg of series gates behind an on switch needs hundreds of Newton iterations with rshunt, and code steps fall back to gmin stepping held or not | Not adopted; the candidate is kept at d97787e (Matching) |
+| Supply rejection at 10 kHz fell from 0.58 to 1.97 %/V | The trim switches of 53493e6 hold four times the gate area, and vdd ripple drives current through it into the output | None yet; a short base switch would win it back (Supply rejection) |
