@@ -298,7 +298,7 @@ The whole macro was read at 50fdb05, and the plan's section on the matching marg
      - Every series gate is a device of its own, so the benches slow by about 3.7
      - medium
      - Time the benches on the new array before it is drawn
-     - Candidate: trim 159 s a run on the schematic and 372 s with the array extracted, start-up 1046 s, against 13 and 19 s; most of it numerical, not the device count (design notes, Matching)
+     - Candidate: trim 159 s a run on the schematic and 372 s with the array extracted, start-up 1046 s, against 11 and 19 s. Most of it is numerical: no Newton limiting in the kit's PSP103, and Sparse 1.3 filling the array's matrix. With KLU and the code ramped in steps of 1/64, 99.8 s and 53.6 s extracted (design notes, Simulation time of the three-gate units)
    * - R47
      - An OTA load of gm/Id 8 /V would be too narrow to pull pg out of the high-current state
      - medium

@@ -41,35 +41,35 @@ Every ratio-setting unit is one 3 um by 10 um sg13_hv_pmos instance, so each dra
 
 ## Results
 
-From `signoff run` on each configuration (its `spec/table.md`) in the CI run of a52c3e5 on a clean clone; later commits change only documents. In `signoff/picoz.toml` all four leaf blocks are simulated as extracted from their layouts, and the top netlist carries the routes between them as loads from the macro's extraction.
+From `signoff run` on each configuration (its `spec/table.md`) in the CI run of ab70815 on a clean clone; later commits change only documents. In `signoff/picoz.toml` all four leaf blocks are simulated as extracted from their layouts, and the top netlist carries the routes between them as loads from the macro's extraction.
 
 | row | figure | limit | status |
 |---|---|---|---|
 | function_typical | 1.958 uA at tt | 1.90 to 2.10 uA | met |
 | function_corners | 1.605 uA at ff_hot (2.358 at ss_cold) | 1.60 to 2.40 uA | met |
-| trimmed_accuracy | 1.82 % at ff_hot (1.27 at ss_cold, 0.61 at tt) | at most 5 % | met |
-| tempco | 185.8 ppm/C at ff_hot (171.3 at ss_cold, 32.3 at tt) | at most 200 ppm/C | met |
+| trimmed_accuracy | 1.78 % at ff_hot (1.23 at ss_cold, 0.64 at tt) | at most 5 % | met |
+| tempco | 187.9 ppm/C at ff_hot (170.3 at ss_cold, 32.9 at tt) | at most 200 ppm/C | met |
 | trim_reach_low | 21.84 % | at least 20 % | met |
 | trim_reach_high | 21.43 % | at least 20 % | met |
 | trim_step | 1.786 % | at most 2 % | met |
-| trim_untrimmed | 18.82 % at ff_hot | at most 20 % | met |
-| trim_untrimmed_mismatch | 20.48 % at ss_cold sample 39, one of 150 outside | at most 20 % | missed, in `signoff/pending` |
+| trim_untrimmed | 18.87 % at ff_hot | at most 20 % | met |
+| trim_untrimmed_mismatch | 20.44 % at ss_cold sample 39, one of 150 outside | at most 20 % | missed, in `signoff/pending` |
 | mismatch_sigma | 0.50 % | at most 1.5 % | met |
-| loop_phase_margin | 71.96 deg at ss_cold (78.33 at tt) | at least 55 deg | met |
+| loop_phase_margin | 71.95 deg at ss_cold (78.33 at tt) | at least 55 deg | met |
 | startup | 13.18 us at tt | at most 50 us | met |
 | supply_current | 7.87 uA at tt, code 31 | at most 16 uA | met |
-| model_agreement | 0.0079 % at ff_hot (0.0050 at tt) | at most 1 % | met |
-| tempco_typical (stretch) | 32.3 ppm/C | at most 100 ppm/C | met |
+| model_agreement | 0.0069 % at ff_hot (0.0045 at tt) | at most 1 % | met |
+| tempco_typical (stretch) | 32.9 ppm/C | at most 100 ppm/C | met |
 | tempco_mismatch (stretch) | 1.00 of 50 samples below 150 ppm/C | at least 0.9 | met |
-| trim_prediction (project) | 0.00041 % at ff_hot | at most 1 % | met |
-| pin_levels (project) | 0.056 % at ff_hot | at most 0.1 % | met |
-| zero_state_up, zero_state_down (project) | 1.606 uA at ff_hot to 2.359 uA at ss_cold, both ways | 1.60 to 2.40 uA | met |
+| trim_prediction (project) | 0.00031 % at ff_hot | at most 1 % | met |
+| pin_levels (project) | 0.057 % at ff_hot | at most 0.1 % | met |
+| zero_state_up, zero_state_down (project) | 1.605 uA at ff_hot to 2.358 uA at ss_cold, both ways | 1.60 to 2.40 uA | met |
 
-The other five configurations end SIGNOFF PASS, each with drc, lvs and pex passing on its drawn cell: `signoff/picoz_core.toml` (core_tempco, 185.75 ppm/C at most), `signoff/picoz_array.toml` (array_trim_step, 1.7857 %), `signoff/picoz_ota.toml` (ota_phase_margin, 72.06 deg at least), `signoff/picoz_startup.toml` (startup_settle, 22.85 us at ff_hot with the other blocks as plain netlists) and `signoff/picoz_macro.toml` (macro_function, 1.6049 to 2.3584 uA on the whole extracted macro, and its LEF). `signoff/picoz.toml` ends SIGNOFF OPEN, because trim_untrimmed_mismatch is missed by one sample and stands in `signoff/pending`.
+The other five configurations end SIGNOFF PASS, each with drc, lvs and pex passing on its drawn cell: `signoff/picoz_core.toml` (core_tempco, 187.86 ppm/C at most), `signoff/picoz_array.toml` (array_trim_step, 1.7860 %), `signoff/picoz_ota.toml` (ota_phase_margin, 72.06 deg at least), `signoff/picoz_startup.toml` (startup_settle, 22.85 us at ff_hot with the other blocks as plain netlists) and `signoff/picoz_macro.toml` (macro_function, 1.6049 to 2.3584 uA on the whole extracted macro, and its LEF). `signoff/picoz.toml` ends SIGNOFF OPEN, because trim_untrimmed_mismatch is missed by one sample and stands in `signoff/pending`.
 
 The four planted faults are caught: the top-level schematic crossing vr and vn at the OTA inputs (`tests/faults/ota_inputs_swapped.patch`) fails function_typical (55.4 uA at tt), the trim pins of bits 0 and 1 swapped (`tests/faults/trim_pins_swapped.patch`) fails trim_prediction through the model's fitted weights (1.754 % at every corner), the centre unit of the array strapped to bit 1 (`tests/faults/centre_unit_strapped.patch`) fails lvs of picoz_array, and vr and vn crossed by the top cell's routes (`tests/faults/macro_inputs_crossed.patch`) fail lvs of the macro.
 
-The margins are thin where the window is tight: one sample of 150 (ss_cold sample 39, 1.5 % above its corner at all three) misses trim_untrimmed_mismatch by 0.48 %, and function_corners keeps 0.3 % at ff_hot. `signoff/pending`, which `make check` prints at its end, holds that row with its cause, and the project's open items outside the locked rows: the crossing ss at 100 C, rhigh drawn opposite to rppd, one of 600 mismatch samples (ff_hot sample 79) at 20.07 % untrimmed, the loop's unity-gain frequency under the plan's window at tt and ff_hot, the model's reverse current at supplies under 1 V, a tool row on fill markers, and the slope trim, which is not built. The design notes have the analysis and the attempts.
+The margins are thin where the window is tight: one sample of 150 (ss_cold sample 39, 1.5 % above its corner at all three) misses trim_untrimmed_mismatch by 0.44 %, and function_corners keeps 0.3 % at ff_hot. Strong-inversion units with a larger OTA pair and ZTC device halve the mismatch (sigma/mean 0.245 % at tt on the schematic, `make record-mismatch`), and they were drawn, but the trim bench runs about nine times longer on them even with the best solver settings found, so that candidate is kept in the history (d97787e) and not adopted (design notes, Matching). `signoff/pending`, which `make check` prints at its end, holds that row with its cause, and the project's open items outside the locked rows: the crossing ss at 100 C, rhigh drawn opposite to rppd, one of 600 mismatch samples (ff_hot sample 79) at 20.07 % untrimmed, the loop's unity-gain frequency under the plan's window at tt and ff_hot, the model's reverse current at supplies under 1 V, a tool row on fill markers, and the slope trim, which is not built. The design notes have the analysis and the attempts.
 
 ## Model
 
@@ -101,7 +101,7 @@ Long runs outside CI leave generated tables in `doc/records/`, each with its dat
 | `make record-dips` | recovery from supply dips to 1.5 V and 0.5 V with 1 us edges, and from ramps of 1 us to 10 ms, at tt, ss_cold and ff_hot (`dips.md`, 54df514) | all 24 recover; longest 31.6 us after a 1 us ramp at ff_hot; highest peak 25.5 uA after a 1 us ramp at ss_cold; down to −45.2 uA from the load node during the dip to 0.5 V at ff_hot |
 | `make record-startup` | start-up after supply ramps of 1 us to 10 ms at the three corners, with a time-step check of the 10 ms ramp (`startup.md`, a918e48) | all 15 start; longest settle 31.6 us (1 us ramp, ff_hot), 13.2 us after the 10 us ramp; highest peak after the ramp 25.5 uA (1 us ramp, ss_cold) |
 | `make record-noise` | output noise at tt from 0.1 Hz to 1 MHz, and the rppd's noise against 4kT/R (`noise.md`, a918e48) | 1.165 nA rms from 0.1 Hz to 1 MHz, 0.409 nA rms from 10 Hz to 100 kHz; the rppd at 1.0008 times 4kT/R |
-| `make record-rejection` | supply rejection from DC to 10 MHz at the three corners (`rejection.md`, a918e48) | −72.8 dB/V at DC at worst (ff_hot), +17.3 dB/V at 10 MHz |
+| `make record-rejection` | supply rejection from DC to 10 MHz at the three corners (`rejection.md`, ab70815) | −80.1 dB/V at DC at worst (ss_cold), −52.4 dB/V at 1 kHz and +17.3 dB/V at 10 MHz at worst (ff_hot); the cause of the loss at 10 and 100 kHz since 4d03797 is in the design notes |
 | `make record-trimmed` | trimmed accuracy of 200 mismatch samples at each corner, through the model (`trimmed_model.md`, 4463d16, before the OTA and start-up were drawn) | all 600 samples trimmed inside ±5 %; worst 2.699 % at ss_cold. Untrimmed, ff_hot sample 79 reads 20.07 %, one of 600 outside ±20 %, listed in `signoff/pending` |
 | `make record-tempco` | tempco of 200 mismatch samples at tt (`tempco.md`, 642b913, before the OTA and start-up were drawn) | worst 44.87 ppm/C, all 200 below 150 ppm/C |
 | `make record-mismatch` | untrimmed current at tt with mismatch in one group of devices at a time, 50 samples each, on the schematic netlists of the design (50fdb05) and of the three-gate candidate (229acfb) (`mismatch.md`) | sigma/mean 0.367 % with every group on the design (root sum of squares 0.411 %), largest the core legs at 0.274 %; 0.245 % on the candidate |
@@ -164,6 +164,6 @@ Areas are from the CI run of a52c3e5, and tie distances from its `make rules`. I
 | `make record-mismatch` | untrimmed current's mismatch by device group at tt, on the netlists of the design and of the three-gate candidate, into `doc/records/mismatch.md` |
 | `make plots` | runs the trimmed, trim, loop and start-up benches into `build/plots` and draws the datasheet plots in `doc/` (`benches/plots.py`), outside CI; it runs `make layout-png` first |
 
-`.ci/run` installs make and python3-venv, checks that the tools and the kit are there, and runs `make check`, which sets up `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) before its first run. On the 8-core machine, the CI run of a52c3e5 on a clean clone took 24.5 minutes, 1470 s of it in `make check`, and pytest passed 485 tests.
+`.ci/run` installs make and python3-venv, checks that the tools and the kit are there, and runs `make check`, which sets up `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) before its first run. On the 8-core machine, the CI run of ab70815 on a clean clone with an empty HOME took 10.6 minutes and 48.2 CPU minutes (user and system time of `.ci/run`), 629 s of it in `make check`, and pytest passed 513 tests. The trim bench's code sweep had taken 120 of the 160 CPU minutes before (design notes, Simulation time).
 
 While designing, one bench at one corner is `signoff sim signoff/picoz.toml BENCH --corner tt`.

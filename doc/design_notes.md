@@ -59,7 +59,7 @@ The rhigh gain rests on the kit's corner files, which move rhigh and rppd togeth
 
 ## Simulation time
 
-`make check` took 160 CPU minutes at 50fdb05, and the trim bench's 153 runs were about 120 of them. Its DC sweep of the 32 codes fell back to dynamic gmin stepping at 27 of the 32 codes. Two things caused it. A bit that turns on with iout free swings iout in the first Newton steps: with iout tied to the compliance node by 1 Ohm, 31 of the 32 code steps converged directly at tt. And ngspice puts rshunt on every node, the seven internal nodes of each PSP device included, so at 1 TOhm the internal gate nodes of the 233 mirror units drew 0.6 nA out of pg. That moved the OTA input by 0.4 mV and every DC figure by about 0.04 % against the transient benches (the trim bench read 1.95916 uA at tt, the function bench 1.958 uA), and it left code steps at ff falling back. The trim bench now steps the code from 31 down with iout held by `benches/code_hold.spice`, reads each code released, and holds it again, and it runs with rshunt at 100 TOhm. The other DC benches take rshunt at 10 TOhm (60 pA from pg, 0.004 %), because at 100 TOhm the model bench's operating point at ss_cold with the supply at 0 V fell back to a transient one. The model bench's code sweep is held the same way. Every figure of the benches is the same reading as before, at the same codes, conditions and samples, and the DC figures moved by the 0.04 % of the shunt (tt untrimmed 1.9583 uA).
+`make check` took 160 CPU minutes at 50fdb05, and the trim bench's 153 runs were about 120 of them. Its DC sweep of the 32 codes fell back to dynamic gmin stepping at 27 of the 32 codes. Two things caused it. A bit that turns on with iout free swings iout in the first Newton steps: with iout tied to the compliance node by 1 Ohm, 31 of the 32 code steps converged directly at tt. And ngspice puts rshunt on every node, the seven internal nodes of each PSP device included, so at 1 TOhm the internal gate nodes of the 233 mirror units drew 0.6 nA out of pg. That moved the OTA input by 0.4 mV and every DC figure by about 0.04 % against the transient benches (the trim bench read 1.95916 uA at tt, the function bench 1.958 uA), and it left code steps at ff falling back. The trim bench now steps the code from 31 down with iout held by `benches/code_hold.spice`, reads each code released, and holds it again, and it runs with rshunt at 100 TOhm. The other DC benches take rshunt at 10 TOhm (60 pA from pg, 0.004 %), because at 100 TOhm the model bench's operating point at ss_cold with the supply at 0 V fell back to a transient one. The model bench's code sweep is held the same way. Every figure of the benches is the same reading as before, at the same codes, conditions and samples, and the DC figures moved by the 0.04 % of the shunt (tt untrimmed 1.9583 uA). The shunt had also made most of the output's DC supply sensitivity. Refitted at ab70815, the model cards' supply slope at tt is 0.0062 %/V against 0.0205 %/V, and the rejection record reads −84.1 dB/V at DC at tt against −73.8 dB/V (ss_cold −80.1 against −74.7, ff_hot −106.3 against −72.8); from 1 kHz up it is unchanged.
 
 One run of each bench at tt with every block extracted, user CPU seconds (`/usr/bin/time signoff sim signoff/picoz.toml BENCH --corner tt --samples 0`, ten benches at a time and trim alone, before at 50fdb05):
 
@@ -75,7 +75,7 @@ One run of each bench at tt with every block extracted, user CPU seconds (`/usr/
 | ztc | 2.2 | 1.8 | none |
 | function, startup, supply | 16.7, 19.2, 18.2 | 12.2, 16.6, 11.9 | none, transients; the difference is the machine's load |
 
-Over the three corners with 50 samples each, 142 of the 153 trim runs fell back only for their first operating point and the other 11 one to six times more (9.2 s a run on 6 cores). The whole `signoff run signoff/picoz.toml` took 54 CPU minutes with the other DC benches at 10 TOhm, before the trim bench's own shunt. The CPU time of `make check` in CI is in the README. The three-gate candidate of the next section is far slower (Matching).
+Over the three corners with 50 samples each, 142 of the 153 trim runs fell back only for their first operating point and the other 11 one to six times more (9.2 s a run on 6 cores). The whole `signoff run signoff/picoz.toml` took 54 CPU minutes with the other DC benches at 10 TOhm, before the trim bench's own shunt. In the CI run of ab70815 on a clean clone, `.ci/run` took 48.2 CPU minutes (10.6 minutes on 8 cores), against 160 before. The three-gate candidate of the next section is far slower (Matching).
 
 ## Matching
 
@@ -104,7 +104,37 @@ It was not adopted, because its simulation time is far beyond the CI budget:
 | startup | 19.2 s, every block extracted | 1046 s with the array extracted, the other blocks schematic |
 | function | 16.7 s, every block extracted | stops on the schematic with "Timestep too small" at 4.06 us of the supply ramp |
 
-The trim bench's 153 runs alone would take about 950 CPU minutes. The array's 516 dummy gates are 45 % of the extracted trim run and 28 % of the start-up run, but most of the cost is numerical. A leg of three-gate units behind an on switch and a cascode needs 200 to 300 Newton iterations for its operating point with rshunt at 1 TOhm and converges directly without it, while the full macro without rshunt still falls back at most code steps. The candidate is kept in the history at d97787e (`git log d97787e`), so the next attempt starts from its drawn blocks and needs a bench method that converges on series units first. trim_untrimmed_mismatch stays in `signoff/pending`.
+The trim bench's 153 runs alone would take about 950 CPU minutes. The array's 516 dummy gates are 45 % of the extracted trim run and 28 % of the start-up run, but most of the cost is numerical, and it has two causes (next section): the kit's PSP103 takes every Newton step in full, which the inner nodes of a series stack cannot absorb when a leg turns on or off, and ngspice's default solver fills the three-gate array's matrix. With KLU and the code ramped in steps of 1/64, the extracted trim run took 99.8 s and the start-up run 53.6 s, still about nine times the design's trim run. The candidate is kept in the history at d97787e (`git log d97787e`), so the next attempt starts from its drawn blocks. trim_untrimmed_mismatch stays in `signoff/pending`.
+
+## Simulation time of the three-gate units
+
+With the three-gate units the trim bench took gmin stepping at every code, and the transients spent most of their time in LU factors. These are two separate causes.
+
+DC code steps: the kit's PSP103 has no Newton limiting (no `$limit` in its Verilog-A), so ngspice takes every Newton step in full. In a three-gate unit the two inner nodes and the leg drain hang only on neighbouring channels in saturation or at a VDS near 0, so a step that turns a bit leg on or off sends the first iterates tens to hundreds of volts off, the drain-side gate conducts in reverse into the inner node, and the error runs up the stack. One leg's operating point from zero swings its inner nodes between −317 V and +902 V and converges after 203 iterations, against 32 with one 3 um gate. A DC step of its pin takes 165 iterations to turn the leg off and 521 to turn it on, against 18 and 69 with one gate. The same leg with ngspice's built-in BSIM4, which limits each step, converges in 16 iterations with three gates and in 19 with one. The floating node between an off switch and its cascode is not the cause: the leg needs as many iterations with and without rshunt, and with the switch below the cascode its operating point and two pin steps take 1967 iterations against 1381 (rshunt 1e12).
+
+Transients: Sparse 1.3, ngspice's default solver, picks its pivots by value, and on the three-gate array its pivot order fills the matrix. Why that order is so much worse than on the one-gate array was not found. On the function deck's first 0.4 us it makes 223295 fill-ins on 34402 entries, and an LU factor takes 145 ms. KLU makes 5201 fill-ins, and a factor takes 0.35 ms, for the same 167 iterations. With the one-gate array of 129eccc in the same deck, Sparse 1.3 makes 703 fill-ins. The function bench's stop at 4.06 us ("timestep too small", trouble node trim_n4) goes away with KLU and no other change, so this stop also comes from the solver. The transient's iteration count does not change with the solver.
+
+| bench, schematic at tt | run | CPU s | figures | largest change |
+|---|---|---|---|---|
+| trim | as is, Sparse 1.3 | 198.7 | reach_low 21.83888 %, reach_high 21.42806 %, step 1.785448 %, untrimmed 1.831807 %, code 12 1.963364 uA; gmin stepping at all 32 codes | reference |
+| trim | `.option klu` | 151.6 | gmin stepping at all 32 codes | 8.4e-5, untrimmed |
+| trim | code in steps of 1/64, pins ramped between codes | 63.1 | gmin stepping at 3 points of 1985 | 4.1e-6, reach_low |
+| trim | the same with steps of 1/32, ngspice alone | 56.0 | gmin stepping at 6 points of 993 | 4.1e-6, reach_low |
+| trim | steps of 1/64 and `.option klu` | 48.6 | gmin stepping at 3 points | 9.9e-5, untrimmed |
+| function | as is, Sparse 1.3 | 290 to the stop | stops at 4.06 us, no figure | none |
+| function | largest step 81 ns, Sparse 1.3, ngspice alone | 810.2 | 1.960959 uA | none to compare |
+| function | `.option klu` | 20.8 | 1.960943 uA | 8.2e-6 against the 81 ns run |
+| startup | as is, Sparse 1.3 | 722.6 | settle 31.69396 us, peak 6.3942 uA, injector 7.7843 fA | reference |
+| startup | `.option klu` | 21.4 | settle 31.69414 us, peak 6.3942 uA, injector 7.7653 fA | 5.7e-6 in settle time; injector 2.4e-3 |
+| startup, every block extracted | `.option klu` | 53.6 | settle 33.2347 us, peak 6.1312 uA | plain run not repeated |
+| trim, every block extracted | as is, Sparse 1.3 | 353.6 | untrimmed 1.831647 %, reach_low 21.83888 %; gmin stepping at all 32 codes | reference |
+| trim, every block extracted | steps of 1/64 and `.option klu` | 99.8 | gmin stepping at 3 points | 2.9e-5, untrimmed |
+| loop and zero_state | as is, Sparse 1.3 | 31.9 | phase margin 77.3324 deg, gain at 10 Hz 71.636 dB, zero_state 1.963367 uA | reference |
+| loop and zero_state | `.option klu` | 26.4 | phase margin 77.3283 deg, gain at 10 Hz 73.651 dB, zero_state 1.963371 uA | 5.3e-5 in phase margin; 2.0 dB at 10 Hz |
+
+The best remedy is `.option klu` in the transient benches and the trim bench, with the trim bench's code swept in steps of 1/64: 34 times faster for the start-up bench, a figure again for the function bench, and 4.1 times faster for the trim bench (3.5 times extracted). Neither changes the circuit or the conditions: the ramped sweep reads only the integer codes, where the pins are those of `benches/drive.spice`. The untrimmed figure moves by up to 9.9e-5 because it is the 1.8 % difference between two currents, and the currents move by 2e-6, well inside reltol; extraction alone moves it by as much (8.7e-5). The injector figure is 7.8 fA, below abstol (1 pA), so neither solver resolves it, and it is not a row. KLU is not for the loop bench yet: its gain at 10 Hz moves by 2.0 dB, the same with reltol at 1e-6 for both solvers, so the two AC solves differ and which one is right was not found. ztc, tempco, pins, supply, trimmed and model were not run with KLU. The stops in supply dips and slow ramps under Start-up may have the same cause as the function bench's; they were not run. A unit drawn as one device would also end the gmin stepping, at the cost of the three mismatch draws of each unit; that was not run.
+
+Runs: `signoff sim signoff/picoz.toml trim|function|startup --corner tt --samples 0 --schematic -j 1` for the plain runs, with the trim bench as it stands (codes 0 to 31 upwards, no hold on iout), and the same on copies of the configuration with `klu` added and the trim deck replaced; two rows ran ngspice alone on the deck that signoff wrote. The leg is one unit, a 0.3 um by 10 um switch with its gate at 0 V or 3.3 V and a 0.5 um by 1 um cascode, with pg at 2.41 V, pc at 2.19 V, iout at 1.6 V and vdd at 3.3 V, at tt. ngspice raises any iteration limit below 100 to 100, so the iterates were read from its non-convergence dump at limits of 100 and up, with gmin stepping, source stepping and the transient operating point turned off (`optran 1 0 0 0 10u 0`).
 
 ## Start-up
 
@@ -270,15 +300,15 @@ Three cases miss a row's limit, in bold. ss_hot reads 2.4150 uA against the 2.40
 
 ## Model
 
-`model/picoz.va` is the output current as a product: a cubic in temperature about 27 C, a supply slope, the weights of the base leg and the five bit legs relative to code 12, an output slope, a headroom fade, and a fade to zero below 2.97 V. The supply current is the output plus a bias with a quadratic in temperature and a supply slope that changes with temperature, fading the same way, and a diode from iout to vdd stands for the output's drain junctions. The model bench fits it at each corner from block runs on the transistors, then compares the compiled model with the transistors at conditions the fit did not use: codes 0, 15, 16, 31 and the production code, −37.5 to 97.5 C half way between the fit's points, 3.135 and 3.465 V, and 1.05 and 2.15 V on the output. From `make model-cards` at 54df514, every block extracted:
+`model/picoz.va` is the output current as a product: a cubic in temperature about 27 C, a supply slope, the weights of the base leg and the five bit legs relative to code 12, an output slope, a headroom fade, and a fade to zero below 2.97 V. The supply current is the output plus a bias with a quadratic in temperature and a supply slope that changes with temperature, fading the same way, and a diode from iout to vdd stands for the output's drain junctions. The model bench fits it at each corner from block runs on the transistors, then compares the compiled model with the transistors at conditions the fit did not use: codes 0, 15, 16, 31 and the production code, −37.5 to 97.5 C half way between the fit's points, 3.135 and 3.465 V, and 1.05 and 2.15 V on the output. From `make model-cards` at ab70815, every block extracted:
 
 | corner | current_nominal | tc1, ppm/C | error_pct | supply_error_pct | prediction_error_pct | production code |
 |---|---|---|---|---|---|---|
-| tt | 1.95912 uA | 6.8 | 0.0050 | 0.084 | 0.00029 | 13 |
-| ss_cold | 2.37522 uA | 189.5 | 0.0040 | 0.079 | 0.00018 | 1 |
-| ff_hot | 1.62355 uA | −166.0 | 0.0079 | 0.088 | 0.00041 | 28 |
+| tt | 1.95838 uA | 5.4 | 0.0045 | 0.085 | 0.00028 | 13 |
+| ss_cold | 2.37456 uA | 188.5 | 0.0037 | 0.079 | 0.00026 | 1 |
+| ff_hot | 1.62272 uA | −168.0 | 0.0069 | 0.089 | 0.00031 | 28 |
 
-Scored on the fit's own grid, the first model read 0.0054 to 0.0128 %; scored between the grid's points it reads 0.0040 to 0.0079 %. The supply current agrees within 0.09 %. Below 1 V of supply with the load node up, the transistors conduct back through the output stack's channels (5.6 to 9.1 uA near 0.4 V), which the diode cannot describe, so low_supply_error_pct reads 254 to 419 % and the limit is listed in `signoff/pending`. The diode is fitted at 27 C and scaled as a silicon junction, and reverse_error_pct (6.5 to 7 % over −40 to 100 C) is that scaling.
+Scored on the fit's own grid, the first model read 0.0054 to 0.0128 %; scored between the grid's points it reads 0.0037 to 0.0069 % (ab70815). The supply current agrees within 0.09 %. Below 1 V of supply with the load node up, the transistors conduct back through the output stack's channels (5.6 to 9.1 uA near 0.4 V), which the diode cannot describe, so low_supply_error_pct reads 254 to 419 % and the limit is listed in `signoff/pending`. The diode is fitted at 27 C and scaled as a silicon junction, and reverse_error_pct (6.5 to 7 % over −40 to 100 C) is that scaling.
 
 The pins switch half on at 2.39 V at tt, 3.3 V with the 0.2 um by 10 um switch units (a sweep of trim_n4 with every block extracted), so the model's pin_offset is 0.905 V and its width 0.156 V.
 
@@ -333,5 +363,5 @@ The project row trim_prediction holds the production procedure's weight table to
 | The trim bench fell back to gmin stepping at 27 of its 32 codes, 47 to 75 s a run and 120 of the 160 CPU minutes of `make check` | A bit that turns on with iout free swings iout in the first Newton steps; rshunt at 1 TOhm also loaded pg through every unit's internal gate node | iout held by 1 Ohm while the code steps and read released, codes from 31 down, rshunt 100 TOhm in that bench; 11 s a run (Simulation time) |
 | Every DC figure read about 0.04 % above the transient benches | rshunt at 1 TOhm on the 233 units' internal gate nodes drew 0.6 nA out of pg, 0.4 mV at the OTA input | rshunt 10 TOhm in the DC benches (0.004 %) |
 | The model bench's operating point at ss_cold with the supply at 0 V fell back to a transient one | rshunt at 100 TOhm leaves the nodes of an unpowered macro too loosely tied | 10 TOhm for every DC bench but trim, whose supply never leaves the corner's |
-| Three-gate units ran every bench 10 to 50 times longer, and the function bench stopped on the schematic | A leg of series gates behind an on switch needs hundreds of Newton iterations with rshunt, and code steps fall back to gmin stepping held or not | Not adopted; the candidate is kept at d97787e (Matching) |
+| Three-gate units ran every bench 10 to 50 times longer, and the function bench stopped on the schematic | The kit's PSP103 has no Newton limiting, so a leg of series gates needs hundreds of iterations when it turns on or off, and Sparse 1.3 fills the array's matrix (223295 fill-ins against 703 with one-gate units) | Not adopted; the candidate is kept at d97787e (Matching) |
 | Supply rejection at 10 kHz fell from 0.58 to 1.97 %/V | The trim switches of 53493e6 hold four times the gate area, and vdd ripple drives current through it into the output | None yet; a short base switch would win it back (Supply rejection) |
