@@ -59,9 +59,9 @@ The rhigh gain rests on the kit's corner files, which move rhigh and rppd togeth
 
 ## Simulation time
 
-`make check` took 160 CPU minutes at 50fdb05, and the trim bench's 153 runs were about 120 of them. Its DC sweep of the 32 codes fell back to dynamic gmin stepping at 27 of the 32 codes. Two things caused it. A bit that turns on with iout free swings iout in the first Newton steps: with iout tied to the compliance node by 1 Ohm, 31 of the 32 code steps converged directly at tt. And ngspice puts rshunt on every node, the seven internal nodes of each PSP device included, so at 1 TOhm the internal gate nodes of the 233 mirror units drew 0.6 nA out of pg. That moved the OTA input by 0.4 mV and every DC figure by about 0.04 % against the transient benches (the trim bench read 1.95916 uA at tt, the function bench 1.958 uA), and it left code steps at ff falling back. The trim bench now steps the code from 31 down with iout held by `benches/code_hold.spice`, reads each code released, and holds it again, and it runs with rshunt at 100 TOhm. The other DC benches take rshunt at 10 TOhm (60 pA from pg, 0.004 %), because at 100 TOhm the model bench's operating point at ss_cold with the supply at 0 V fell back to a transient one. The model bench's code sweep is held the same way. Every figure of the benches is the same reading as before, at the same codes, conditions and samples, and the DC figures moved by the 0.04 % of the shunt (tt untrimmed 1.9583 uA). The shunt had also made most of the output's DC supply sensitivity. Refitted at ab70815, the model cards' supply slope at tt is 0.0062 %/V against 0.0205 %/V, and the rejection record reads −84.1 dB/V at DC at tt against −73.8 dB/V (ss_cold −80.1 against −74.7, ff_hot −106.3 against −72.8); from 1 kHz up it is unchanged.
+`make check` took 160 CPU minutes at 50fdb05, and the trim bench's 153 runs were about 120 of them. Its DC sweep of the 32 codes fell back to dynamic gmin stepping at 27 of the 32 codes. Two things caused it. A bit that turns on with iout free swings iout in the first Newton steps: with iout tied to the compliance node by 1 Ohm, 31 of the 32 code steps converged directly at tt. And ngspice puts rshunt on every node, the seven internal nodes of each PSP device included, so at 1 TOhm the internal gate nodes of the 233 mirror units drew 0.6 nA out of pg. That moved the OTA input by 0.4 mV and every DC figure by about 0.04 % against the transient benches (the trim bench read 1.95916 uA at tt, the function bench 1.958 uA), and it left code steps at ff falling back. The trim bench now steps the code from 31 down with iout held by `benches/code_hold.spice`, reads each code released, and holds it again, and it runs with rshunt at 100 TOhm. The other DC benches take rshunt at 10 TOhm (60 pA from pg, 0.004 %), because at 100 TOhm the model bench's operating point at ss_cold with the supply at 0 V fell back to a transient one. The model bench's code sweep is held the same way. Every figure of the benches is the same reading as before, at the same codes, conditions and samples, and the DC figures moved by the 0.04 % of the shunt (tt untrimmed 1.9583 uA). The shunt had also made most of the output's DC supply sensitivity. Refitted at ab70815, the model cards' supply slope at tt is 0.0062 %/V against 0.0205 %/V and their output slope 14 % lower, and the rejection record reads −84.1 dB/V at DC at tt against −73.8 dB/V (ss_cold −80.1 against −74.7, ff_hot −106.3 against −72.8); from 1 kHz up it is unchanged.
 
-One run of each bench at tt with every block extracted, user CPU seconds (`/usr/bin/time signoff sim signoff/picoz.toml BENCH --corner tt --samples 0`, ten benches at a time and trim alone, before at 50fdb05):
+One run of each bench at tt with every block extracted, user CPU seconds (`time signoff sim signoff/picoz.toml BENCH --corner tt --samples 0`, ten benches at a time and trim alone, before at 50fdb05):
 
 | bench | before | after | change |
 |---|---|---|---|
