@@ -106,6 +106,8 @@ It was not adopted, because its simulation time is far beyond the CI budget:
 
 The trim bench's 153 runs alone would take about 950 CPU minutes. The array's 516 dummy gates are 45 % of the extracted trim run and 28 % of the start-up run, but most of the cost is numerical, and it has two causes (next section): the kit's PSP103 takes every Newton step in full, which the inner nodes of a series stack cannot absorb when a leg turns on or off, and ngspice's default solver fills the three-gate array's matrix. With KLU and the code ramped in steps of 1/64, the extracted trim run took 99.8 s and the start-up run 53.6 s, still about nine times the design's trim run. The candidate is kept in the history at d97787e (`git log d97787e`), so the next attempt starts from its drawn blocks. trim_untrimmed_mismatch stays in `signoff/pending`.
 
+The candidate's OTA does not go in on its own. With today's units and its load of 1.6 um by 8.4 um, the DC sweeps settle in the high-current state at every corner (zero_state 91.6, 79.8 and 101.0 uA at tt, ss_cold and ff_hot, the loop bench's operating point 74.3, 61.9 and 84.6 uA, schematic), and the start-up transient still settles but peaks at 61.9 uA at ss_cold. In that state the ten-unit bias leg sets the tail, and the load must carry it. The bias leg is ten units of W/L 0.3 today, ten times the W/L of three 1 um by 10 um gates in series, so the load's W/L follows the units, and the OTA change waits for them.
+
 ## Simulation time of the three-gate units
 
 With the three-gate units the trim bench took gmin stepping at every code, and the transients spent most of their time in LU factors. These are two separate causes.
@@ -135,6 +137,25 @@ Transients: Sparse 1.3, ngspice's default solver, picks its pivots by value, and
 The best remedy is `.option klu` in the transient benches and the trim bench, with the trim bench's code swept in steps of 1/64: 34 times faster for the start-up bench, a figure again for the function bench, and 4.1 times faster for the trim bench (3.5 times extracted). Neither changes the circuit or the conditions: the ramped sweep reads only the integer codes, where the pins are those of `benches/drive.spice`. The untrimmed figure moves by up to 9.9e-5 because it is the 1.8 % difference between two currents, and the currents move by 2e-6, well inside reltol; extraction alone moves it by as much (8.7e-5). The injector figure is 7.8 fA, below abstol (1 pA), so neither solver resolves it, and it is not a row. KLU is not for the loop bench yet: its gain at 10 Hz moves by 2.0 dB, the same with reltol at 1e-6 for both solvers, so the two AC solves differ and which one is right was not found. ztc, tempco, pins, supply, trimmed and model were not run with KLU. The stops in supply dips and slow ramps under Start-up may have the same cause as the function bench's; they were not run. A unit drawn as one device would also end the gmin stepping, at the cost of the three mismatch draws of each unit; that was not run.
 
 Runs: `signoff sim signoff/picoz.toml trim|function|startup --corner tt --samples 0 --schematic -j 1` for the plain runs, with the trim bench as it stands (codes 0 to 31 upwards, no hold on iout), and the same on copies of the configuration with `klu` added and the trim deck replaced; two rows ran ngspice alone on the deck that signoff wrote. The leg is one unit, a 0.3 um by 10 um switch with its gate at 0 V or 3.3 V and a 0.5 um by 1 um cascode, with pg at 2.41 V, pc at 2.19 V, iout at 1.6 V and vdd at 3.3 V, at tt. ngspice raises any iteration limit below 100 to 100, so the iterates were read from its non-convergence dump at limits of 100 and up, with gmin stepping, source stepping and the transient operating point turned off (`optran 1 0 0 0 10u 0`).
+
+### Budget of the three-gate units
+
+With the held code sweep in the trim bench, the three-gate units were tried again, with five ways of sweeping the code. One trim run at tt, user CPU seconds:
+
+| sweep | netlist | CPU s | points that fell back to gmin stepping | largest difference from the DC reading |
+|---|---|---|---|---|
+| held code steps, Sparse 1.3 | candidate, array extracted | stopped at 804 s, unfinished | every code step so far | none |
+| held code steps, KLU | candidate, array extracted | 175.3 | 21 of 96 | reference |
+| held code steps, KLU | candidate with steered bit legs, schematic | 81.2 | 15 of 96 | reference |
+| codes in Gray order in a transient, 4 us a code, KLU | candidate with steered bit legs, schematic | 36.0 | none | 1.6e-6 |
+| the same, 2 us a code | candidate with steered bit legs, schematic | 33.8 | none | 2.9e-6 |
+| the same, 4 us a code | candidate, array extracted | 50.1 | none | 4.7e-3, too slow to settle |
+
+A steered bit leg sends its units' current either to iout or, through a 0.3 um by 10 um NMOS on the same pin, to vss, so its units and cascode always conduct and only the node below the cascode moves. With the series switch of the candidate, an off leg's inner nodes float up towards vdd and settle more slowly than the 4 us that each code gets in the transient, so its readings differ from the DC ones by up to 0.47 %. Seven transient settings were run on the steered legs, and four stopped before the last code, with larger time steps or slower pin edges. One leg alone shows why no DC sweep of three-gate units is cheap. With pg, pc and iout held, a 3.3 V step of its pin takes 67 to 128 Newton iterations with one 3 um by 10 um gate, and 136 to 1453 with three 1 um by 10 um gates, series switch or steered. Smaller steps do not bring the count down steadily, since ramps in steps of 0.33 V and 0.165 V took from 84 to 1800 iterations, which is what Newton steps without limiting do. `.option nodedamping`, wider iteration limits and another rshunt did not change this.
+
+An iteration of the extracted candidate takes 7.7 ms and one of its schematic 3.8 ms, because the array's 516 dummy gates are 41 % of the extracted array's 1261 devices. Reading and expanding the extracted netlist takes another 5.8 s a run. The locked mismatch rows take 153 trim runs. At the best accurate figure above, 36 s a run, they need 92 CPU minutes on the schematic, and with the array extracted about 58 s a run, or 148 CPU minutes. The other benches take about 25 CPU minutes today and would take about three times as long on three times the devices. `make check` with three-gate units would therefore take about 170 to 220 CPU minutes, against the budget of 120. With this ngspice and the kit's PSP103, strong-inversion units of gates in series are out of reach within the budget. What would change that is outside the design: a larger CPU budget, fewer samples in the locked mismatch rows, or a simulator that limits the Newton steps of the kit's model. Two gates of 1.5 um by 10 um match only 15 % better than today's unit (section Matching margin of the plan), and they have the same inner node.
+
+Runs: the first two rows on copies of the deck that `signoff sim signoff/picoz.toml trim --corner tt --samples 0` wrote for the candidate, with `klu` added to its options; the steered rows from `signoff sim signoff/picoz.toml trim --corner tt --samples 0 --schematic -j 1` in a tree of the candidate with the bit legs steered, and the transients on ngspice alone with the same header, cells and loads, the pins driven by piecewise-linear sources through the bench's 10 kOhm with 0.1 us edges. The DC reference of the extracted transient is the ramped run of the table above. The leg is the one of the table above, with and without the steering NMOS.
 
 ## Start-up
 
@@ -365,3 +386,4 @@ The project row trim_prediction holds the production procedure's weight table to
 | The model bench's operating point at ss_cold with the supply at 0 V fell back to a transient one | rshunt at 100 TOhm leaves the nodes of an unpowered macro too loosely tied | 10 TOhm for every DC bench but trim, whose supply never leaves the corner's |
 | Three-gate units ran every bench 10 to 50 times longer, and the function bench stopped on the schematic | The kit's PSP103 has no Newton limiting, so a leg of series gates needs hundreds of iterations when it turns on or off, and Sparse 1.3 fills the array's matrix (223295 fill-ins against 703 with one-gate units) | Not adopted; the candidate is kept at d97787e (Matching) |
 | Supply rejection at 10 kHz fell from 0.58 to 1.97 %/V | The trim switches of 53493e6 hold four times the gate area, and vdd ripple drives current through it into the output | None yet; a short base switch would win it back (Supply rejection) |
+| With the candidate's OTA load on today's units, every DC sweep settled at 62 to 101 uA | The 1.6 um by 8.4 um load (W/L 0.19) matches the three-gate bias leg, but today's ten-unit leg has W/L 3 and sets a tail in the high-current state that the load cannot carry | Not adopted; the load's W/L goes with the units (Matching) |
