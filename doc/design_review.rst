@@ -272,7 +272,7 @@ The whole macro was read at 50fdb05, and the plan's section on the matching marg
    * - R41
      - trim_untrimmed_mismatch missed by ss_cold sample 39; sigma/mean 0.46 to 0.54 % leaves 2.2 to 2.6 sigma inside the window
      - major
-     - Strong-inversion units, the OTA pair four times larger, a long OTA load and a four-gate ZTC device, for sigma/mean of 0.25 % or less. Built as a candidate (d97787e) and not adopted, because its benches run about 25 times longer
+     - Strong-inversion units, the OTA pair four times larger, a long OTA load and a four-gate ZTC device, for sigma/mean of 0.25 % or less. Built as a candidate (d97787e) and not adopted: on this ngspice and the kit's PSP103, ``make check`` with its units would take about 170 to 220 CPU minutes against the budget of 120
      - ``make record-mismatch``: sigma/mean at tt 0.367 % on the design and 0.245 % on the candidate (schematic, 50 samples). CI: trim_untrimmed_mismatch still missed, in ``signoff/pending``
    * - R42
      - ``make check`` took 160 CPU minutes, 120 of them in the trim bench, whose code sweep fell back to gmin stepping at 27 of 32 codes
@@ -282,8 +282,8 @@ The whole macro was read at 50fdb05, and the plan's section on the matching marg
    * - R43
      - Supply rejection at 10 and 100 kHz about three times worse than at 4d03797
      - minor
-     - Cause found: the trim switches of 53493e6 hold four times the gate area, and vdd ripple drives current through it out of the output. A short base switch would win it back; not made, since the array would be redrawn
-     - The rejection bench at 4d03797, 53493e6, da178b8 and 50fdb05, and one change at a time on the deck of 50fdb05 (design notes, Supply rejection)
+     - Cause found: the trim switches of 53493e6 hold four times the gate area, and vdd ripple drives current through it out of the output. The base switch is now 1.12 um by 1 um, the bit switches' W/L a unit on a 1 um gate
+     - The rejection bench at 4d03797, 53493e6, da178b8 and 50fdb05, and one change at a time on the deck of 50fdb05 (design notes, Supply rejection). ``make record-rejection`` at 111f61c: −66.5 dB/V at 1 kHz and −26.6 dB/V at 100 kHz at tt, against −54.1 and −14.4 before
    * - R44
      - Four 3.2 um ZTC gates sit 21 mV lower in VGS than two 1.6 um ones, and ff_hot falls out of the window
      - major
@@ -298,12 +298,12 @@ The whole macro was read at 50fdb05, and the plan's section on the matching marg
      - Every series gate is a device of its own, so the benches slow by about 3.7
      - medium
      - Time the benches on the new array before it is drawn
-     - Candidate: trim 159 s a run on the schematic and 372 s with the array extracted, start-up 1046 s, against 11 and 19 s. Most of it is numerical: no Newton limiting in the kit's PSP103, and Sparse 1.3 filling the array's matrix. With KLU and the code ramped in steps of 1/64, 99.8 s and 53.6 s extracted (design notes, Simulation time of the three-gate units)
+     - Candidate: trim 159 s a run on the schematic and 372 s with the array extracted, start-up 1046 s, against 11 and 19 s. Most of it is numerical: no Newton limiting in the kit's PSP103, and Sparse 1.3 filling the array's matrix. With KLU and the code ramped in steps of 1/64, 99.8 s and 53.6 s extracted. With the bit legs steered and the codes in Gray order in a transient, 36 s on the schematic, the best found (design notes, Budget of the three-gate units)
    * - R47
      - An OTA load of gm/Id 8 /V would be too narrow to pull pg out of the high-current state
      - medium
      - Load at W/L 0.19 with a longer gate, 13.4 um2
-     - Candidate only: drawn and passing drc, lvs and pex; zero_state not run on it
+     - Candidate only: drawn and passing drc, lvs and pex. The same load on today's one-gate units leaves a DC state at 62 to 101 uA at every corner (zero_state and loop, schematic), so the load's W/L goes with the units
    * - R48
      - The unit's sigma left out the kit's width error and the drain-side gate's weight
      - minor

@@ -54,11 +54,11 @@ From `signoff run` in the CI run of ab70815 on a clean clone, with all four bloc
 | loop unity-gain frequency | | 74 kHz (ff_hot) | 131 kHz | 225 kHz (ss_cold) | |
 | local mismatch, sigma/mean of the untrimmed current | tt, 50 samples | | 0.50 % | | |
 | output change at pin levels vdd − 0.3 V and 0.3 V against the rails | codes 0, 12, 31 | | 0.0006 % | 0.057 % (ff_hot, code 0) | |
-| supply rejection, dI/I per volt | DC / 1 kHz / 100 kHz / 10 MHz | | −84.1 / −54.1 / −14.4 / +17.2 dB | −80.1 dB (ss_cold) / −52.4 / −12.9 / +17.3 dB (ff_hot) | |
+| supply rejection, dI/I per volt | DC / 1 kHz / 100 kHz / 10 MHz | | −85.2 / −66.5 / −26.6 / −0.5 dB | −81.8 dB (ss_cold) / −65.8 / −26.2 / −0.2 dB (ff_hot) | |
 | output noise, integrated | tt, 0.1 Hz to 1 MHz / 10 Hz to 100 kHz | | 1.165 / 0.409 nA rms | | |
 | output noise density | tt, 1 Hz / 1 kHz / 100 kHz | | 34.0 / 1.49 / 1.22 pA/sqrt(Hz) | | |
 
-Supply current over codes is from `signoff sim signoff/picoz.toml supply --corner tt,ss_cold,ff_hot --at code=0,12,31` at 129eccc. Supply rejection is from `make record-rejection` (`doc/records/rejection.md`, ab70815) and noise from `make record-noise` (`noise.md`, 54df514). In the noise record the rppd's own noise is 1.0008 times 4kT/R, and it is under 3 % of the output's noise power in the loop.
+Supply current over codes is from `signoff sim signoff/picoz.toml supply --corner tt,ss_cold,ff_hot --at code=0,12,31` at 129eccc. Supply rejection is from `make record-rejection` (`doc/records/rejection.md`, 111f61c) and noise from `make record-noise` (`noise.md`, 54df514). In the noise record the rppd's own noise is 1.0008 times 4kT/R, and it is under 3 % of the output's noise power in the loop.
 
 ## Rows of the specification
 
@@ -171,7 +171,7 @@ prints the code, the pin word and the predicted current with its error, a band o
 
 - Tie every trim pin to vdd or vss, or drive it from the 3.3 V domain. A pin left open, at mid-rail or driven from 1.2 V logic turns its leg on, since the switch's source sits a gate drive below vdd. The legs switch half on at about vdd − 0.9 V.
 - While the load node is up and vdd is not, iout conducts into vdd through the output's drain junctions: 78 uA from a 1.6 V node with vdd at 0 V, and up to about 45 uA drawn from the load node during a dip to 0.5 V (`make record-dips`). Power the load node from the same domain, or limit its current, where that matters.
-- Decouple vdd to vss next to the macro. Supply ripple is rejected by about 80 dB at DC but by only 13 dB at 100 kHz, and above a few MHz it reaches the output amplified (supply rejection, above).
+- Decouple vdd to vss next to the macro. Supply ripple is rejected by about 80 dB at DC but by only 26 dB at 100 kHz, and near 10 MHz it reaches the output undamped (supply rejection, above).
 - The core and the unit grid carry fill-exclusion markers (GatPoly.nofill and NoMetFiller), so the chip's fill keeps off them. Keep the chip's routes off the core as well: the vss shield strips over it are on Metal5, and a route over the rppd couples into vr.
 - The macro's vdd and vss straps are Metal5; drop the chip's grid onto them. The pins are on Metal3 at the right edge.
 

@@ -140,13 +140,14 @@ Runs: `signoff sim signoff/picoz.toml trim|function|startup --corner tt --sample
 
 ### Budget of the three-gate units
 
-With the held code sweep in the trim bench, the three-gate units were tried again, with five ways of sweeping the code. One trim run at tt, user CPU seconds:
+With the held code sweep in the trim bench, the three-gate units were tried again, with six ways of sweeping the code. One trim run at tt, user CPU seconds:
 
 | sweep | netlist | CPU s | points that fell back to gmin stepping | largest difference from the DC reading |
 |---|---|---|---|---|
 | held code steps, Sparse 1.3 | candidate, array extracted | stopped at 804 s, unfinished | every code step so far | none |
 | held code steps, KLU | candidate, array extracted | 175.3 | 21 of 96 | reference |
 | held code steps, KLU | candidate with steered bit legs, schematic | 81.2 | 15 of 96 | reference |
+| codes in Gray order in a DC sweep, the changing pin ramped in 1 to 16 steps, KLU | candidate with steered bit legs, schematic | 76.8 to 125.8 | 13 to 26 | 5.1e-6 |
 | codes in Gray order in a transient, 4 us a code, KLU | candidate with steered bit legs, schematic | 36.0 | none | 1.6e-6 |
 | the same, 2 us a code | candidate with steered bit legs, schematic | 33.8 | none | 2.9e-6 |
 | the same, 4 us a code | candidate, array extracted | 50.1 | none | 4.7e-3, too slow to settle |
@@ -259,7 +260,9 @@ The base switch is always on, so it needs the long gate of the bit switches only
 | 12 | −34.1 | −46.4 (0.48 %/V) | −26.5 | −45.7 |
 | 31 | −34.0 | −41.8 (0.81 %/V) | −22.5 | −46.0 |
 
-Runs: the extracted rejection decks of those runs at tt, with the switches edited. At the top codes the short base switch falls 4 dB short of 4d03797's switches, and the bit switches need their long gates against leakage (Trim pins, above). The change is not made: the array would be redrawn, and the drop's match between the base and bit legs would rest on W/L alone.
+Runs: the extracted rejection decks of those runs at tt, with the switches edited. At the top codes the short base switch falls 4 dB short of 4d03797's switches, and the bit switches need their long gates against leakage (Trim pins, above). The drop's match between the base and bit legs rests on W/L alone, which costs little: at 1.6 uA through W/L 1.12 the drop is tens of mV, and a unit in saturation moves by about 1e-4 of its current for 10 % of it.
+
+The base switch is now 1.12 um by 1 um (3966f0d), drawn by the same layout script in the place of the long one, and picoz_array and the macro pass drc, lvs and pex with it. The rejection record at 111f61c, every block extracted, reads −66.5, −67.4 and −65.8 dB/V at 1 kHz and −26.6, −27.5 and −26.2 dB/V at 100 kHz at tt, ss_cold and ff_hot, against −54.1, −55.8 and −52.4 and −14.4, −15.9 and −12.9 at ab70815, and the output no longer amplifies ripple at 10 MHz (−0.5 dB/V at tt against +17.2). The model cards were refitted at 3966f0d, and their supply slope at tt fell from 0.0062 to 0.0054 %/V.
 
 ## Layout
 
@@ -385,5 +388,5 @@ The project row trim_prediction holds the production procedure's weight table to
 | Every DC figure read about 0.04 % above the transient benches | rshunt at 1 TOhm on the 233 units' internal gate nodes drew 0.6 nA out of pg, 0.4 mV at the OTA input | rshunt 10 TOhm in the DC benches (0.004 %) |
 | The model bench's operating point at ss_cold with the supply at 0 V fell back to a transient one | rshunt at 100 TOhm leaves the nodes of an unpowered macro too loosely tied | 10 TOhm for every DC bench but trim, whose supply never leaves the corner's |
 | Three-gate units ran every bench 10 to 50 times longer, and the function bench stopped on the schematic | The kit's PSP103 has no Newton limiting, so a leg of series gates needs hundreds of iterations when it turns on or off, and Sparse 1.3 fills the array's matrix (223295 fill-ins against 703 with one-gate units) | Not adopted; the candidate is kept at d97787e (Matching) |
-| Supply rejection at 10 kHz fell from 0.58 to 1.97 %/V | The trim switches of 53493e6 hold four times the gate area, and vdd ripple drives current through it into the output | None yet; a short base switch would win it back (Supply rejection) |
+| Supply rejection at 10 kHz fell from 0.58 to 1.97 %/V | The trim switches of 53493e6 hold four times the gate area, and vdd ripple drives current through it into the output | The base switch on a 1 um gate at the same W/L (3966f0d); −66.5 dB/V at 1 kHz at tt against −54.1 (Supply rejection) |
 | With the candidate's OTA load on today's units, every DC sweep settled at 62 to 101 uA | The 1.6 um by 8.4 um load (W/L 0.19) matches the three-gate bias leg, but today's ten-unit leg has W/L 3 and sets a tail in the high-current state that the load cannot carry | Not adopted; the load's W/L goes with the units (Matching) |
