@@ -10,6 +10,9 @@ CORE_UNITS = 68
 BIAS_UNITS = 10
 BASE_UNITS = 56
 BITS = (1, 2, 4, 8, 16)
+SLOPE_FIXED_UNITS = 55  # ZTC leg without the slope word
+SLOPE_BITS = (1, 2, 4, 8, 16)
+SLOPE_NOMINAL = 13  # 68 units in the ZTC leg
 SWITCH_WIDTH = 0.2   # um a unit, W/L 0.02 a unit
 SWITCH_LENGTH = 10.0
 SWITCH_FINGER = 12.0  # widest finger, um
@@ -31,23 +34,38 @@ def switch_size(count, length=SWITCH_LENGTH):
     return f"w={width:g}u l={length:g}u ng={max(1, math.ceil(width / SWITCH_FINGER))}"
 
 
+def slope_legs():
+    lines = []
+    for bit, count in enumerate(SLOPE_BITS):
+        lines += [
+            f"* slope bit {bit}, {count} unit{'s' * (count > 1)} into the ZTC leg",
+            *units(f"unit_slope{bit}_", count, f"drain_slope{bit}"),
+            f"xswitch_slope{bit} switch_slope{bit} slope_n{bit} drain_slope{bit} vdd sg13_hv_pmos {switch_size(count)}",
+            f"xcascode_slope{bit} vn pc switch_slope{bit} vdd sg13_hv_pmos {cascode_width(count)}",
+            "",
+        ]
+    return lines
+
+
 def mirror():
     lines = [
         "* PICOZ mirror: cascoded core legs, vbn leg, pc generator",
-        ".subckt picoz_mirror pg pc vr vn vbn vdd vss",
+        ".subckt picoz_mirror pg pc vr vn vbn slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss",
         "",
         "* resistor leg units",
         "* 3 um by 10 um, 29 nA each, unit sigma near 1.3 %",
         *units("unit_r", CORE_UNITS, "drain_r"),
         "",
-        "* ZTC leg units",
-        *units("unit_n", CORE_UNITS, "drain_n"),
+        f"* ZTC leg units, fixed part of {SLOPE_FIXED_UNITS}",
+        f"* The slope word adds 0 to 31 units to it, {SLOPE_NOMINAL} at the nominal word, so the ZTC leg carries 68 units there as the resistor leg does.",
+        *units("unit_n", SLOPE_FIXED_UNITS, "drain_n"),
         "",
         "* core cascodes, 0.5 um by 1 um a unit",
         "* Every cascode in the array carries the unit current density, so each leg's units see the same drain voltage.",
         f"xcascode_r vr pc drain_r vdd sg13_hv_pmos {cascode_width(CORE_UNITS)}",
-        f"xcascode_n vn pc drain_n vdd sg13_hv_pmos {cascode_width(CORE_UNITS)}",
+        f"xcascode_n vn pc drain_n vdd sg13_hv_pmos {cascode_width(SLOPE_FIXED_UNITS)}",
         "",
+        *slope_legs(),
         "* vbn leg",
         "* No cascode here, so that vbn and pc come up as soon as pg is pulled down.",
         *units("unit_b", BIAS_UNITS, "vbn"),
@@ -98,8 +116,9 @@ def trim():
 def array():
     lines = [
         "* PICOZ array: mirror and trim, drawn as one common-centroid array",
-        ".subckt picoz_array pg pc vr vn vbn trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 iout vdd vss",
-        "xmirror pg pc vr vn vbn vdd vss picoz_mirror",
+        ".subckt picoz_array pg pc vr vn vbn slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 "
+        "trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 iout vdd vss",
+        "xmirror pg pc vr vn vbn slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss picoz_mirror",
         "xtrim pg pc trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 iout vdd vss picoz_trim",
         ".ends picoz_array",
     ]

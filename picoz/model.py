@@ -58,6 +58,7 @@ from picoz.trimmed import (
     OUTPUT_SIGN,
     OUTPUT_VECTOR,
     PINS,
+    SLOPE_PINS,
     SUPPLIES,
     TEMP_START,
     TEMP_STEP,
@@ -151,7 +152,7 @@ def deck_head(title: str, includes: list[Path], code: int) -> list[str]:
 
 
 def transistor_top() -> str:
-    return "xdut iout " + " ".join(PINS) + " vdd vss picoz"
+    return "xdut iout " + " ".join(PINS + SLOPE_PINS) + " vdd vss picoz"
 
 
 def model_top(card: str) -> list[str]:

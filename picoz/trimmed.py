@@ -19,6 +19,8 @@ from picoz.trim import NOMINAL_CODE, TARGET_A, choose_code, pin_word
 DESIGN_FILES = ("build/picoz.spice", "benches/drive.spice", "benches/operating_point.spice")
 
 PINS = ("trim_n4", "trim_n3", "trim_n2", "trim_n1", "trim_n0")
+# slope word, held at its nominal value by benches/drive.spice
+SLOPE_PINS = ("slope_n4", "slope_n3", "slope_n2", "slope_n1", "slope_n0")
 
 # i(vcomp) is the branch current into the + node of vcomp, which is the
 # current the macro sources out of iout through rout.
@@ -78,7 +80,7 @@ def bench_lines(includes: list[Path], code: int, supply: float, compliance: floa
         "",
         f"vsup vdd 0 {supply:g}",
         f".param code={code} vout={compliance:g}",
-        "xdut iout " + " ".join(PINS) + " vdd vss picoz",
+        "xdut iout " + " ".join(PINS + SLOPE_PINS) + " vdd vss picoz",
     ]
     return lines
 

@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from picoz.trim import BASE_UNITS, CODE_BITS, CORE_UNITS
+from picoz.trim import BASE_UNITS, CODE_BITS, CORE_UNITS, SLOPE_BITS, SLOPE_FIXED_UNITS, SLOPE_NOMINAL
 
 ROOT = Path(__file__).resolve().parents[1]
 ARRAY_FILE = ROOT / "circuits" / "picoz_array.spice"
@@ -35,7 +35,13 @@ def test_array_holds_mirror_and_trim():
 
 def test_core_legs():
     assert unit_count("picoz_mirror", "unit_r") == CORE_UNITS
-    assert unit_count("picoz_mirror", "unit_n") == CORE_UNITS
+    assert unit_count("picoz_mirror", "unit_n") == SLOPE_FIXED_UNITS
+    assert SLOPE_FIXED_UNITS + SLOPE_NOMINAL == CORE_UNITS
+
+
+def test_slope_legs():
+    for bit in range(SLOPE_BITS):
+        assert unit_count("picoz_mirror", f"unit_slope{bit}_") == 2**bit
 
 
 def test_trim_legs():

@@ -1,0 +1,27 @@
+PICOZ slope: output current from -40 to 100 C at every slope word, nominal output code
+
+.include build/picoz.spice
+.include benches/drive.spice
+.include benches/operating_point.spice
+.param vout=1.6
+.param code=12
+vsup vdd 0 {vdd}
+
+xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss picoz
+
+.control
+set num_threads=1
+set appendwrite
+
+* every slope word: the sweep, then 27 C
+let word = 0
+while word < 32
+  alter vslope dc = word
+  dc temp -40 100 5
+  wrdata slope.txt i(vcomp)
+  dc temp 27 27 1
+  wrdata slope_27.txt i(vcomp)
+  let word = word + 1
+end
+.endc
+.end
