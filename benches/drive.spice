@@ -20,14 +20,16 @@ rtrim2 drive2 trim_n2 10k
 rtrim1 drive1 trim_n1 10k
 rtrim0 drive0 trim_n0 10k
 
-* slope word, driven as the code, nominal 13 unless a bench sets slope
-.param slope=13
+* slope word, driven as the code, nominal 18 unless a bench sets slope
+.param slope=18
 vslope slope 0 {slope}
+bslope5 slope_drive5 0 v = v(vdd) * (1 - (floor((v(slope) + 0.5) / 32) - 2 * floor((v(slope) + 0.5) / 64)))
 bslope4 slope_drive4 0 v = v(vdd) * (1 - (floor((v(slope) + 0.5) / 16) - 2 * floor((v(slope) + 0.5) / 32)))
 bslope3 slope_drive3 0 v = v(vdd) * (1 - (floor((v(slope) + 0.5) / 8) - 2 * floor((v(slope) + 0.5) / 16)))
 bslope2 slope_drive2 0 v = v(vdd) * (1 - (floor((v(slope) + 0.5) / 4) - 2 * floor((v(slope) + 0.5) / 8)))
 bslope1 slope_drive1 0 v = v(vdd) * (1 - (floor((v(slope) + 0.5) / 2) - 2 * floor((v(slope) + 0.5) / 4)))
 bslope0 slope_drive0 0 v = v(vdd) * (1 - (floor(v(slope) + 0.5) - 2 * floor((v(slope) + 0.5) / 2)))
+rslope5 slope_drive5 slope_n5 10k
 rslope4 slope_drive4 slope_n4 10k
 rslope3 slope_drive3 slope_n3 10k
 rslope2 slope_drive2 slope_n2 10k

@@ -9,7 +9,7 @@ vsup vdd 0 {vdd}
 .param probe_v=1 probe_i=0
 
 * probe between the OTA output and the mirror gates
-xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss pg_ota pg pg picoz_open
+xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n5 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss pg_ota pg pg picoz_open
 vprobe pg pg_ota dc 0 ac {probe_v}
 iprobe 0 pg_ota dc 0 ac {probe_i}
 

@@ -9,7 +9,7 @@ PICOZ record dip: supply from the corner's vdd down to 0.5 V and back, 1 us edge
 * 10 us ramp, settled at 100 us, 100 us at the dip level, 200 us after it
 vsup vdd 0 pwl(0 0 {ramp} {vdd} 100u {vdd} {100u + edge} {dip} {200u + edge} {dip} {200u + 2 * edge} {vdd})
 
-xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss pg pg pg_startup picoz_open
+xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n5 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss pg pg pg_startup picoz_open
 * injector ammeter
 vinjector pg pg_startup 0
 

@@ -10,7 +10,7 @@ vsup vdd 0 dc {vdd} ac 1
 .option sparse
 
 * The ammeter sits at the output pin, so the load's 2 pF takes no share.
-xdut pin trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss picoz
+xdut pin trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n5 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss picoz
 vpin pin iout 0
 
 * output current as a noiseless 1 V/A voltage

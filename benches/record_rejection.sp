@@ -8,7 +8,7 @@ PICOZ record rejection: output current against a supply ripple from 0.1 Hz to 10
 vsup vdd 0 dc {vdd} ac 1
 
 * The ammeter sits at the pin, because the load's 2 pF takes a share of the ripple current at MHz.
-xdut pin trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss picoz
+xdut pin trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n5 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss picoz
 vpin pin iout 0
 
 .control

@@ -8,7 +8,7 @@ vsup vdd 0 pwl(0 0 {ramp} {vdd})
 * The drive's ramp is 10 us, and ngspice takes this later definition.
 .param ramp=1m
 
-xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss pg pg pg_startup picoz_open
+xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n5 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss pg pg pg_startup picoz_open
 * injector ammeter
 vinjector pg pg_startup 0
 

@@ -7,7 +7,7 @@ PICOZ slope: output current from -40 to 100 C at every slope word, nominal outpu
 .param code=12
 vsup vdd 0 {vdd}
 
-xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss picoz
+xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n5 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss picoz
 
 .control
 set num_threads=1

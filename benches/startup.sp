@@ -6,7 +6,7 @@ PICOZ startup: settling after a 10 us supply ramp, injector current
 vsup vdd 0 pwl(0 0 {ramp} {vdd})
 .param code=12
 
-xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss pg pg pg_startup picoz_open
+xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n5 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss pg pg pg_startup picoz_open
 * injector ammeter
 vinjector pg pg_startup 0
 

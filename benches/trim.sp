@@ -9,7 +9,7 @@ PICOZ trim: output current at all 32 codes
 .param vout=1.6 code=0
 vsup vdd 0 {vdd}
 
-xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss picoz
+xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n5 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss picoz
 
 .control
 set num_threads=1

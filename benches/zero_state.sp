@@ -12,7 +12,7 @@ vramp ramp 0 0
 bsup vdd 0 v = v(ramp) < 3.63 ? v(ramp) : 7.26 - v(ramp)
 .csparam corner_vdd={vdd}
 
-xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss picoz
+xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n5 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss picoz
 
 * Only the first point, at 1.0 V where the loop is off (start_ua), may need gmin stepping. Every later point starts from the one before, so a zero-current state that is a DC solution would hold the output at zero.
 

@@ -10,9 +10,10 @@ CORE_UNITS = 68
 BIAS_UNITS = 10
 BASE_UNITS = 56
 BITS = (1, 2, 4, 8, 16)
-SLOPE_FIXED_UNITS = 55  # ZTC leg without the slope word
-SLOPE_BITS = (1, 2, 4, 8, 16)
-SLOPE_NOMINAL = 13  # 68 units in the ZTC leg
+SLOPE_FIXED_UNITS = 50  # ZTC leg without the slope word
+SLOPE_BITS = (1, 2, 4, 8, 16, 32)
+SLOPE_NOMINAL = 18  # 68 units in the ZTC leg
+SLOPE_PINS = " ".join(f"slope_n{bit}" for bit in reversed(range(len(SLOPE_BITS))))
 SWITCH_WIDTH = 0.2   # um a unit, W/L 0.02 a unit
 SWITCH_LENGTH = 10.0
 SWITCH_FINGER = 12.0  # widest finger, um
@@ -50,14 +51,15 @@ def slope_legs():
 def mirror():
     lines = [
         "* PICOZ mirror: cascoded core legs, vbn leg, pc generator",
-        ".subckt picoz_mirror pg pc vr vn vbn slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss",
+        f".subckt picoz_mirror pg pc vr vn vbn {SLOPE_PINS} vdd vss",
         "",
         "* resistor leg units",
         "* 3 um by 10 um, 29 nA each, unit sigma near 1.3 %",
         *units("unit_r", CORE_UNITS, "drain_r"),
         "",
         f"* ZTC leg units, fixed part of {SLOPE_FIXED_UNITS}",
-        f"* The slope word adds 0 to 31 units to it, {SLOPE_NOMINAL} at the nominal word, so the ZTC leg carries 68 units there as the resistor leg does.",
+        f"* The slope word adds 0 to 63 units to it, {SLOPE_NOMINAL} at the nominal word, so the ZTC leg carries 68 units there as the resistor leg does.",
+        "* The corners' best counts lie near 55 (ss_cold) and 88 (ff_hot), and mismatch moves them by one or two units, so the word reaches from 50 units up in steps of one.",
         *units("unit_n", SLOPE_FIXED_UNITS, "drain_n"),
         "",
         "* core cascodes, 0.5 um by 1 um a unit",
@@ -116,9 +118,8 @@ def trim():
 def array():
     lines = [
         "* PICOZ array: mirror and trim, drawn as one common-centroid array",
-        ".subckt picoz_array pg pc vr vn vbn slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 "
-        "trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 iout vdd vss",
-        "xmirror pg pc vr vn vbn slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss picoz_mirror",
+        f".subckt picoz_array pg pc vr vn vbn {SLOPE_PINS} trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 iout vdd vss",
+        f"xmirror pg pc vr vn vbn {SLOPE_PINS} vdd vss picoz_mirror",
         "xtrim pg pc trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 iout vdd vss picoz_trim",
         ".ends picoz_array",
     ]

@@ -13,7 +13,7 @@ picoz_startup; picoz_array with its pins on its bottom edge. Signal routes run
 in the band on Metal3 and Metal4 over a grid and never cross a block. vss and
 vdd are Metal5 combs, vss from the left edge and vdd from the right, and the
 vss teeth over the core are the rppd shield. iout, trim_n4 to trim_n0 and
-slope_n4 to slope_n0 leave on the right edge on Metal3.
+slope_n5 to slope_n0 leave on the right edge on Metal3.
 """
 
 from __future__ import annotations
@@ -40,14 +40,14 @@ NETS = {
     "picoz_startup": {"pg": "pg", "vr": "vr", "vdd": "vdd", "vss": "vss"},
     "picoz_array": {"pg": "pg", "pc": "pc", "vr": "vr", "vn": "vn", "vbn": "vbn", "iout": "iout",
                     "trim_n4": "trim_n4", "trim_n3": "trim_n3", "trim_n2": "trim_n2",
-                    "trim_n1": "trim_n1", "trim_n0": "trim_n0", "slope_n4": "slope_n4", "slope_n3": "slope_n3",
+                    "trim_n1": "trim_n1", "trim_n0": "trim_n0", "slope_n5": "slope_n5", "slope_n4": "slope_n4", "slope_n3": "slope_n3",
                     "slope_n2": "slope_n2", "slope_n1": "slope_n1", "slope_n0": "slope_n0", "vdd": "vdd", "vss": "vss"},
 }
 # nets routed between blocks, in routing order; vr and vn first, so that they run shortest
 INNER_NETS = ("vr", "vn", "pg", "vbn")
 # pins on the right edge, bottom to top, so that the routes from the array do not cross
 EDGE_PINS = ("iout", "trim_n4", "trim_n3", "trim_n2", "trim_n1", "trim_n0",
-             "slope_n4", "slope_n3", "slope_n2", "slope_n1", "slope_n0")
+             "slope_n5", "slope_n4", "slope_n3", "slope_n2", "slope_n1", "slope_n0")
 SUPPLIES = ("vdd", "vss")
 
 MARGIN = 1.0        # boundary to the supply lanes

@@ -19,9 +19,9 @@ CODE_MAX = 2**CODE_BITS - 1
 NOMINAL_CODE = 12
 
 # ZTC leg units = SLOPE_FIXED_UNITS + slope word; the nominal word gives CORE_UNITS
-SLOPE_FIXED_UNITS = 55
-SLOPE_BITS = 5
-SLOPE_NOMINAL = 13
+SLOPE_FIXED_UNITS = 50
+SLOPE_BITS = 6
+SLOPE_NOMINAL = 18
 
 # Plausible measurement window
 MEASURED_MIN_A = 0.5e-6

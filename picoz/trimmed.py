@@ -20,7 +20,7 @@ DESIGN_FILES = ("build/picoz.spice", "benches/drive.spice", "benches/operating_p
 
 PINS = ("trim_n4", "trim_n3", "trim_n2", "trim_n1", "trim_n0")
 # slope word, held at its nominal value by benches/drive.spice
-SLOPE_PINS = ("slope_n4", "slope_n3", "slope_n2", "slope_n1", "slope_n0")
+SLOPE_PINS = ("slope_n5", "slope_n4", "slope_n3", "slope_n2", "slope_n1", "slope_n0")
 
 # i(vcomp) is the branch current into the + node of vcomp, which is the
 # current the macro sources out of iout through rout.

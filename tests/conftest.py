@@ -31,7 +31,7 @@ def stage(tmp_path):
     return copy
 
 
-PORTS = "iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss"
+PORTS = "iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n5 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss"
 
 
 def stand_in_tree(tmp_path: Path, body: str, design: bool = True, header: str = ".temp 80") -> dict:

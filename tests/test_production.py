@@ -15,7 +15,7 @@ needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngsp
 
 UNIT = 2e-6 / 68
 
-ARRAY_PORTS = ("pg pc vr vn vbn slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 "
+ARRAY_PORTS = ("pg pc vr vn vbn slope_n5 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 "
                "trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 iout vdd vss")
 CELL_PORTS = {
     "picoz_core": "vr vn vss",
@@ -97,7 +97,7 @@ def stand_in(tmp_path):
                      "signoff/picoz.limits.toml", "signoff/picoz.toml"):
             shutil.copyfile(ROOT / name, root / name)
         (root / "build" / "picoz.spice").write_text(
-            ".subckt picoz iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss\n"
+            ".subckt picoz iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n5 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss\n"
             f"xarray {ARRAY_PORTS} picoz_array\n.ends\n"
         )
         text = cells_text(stand_in_array(scale))

@@ -27,11 +27,12 @@ C {ipin.sym} 200 60 0 0 {name=p3 lab=trim_n3}
 C {ipin.sym} 200 80 0 0 {name=p4 lab=trim_n2}
 C {ipin.sym} 200 100 0 0 {name=p5 lab=trim_n1}
 C {ipin.sym} 200 120 0 0 {name=p6 lab=trim_n0}
-C {ipin.sym} 200 140 0 0 {name=p9 lab=slope_n4}
-C {ipin.sym} 200 160 0 0 {name=p10 lab=slope_n3}
-C {ipin.sym} 200 180 0 0 {name=p11 lab=slope_n2}
-C {ipin.sym} 200 200 0 0 {name=p12 lab=slope_n1}
-C {ipin.sym} 200 220 0 0 {name=p13 lab=slope_n0}
+C {ipin.sym} 200 140 0 0 {name=p9 lab=slope_n5}
+C {ipin.sym} 200 160 0 0 {name=p10 lab=slope_n4}
+C {ipin.sym} 200 180 0 0 {name=p11 lab=slope_n3}
+C {ipin.sym} 200 200 0 0 {name=p12 lab=slope_n2}
+C {ipin.sym} 200 220 0 0 {name=p13 lab=slope_n1}
+C {ipin.sym} 200 240 0 0 {name=p14 lab=slope_n0}
 C {iopin.sym} -500 -320 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -500 -280 0 0 {name=p8 lab=vss}
 C {lab_wire.sym} -300 -40 0 0 {name=l1 lab=vr}
@@ -48,7 +49,7 @@ C {lab_pin.sym} -80 -80 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} -80 80 0 0 {name=l12 lab=vss}
 C {lab_pin.sym} -440 80 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} 340 -40 0 1 {name=l14 lab=vdd}
-C {lab_pin.sym} 340 260 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 340 280 0 0 {name=l15 lab=vss}
 C {picoz_routes.sym} -200 300 0 0 {name=xroutes}
 C {lab_pin.sym} -280 260 0 0 {name=l16 lab=pg}
 C {lab_pin.sym} -280 280 0 0 {name=l17 lab=pc}

@@ -10,9 +10,9 @@ V {}
 S {}
 E {}
 L 4 -120 -80 120 -80 {}
-L 4 120 -80 120 180 {}
-L 4 120 180 -120 180 {}
-L 4 -120 180 -120 -80 {}
+L 4 120 -80 120 200 {}
+L 4 120 200 -120 200 {}
+L 4 -120 200 -120 -80 {}
 L 4 -140 -60 -120 -60 {}
 L 4 120 -60 140 -60 {}
 L 4 120 -40 140 -40 {}
@@ -25,22 +25,24 @@ L 4 -140 40 -120 40 {}
 L 4 -140 60 -120 60 {}
 L 4 120 60 140 60 {}
 L 4 0 -100 0 -80 {}
-L 4 0 180 0 200 {}
+L 4 0 200 0 220 {}
 L 4 -140 80 -120 80 {}
 L 4 -140 100 -120 100 {}
 L 4 -140 120 -120 120 {}
 L 4 -140 140 -120 140 {}
 L 4 -140 160 -120 160 {}
+L 4 -140 180 -120 180 {}
 B 5 -142.5 -62.5 -137.5 -57.5 {name=pg dir=in}
 B 5 137.5 -62.5 142.5 -57.5 {name=pc dir=inout}
 B 5 137.5 -42.5 142.5 -37.5 {name=vr dir=inout}
 B 5 137.5 -22.5 142.5 -17.5 {name=vn dir=inout}
 B 5 137.5 -2.5 142.5 2.5 {name=vbn dir=out}
-B 5 -142.5 77.5 -137.5 82.5 {name=slope_n4 dir=in}
-B 5 -142.5 97.5 -137.5 102.5 {name=slope_n3 dir=in}
-B 5 -142.5 117.5 -137.5 122.5 {name=slope_n2 dir=in}
-B 5 -142.5 137.5 -137.5 142.5 {name=slope_n1 dir=in}
-B 5 -142.5 157.5 -137.5 162.5 {name=slope_n0 dir=in}
+B 5 -142.5 77.5 -137.5 82.5 {name=slope_n5 dir=in}
+B 5 -142.5 97.5 -137.5 102.5 {name=slope_n4 dir=in}
+B 5 -142.5 117.5 -137.5 122.5 {name=slope_n3 dir=in}
+B 5 -142.5 137.5 -137.5 142.5 {name=slope_n2 dir=in}
+B 5 -142.5 157.5 -137.5 162.5 {name=slope_n1 dir=in}
+B 5 -142.5 177.5 -137.5 182.5 {name=slope_n0 dir=in}
 B 5 -142.5 -22.5 -137.5 -17.5 {name=trim_n4 dir=in}
 B 5 -142.5 -2.5 -137.5 2.5 {name=trim_n3 dir=in}
 B 5 -142.5 17.5 -137.5 22.5 {name=trim_n2 dir=in}
@@ -48,17 +50,18 @@ B 5 -142.5 37.5 -137.5 42.5 {name=trim_n1 dir=in}
 B 5 -142.5 57.5 -137.5 62.5 {name=trim_n0 dir=in}
 B 5 137.5 57.5 142.5 62.5 {name=iout dir=out}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
-B 5 -2.5 197.5 2.5 202.5 {name=vss dir=inout}
+B 5 -2.5 217.5 2.5 222.5 {name=vss dir=inout}
 T {pg} -115 -60 0 0 0.25 0.25 {vcenter=true}
 T {pc} 115 -60 0 1 0.25 0.25 {vcenter=true}
 T {vr} 115 -40 0 1 0.25 0.25 {vcenter=true}
 T {vn} 115 -20 0 1 0.25 0.25 {vcenter=true}
 T {vbn} 115 0 0 1 0.25 0.25 {vcenter=true}
-T {slope_n4} -115 80 0 0 0.25 0.25 {vcenter=true}
-T {slope_n3} -115 100 0 0 0.25 0.25 {vcenter=true}
-T {slope_n2} -115 120 0 0 0.25 0.25 {vcenter=true}
-T {slope_n1} -115 140 0 0 0.25 0.25 {vcenter=true}
-T {slope_n0} -115 160 0 0 0.25 0.25 {vcenter=true}
+T {slope_n5} -115 80 0 0 0.25 0.25 {vcenter=true}
+T {slope_n4} -115 100 0 0 0.25 0.25 {vcenter=true}
+T {slope_n3} -115 120 0 0 0.25 0.25 {vcenter=true}
+T {slope_n2} -115 140 0 0 0.25 0.25 {vcenter=true}
+T {slope_n1} -115 160 0 0 0.25 0.25 {vcenter=true}
+T {slope_n0} -115 180 0 0 0.25 0.25 {vcenter=true}
 T {trim_n4} -115 -20 0 0 0.25 0.25 {vcenter=true}
 T {trim_n3} -115 0 0 0 0.25 0.25 {vcenter=true}
 T {trim_n2} -115 20 0 0 0.25 0.25 {vcenter=true}
@@ -66,6 +69,6 @@ T {trim_n1} -115 40 0 0 0.25 0.25 {vcenter=true}
 T {trim_n0} -115 60 0 0 0.25 0.25 {vcenter=true}
 T {iout} 115 60 0 1 0.25 0.25 {vcenter=true}
 T {vdd} 0 -76 0 0 0.25 0.25 {hcenter=true}
-T {vss} 0 160 0 0 0.25 0.25 {hcenter=true}
+T {vss} 0 180 0 0 0.25 0.25 {hcenter=true}
 T {@symname} 0 0 0 0 0.35 0.35 {hcenter=true vcenter=true layer=8}
 T {@name} -120 -100 0 0 0.25 0.25 {}
