@@ -13,6 +13,7 @@ BITS = (1, 2, 4, 8, 16)
 SLOPE_FIXED_UNITS = 50  # ZTC leg without the slope word
 SLOPE_BITS = (1, 2, 4, 8, 16, 32)
 SLOPE_NOMINAL = 18  # 68 units in the ZTC leg
+SLOPE_SWITCH_WIDTH = 0.1  # um a unit, W/L 0.01 a unit
 SLOPE_PINS = " ".join(f"slope_n{bit}" for bit in reversed(range(len(SLOPE_BITS))))
 SWITCH_WIDTH = 0.2   # um a unit, W/L 0.02 a unit
 SWITCH_LENGTH = 10.0
@@ -30,18 +31,23 @@ def cascode_width(count):
     return f"w={count * 0.5:g}u l=1u ng={max(1, count // 8)}"
 
 
-def switch_size(count, length=SWITCH_LENGTH):
-    width = max(MINIMUM_WIDTH, count * SWITCH_WIDTH * length / SWITCH_LENGTH)
+def switch_size(count, length=SWITCH_LENGTH, unit_width=SWITCH_WIDTH):
+    width = max(MINIMUM_WIDTH, count * unit_width * length / SWITCH_LENGTH)
     return f"w={width:g}u l={length:g}u ng={max(1, math.ceil(width / SWITCH_FINGER))}"
 
 
 def slope_legs():
-    lines = []
+    lines = [
+        "* Slope switches are half the trim switches' W/L a unit, since an off bit leaks into vn at ff_hot with its pin at vdd - 0.3 V, and",
+        "* the drop they add, 61 mV at ss_cold with every bit on, leaves a unit 0.17 V over its VDSAT and moves its current by 0.05 %.",
+        "",
+    ]
     for bit, count in enumerate(SLOPE_BITS):
         lines += [
             f"* slope bit {bit}, {count} unit{'s' * (count > 1)} into the ZTC leg",
             *units(f"unit_slope{bit}_", count, f"drain_slope{bit}"),
-            f"xswitch_slope{bit} switch_slope{bit} slope_n{bit} drain_slope{bit} vdd sg13_hv_pmos {switch_size(count)}",
+            f"xswitch_slope{bit} switch_slope{bit} slope_n{bit} drain_slope{bit} vdd sg13_hv_pmos "
+            f"{switch_size(count, unit_width=SLOPE_SWITCH_WIDTH)}",
             f"xcascode_slope{bit} vn pc switch_slope{bit} vdd sg13_hv_pmos {cascode_width(count)}",
             "",
         ]
