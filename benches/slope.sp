@@ -13,11 +13,12 @@ xdut iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n5 slope_n4 slope_n3 slo
 set num_threads=1
 set appendwrite
 
-* every slope word: the sweep, then 27 C
+* every slope word: the sweep in 10 C steps, then 27 C
+* The 10 C steps halve the run of 64 sweeps, and move the box TC by under 1 ppm/C against 5 C steps at the nominal word.
 let word = 0
-while word < 32
+while word < 64
   alter vslope dc = word
-  dc temp -40 100 5
+  dc temp -40 100 10
   wrdata slope.txt i(vcomp)
   dc temp 27 27 1
   wrdata slope_27.txt i(vcomp)

@@ -8,12 +8,21 @@ import numpy as np
 
 from picoz.entry import comment, format_figure, run, signoff_dir
 from picoz.measure import MeasureError, read_wrdata, tc_box_ppm
-from picoz.tempco_post import sweep_temperatures
 
 SWEEP_NAME = "slope.txt"
 POINT_NAME = "slope_27.txt"
-WORDS = 32
-NOMINAL_WORD = 13
+WORDS = 64
+NOMINAL_WORD = 18
+
+# Bench sweep, C
+TEMP_START = -40.0
+TEMP_STOP = 100.0
+TEMP_STEP = 10.0
+
+
+def sweep_temperatures() -> np.ndarray:
+    count = int(round((TEMP_STOP - TEMP_START) / TEMP_STEP)) + 1
+    return np.linspace(TEMP_START, TEMP_STOP, count)
 
 
 def chord_ppm(temperature: np.ndarray, current: np.ndarray) -> float:

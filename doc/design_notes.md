@@ -193,6 +193,33 @@ The port table promises the output at pin highs of vdd − 0.3 V and lows of 0.3
 
 Runs: `signoff sim signoff/picoz.toml pins --corner ff_hot --schematic` for each size, and the last with all four blocks extracted (0.0563 %). The pins bench compares codes 0, 12 and 31 at the stated levels with the same codes at the rails, and the project row pin_levels holds the result to 0.1 %. The switch drop when on is the same in every leg, because W follows the unit count, and the trimmed bench with the new switches reads 1.33 % at ss_cold, where the output stack has the least headroom (schematic). The base switch's 11.2 um finger lowered the cascodes by 3.75 um in the array.
 
+## Temperature-slope trim
+
+After the one-point trim the corners keep slopes of opposite sign, ss_cold rising and ff_hot falling, because the rppd corner moves the ZTC device along its curve. The slope trim moves it back by changing the ZTC leg's share of the mirror. The ZTC leg is a fixed part of 50 units and six switched bits of 1, 2, 4, 8, 16 and 32 units on pins slope_n5 to slope_n0, each bit with its switch and cascode into vn like an output bit. A pin at vss switches its units in, so the leg holds 50 plus the slope word in units, 50 to 113, and the nominal word 18 (pins 101101) gives the resistor leg's 68, at which every locked row is judged. More units in the ZTC leg lower its current density for the same loop current, so the slope rises and the current rises with the word. A part that reads high (ss-like) wants a lower word, which also brings its current down towards 2 uA.
+
+The slope bench (`benches/slope.sp`) sweeps every word from −40 to 100 C in 10 C steps and reads the output at 27 C, at the nominal output code. On the schematic at fe4e8f8:
+
+| corner | word 0 (50 units) | word 18 (68) | word 38 (88) | word 63 (113) | best word, box TC |
+|---|---|---|---|---|---|
+| tt | 1.7206 uA, 243.9 ppm/C | 1.9584 uA, 32.9 | 2.2236 uA, 192.7 | 2.5682 uA, 403.6 | 19, 28.75 ppm/C |
+| ss_cold | 2.0882 uA, 79.6 | 2.3745 uA, 170.1 | 2.6925 uA, 401.3 | 3.1045 uA, 649.5 | 5, 24.83 ppm/C |
+| ff_hot | 1.4238 uA, 405.6 | 1.6228 uA, 187.8 | 1.8453 uA, 35.0 | 2.1351 uA, 186.3 | 38, 34.96 ppm/C |
+
+A word moves the box TC by 10 to 13 ppm/C and the current by 0.6 to 0.75 %. The 10 C steps move the box TC at the nominal word by under 0.1 ppm/C against the tempco bench's 5 C steps (32.89 against 32.9 ppm/C at tt). The project row slope_reach holds the best word's box TC to 50 ppm/C at every corner, the bound that the two-temperature trim is to meet. The words above about 45 are beyond every corner's need, and the sixth bit was kept binary so that the word is the inverted pin word as for the output trim.
+
+The first sizing had five bits over a fixed part of 55, as the plan proposed, and the review before layout showed that ff_hot's best count, 88 units, lay past its top word (R49 in the design review). The switches of the slope bits have half the output switches' W/L a unit (0.1 um by 10 um a unit, 0.3 um at least). With the output switches' W/L the pins bench read 0.098 % at ff_hot with the slope word at 0, where every slope switch is off with its pin at vdd − 0.3 V and leaks into vn, against the 0.1 % of pin_levels; with half of it, 0.075 %. The drop of the largest switch at ss_cold with every bit on is 61 mV, which leaves its units 0.17 V over VDSAT and moves their current by 0.05 % against the fixed units (an operating point of the schematic).
+
+At the extreme words, on the schematic (`signoff sim signoff/picoz.toml loop|startup|zero_state --corner tt,ss_cold,ff_hot --samples 0 --schematic --at slope=0,63`):
+
+| figure | tt, word 0 / 63 | ss_cold, word 0 / 63 | ff_hot, word 0 / 63 |
+|---|---|---|---|
+| phase margin | 82.3 / 74.9 degrees | 77.6 / 68.2 degrees | 85.6 / 79.8 degrees |
+| unity-gain frequency | 96 / 164 kHz | 171 / 265 kHz | 52 / 100 kHz |
+| start-up settle | 24.3 / 15.9 us | 17.4 / 12.0 us | 32.3 / 19.1 us |
+| zero_state, up and down | 1.7206 / 2.5682 uA | 2.1044 / 2.9973 uA | 1.3826 / 2.1784 uA |
+
+vn carries up to six more cascode drains, and the lowest phase margin, 68.2 degrees, is at ss_cold with every bit on, where the loop current is highest. At the nominal word the ZTC leg holds 68 units as before, so the core ratio's mismatch is unchanged: the locked mismatch rows on the schematic with the five-bit sizing read 19.73 % at worst (ss_cold sample 38) and sigma/mean 0.38 to 0.45 % (`signoff sim signoff/picoz.toml trim --samples 50 --schematic`). The two-temperature procedure, its command bench and rows, the model's slope word, the fault and the records are not built yet and stand in `signoff/pending`.
+
 ## Supply rejection
 
 The rejection record (code 12, 1 V of ripple on vdd) lost about 10 dB at every frequency from 1 kHz to 100 kHz between 4d03797 and 50fdb05: at 10 kHz the output moves 1.97 %/V against 0.58 %/V. The whole loss came with 53493e6, and almost all of it from the trim switches, which grew from 1 um by 0.5 um to 0.2 um by 10 um a unit. An on switch's channel sits between its units' drains and its cascode's source, and both follow vdd because pc hangs a diode drop below vdd, while its gate is held at vss (base switch) or at a low pin. The ripple therefore drives current through the switch's gate capacitance, and that current leaves the output. At code 12 the on switches hold 136 um² of gate (base 112, bits 2 and 3 24) against 34 um² before, a ratio of 4.0 or 12.0 dB, and the schematic lost 12.2 dB.
