@@ -493,42 +493,57 @@ ARRAY_NETLIST = ROOT / "circuits" / "picoz_array.spice"
 UNIT_PITCH_X = 4.0   # 3 um of diffusion, then the next unit's gate contact
 UNIT_PITCH_Y = 12.1  # 10.68 um of diffusion, then an n-well tie strip
 UNIT_HEIGHT = 10.68
-COLUMNS = 29
+COLUMNS = 33
 ROWS = 11
-FILL = "fill"        # places of the inner grid beyond the legs' units: dummies, in pairs
+FILL = "fill"        # places of the inner grid beyond the legs' units: dummies
+# The grid has one centre, so of the two legs of one unit the first takes it and the second the place right of it.
+CENTRE_LEGS = ("bit0", "slope0")
 
-# leg: drain net of its units, its switch and cascode, left edge of the two under the grid
+# leg: drain net of its units, its switch and cascode, left edge of the two under the grid, band under the grid
 LEGS = {
-    "resistor": ("drain_r", None, "xcascode_r", 2.5),
-    "ztc": ("drain_n", None, "xcascode_n", 16.2),
-    "bias": ("vbn", None, None, None),
-    "base": ("drain_base", "xswitch_base", "xcascode_base", 29.0),
-    "bit4": ("drain_bit4", "xswitch_bit4", "xcascode_bit4", 42.2),
-    "bit3": ("drain_bit3", "xswitch_bit3", "xcascode_bit3", 55.4),
-    "bit2": ("drain_bit2", "xswitch_bit2", "xcascode_bit2", 68.6),
-    "bit1": ("drain_bit1", "xswitch_bit1", "xcascode_bit1", 81.8),
-    "bit0": ("drain_bit0", "xswitch_bit0", "xcascode_bit0", 95.0),
+    "resistor": ("drain_r", None, "xcascode_r", 2.5, 0),
+    "ztc": ("drain_n", None, "xcascode_n", 16.2, 0),
+    "slope5": ("drain_slope5", "xswitch_slope5", "xcascode_slope5", 5.0, 1),
+    "slope4": ("drain_slope4", "xswitch_slope4", "xcascode_slope4", 18.0, 1),
+    "slope3": ("drain_slope3", "xswitch_slope3", "xcascode_slope3", 35.0, 1),
+    "slope2": ("drain_slope2", "xswitch_slope2", "xcascode_slope2", 57.0, 1),
+    "slope1": ("drain_slope1", "xswitch_slope1", "xcascode_slope1", 71.0, 1),
+    "slope0": ("drain_slope0", "xswitch_slope0", "xcascode_slope0", 84.5, 1),
+    "bias": ("vbn", None, None, None, None),
+    "base": ("drain_base", "xswitch_base", "xcascode_base", 29.0, 0),
+    "bit4": ("drain_bit4", "xswitch_bit4", "xcascode_bit4", 42.2, 0),
+    "bit3": ("drain_bit3", "xswitch_bit3", "xcascode_bit3", 55.4, 0),
+    "bit2": ("drain_bit2", "xswitch_bit2", "xcascode_bit2", 68.6, 0),
+    "bit1": ("drain_bit1", "xswitch_bit1", "xcascode_bit1", 81.8, 0),
+    "bit0": ("drain_bit0", "xswitch_bit0", "xcascode_bit0", 95.0, 0),
 }
 
-# Metal2 tracks over each row of units, above the unit's diffusion bottom
-TRACKS = {"pg": 1.0, "drain_r": 1.8, "drain_n": 2.6, "vbn": 3.4, "drain_base": 4.2,
-          "drain_bit4": 5.0, "drain_bit3": 5.8, "drain_bit2": 6.6, "drain_bit1": 7.4, "drain_bit0": 8.2}
+# Metal2 tracks over each row of units, above the unit's diffusion bottom: pg, then the drains 0.6 um apart
+TRACK_NETS = ("drain_r", "drain_n", "vbn", "drain_base", "drain_bit4", "drain_bit3", "drain_bit2", "drain_bit1",
+              "drain_bit0", "drain_slope5", "drain_slope4", "drain_slope3", "drain_slope2", "drain_slope1",
+              "drain_slope0")
+TRACKS = {"pg": 1.0} | {net: round(1.8 + 0.6 * n, 2) for n, net in enumerate(TRACK_NETS)}
 TRACK_WIDTH = 0.26
 
 # Metal3 bus of each track, in the gap right of this unit column
+# The slope buses pass the first band in its free columns, on to the second band.
 BUS_COLUMNS = {"drain_r": 1, "drain_n": 5, "pg": 7, "drain_base": 8, "drain_bit4": 10,
-               "drain_bit3": 13, "drain_bit2": 17, "drain_bit1": 20, "drain_bit0": 24, "vbn": 21}
+               "drain_bit3": 13, "drain_bit2": 17, "drain_bit1": 20, "drain_bit0": 24, "vbn": 21,
+               "drain_slope5": 2, "drain_slope4": 4, "drain_slope3": 11, "drain_slope2": 14,
+               "drain_slope1": 18, "drain_slope0": 22}
 
-# heights under the grid, from the top of the switches' source bars
-SWITCH_TOP = -0.85    # switch diffusion
-CASCODE_TOP = -14.5   # cascode diffusion, under the base switch's 11.2 um finger
-PC_LINE = -19.85      # Metal1
-IOUT_LINE = -20.65    # Metal2
-WELL_TIE = -22.05     # lowest n-well tie
-NMOS_BOTTOM = -26.75  # vbn diode and pc sink diffusion
+# heights under the grid; each band is as tall as its tallest switch and cascode
+BAND_TOP = -1.46      # top of the first band's switch source bars
+SWITCH_TOP = -0.85    # switch diffusion, from the band's top
+CASCODE_GAP = 2.45    # switch diffusion to cascode diffusion
+PC_GAP = 1.1          # cascode diffusion to the band's pc line (Metal1)
+OUTPUT_GAP = 0.8      # pc line to the band's output line (Metal2)
+BAND_GAP = 1.5        # output line to the next band's top
+WELL_TIE = -1.4       # lowest n-well tie, from the last output line
+NMOS_BOTTOM = -4.7    # vbn diode and pc sink diffusion, from the lowest n-well tie
 STUB_DEPTH = 1.65     # every drain stub ends here, above the unit's diffusion bottom
 MIM_GAP = 1.5         # substrate tie ring to the MIM
-PLATE_TIES = (4, 12, 20)  # unit columns of the bottom plate's ties
+PLATE_TIES = (6, 16, 26)  # unit columns of the bottom plate's ties
 
 
 def unit_counts(devices):
@@ -540,31 +555,38 @@ def unit_counts(devices):
             if shape != ("sg13_hv_pmos", 3.0, 10.0, 1):
                 raise ValueError(f"{name} is not a 3 um by 10 um unit")
             counts[nodes[0]] = counts.get(nodes[0], 0) + 1
+    drawn = {net for net, *_ in LEGS.values()}
+    if set(counts) != drawn:
+        raise ValueError(f"units on {' '.join(sorted(set(counts) ^ drawn))} are not drawn as one leg each")
     return counts
 
 
 def assign_units(counts):
     """Leg of every inner grid place: point-symmetric pairs, legs spread by largest deficit.
 
-    Returns {(column, row): leg}; the one unit of bit 0 takes the centre.
+    Returns {(column, row): leg}. The one unit of bit 0 takes the centre, the one
+    unit of slope0 the place right of it, and a dummy the place left of it.
     """
     inner_columns, inner_rows = range(1, COLUMNS - 1), range(1, ROWS - 1)
     centre = ((COLUMNS - 1) // 2, (ROWS - 1) // 2)
+    beside = (centre[0] + 1, centre[1])
     units = {leg: counts[net] for leg, (net, *_) in LEGS.items()}
-    if units["bit0"] != 1 or any(count % 2 for leg, count in units.items() if leg != "bit0"):
-        raise ValueError(f"a common centroid needs one centre unit and even legs, not {units}")
-    pairs = {leg: count // 2 for leg, count in units.items()}
-    pairs[FILL] = (len(inner_columns) * len(inner_rows) - sum(units.values())) // 2
+    if any(units[leg] != 1 for leg in CENTRE_LEGS) or any(
+            count % 2 for leg, count in units.items() if leg not in CENTRE_LEGS):
+        raise ValueError(f"a common centroid needs one unit in each of {', '.join(CENTRE_LEGS)} "
+                         f"and even legs, not {units}")
+    pairs = {leg: count // 2 for leg, count in units.items() if leg not in CENTRE_LEGS}
+    pairs[FILL] = (len(inner_columns) * len(inner_rows) - sum(units.values()) - 1) // 2
     # upper half, rows from the centre out, every other row reversed
     half = []
     for row in range(centre[1], inner_rows[-1] + 1):
-        columns = [c for c in inner_columns if row > centre[1] or c > centre[0]]
+        columns = [c for c in inner_columns if row > centre[1] or c > beside[0]]
         half += [(c, row) for c in (columns if (row - centre[1]) % 2 == 0 else columns[::-1])]
     total = sum(pairs.values())
     if total != len(half) or pairs[FILL] < 0:
         raise ValueError(f"{sum(units.values())} units do not fill the inner grid")
     given = dict.fromkeys(pairs, 0)
-    placed = {centre: "bit0"}
+    placed = {centre: CENTRE_LEGS[0], beside: CENTRE_LEGS[1], (centre[0] - 1, centre[1]): FILL}
     for step, (column, row) in enumerate(half, start=1):
         leg = max(pairs, key=lambda name: (step * pairs[name] / total - given[name], pairs[name]))
         given[leg] += 1
@@ -622,35 +644,62 @@ def drop(cell, x, y_from, y_to):
     wire(cell, "metal3", x, y_from, x, y_to, 0.3)
 
 
-def draw_legs(cell, devices, buses, edge):
-    """Switches and cascodes under the grid, with the pc diode and the pc and iout lines. Returns pin places."""
-    top = -1.46  # top of the switches' source bars
+def device_size(devices, name):
+    """Width, length and fingers of a netlist instance, in um."""
+    sizes = devices[name][2]
+    return micrometres(sizes["w"]), micrometres(sizes["l"]), int(sizes.get("ng", "1"))
+
+
+def finger_width(devices, name):
+    width, _, fingers = device_size(devices, name)
+    return width / fingers
+
+
+def bands(devices):
+    """Heights of each band under the grid, top down: its top, cascode diffusion top, pc line and output line."""
+    found, top = [], BAND_TOP
+    for band in sorted({leg[4] for leg in LEGS.values() if leg[4] is not None}):
+        legs = [leg for leg in LEGS.values() if leg[4] == band]
+        switches = [finger_width(devices, leg[1]) for leg in legs if leg[1]]
+        if band == 0:
+            switches.append(finger_width(devices, "xpc_diode"))
+        cascode = top + SWITCH_TOP - max(switches) - CASCODE_GAP
+        pc = cascode - max(finger_width(devices, leg[2]) for leg in legs) - PC_GAP
+        found.append({"top": top, "cascode": cascode, "pc": pc, "output": pc - OUTPUT_GAP})
+        top = pc - OUTPUT_GAP - BAND_GAP
+    return found
+
+
+def draw_legs(cell, devices, buses, levels, edge):
+    """Switches and cascodes in bands under the grid, with the pc diode and each band's pc and output lines.
+
+    Returns pin places and the x of the pc drop.
+    """
     top_track = (ROWS - 2) * UNIT_PITCH_Y
-    pins, iout_drops = {}, []
+    pins, outputs, cascode_gates = {}, {}, {}
 
-    def size(name):
-        sizes = devices[name][2]
-        return micrometres(sizes["w"]), micrometres(sizes["l"]), int(sizes.get("ng", "1"))
-
-    # pc diode, gate and drain to the pc line, source to the tie above
+    # pc diode in the first band, gate and drain to the pc drop, source to the tie above
     pc_x = 1.0
-    diode = finger_device(cell, "pmosHV", 2.5, top + SWITCH_TOP, *size("xpc_diode"))
+    diode = finger_device(cell, "pmosHV", 2.5, levels[0]["top"] + SWITCH_TOP, *device_size(devices, "xpc_diode"))
     rect(cell, "metal1", diode["source"][0] + 4.0, diode["source"][2], diode["source"][0] + 6.0, -0.6)
     wire(cell, "metal2", pc_x, diode["drain"][2], diode["drain"][1], diode["drain"][2], 0.3)
     wire(cell, "metal1", pc_x, diode["gate"][2], diode["gate"][1], diode["gate"][2], 0.26)
     via_stack(cell, pc_x, diode["drain"][2], 2, 3)
     via_stack(cell, pc_x, diode["gate"][2], 1, 3)
-    drop(cell, pc_x, diode["drain"][2], top + PC_LINE)
-    via_stack(cell, pc_x, top + PC_LINE, 1, 3)
+    drop(cell, pc_x, diode["drain"][2], levels[-1]["pc"])
+    for level in levels:
+        via_stack(cell, pc_x, level["pc"], 1, 3)
 
-    for net, switch_name, cascode_name, x in LEGS.values():
+    for net, switch_name, cascode_name, x, band in LEGS.values():
         if cascode_name is None:
             continue
+        level = levels[band]
         bus_x = buses[net]
         if switch_name:
-            switch = finger_device(cell, "pmosHV", x, top + SWITCH_TOP, *size(switch_name), source_reach=(bus_x,))
+            switch = finger_device(cell, "pmosHV", x, level["top"] + SWITCH_TOP, *device_size(devices, switch_name),
+                                   source_reach=(bus_x,))
             link_x = switch["drain"][1]
-        cascode = finger_device(cell, "pmosHV", x, top + CASCODE_TOP, *size(cascode_name),
+        cascode = finger_device(cell, "pmosHV", x, level["cascode"], *device_size(devices, cascode_name),
                                 source_reach=(link_x,) if switch_name else (bus_x,))
         if switch_name:
             drop(cell, bus_x, top_track + TRACKS[net], switch["source"][2])
@@ -658,7 +707,7 @@ def draw_legs(cell, devices, buses, edge):
             # switch drain to cascode source
             wire(cell, "metal2", link_x, switch["drain"][2], link_x, cascode["source"][2], 0.3)
             via_stack(cell, link_x, cascode["source"][2], 1, 2)
-            # switch gate: a trim pin, or the substrate tie for the base leg
+            # switch gate: a trim or slope pin, or the substrate tie for the base leg
             gate_net = devices[switch_name][0][1]
             gate_x, gate_y = x - 1.5, switch["gate"][2]
             wire(cell, "metal1", gate_x, gate_y, switch["gate"][0], gate_y, 0.26)
@@ -672,31 +721,46 @@ def draw_legs(cell, devices, buses, edge):
         else:
             drop(cell, bus_x, top_track + TRACKS[net], cascode["source"][2])
             via_stack(cell, bus_x, cascode["source"][2], 1, 3)
-        # cascode gate to the pc line
+        # cascode gate to the band's pc line
         gate_x = (cascode["gate"][0] + cascode["gate"][1]) / 2
-        wire(cell, "metal1", gate_x, cascode["gate"][2], gate_x, top + PC_LINE, 0.3)
+        wire(cell, "metal1", gate_x, cascode["gate"][2], gate_x, level["pc"], 0.3)
+        cascode_gates.setdefault(band, []).append(gate_x)
         # cascode drain out to the right
         output = devices[cascode_name][0][0]
         drain_x, drain_y = max(x + cascode["span"] + 0.8, bus_x + 1.0), cascode["drain"][2]
         wire(cell, "metal2", cascode["drain"][1], drain_y, drain_x, drain_y, 0.3)
         via_stack(cell, drain_x, drain_y, 2, 3)
-        if output == "iout":
-            iout_drops.append(drain_x)
-            drop(cell, drain_x, drain_y, top + IOUT_LINE)
-            via_stack(cell, drain_x, top + IOUT_LINE, 2, 3)
-        else:
+        outputs.setdefault((band, output), []).append((drain_x, drain_y))
+
+    for band, gates in cascode_gates.items():
+        wire(cell, "metal1", pc_x, levels[band]["pc"], max(gates), levels[band]["pc"], 0.3)
+    # A lone cascode drops to its pin; several join on the band's output line, which a pin
+    # dropping from a band above passes and joins, or else drops to the edge.
+    for (band, net), drains in sorted(outputs.items(), key=lambda item: item[0][0]):
+        if len(drains) == 1 and net not in pins:
+            drain_x, drain_y = drains[0]
             drop(cell, drain_x, drain_y, edge)
-            pins[output] = drain_x
-    wire(cell, "metal2", min(iout_drops), top + IOUT_LINE, max(iout_drops), top + IOUT_LINE, 0.3)
-    drop(cell, iout_drops[0], top + IOUT_LINE, edge)
-    pins["iout"] = iout_drops[0]
+            pins[net] = drain_x
+            continue
+        line_y = levels[band]["output"]
+        for drain_x, drain_y in drains:
+            drop(cell, drain_x, drain_y, line_y)
+            via_stack(cell, drain_x, line_y, 2, 3)
+        ends = [drain_x for drain_x, _ in drains]
+        if net in pins:
+            ends.append(pins[net])
+            via_stack(cell, pins[net], line_y, 2, 3)
+        else:
+            drop(cell, ends[0], line_y, edge)
+            pins[net] = ends[0]
+        wire(cell, "metal2", min(ends), line_y, max(ends), line_y, 0.3)
     return pins, pc_x
 
 
-def draw_bias(cell, devices, buses, pc_x, edge):
+def draw_bias(cell, devices, buses, pc_x, levels, edge):
     """vbn diode and pc sink in the substrate under the well. Returns pin places."""
-    top = -1.46
-    bottom = top + NMOS_BOTTOM
+    pc_y = levels[-1]["pc"]
+    bottom = levels[-1]["output"] + WELL_TIE + NMOS_BOTTOM
     width, length = (micrometres(devices["xvbn_diode"][2][size]) for size in ("w", "l"))
     nmos = pcell(cell.layout(), "nmosHV", w=f"{width:g}u", l=f"{length:g}u", ng=1)
     diode_x, sink_x = 90.0, 97.0
@@ -714,21 +778,21 @@ def draw_bias(cell, devices, buses, pc_x, edge):
     rect(cell, "metal1", diode_x + span - 0.23, bottom + width - 0.1, diode_x + span - 0.07, gate_y)
     via_stack(cell, buses["vbn"], gate_y, 1, 3)
     drop(cell, buses["vbn"], (ROWS - 2) * UNIT_PITCH_Y + TRACKS["vbn"], edge)
-    # pc: the sink's drain and the pc line
+    # pc: the sink's drain and the last band's pc line
     sink_drain = sink_x + span - 0.15
-    wire(cell, "metal1", pc_x, top + PC_LINE, sink_drain, top + PC_LINE, 0.3)
-    via_stack(cell, sink_drain, top + PC_LINE, 1, 3)
+    wire(cell, "metal1", pc_x, pc_y, sink_drain, pc_y, 0.3)
+    via_stack(cell, sink_drain, pc_y, 1, 3)
     via_stack(cell, sink_drain, bottom + width / 2, 1, 3)
-    drop(cell, sink_drain, top + PC_LINE, edge)
+    drop(cell, sink_drain, pc_y, edge)
     return {"vbn": buses["vbn"], "pc": sink_drain}
 
 
-def draw_wells_and_ties(cell):
+def draw_wells_and_ties(cell, levels):
     """n-well and thick oxide over the PMOS, n-well ties at its sides and bottom, substrate tie ring. Returns the ring's bottom and top."""
-    top = -1.46
+    top = BAND_TOP
     right = (COLUMNS - 1) * UNIT_PITCH_X + 3.0
     left_tie, right_tie, upper_tie = -1.6, right + 1.18, ROWS * UNIT_PITCH_Y - 0.5
-    well_tie = top + WELL_TIE
+    well_tie = levels[-1]["output"] + WELL_TIE
     tie(cell, left_tie, well_tie, right_tie + TIE, well_tie + TIE, substrate=False)
     tie(cell, left_tie, well_tie, left_tie + TIE, upper_tie, substrate=False)
     tie(cell, right_tie, well_tie, right_tie + TIE, upper_tie, substrate=False)
@@ -739,7 +803,7 @@ def draw_wells_and_ties(cell):
     rect(cell, "thick_oxide", *well)
     # substrate ties 1.5 um out from the well
     left, right = well[0] - 1.5 - TIE, well[2] + 1.5 + TIE
-    bottom, upper = top + NMOS_BOTTOM - 2.02, well[3] + 1.5 + TIE
+    bottom, upper = well_tie + NMOS_BOTTOM - 2.02, well[3] + 1.5 + TIE
     for box in ((left, bottom, right, bottom + TIE), (left, upper - TIE, right, upper),
                 (left, bottom, left + TIE, upper), (right - TIE, bottom, right, upper)):
         tie(cell, *box, substrate=True)
@@ -813,10 +877,24 @@ def leg_matching(cell, channels, centre):
     return table
 
 
+def off_centre(row, beside=False):
+    """Whether a leg's centroid misses the grid centre, or with beside the place right of it."""
+    dx = row["dx"] - (UNIT_PITCH_X if beside else 0.0)
+    return max(abs(dx), abs(row["dy"])) > CENTROID_BOUND
+
+
 def check_matching(table):
-    """Refuses a leg whose centroid or coverage is beyond the bounds."""
+    """Refuses a leg whose centroid or coverage is beyond the bounds.
+
+    Of the legs of one unit, the nearest to the centre must sit on it and the
+    next on the place right of it; a third has no place.
+    """
+    singles = sorted((leg for leg, row in table.items() if row["units"] == 1),
+                     key=lambda leg: abs(table[leg]["dx"]) + abs(table[leg]["dy"]))
     problems = [f"{leg} centroid {row['dx']:+.3f}, {row['dy']:+.3f} um off"
-                for leg, row in table.items() if max(abs(row["dx"]), abs(row["dy"])) > CENTROID_BOUND]
+                for leg, row in table.items() if off_centre(row, beside=leg in singles[1:2])]
+    if len(singles) > 2:
+        problems.append(f"no place beside the centre is left for {', '.join(singles[2:])}")
     for name in BOUNDED_LAYERS:
         shares = {leg: row[name] for leg, row in table.items()}
         if max(shares.values()) - min(shares.values()) > COVERAGE_BOUND:
@@ -842,10 +920,11 @@ def draw_array(layout):
     placements = draw_units(cell, unit, assign_units(counts))
     centre = ((COLUMNS - 1) / 2 * UNIT_PITCH_X + 1.5, (ROWS - 1) / 2 * UNIT_PITCH_Y + UNIT_HEIGHT / 2)
     buses = draw_buses(cell)
-    well_tie, ring_bottom, ring_top = draw_wells_and_ties(cell)
+    levels = bands(devices)
+    well_tie, ring_bottom, ring_top = draw_wells_and_ties(cell, levels)
     edge = ring_bottom - 0.1  # bottom edge, where the pins are
-    pins, pc_x = draw_legs(cell, devices, buses, edge)
-    pins |= draw_bias(cell, devices, buses, pc_x, edge)
+    pins, pc_x = draw_legs(cell, devices, buses, levels, edge)
+    pins |= draw_bias(cell, devices, buses, pc_x, levels, edge)
     drop(cell, buses["pg"], (ROWS - 2) * UNIT_PITCH_Y + TRACKS["pg"], edge)
     pins["pg"] = buses["pg"]
     draw_compensation(cell, devices, buses, ring_top)

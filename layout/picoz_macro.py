@@ -54,7 +54,7 @@ MARGIN = 1.0        # boundary to the supply lanes
 LANE = 4.0          # width of the vertical supply straps
 LANE_GAP = 3.0      # supply lane to the blocks
 BAND_LOW = 8.0      # core to the OTA and start-up row, for routes
-BAND_HIGH = 16.0    # OTA and start-up row to the array, for routes and the edge pins
+BAND_HIGH = 22.0    # OTA and start-up row to the array, for routes and the edge pins
 BLOCK_GAP = 8.0     # between OTA and start-up
 STRAP = 3.0         # horizontal supply strap width
 SHIELD = 12.0       # shield strip width over the core, under the 30 um metal width limit
@@ -543,11 +543,11 @@ def draw_markers(top, blocks, width, height, fill_exclusion=True):
 # abstract
 
 def gate_areas():
-    """Gate area in um2 of the switch on each trim pin, from the array's netlist."""
+    """Gate area in um2 of the switch on each trim and slope pin, from the array's netlist."""
     areas = {}
     for nodes, model, sizes in read_devices(ARRAY_NETLIST).values():
         gate = nodes[1] if len(nodes) > 1 else ""
-        if gate.startswith("trim_n"):
+        if gate.startswith(("trim_n", "slope_n")):
             w, l = micrometres(sizes["w"]), micrometres(sizes["l"])
             areas[gate] = areas.get(gate, 0.0) + w * l
     missing = set(EDGE_PINS[1:]) - set(areas)

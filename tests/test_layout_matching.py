@@ -75,3 +75,53 @@ def test_bounds_are_the_stated_ones():
     assert picoz_layout.CENTROID_BOUND == 0.05
     assert picoz_layout.COVERAGE_BOUND == 1.0
     assert set(picoz_layout.BOUNDED_LAYERS) == {"mim", "metal5", "top_metal1", "metal1"}
+
+
+def single_units():
+    """A leg of two gates about (10, 10), and two legs of one gate: one on the centre, one a place right of it."""
+    cell, channels = drawing()
+    del channels["right"]
+    pitch = picoz_layout.UNIT_PITCH_X
+    channels["centre"] = [db.DBox(8.5, 5, 11.5, 15)]
+    channels["beside"] = [db.DBox(8.5 + pitch, 5, 11.5 + pitch, 15)]
+    return cell, channels
+
+
+def test_one_unit_legs_on_and_beside_the_centre_pass():
+    cell, channels = single_units()
+    table = leg_matching(cell, channels, (10, 10))
+    assert table["centre"]["dx"] == pytest.approx(0)
+    assert table["beside"]["dx"] == pytest.approx(picoz_layout.UNIT_PITCH_X)
+    check_matching(table)
+
+
+def test_one_unit_leg_two_places_off_refused():
+    cell, channels = single_units()
+    channels["beside"] = [box.moved(picoz_layout.UNIT_PITCH_X, 0) for box in channels["beside"]]
+    table = leg_matching(cell, channels, (10, 10))
+    with pytest.raises(ValueError, match=r"beside centroid \+8.000"):
+        check_matching(table)
+
+
+def test_one_unit_leg_above_the_centre_refused():
+    cell, channels = single_units()
+    channels["beside"] = [db.DBox(8.5, 17, 11.5, 27)]
+    table = leg_matching(cell, channels, (10, 10))
+    with pytest.raises(ValueError, match=r"beside centroid \+0.000, \+12.000"):
+        check_matching(table)
+
+
+def test_one_unit_legs_both_beside_refused():
+    cell, channels = single_units()
+    channels["centre"] = [box.moved(-picoz_layout.UNIT_PITCH_X, 0) for box in channels["centre"]]
+    table = leg_matching(cell, channels, (10, 10))
+    with pytest.raises(ValueError, match=r"centre centroid -4.000"):
+        check_matching(table)
+
+
+def test_third_one_unit_leg_refused():
+    cell, channels = single_units()
+    channels["third"] = [db.DBox(8.5 - picoz_layout.UNIT_PITCH_X, 5, 11.5 - picoz_layout.UNIT_PITCH_X, 15)]
+    table = leg_matching(cell, channels, (10, 10))
+    with pytest.raises(ValueError, match="no place beside the centre is left for third"):
+        check_matching(table)

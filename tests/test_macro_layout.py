@@ -86,12 +86,13 @@ def test_macro_netlist_needs_the_top_level():
 
 # abstract
 
-def test_gate_area_of_each_trim_pin_from_the_array():
+def test_gate_area_of_each_trim_and_slope_pin_from_the_array():
     areas = picoz_macro.gate_areas()
     assert set(areas) == set(picoz_macro.EDGE_PINS[1:])
-    # the binary switches halve from bit 4 down
+    # the binary switches halve from the top bit down
     assert areas["trim_n4"] == pytest.approx(2 * areas["trim_n3"])
-    assert areas["trim_n0"] > 0
+    assert areas["slope_n5"] == pytest.approx(2 * areas["slope_n4"])
+    assert areas["trim_n0"] > 0 and areas["slope_n0"] > 0
 
 
 def test_lef_lists_pins_in_order_with_their_areas():

@@ -4,7 +4,7 @@ PICOZ is a trimmed 2.00 uA current reference for the 3.3 V analog domain of IHP 
 
 ![PICOZ top level](doc/block_diagram.png)
 
-The diagram is the xschem top level `xschem/picoz.sch`, exported by `make diagram`. Every block is drawn, and the top cell `picoz` (139.64 by 318.54 um) with its LEF is the macro that a chip places. The datasheet, with every figure, the main curves, the model, the production procedure, the application notes and the known limits, is [`doc/datasheet.md`](doc/datasheet.md).
+The diagram is the xschem top level `xschem/picoz.sch`, exported by `make diagram`. Every block is drawn, and the top cell `picoz` (155.64 by 333.64 um) with its LEF is the macro that a chip places. The datasheet, with every figure, the main curves, the model, the production procedure, the application notes and the known limits, is [`doc/datasheet.md`](doc/datasheet.md).
 
 ## Set-up
 
@@ -19,8 +19,9 @@ These two commands are the whole set-up on a machine with ngspice, OpenVAF, xsch
 |---|---|---|---|
 | vdd | supply | Metal5 strap, right side | 2.97 to 3.63 V |
 | vss | ground | Metal5 strap, left side | substrate tie |
-| iout | output | Metal3, right edge, y 88.00 um | sourced current, 2.00 uA after trim, into a node between 1.0 and 2.2 V |
-| trim_n4 .. trim_n0 | input | Metal3, right edge, y 89.60 to 96.00 um in that order | trim word trim_n[4:0], active low: a pin at vss turns its leg on, so the code is the inverted pin word. Highs at least vdd − 0.3 V, lows at most 0.3 V, never open |
+| iout | output | Metal3, right edge, y 84.80 um | sourced current, 2.00 uA after trim, into a node between 1.0 and 2.2 V |
+| trim_n4 .. trim_n0 | input | Metal3, right edge, y 86.40 to 92.80 um in that order | trim word trim_n[4:0], active low: a pin at vss turns its leg on, so the code is the inverted pin word. Highs at least vdd − 0.3 V, lows at most 0.3 V, never open |
+| slope_n5 .. slope_n0 | input | Metal3, right edge, y 94.40 to 102.40 um in that order | slope word slope_n[5:0], active low like the trim word, each bit switching 1 to 32 units into the ZTC leg. Levels as for trim_n |
 
 The nominal code is 12 (trim_n = 10011). The output is Iunit · (56 + code), with 68 units in each core leg, so a code step is 1/56 of the base at most.
 
@@ -121,17 +122,17 @@ Long runs outside CI leave generated tables in `doc/records/`, each with its dat
 
 ## Layout
 
-Five cells are drawn with the kit's PCells: picoz_core and picoz_array by `layout/picoz_layout.py`, picoz_ota and picoz_startup by `layout/picoz_blocks.py`, and the top cell picoz with its LEF by `layout/picoz_macro.py`. picoz_array holds all 233 mirror and trim units in one common-centroid grid of 27 by 9 places inside a ring of dummies, with every leg's centroid at the grid centre and the same share of every leg's gate area under each metal (the script prints the table and stops when a leg is off). The compensation MIM lies above the grid, not over it. picoz_core has the vn capacitor, the ZTC pair between end dummies and rhigh between dummy strips in one row under the rppd, which is five serpentines in series with a dummy strip on each side. The OTA's input pair is a common-centroid row of ten gates with a dummy at each end.
+Five cells are drawn with the kit's PCells: picoz_core and picoz_array by `layout/picoz_layout.py`, picoz_ota and picoz_startup by `layout/picoz_blocks.py`, and the top cell picoz with its LEF by `layout/picoz_macro.py`. picoz_array holds all 278 mirror, slope and trim units in one common-centroid grid of 31 by 9 places inside a ring of dummies, with the same share of every leg's gate area under each metal and every leg's centroid at the grid centre, but for one: the grid has one centre and two legs of one unit, so bit 0 of the trim takes the centre and bit 0 of the slope the place right of it, 4 um off (the script prints the table and stops when a leg is off). The compensation MIM lies above the grid, not over it. picoz_core has the vn capacitor, the ZTC pair between end dummies and rhigh between dummy strips in one row under the rppd, which is five serpentines in series with a dummy strip on each side. The OTA's input pair is a common-centroid row of ten gates with a dummy at each end.
 
 | cell | size | area | drc, lvs, pex | own rules, worst N+ to tie |
 |---|---|---|---|---|
 | picoz_core | 119.02 by 50.35 um | 5993 um2 | pass | 11.78 um |
-| picoz_array | 123.64 by 217.80 um | 26929 um2 | pass | 3.60 um |
+| picoz_array | 139.64 by 226.90 um | 31684 um2 | pass | 3.60 um |
 | picoz_ota | 37.44 by 22.39 um | 838 um2 | pass | 6.01 um |
 | picoz_startup | 26.22 by 19.08 um | 500 um2 | pass | 4.45 um |
-| picoz (the macro) | 139.64 by 318.54 um | 44481 um2 | pass, and lef | 11.78 um |
+| picoz (the macro) | 155.64 by 333.64 um | 51928 um2 | pass, and lef | 11.78 um |
 
-Areas are from the CI run of a52c3e5, and tie distances from its `make rules`. In the top cell the array is at the top, the OTA and start-up in a band under it, and the core at the bottom, mirrored so that vr and vn face the OTA. Signals between the blocks run on Metal3 and Metal4, vss and vdd are Metal5 combs, and the vss teeth over the core shield the rppd. GatPoly.nofill and NoMetFiller markers keep the chip's fill off the core and the unit grid.
+Areas are from the CI run of a52c3e5, those of picoz_array and picoz from their sign-off runs with the slope legs, and tie distances from `make rules`. In the top cell the array is at the top, the OTA and start-up in a band under it, and the core at the bottom, mirrored so that vr and vn face the OTA. Signals between the blocks run on Metal3 and Metal4, vss and vdd are Metal5 combs, and the vss teeth over the core shield the rppd. GatPoly.nofill and NoMetFiller markers keep the chip's fill off the core and the unit grid.
 
 ![picoz layout](doc/picoz_layout.png)
 

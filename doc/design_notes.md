@@ -268,16 +268,18 @@ The base switch is now 1.12 um by 1 um (3966f0d), drawn by the same layout scrip
 
 Five cells are drawn with the kit's PCells. `layout/picoz_layout.py` draws picoz_core and picoz_array, `layout/picoz_blocks.py` picoz_ota and picoz_startup, and `layout/picoz_macro.py` the top cell picoz with its LEF (`make layout`). The scripts read device sizes from the netlists and refuse a netlist whose devices differ from what they draw.
 
-picoz_array holds the 233 mirror and trim units (3 um by 10 um) in a 27 by 9 grid inside a ring of dummies, with an n-well tie strip under every row. Every leg is placed in point-symmetric pairs and bit 0 takes the centre. Switches, cascodes and the pc diode are below the grid in the same n-well, and the two NMOS sit in a substrate tie ring. The compensation MIM (112.5 um by 50 um, 8.4 pF) lies above the grid's tie ring, so no leg has a plate over its channels, and every drain stub runs to one depth whatever its track.
+picoz_array holds the 278 mirror, slope and trim units (3 um by 10 um) in a 31 by 9 grid inside a ring of dummies, with an n-well tie strip under every row and a Metal2 track for each of its 16 nets over it. Every leg is placed in point-symmetric pairs. The grid has one centre and two legs of one unit, so bit 0 of the trim takes the centre, bit 0 of the slope (slope0) the place right of it and a dummy the place left of it: slope0's centroid lies 4 um off. Switches, cascodes and the pc diode are below the grid in the same n-well, in two bands: the core and trim legs, then the six slope legs, whose buses pass the first band in its free columns and whose cascodes join vn on the second band's output line. Each band is as tall as its tallest switch and cascode fingers. The two NMOS sit in a substrate tie ring. The compensation MIM (112.5 um by 50 um, 8.4 pF) lies above the grid's tie ring, so no leg has a plate over its channels, and every drain stub runs to one depth whatever its track.
 
-Metal over a gate shifts its threshold and mobility, which neither LVS nor extraction sees. The layout script therefore measures, on the drawn shapes, each leg's gate-area centroid and the share of its gate area under each layer, prints the table below and stops when a leg's centroid is more than 0.05 um from the grid centre or when the shares of MIM, Metal5, TopMetal1 or Metal1 differ by more than 1 % of gate area between legs. `tests/test_layout_matching.py` draws cases that it must refuse.
+Metal over a gate shifts its threshold and mobility, which neither LVS nor extraction sees. The layout script therefore measures, on the drawn shapes, each leg's gate-area centroid and the share of its gate area under each layer, prints the table below and stops when a leg's centroid is more than 0.05 um from the grid centre (slope0's from the place right of it) or when the shares of MIM, Metal5, TopMetal1 or Metal1 differ by more than 1 % of gate area between legs. `tests/test_layout_matching.py` draws cases that it must refuse.
 
 | leg | units | centroid dx, dy (um) | MIM, Metal5, TopMetal1 | Metal1 | Metal2 | Metal3, Metal4 |
 |---|---|---|---|---|---|---|
-| resistor, ztc | 68 each | 0.000, 0.000 | 0 % | 7.53 % | 26.00 % | 0 % |
-| bias | 10 | 0.000, 0.000 | 0 % | 7.53 % | 26.00 % | 0 % |
-| base | 56 | 0.000, 0.000 | 0 % | 7.53 % | 26.00 % | 0 % |
-| bit4 to bit0 | 16, 8, 4, 2, 1 | 0.000, 0.000 | 0 % | 7.53 % | 26.00 % | 0 % |
+| resistor, ztc | 68, 50 | 0.000, 0.000 | 0 % | 7.53 % | 41.60 % | 0 % |
+| slope5 to slope1 | 32, 16, 8, 4, 2 | 0.000, 0.000 | 0 % | 7.53 % | 41.60 % | 0 % |
+| slope0 | 1 | +4.000, 0.000 | 0 % | 7.53 % | 41.60 % | 0 % |
+| bias | 10 | 0.000, 0.000 | 0 % | 7.53 % | 41.60 % | 0 % |
+| base | 56 | 0.000, 0.000 | 0 % | 7.53 % | 41.60 % | 0 % |
+| bit4 to bit0 | 16, 8, 4, 2, 1 | 0.000, 0.000 | 0 % | 7.53 % | 41.60 % | 0 % |
 
 With the MIM over the grid's centre the shares had been 15.5 to 100 % from leg to leg, and the Metal1 stubs 2 to 7.5 %.
 
@@ -285,21 +287,21 @@ picoz_core has one row with the vn capacitor, the ZTC pair between two end dummi
 
 The OTA's input pair is one row of ten gates on the tail (dummy, inp, inp, inn, inn, inn, inn, inp, inp, dummy), two halves of two fingers each with their sources at the row ends, and the load mirror is drawn the same way in its n-well. The start-up has its pull-up stack in one n-well and the sense and injector NMOS in a substrate ring.
 
-The top cell places the array on top, the OTA and start-up in a band under it and the core at the bottom, mirrored so that vr and vn face the OTA. Signals are routed on Metal3 and Metal4 outside the blocks, vss and vdd are Metal5 combs, and the vss teeth over the rppd (strips of at most 12 um) are its shield. The pins iout and trim_n4 to trim_n0 are Metal3 on the right edge, in order. Fill is kept out of the core and the unit grid with GatPoly.nofill and NoMetFiller markers.
+The top cell places the array on top, the OTA and start-up in a band under it and the core at the bottom, mirrored so that vr and vn face the OTA. Signals are routed on Metal3 and Metal4 outside the blocks, vss and vdd are Metal5 combs, and the vss teeth over the rppd (strips of at most 12 um) are its shield. The pins iout, trim_n4 to trim_n0 and slope_n5 to slope_n0 are Metal3 on the right edge, in order and 1.6 um apart, within the 22 um band between the block row and the array. Fill is kept out of the core and the unit grid with GatPoly.nofill and NoMetFiller markers.
 
 | cell | size | area | drc, lvs, pex | worst N+ to tie |
 |---|---|---|---|---|
 | picoz_core | 119.02 by 50.35 um | 5993 um2 | pass | 11.78 um |
-| picoz_array | 123.64 by 217.80 um | 26929 um2 | pass | 3.60 um |
+| picoz_array | 139.64 by 226.90 um | 31684 um2 | pass | 3.60 um |
 | picoz_ota | 37.44 by 22.39 um | 838 um2 | pass | 6.01 um |
 | picoz_startup | 26.22 by 19.08 um | 500 um2 | pass | 4.45 um |
-| picoz | 139.64 by 318.54 um | 44481 um2 | pass, and lef | 11.78 um |
+| picoz | 155.64 by 333.64 um | 51928 um2 | pass, and lef | 11.78 um |
 
-Sizes, areas and the drc, lvs, pex and lef results are from the CI run of a52c3e5, and the tie distances from its `make rules`.
+Sizes, areas and the drc, lvs, pex and lef results are from the CI run of a52c3e5, those of picoz_array and picoz from their sign-off runs with the slope legs, and the tie distances from `make rules`.
 
 ![picoz layout](picoz_layout.png)
 
-The routes between the blocks are loads in the top netlist that `signoff/picoz.toml` simulates (`circuits/picoz_routes.spice`, written by `layout/route_loads.py`): each net's capacitance in the extracted macro less what the blocks' own extractions carry, 24.9 fF on vr, 16.4 fF on vn, 11.5 fF on pg and 19.6 fF on vbn. Magic puts the rppd body on a net of its own, so the shield's load on it is counted by hand: 2639 um2 of Metal5 over the five pieces with the kit's Metal5-to-poly area and fringe values give 55.8 fF (61.8 fF at high capacitance). Lumped on vr it takes the phase margin at ss_cold from 71.96 to 67.74 degrees, which is pessimistic because the load really spreads along the resistor.
+The routes between the blocks are loads in the top netlist that `signoff/picoz.toml` simulates (`circuits/picoz_routes.spice`, written by `layout/route_loads.py`): each net's capacitance in the extracted macro less what the blocks' own extractions carry, 25.4 fF on vr, 19.0 fF on vn, 12.0 fF on pg and 20.2 fF on vbn. Magic puts the rppd body on a net of its own, so the shield's load on it is counted by hand: 2639 um2 of Metal5 over the five pieces with the kit's Metal5-to-poly area and fringe values give 55.8 fF (61.8 fF at high capacitance). Lumped on vr it takes the phase margin at ss_cold from 71.96 to 67.74 degrees, which is pessimistic because the load really spreads along the resistor.
 
 ## Crossings
 
