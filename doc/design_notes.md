@@ -218,7 +218,11 @@ At the extreme words, on the schematic (`signoff sim signoff/picoz.toml loop|sta
 | start-up settle | 24.3 / 15.9 us | 17.4 / 12.0 us | 32.3 / 19.1 us |
 | zero_state, up and down | 1.7206 / 2.5682 uA | 2.1044 / 2.9973 uA | 1.3826 / 2.1784 uA |
 
-vn carries up to six more cascode drains, and the lowest phase margin, 68.2 degrees, is at ss_cold with every bit on, where the loop current is highest. At the nominal word the ZTC leg holds 68 units as before, so the core ratio's mismatch is unchanged: the locked mismatch rows on the schematic with the five-bit sizing read 19.73 % at worst (ss_cold sample 38) and sigma/mean 0.38 to 0.45 % (`signoff sim signoff/picoz.toml trim --samples 50 --schematic`). The two-temperature procedure, its command bench and rows, the model's slope word, the fault and the records are not built yet and stand in `signoff/pending`.
+vn carries up to six more cascode drains, and the lowest phase margin, 68.2 degrees, is at ss_cold with every bit on, where the loop current is highest. At the nominal word the ZTC leg holds 68 units as before, so the core ratio's mismatch is unchanged: the locked mismatch rows on the schematic with the five-bit sizing read 19.73 % at worst (ss_cold sample 38) and sigma/mean 0.38 to 0.45 % (`signoff sim signoff/picoz.toml trim --samples 50 --schematic`). With every block extracted (`signoff run signoff/picoz.toml` at 1953dda), slope_reach reads 28.75, 24.83 and 34.96 ppm/C at tt, ss_cold and ff_hot, pin_levels 0.075 % at ff_hot, and every locked row is met at the nominal word but trim_untrimmed_mismatch, whose ss_cold sample 39 reads 20.58 % (Matching).
+
+The on slope switches cost supply rejection by the mechanism of the base switch (Supply rejection). The rejection record at 8c26992 reads −61.1 dB/V at 1 kHz and −21.6 dB/V at 100 kHz at tt, against −66.5 and −26.6 at 111f61c. On the schematic at tt, slope switches of 0.3 um by 0.5 um in place of the long ones move 1 kHz from −68.1 to −71.3 dB/V and 100 kHz from −29.2 to −31.3 dB/V, so about 3 dB of the loss is the on switches' gate area between two nodes that follow vdd, and the rest was not traced. A switch below its cascode, between the cascode and vn, would hold no vdd ripple across its gate and would leave the slope units' drain voltage to the cascode as for the fixed units; it needs the second band of the array drawn in the other order, and it was not made. The long gates stay, because a short switch at the same W/L would be wider than the kit's minimum only for the large bits, and the small bits would leak ten times more at ff_hot.
+
+The two-temperature procedure, its command bench and rows, the model's slope word, the fault and the records are not built yet and stand in `signoff/pending`.
 
 ## Supply rejection
 
@@ -419,3 +423,6 @@ The project row trim_prediction holds the production procedure's weight table to
 | Three-gate units ran every bench 10 to 50 times longer, and the function bench stopped on the schematic | The kit's PSP103 has no Newton limiting, so a leg of series gates needs hundreds of iterations when it turns on or off, and Sparse 1.3 fills the array's matrix (223295 fill-ins against 703 with one-gate units) | Not adopted; the candidate is kept at d97787e (Matching) |
 | Supply rejection at 10 kHz fell from 0.58 to 1.97 %/V | The trim switches of 53493e6 hold four times the gate area, and vdd ripple drives current through it into the output | The base switch on a 1 um gate at the same W/L (3966f0d); −66.5 dB/V at 1 kHz at tt against −54.1 (Supply rejection) |
 | With the candidate's OTA load on today's units, every DC sweep settled at 62 to 101 uA | The 1.6 um by 8.4 um load (W/L 0.19) matches the three-gate bias leg, but today's ten-unit leg has W/L 3 and sets a tail in the high-current state that the load cannot carry | Not adopted; the load's W/L goes with the units (Matching) |
+| The slope word of five bits did not reach ff_hot's best count, and one ff_hot sample read 51.1 ppm/C at its top word | The corners' best counts (55 and 88 units) span 33 steps and mismatch moves each by one or two; five bits of one unit give 31 | A sixth bit of 32 units over a fixed part of 50, nominal word 18 (Temperature-slope trim) |
+| The pins bench read 0.098 % at ff_hot against 0.1 % with the slope word at 0 | Every off slope switch leaks into vn with its pin at vdd − 0.3 V | Slope switches at half the trim switches' W/L a unit; 0.075 % |
+| Supply rejection at 1 kHz fell from −66.5 to −61.1 dB/V with the slope legs | About 3 dB of it is the on slope switches' gate area between two nodes that follow vdd | None yet; a switch below its cascode would remove it (Temperature-slope trim) |
