@@ -38,17 +38,17 @@ def switch_size(count, length=SWITCH_LENGTH, unit_width=SWITCH_WIDTH):
 
 def slope_legs():
     lines = [
-        "* Slope switches are half the trim switches' W/L a unit, since an off bit leaks into vn at ff_hot with its pin at vdd - 0.3 V, and",
-        "* the drop they add, 61 mV at ss_cold with every bit on, leaves a unit 0.17 V over its VDSAT and moves its current by 0.05 %.",
+        "* Each slope switch sits under its cascode, so its gate holds no vdd ripple and its drop falls on the cascode, not on the units.",
+        "* Half the trim switches' W/L a unit, since an off bit leaks into vn at ff_hot with its pin at vdd - 0.3 V.",
         "",
     ]
     for bit, count in enumerate(SLOPE_BITS):
         lines += [
             f"* slope bit {bit}, {count} unit{'s' * (count > 1)} into the ZTC leg",
             *units(f"unit_slope{bit}_", count, f"drain_slope{bit}"),
-            f"xswitch_slope{bit} switch_slope{bit} slope_n{bit} drain_slope{bit} vdd sg13_hv_pmos "
+            f"xcascode_slope{bit} switch_slope{bit} pc drain_slope{bit} vdd sg13_hv_pmos {cascode_width(count)}",
+            f"xswitch_slope{bit} vn slope_n{bit} switch_slope{bit} vdd sg13_hv_pmos "
             f"{switch_size(count, unit_width=SLOPE_SWITCH_WIDTH)}",
-            f"xcascode_slope{bit} vn pc switch_slope{bit} vdd sg13_hv_pmos {cascode_width(count)}",
             "",
         ]
     return lines

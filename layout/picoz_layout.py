@@ -506,7 +506,7 @@ LEGS = {
     "slope5": ("drain_slope5", "xswitch_slope5", "xcascode_slope5", 5.0, 1),
     "slope4": ("drain_slope4", "xswitch_slope4", "xcascode_slope4", 18.0, 1),
     "slope3": ("drain_slope3", "xswitch_slope3", "xcascode_slope3", 35.0, 1),
-    "slope2": ("drain_slope2", "xswitch_slope2", "xcascode_slope2", 57.0, 1),
+    "slope2": ("drain_slope2", "xswitch_slope2", "xcascode_slope2", 57.5, 1),
     "slope1": ("drain_slope1", "xswitch_slope1", "xcascode_slope1", 71.0, 1),
     "slope0": ("drain_slope0", "xswitch_slope0", "xcascode_slope0", 84.5, 1),
     "bias": ("vbn", None, None, None, None),
@@ -655,17 +655,37 @@ def finger_width(devices, name):
     return width / fingers
 
 
+def switch_below(devices, leg):
+    """True where the netlist puts the leg's switch under its cascode, between the cascode and the output."""
+    net, switch_name, cascode_name = leg[:3]
+    return bool(switch_name) and devices[cascode_name][0][2] == net
+
+
 def bands(devices):
-    """Heights of each band under the grid, top down: its top, cascode diffusion top, pc line and output line."""
+    """Heights of each band under the grid, top down: its top, lower row's diffusion top, pc line and output line.
+
+    A band of switches over cascodes has its pc line under the cascodes. A band of cascodes over
+    switches has it between the rows, so that no cascode gate wire crosses a switch.
+    """
     found, top = [], BAND_TOP
     for band in sorted({leg[4] for leg in LEGS.values() if leg[4] is not None}):
         legs = [leg for leg in LEGS.values() if leg[4] == band]
         switches = [finger_width(devices, leg[1]) for leg in legs if leg[1]]
+        cascodes = [finger_width(devices, leg[2]) for leg in legs]
         if band == 0:
             switches.append(finger_width(devices, "xpc_diode"))
+        if all(switch_below(devices, leg) for leg in legs):
+            pc = top + SWITCH_TOP - max(cascodes) - PC_GAP
+            lower = pc - CASCODE_GAP
+            output = lower - max(switches) - PC_GAP - OUTPUT_GAP
+            found.append({"top": top, "cascode": lower, "pc": pc, "output": output, "switch_below": True})
+            top = output - BAND_GAP
+            continue
+        if any(switch_below(devices, leg) for leg in legs):
+            raise ValueError(f"band {band} mixes switches over and under their cascodes")
         cascode = top + SWITCH_TOP - max(switches) - CASCODE_GAP
-        pc = cascode - max(finger_width(devices, leg[2]) for leg in legs) - PC_GAP
-        found.append({"top": top, "cascode": cascode, "pc": pc, "output": pc - OUTPUT_GAP})
+        pc = cascode - max(cascodes) - PC_GAP
+        found.append({"top": top, "cascode": cascode, "pc": pc, "output": pc - OUTPUT_GAP, "switch_below": False})
         top = pc - OUTPUT_GAP - BAND_GAP
     return found
 
@@ -695,6 +715,32 @@ def draw_legs(cell, devices, buses, levels, edge):
             continue
         level = levels[band]
         bus_x = buses[net]
+        if level["switch_below"]:
+            # cascode from the bus, its gate up to the pc line under it, its drain down to the switch
+            cascode = finger_device(cell, "pmosHV", x, level["top"] + SWITCH_TOP, *device_size(devices, cascode_name),
+                                    source_reach=(bus_x,))
+            link_x = cascode["drain"][1]
+            switch = finger_device(cell, "pmosHV", x, level["cascode"], *device_size(devices, switch_name),
+                                   source_reach=(link_x,))
+            drop(cell, bus_x, top_track + TRACKS[net], cascode["source"][2])
+            via_stack(cell, bus_x, cascode["source"][2], 1, 3)
+            wire(cell, "metal2", link_x, cascode["drain"][2], link_x, switch["source"][2], 0.3)
+            via_stack(cell, link_x, switch["source"][2], 1, 2)
+            gate_x = (cascode["gate"][0] + cascode["gate"][1]) / 2
+            wire(cell, "metal1", gate_x, cascode["gate"][2], gate_x, level["pc"], 0.3)
+            cascode_gates.setdefault(band, []).append(gate_x)
+            gate_net = devices[switch_name][0][1]
+            gate_x, gate_y = x - 1.5, switch["gate"][2]
+            wire(cell, "metal1", gate_x, gate_y, switch["gate"][0], gate_y, 0.26)
+            via_stack(cell, gate_x, gate_y, 1, 3)
+            drop(cell, gate_x, gate_y, edge)
+            pins[gate_net] = gate_x
+            # The drain drops from its own bar, since a wire out to the right would meet the next leg's gate drop.
+            output = devices[switch_name][0][0]
+            drain_x, drain_y = switch["drain"][1], switch["drain"][2]
+            via_stack(cell, drain_x, drain_y, 2, 3)
+            outputs.setdefault((band, output), []).append((drain_x, drain_y))
+            continue
         if switch_name:
             switch = finger_device(cell, "pmosHV", x, level["top"] + SWITCH_TOP, *device_size(devices, switch_name),
                                    source_reach=(bus_x,))
