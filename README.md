@@ -4,7 +4,7 @@ PICOZ is a trimmed 2.00 uA current reference for the 3.3 V analog domain of IHP 
 
 ![PICOZ top level](doc/block_diagram.png)
 
-The diagram is the xschem top level `xschem/picoz.sch`, exported by `make diagram`. Every block is drawn, and the top cell `picoz` (155.64 by 330.44 um) with its LEF is the macro that a chip places. The datasheet, with every figure, the main curves, the model, the production procedure, the application notes and the known limits, is [`doc/datasheet.md`](doc/datasheet.md).
+The diagram is the xschem top level `xschem/picoz.sch`, exported by `make diagram`. Every block is drawn, and the top cell `picoz` (155.64 by 331.54 um) with its LEF is the macro that a chip places. The datasheet, with every figure, the main curves, the model, the production procedure, the application notes and the known limits, is [`doc/datasheet.md`](doc/datasheet.md).
 
 ## Set-up
 
@@ -128,10 +128,10 @@ Five cells are drawn with the kit's PCells: picoz_core and picoz_array by `layou
 | cell | size | area | drc, lvs, pex | own rules, worst N+ to tie |
 |---|---|---|---|---|
 | picoz_core | 119.02 by 50.35 um | 5993 um2 | pass | 11.78 um |
-| picoz_array | 139.64 by 223.70 um | 31237 um2 | pass | 3.60 um |
+| picoz_array | 139.64 by 224.80 um | 31391 um2 | pass | 3.60 um |
 | picoz_ota | 37.44 by 22.39 um | 838 um2 | pass | 6.01 um |
 | picoz_startup | 26.22 by 19.08 um | 500 um2 | pass | 4.45 um |
-| picoz (the macro) | 155.64 by 330.44 um | 51430 um2 | pass, and lef | 11.78 um |
+| picoz (the macro) | 155.64 by 331.54 um | 51601 um2 | pass, and lef | 11.78 um |
 
 Areas are from the CI run of a52c3e5, those of picoz_array and picoz from their sign-off runs with the slope legs, and tie distances from `make rules`. In the top cell the array is at the top, the OTA and start-up in a band under it, and the core at the bottom, mirrored so that vr and vn face the OTA. Signals between the blocks run on Metal3 and Metal4, vss and vdd are Metal5 combs, and the vss teeth over the core shield the rppd. GatPoly.nofill and NoMetFiller markers keep the chip's fill off the core and the unit grid.
 

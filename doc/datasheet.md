@@ -1,6 +1,6 @@
 # PICOZ datasheet
 
-PICOZ is a trimmed 2.00 uA current reference, a hard macro for the 3.3 V analog domain of IHP SG13G2. A diode-connected pair of sg13_hv_nmos sits just above its zero-temperature-coefficient point, where its gate-source voltage rises with temperature at the rate of the rppd resistor beside it. A five-transistor OTA holds the resistor voltage at that gate-source voltage, a cascoded PMOS mirror closes the loop, and a 5-bit binary-weighted PMOS array of 56 + code units out of the core's 68 sets the output. One measurement at 27 C and 3.3 V picks the code, after which the output stays within a few percent of 2.00 uA over supply, temperature and compliance. Every block is drawn, and the macro is one cell, `picoz`, 155.64 by 330.44 um, with its LEF.
+PICOZ is a trimmed 2.00 uA current reference, a hard macro for the 3.3 V analog domain of IHP SG13G2. A diode-connected pair of sg13_hv_nmos sits just above its zero-temperature-coefficient point, where its gate-source voltage rises with temperature at the rate of the rppd resistor beside it. A five-transistor OTA holds the resistor voltage at that gate-source voltage, a cascoded PMOS mirror closes the loop, and a 5-bit binary-weighted PMOS array of 56 + code units out of the core's 68 sets the output. One measurement at 27 C and 3.3 V picks the code, after which the output stays within a few percent of 2.00 uA over supply, temperature and compliance. Every block is drawn, and the macro is one cell, `picoz`, 155.64 by 331.54 um, with its LEF.
 
 ## Ports
 
@@ -14,7 +14,7 @@ PICOZ is a trimmed 2.00 uA current reference, a hard macro for the 3.3 V analog 
 
 Pin shapes are 1.0 by 0.3 um on the cell edge. The LEF (`build/lef/picoz.lef`, written by `make layout`) gives each trim and slope pin's gate area for the chip's antenna check: 32, 16, 8, 4 and 3 um2 for trim_n4 to trim_n0, and 32, 16, 8, 4, 3 and 3 um2 for slope_n5 to slope_n0. Everything else in the cell is an obstruction on the metal that draws it.
 
-![PICOZ layout, 155.64 by 330.44 um](picoz_layout.png)
+![PICOZ layout, 155.64 by 331.54 um](picoz_layout.png)
 
 The array with its compensation MIM is at the top, the OTA and start-up in the band below it, and the core at the bottom, under vss shield strips on Metal5.
 

@@ -323,10 +323,10 @@ The top cell places the array on top, the OTA and start-up in a band under it an
 | cell | size | area | drc, lvs, pex | worst N+ to tie |
 |---|---|---|---|---|
 | picoz_core | 119.02 by 50.35 um | 5993 um2 | pass | 11.78 um |
-| picoz_array | 139.64 by 223.70 um | 31237 um2 | pass | 3.60 um |
+| picoz_array | 139.64 by 224.80 um | 31391 um2 | pass | 3.60 um |
 | picoz_ota | 37.44 by 22.39 um | 838 um2 | pass | 6.01 um |
 | picoz_startup | 26.22 by 19.08 um | 500 um2 | pass | 4.45 um |
-| picoz | 155.64 by 330.44 um | 51430 um2 | pass, and lef | 11.78 um |
+| picoz | 155.64 by 331.54 um | 51601 um2 | pass, and lef | 11.78 um |
 
 Sizes, areas and the drc, lvs, pex and lef results are from the CI run of a52c3e5, those of picoz_array and picoz from their sign-off runs with the slope legs, and the tie distances from `make rules`.
 
