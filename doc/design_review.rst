@@ -328,11 +328,13 @@ The slope trim as first sized (a fixed part of 55 ZTC-leg units and five bits of
      - Five bits of one unit reach 55 to 86 units, but ff_hot's box TC still falls at word 31 (41 ppm/C) and bottoms at 88 units (35.0 ppm/C), while ss_cold's best is word 0 (55 units). The corners alone need 33 steps, and mismatch moves each by one or two units: of 12 ff_hot samples every one picked word 31, and one read 51.1 ppm/C there
      - major
      - A sixth bit of 32 units on a new pin slope_n5 and a fixed part of 50 units: 50 to 113 units in steps of one, nominal word 18 (68 units). A step of two units on five pins was the other choice, and was not taken because it doubles the half-step error
-     - Slope bench: best word 19 at tt (28.75 ppm/C), 5 at ss_cold (24.83), 38 at ff_hot (34.96, 88 units); project row slope_reach, met on the schematic
+     - Slope bench at cc5d2d3: best word 19 at tt (28.72 ppm/C), 5 at ss_cold (24.82), 38 at ff_hot (35.03, 88 units); project row slope_reach, met on the schematic
    * - R50
      - ``benches/pins.sp`` still instanced the top level with the trim pins alone, so the pins row could not run, and the slope pins were never held at their port levels. An operating point solved afresh with the pins at vdd − 0.3 V and 0.3 V did not converge at tt
      - medium
      - The pins bench drives the slope pins too, at output codes 0, 12 and 31 with the nominal word and at words 0 and 63 with code 12, and sweeps the level from the rails to the port levels
      - ``signoff sim signoff/picoz.toml pins --schematic``: pin_shift_pct 0.098 % at ff_hot (word 0) with the slope switches at the trim switches' W/L a unit, 0.075 % with half of it
 
-Found sound in the same reading: headroom at ss_cold with every bit on (61 mV across the largest switch and 0.17 V over VDSAT for its units after the fix), switched units within 0.05 % of fixed ones, the current rising 0.61 to 0.75 % a word towards 2 uA at each corner, phase margin 70.5 to 84.7 degrees and start-up within 27.7 us at words 0 and 31 of the first sizing (68.2 to 85.6 degrees and 32.3 us at words 0 and 63 after the fix, ``signoff sim ... --at slope=0,63 --schematic``), no zero-current state at the extreme words, the core ratio's mismatch unchanged at the nominal word, the optimum inside the range with rhigh drawn opposite to rppd, and supply current of 9.3 uA at most at tt. Not covered in that reading: extracted netlists, more than 12 mismatch seeds a corner, and the procedure's pick from the fitted curves.
+Found sound in the same reading: headroom at ss_cold with every bit on (with the switches over their cascodes, 61 mV across the largest switch and 0.17 V over VDSAT for its units; with the switches later moved under their cascodes, 0.23 V for every unit and 0.48 V for the cascodes), switched units within 0.05 % of fixed ones (within 1e-6 after that move), the current rising 0.61 to 0.75 % a word towards 2 uA at each corner, phase margin 70.5 to 84.7 degrees and start-up within 27.7 us at words 0 and 31 of the first sizing (70.9 to 85.5 degrees and 32.9 us at words 0 and 63 in the landed design, ``signoff sim ... --at slope=0,63 --schematic`` at cc5d2d3), no zero-current state at the extreme words, the core ratio's mismatch unchanged at the nominal word, the optimum inside the range with rhigh drawn opposite to rppd, and supply current of 9.3 uA at most at tt. Not covered in that reading: extracted netlists, more than 12 mismatch seeds a corner, and the procedure's pick from the fitted curves.
+
+After that reading the slope switches were moved under their cascodes, between each cascode and vn, because over their cascodes their gates carried supply ripple into vn as the base switch's had (R43): on the schematic at tt the rejection at 1 kHz went from −68.1 to −71.3 dB/V (design notes, Temperature-slope trim).

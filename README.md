@@ -33,7 +33,7 @@ The nominal code is 12 (trim_n = 10011). The output is Iunit · (56 + code), wit
 | picoz_ota | `circuits/picoz_ota.spice` | NMOS pair in weak inversion, PMOS load mirror, tail on vbn (94 nA at tt) |
 | picoz_startup | `circuits/picoz_startup.spice` | pull-up (four long PMOS in series, 0.76 uA at tt), vr sense, injector on pg |
 | picoz_array | `circuits/picoz_array.spice` | picoz_mirror and picoz_trim, drawn together as one cell |
-| picoz_mirror | `circuits/picoz_array.spice` | 68-unit cascoded resistor leg, ZTC leg of 50 fixed units and six slope bits of 1 to 32 units with switches (0.1 um by 10 um a unit) and cascodes, uncascoded vbn leg, pc generator, 8.4 pF MIM from pg to vdd |
+| picoz_mirror | `circuits/picoz_array.spice` | 68-unit cascoded resistor leg, ZTC leg of 50 fixed units and six slope bits of 1 to 32 units, each with a cascode and under it a switch (0.1 um by 10 um a unit), uncascoded vbn leg, pc generator, 8.4 pF MIM from pg to vdd |
 | picoz_trim | `circuits/picoz_array.spice` | base leg of 56 units, bit legs of 1 to 16 units, each with a switch and a cascode; the bit switches are 0.2 um by 10 um a unit, the base switch 1.12 um by 1 um |
 | picoz | `xschem/picoz.sch` | the top level, netlisted to `build/picoz.spice` with the route loads of `circuits/picoz_routes.spice` |
 | picoz_model | `model/picoz.va` | Verilog-A model of the macro with its ports, compiled by OpenVAF into `build/picoz.osdi`; fitted cards in `model/picoz_cards.lib` |
@@ -103,7 +103,7 @@ Long runs outside CI leave generated tables in `doc/records/`, each with its dat
 | `make record-dips` | recovery from supply dips to 1.5 V and 0.5 V with 1 us edges, and from ramps of 1 us to 10 ms, at tt, ss_cold and ff_hot (`dips.md`, 54df514) | all 24 recover; longest 31.6 us after a 1 us ramp at ff_hot; highest peak 25.5 uA after a 1 us ramp at ss_cold; down to −45.2 uA from the load node during the dip to 0.5 V at ff_hot |
 | `make record-startup` | start-up after supply ramps of 1 us to 10 ms at the three corners, with a time-step check of the 10 ms ramp (`startup.md`, a918e48) | all 15 start; longest settle 31.6 us (1 us ramp, ff_hot), 13.2 us after the 10 us ramp; highest peak after the ramp 25.5 uA (1 us ramp, ss_cold) |
 | `make record-noise` | output noise at tt from 0.1 Hz to 1 MHz, and the rppd's noise against 4kT/R (`noise.md`, a918e48) | 1.165 nA rms from 0.1 Hz to 1 MHz, 0.409 nA rms from 10 Hz to 100 kHz; the rppd at 1.0008 times 4kT/R |
-| `make record-rejection` | supply rejection from DC to 10 MHz at the three corners (`rejection.md`, 8c26992) | −80.0 dB/V at DC at worst (ss_cold), −59.5 dB/V at 1 kHz (ff_hot) and +1.0 dB/V at 4 MHz (ss_cold) at worst; the base switch's short gate won back most of the loss at 1 to 100 kHz since 4d03797, and the on slope switches cost about 3 dB of it again (design notes, Supply rejection and Temperature-slope trim) |
+| `make record-rejection` | supply rejection from DC to 10 MHz at the three corners (`rejection.md`, 318f649) | −81.6 dB/V at DC at worst (ss_cold), −60.9 dB/V at 1 kHz and +0.8 dB/V at 10 MHz at worst (ff_hot); the base switch's short gate won back most of the loss at 1 to 100 kHz since 4d03797, and the slope legs cost 4 dB of it again (design notes, Supply rejection and Temperature-slope trim) |
 | `make record-trimmed` | trimmed accuracy of 200 mismatch samples at each corner, through the model (`trimmed_model.md`, 4463d16, before the OTA and start-up were drawn) | all 600 samples trimmed inside ±5 %; worst 2.699 % at ss_cold. Untrimmed, ff_hot sample 79 reads 20.07 %, one of 600 outside ±20 %, listed in `signoff/pending` |
 | `make record-tempco` | tempco of 200 mismatch samples at tt (`tempco.md`, 642b913, before the OTA and start-up were drawn) | worst 44.87 ppm/C, all 200 below 150 ppm/C |
 | `make record-mismatch` | untrimmed current at tt with mismatch in one group of devices at a time, 50 samples each, on the schematic netlists of the design (50fdb05) and of the three-gate candidate (229acfb) (`mismatch.md`) | sigma/mean 0.367 % with every group on the design (root sum of squares 0.411 %), largest the core legs at 0.274 %; 0.245 % on the candidate |

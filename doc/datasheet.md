@@ -55,11 +55,11 @@ From `signoff run` in the CI run of 85172ad on a clean clone, with the slope wor
 | loop unity-gain frequency | | 63 kHz (ff_hot) | 112 kHz | 193 kHz (ss_cold) | |
 | local mismatch, sigma/mean of the untrimmed current | tt, 50 samples | | 0.48 % | | |
 | output change at pin levels vdd − 0.3 V and 0.3 V against the rails | codes 0, 12, 31 at slope word 18, slope words 0 and 63 at code 12 | | 0.047 % (ff_hot, code 12) | 0.075 % (ff_hot, code 0) | |
-| supply rejection, dI/I per volt | DC / 1 kHz / 100 kHz / 10 MHz | | −83.1 / −61.1 / −21.6 / −0.2 dB | −80.0 dB (ss_cold) / −59.5 (ff_hot) / −21.2 (ff_hot) / +0.2 dB (ss_cold), +1.0 dB at 4 MHz (ss_cold) | |
+| supply rejection, dI/I per volt | DC / 1 kHz / 100 kHz / 10 MHz | | −84.7 / −62.2 / −22.7 / +0.3 dB | −81.6 dB (ss_cold) / −60.9 / −22.4 / +0.8 dB (ff_hot) | |
 | output noise, integrated | tt, 0.1 Hz to 1 MHz / 10 Hz to 100 kHz | | 1.165 / 0.409 nA rms | | |
 | output noise density | tt, 1 Hz / 1 kHz / 100 kHz | | 34.0 / 1.49 / 1.22 pA/sqrt(Hz) | | |
 
-Supply current over codes is from `signoff sim signoff/picoz.toml supply --corner tt,ss_cold,ff_hot --at code=0,12,31` at 129eccc. Supply rejection is from `make record-rejection` (`doc/records/rejection.md`, 8c26992) and noise from `make record-noise` (`noise.md`, 54df514). In the noise record the rppd's own noise is 1.0008 times 4kT/R, and it is under 3 % of the output's noise power in the loop.
+Supply current over codes is from `signoff sim signoff/picoz.toml supply --corner tt,ss_cold,ff_hot --at code=0,12,31` at 129eccc. Supply rejection is from `make record-rejection` (`doc/records/rejection.md`, 318f649) and noise from `make record-noise` (`noise.md`, 54df514). In the noise record the rppd's own noise is 1.0008 times 4kT/R, and it is under 3 % of the output's noise power in the loop.
 
 ## Rows of the specification
 
@@ -173,7 +173,7 @@ prints the code, the pin word and the predicted current with its error, a band o
 
 - Tie every trim pin to vdd or vss, or drive it from the 3.3 V domain. A pin left open, at mid-rail or driven from 1.2 V logic turns its leg on, since the switch's source sits a gate drive below vdd. The legs switch half on at about vdd − 0.9 V.
 - While the load node is up and vdd is not, iout conducts into vdd through the output's drain junctions: 78 uA from a 1.6 V node with vdd at 0 V, and up to about 45 uA drawn from the load node during a dip to 0.5 V (`make record-dips`). Power the load node from the same domain, or limit its current, where that matters.
-- Decouple vdd to vss next to the macro. Supply ripple is rejected by about 80 dB at DC but by only 21 dB at 100 kHz, and from about 3 to 10 MHz it reaches the output undamped (supply rejection, above).
+- Decouple vdd to vss next to the macro. Supply ripple is rejected by about 80 dB at DC but by only 21 dB at 100 kHz, and near 10 MHz it reaches the output undamped (supply rejection, above).
 - The core and the unit grid carry fill-exclusion markers (GatPoly.nofill and NoMetFiller), so the chip's fill keeps off them. Keep the chip's routes off the core as well: the vss shield strips over it are on Metal5, and a route over the rppd couples into vr.
 - The macro's vdd and vss straps are Metal5; drop the chip's grid onto them. The pins are on Metal3 at the right edge.
 

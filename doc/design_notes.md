@@ -195,32 +195,32 @@ Runs: `signoff sim signoff/picoz.toml pins --corner ff_hot --schematic` for each
 
 ## Temperature-slope trim
 
-After the one-point trim the corners keep slopes of opposite sign, ss_cold rising and ff_hot falling, because the rppd corner moves the ZTC device along its curve. The slope trim moves it back by changing the ZTC leg's share of the mirror. The ZTC leg is a fixed part of 50 units and six switched bits of 1, 2, 4, 8, 16 and 32 units on pins slope_n5 to slope_n0, each bit with its switch and cascode into vn like an output bit. A pin at vss switches its units in, so the leg holds 50 plus the slope word in units, 50 to 113, and the nominal word 18 (pins 101101) gives the resistor leg's 68, at which every locked row is judged. More units in the ZTC leg lower its current density for the same loop current, so the slope rises and the current rises with the word. A part that reads high (ss-like) wants a lower word, which also brings its current down towards 2 uA.
+After the one-point trim the corners keep slopes of opposite sign, ss_cold rising and ff_hot falling, because the rppd corner moves the ZTC device along its curve. The slope trim moves it back by changing the ZTC leg's share of the mirror. The ZTC leg is a fixed part of 50 units and six switched bits of 1, 2, 4, 8, 16 and 32 units on pins slope_n5 to slope_n0, each bit with its own cascode and, under the cascode, a switch into vn. A pin at vss switches its units in, so the leg holds 50 plus the slope word in units, 50 to 113, and the nominal word 18 (pins 101101) gives the resistor leg's 68, at which every locked row is judged. More units in the ZTC leg lower its current density for the same loop current, so the slope rises and the current rises with the word. A part that reads high (ss-like) wants a lower word, which also brings its current down towards 2 uA.
 
-The slope bench (`benches/slope.sp`) sweeps every word from −40 to 100 C in 10 C steps and reads the output at 27 C, at the nominal output code. On the schematic at fe4e8f8:
+The slope bench (`benches/slope.sp`) sweeps every word from −40 to 100 C in 10 C steps and reads the output at 27 C, at the nominal output code. On the schematic at cc5d2d3:
 
 | corner | word 0 (50 units) | word 18 (68) | word 38 (88) | word 63 (113) | best word, box TC |
 |---|---|---|---|---|---|
-| tt | 1.7206 uA, 243.9 ppm/C | 1.9584 uA, 32.9 | 2.2236 uA, 192.7 | 2.5682 uA, 403.6 | 19, 28.75 ppm/C |
-| ss_cold | 2.0882 uA, 79.6 | 2.3745 uA, 170.1 | 2.6925 uA, 401.3 | 3.1045 uA, 649.5 | 5, 24.83 ppm/C |
-| ff_hot | 1.4238 uA, 405.6 | 1.6228 uA, 187.8 | 1.8453 uA, 35.0 | 2.1351 uA, 186.3 | 38, 34.96 ppm/C |
+| tt | 1.7206 uA, 243.9 ppm/C | 1.9585 uA, 32.8 | 2.2238 uA, 192.9 | 2.5685 uA, 403.9 | 19, 28.72 ppm/C |
+| ss_cold | 2.0882 uA, 79.7 | 2.3746 uA, 170.2 | 2.6928 uA, 401.7 | 3.1051 uA, 650.1 | 5, 24.82 ppm/C |
+| ff_hot | 1.4238 uA, 405.7 | 1.6228 uA, 187.8 | 1.8454 uA, 35.0 | 2.1353 uA, 186.5 | 38, 35.03 ppm/C |
 
 A word moves the box TC by 10 to 13 ppm/C and the current by 0.6 to 0.75 %. The 10 C steps move the box TC at the nominal word by under 0.1 ppm/C against the tempco bench's 5 C steps (32.89 against 32.9 ppm/C at tt). The project row slope_reach holds the best word's box TC to 50 ppm/C at every corner, the bound that the two-temperature trim is to meet. The words above about 45 are beyond every corner's need, and the sixth bit was kept binary so that the word is the inverted pin word as for the output trim.
 
-The first sizing had five bits over a fixed part of 55, as the plan proposed, and the review before layout showed that ff_hot's best count, 88 units, lay past its top word (R49 in the design review). The switches of the slope bits have half the output switches' W/L a unit (0.1 um by 10 um a unit, 0.3 um at least). With the output switches' W/L the pins bench read 0.098 % at ff_hot with the slope word at 0, where every slope switch is off with its pin at vdd − 0.3 V and leaks into vn, against the 0.1 % of pin_levels; with half of it, 0.075 %. The drop of the largest switch at ss_cold with every bit on is 61 mV, which leaves its units 0.17 V over VDSAT and moves their current by 0.05 % against the fixed units (an operating point of the schematic).
+The first sizing had five bits over a fixed part of 55, as the plan proposed, and the review before layout showed that ff_hot's best count, 88 units, lay past its top word (R49 in the design review). The switches of the slope bits have half the output switches' W/L a unit (0.1 um by 10 um a unit, 0.3 um at least). With the output switches' W/L the pins bench read 0.098 % at ff_hot with the slope word at 0, where every slope switch is off with its pin at vdd − 0.3 V and leaks into vn, against the 0.1 % of pin_levels; with half of it, 0.075 %. Each switch sits under its cascode, between the cascode and vn, unlike the output bits' switches. Its drop then falls on the cascode (0.48 V over VDSAT left at ss_cold with every bit on), the slope units carry the fixed units' current to within 1e-6, and its gate sits between two nodes that do not follow vdd (next paragraphs).
 
-At the extreme words, on the schematic (`signoff sim signoff/picoz.toml loop|startup|zero_state --corner tt,ss_cold,ff_hot --samples 0 --schematic --at slope=0,63`):
+At the extreme words, on the schematic at cc5d2d3 (`signoff sim signoff/picoz.toml loop|startup|zero_state --corner tt,ss_cold,ff_hot --samples 0 --schematic --at slope=0,63`):
 
 | figure | tt, word 0 / 63 | ss_cold, word 0 / 63 | ff_hot, word 0 / 63 |
 |---|---|---|---|
-| phase margin | 82.3 / 74.9 degrees | 77.6 / 68.2 degrees | 85.6 / 79.8 degrees |
-| unity-gain frequency | 96 / 164 kHz | 171 / 265 kHz | 52 / 100 kHz |
-| start-up settle | 24.3 / 15.9 us | 17.4 / 12.0 us | 32.3 / 19.1 us |
-| zero_state, up and down | 1.7206 / 2.5682 uA | 2.1044 / 2.9973 uA | 1.3826 / 2.1784 uA |
+| phase margin | 82.3 / 77.2 degrees | 77.5 / 70.9 degrees | 85.5 / 81.7 degrees |
+| unity-gain frequency | 96 / 166 kHz | 171 / 269 kHz | 52 / 100 kHz |
+| start-up settle | 24.5 / 16.1 us | 17.6 / 12.1 us | 32.9 / 19.7 us |
+| zero_state, up and down | 1.7206 / 2.5685 uA | 2.1044 / 2.9977 uA | 1.3826 / 2.1787 uA |
 
-vn carries up to six more cascode drains, and the lowest phase margin, 68.2 degrees, is at ss_cold with every bit on, where the loop current is highest. At the nominal word the ZTC leg holds 68 units as before, so the core ratio's mismatch is unchanged: the locked mismatch rows on the schematic with the five-bit sizing read 19.73 % at worst (ss_cold sample 38) and sigma/mean 0.38 to 0.45 % (`signoff sim signoff/picoz.toml trim --samples 50 --schematic`). With every block extracted (`signoff run signoff/picoz.toml` at 1953dda), slope_reach reads 28.75, 24.83 and 34.96 ppm/C at tt, ss_cold and ff_hot, pin_levels 0.075 % at ff_hot, and every locked row is met at the nominal word but trim_untrimmed_mismatch, whose ss_cold sample 39 reads 20.58 % (Matching).
+vn carries up to six more switch drains, and the lowest phase margin, 70.9 degrees, is at ss_cold with every bit on, where the loop current is highest. At the nominal word the ZTC leg holds 68 units as before, so the core ratio's mismatch is unchanged: the locked mismatch rows on the schematic with the five-bit sizing read 19.73 % at worst (ss_cold sample 38) and sigma/mean 0.38 to 0.45 % (`signoff sim signoff/picoz.toml trim --samples 50 --schematic`). With every block extracted (`signoff run signoff/picoz.toml` at 1953dda), slope_reach reads 28.75, 24.83 and 34.96 ppm/C at tt, ss_cold and ff_hot, pin_levels 0.075 % at ff_hot, and every locked row is met at the nominal word but trim_untrimmed_mismatch, whose ss_cold sample 39 reads 20.58 % (Matching).
 
-The on slope switches cost supply rejection by the mechanism of the base switch (Supply rejection). The rejection record at 8c26992 reads −61.1 dB/V at 1 kHz and −21.6 dB/V at 100 kHz at tt, against −66.5 and −26.6 at 111f61c. On the schematic at tt, slope switches of 0.3 um by 0.5 um in place of the long ones move 1 kHz from −68.1 to −71.3 dB/V and 100 kHz from −29.2 to −31.3 dB/V, so about 3 dB of the loss is the on switches' gate area between two nodes that follow vdd, and the rest was not traced. A switch below its cascode, between the cascode and vn, would hold no vdd ripple across its gate and would leave the slope units' drain voltage to the cascode as for the fixed units; it needs the second band of the array drawn in the other order, and it was not made. The long gates stay, because a short switch at the same W/L would be wider than the kit's minimum only for the large bits, and the small bits would leak ten times more at ff_hot.
+The slope switches were first drawn as the output bits' are, over their cascodes, and their gates then held vdd ripple as the base switch's had (Supply rejection). On the schematic at tt that version reads −68.1 dB/V at 1 kHz and −29.2 dB/V at 100 kHz, and with the switches under their cascodes −71.3 and −31.3 dB/V, the same as with the switches shrunk to 0.3 um by 0.5 um. With every block extracted the record reads −62.2 dB/V at 1 kHz and −22.7 dB/V at 100 kHz at tt (318f649), against −61.1 and −21.6 with the switches over their cascodes (8c26992) and −66.5 and −26.6 before the slope legs (111f61c). The remaining 4 dB appear only in the extracted array, and where they come from was not traced.
 
 The two-temperature procedure, its command bench and rows, the model's slope word, the fault and the records are not built yet and stand in `signoff/pending`.
 
@@ -425,4 +425,4 @@ The project row trim_prediction holds the production procedure's weight table to
 | With the candidate's OTA load on today's units, every DC sweep settled at 62 to 101 uA | The 1.6 um by 8.4 um load (W/L 0.19) matches the three-gate bias leg, but today's ten-unit leg has W/L 3 and sets a tail in the high-current state that the load cannot carry | Not adopted; the load's W/L goes with the units (Matching) |
 | The slope word of five bits did not reach ff_hot's best count, and one ff_hot sample read 51.1 ppm/C at its top word | The corners' best counts (55 and 88 units) span 33 steps and mismatch moves each by one or two; five bits of one unit give 31 | A sixth bit of 32 units over a fixed part of 50, nominal word 18 (Temperature-slope trim) |
 | The pins bench read 0.098 % at ff_hot against 0.1 % with the slope word at 0 | Every off slope switch leaks into vn with its pin at vdd − 0.3 V | Slope switches at half the trim switches' W/L a unit; 0.075 % |
-| Supply rejection at 1 kHz fell from −66.5 to −61.1 dB/V with the slope legs | About 3 dB of it is the on slope switches' gate area between two nodes that follow vdd | None yet; a switch below its cascode would remove it (Temperature-slope trim) |
+| Supply rejection at 1 kHz fell from −66.5 to −61.1 dB/V with the slope legs | On the schematic, 3 dB of it was the on slope switches' gate area between two nodes that follow vdd | The slope switches under their cascodes; −62.2 dB/V extracted, the other 4 dB not traced (Temperature-slope trim) |
