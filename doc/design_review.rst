@@ -273,7 +273,7 @@ The whole macro was read at 50fdb05, and the plan's section on the matching marg
      - trim_untrimmed_mismatch missed by ss_cold sample 39; sigma/mean 0.46 to 0.54 % leaves 2.2 to 2.6 sigma inside the window
      - major
      - Strong-inversion units, the OTA pair four times larger, a long OTA load and a four-gate ZTC device, for sigma/mean of 0.25 % or less. Built as a candidate (d97787e) and not adopted: on this ngspice and the kit's PSP103, ``make check`` with its units would take about 170 to 220 CPU minutes against the budget of 120
-     - ``make record-mismatch``: sigma/mean at tt 0.367 % on the design and 0.245 % on the candidate (schematic, 50 samples). CI: trim_untrimmed_mismatch still missed, in ``signoff/pending``
+     - ``make record-mismatch``: sigma/mean at tt 0.367 % on the design and 0.245 % on the candidate (schematic, 50 samples). CI of 85172ad: trim_untrimmed_mismatch missed at 20.58 % (ss_cold sample 39); CI of 3295c5e, a new draw after the array's redraw: met at 19.80 %, 2.9 sigma at ss_cold, short of the target
    * - R42
      - ``make check`` took 160 CPU minutes, 120 of them in the trim bench, whose code sweep fell back to gmin stepping at 27 of 32 codes
      - major

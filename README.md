@@ -42,36 +42,36 @@ Every ratio-setting unit is one 3 um by 10 um sg13_hv_pmos instance, so each dra
 
 ## Results
 
-From `signoff run` on each configuration (its `spec/table.md`) in the CI run of 85172ad on a clean clone; later commits change only documents. In `signoff/picoz.toml` all four leaf blocks are simulated as extracted from their layouts, and the top netlist carries the routes between them as loads from the macro's extraction.
+From `signoff run` on each configuration (its `spec/table.md`) in the CI run of 3295c5e on a clean clone; later commits change only documents and drop the mismatch row from `signoff/pending`. In `signoff/picoz.toml` all four leaf blocks are simulated as extracted from their layouts, and the top netlist carries the routes between them as loads from the macro's extraction.
 
 | row | figure | limit | status |
 |---|---|---|---|
 | function_typical | 1.958 uA at tt | 1.90 to 2.10 uA | met |
 | function_corners | 1.605 uA at ff_hot (2.358 at ss_cold) | 1.60 to 2.40 uA | met |
 | trimmed_accuracy | 1.78 % at ff_hot (1.23 at ss_cold, 0.64 at tt) | at most 5 % | met |
-| tempco | 187.9 ppm/C at ff_hot (170.3 at ss_cold, 32.9 at tt) | at most 200 ppm/C | met |
+| tempco | 187.8 ppm/C at ff_hot (170.4 at ss_cold, 32.9 at tt) | at most 200 ppm/C | met |
 | trim_reach_low | 21.84 % | at least 20 % | met |
 | trim_reach_high | 21.43 % | at least 20 % | met |
 | trim_step | 1.786 % | at most 2 % | met |
 | trim_untrimmed | 18.87 % at ff_hot | at most 20 % | met |
-| trim_untrimmed_mismatch | 20.58 % at ss_cold sample 39, one of 150 outside | at most 20 % | missed, in `signoff/pending` |
-| mismatch_sigma | 0.48 % | at most 1.5 % | met |
-| loop_phase_margin | 74.11 deg at ss_cold (79.57 at tt) | at least 55 deg | met |
-| startup | 10.81 us at ss_cold (8.56 at tt) | at most 50 us | met |
+| trim_untrimmed_mismatch | 19.80 % at ss_cold sample 39 | at most 20 % | met, 2.9 sigma at ss_cold |
+| mismatch_sigma | 0.41 % | at most 1.5 % | met |
+| loop_phase_margin | 74.15 deg at ss_cold (79.57 at tt) | at least 55 deg | met |
+| startup | 11.26 us at ss_cold (9.18 at tt) | at most 50 us | met |
 | supply_current | 7.87 uA at tt, code 31 | at most 16 uA | met |
-| model_agreement | 0.0108 % at ff_hot (0.0047 at tt) | at most 1 % | met |
+| model_agreement | 0.0108 % at ff_hot (0.0046 at tt) | at most 1 % | met |
 | tempco_typical (stretch) | 32.9 ppm/C | at most 100 ppm/C | met |
 | tempco_mismatch (stretch) | 1.00 of 50 samples below 150 ppm/C | at least 0.9 | met |
 | trim_prediction (project) | 0.00044 % at ff_hot | at most 1 % | met |
 | pin_levels (project) | 0.075 % at ff_hot, slope pins at the port levels too | at most 0.1 % | met |
-| slope_reach (project) | 34.96 ppm/C at ff_hot (24.83 at ss_cold, 28.75 at tt) | at most 50 ppm/C | met |
+| slope_reach (project) | 35.02 ppm/C at ff_hot (24.82 at ss_cold, 28.72 at tt) | at most 50 ppm/C | met |
 | zero_state_up, zero_state_down (project) | 1.605 uA at ff_hot to 2.358 uA at ss_cold, both ways | 1.60 to 2.40 uA | met |
 
-The other five configurations end SIGNOFF PASS, each with drc, lvs and pex passing on its drawn cell: `signoff/picoz_core.toml` (core_tempco, 187.84 ppm/C at most), `signoff/picoz_array.toml` (array_trim_step, 1.7860 %), `signoff/picoz_ota.toml` (ota_phase_margin, 74.46 deg at least), `signoff/picoz_startup.toml` (startup_settle, 27.33 us at ff_hot with the other blocks as plain netlists) and `signoff/picoz_macro.toml` (macro_function, 1.6049 to 2.3584 uA on the whole extracted macro, and its LEF). `signoff/picoz.toml` ends SIGNOFF OPEN, because trim_untrimmed_mismatch is missed by one sample and stands in `signoff/pending`.
+The other five configurations end SIGNOFF PASS, each with drc, lvs and pex passing on its drawn cell: `signoff/picoz_core.toml` (core_tempco, 187.81 ppm/C at most), `signoff/picoz_array.toml` (array_trim_step, 1.7860 %), `signoff/picoz_ota.toml` (ota_phase_margin, 74.89 deg at least), `signoff/picoz_startup.toml` (startup_settle, 27.82 us at ff_hot with the other blocks as plain netlists) and `signoff/picoz_macro.toml` (macro_function, 1.6049 to 2.3584 uA on the whole extracted macro, and its LEF). `signoff/picoz.toml` meets every locked row, and ends SIGNOFF OPEN only on the project's own open items in `signoff/pending`, which no row of it judges.
 
 The four planted faults are caught: the top-level schematic crossing vr and vn at the OTA inputs (`tests/faults/ota_inputs_swapped.patch`) fails function_typical (59.6 uA at tt), the trim pins of bits 0 and 1 swapped (`tests/faults/trim_pins_swapped.patch`) fails trim_prediction through the model's fitted weights (1.754 % at every corner), the centre unit of the array strapped to bit 1 (`tests/faults/centre_unit_strapped.patch`) fails lvs of picoz_array, and vr and vn crossed by the top cell's routes (`tests/faults/macro_inputs_crossed.patch`) fail lvs of the macro.
 
-The margins are thin where the window is tight: one sample of 150 (ss_cold sample 39, 1.5 % above its corner at all three) misses trim_untrimmed_mismatch by 0.58 %, and function_corners keeps 0.3 % at ff_hot. Strong-inversion units with a larger OTA pair and ZTC device halve the mismatch (sigma/mean 0.245 % at tt on the schematic, `make record-mismatch`), and they were drawn, but with this ngspice and the kit's PSP103 they would take `make check` to about 170 to 220 CPU minutes against the budget of 120, after six recorded ways of sweeping the trim code, so that candidate is kept in the history (d97787e) and not adopted (design notes, Matching and Budget of the three-gate units). `signoff/pending`, which `make check` prints at its end, holds that row with its cause, and the project's open items outside the locked rows: the crossing ss at 100 C, rhigh drawn opposite to rppd, one of 600 mismatch samples (ff_hot sample 79) at 20.07 % untrimmed, the loop's unity-gain frequency under the plan's window at tt and ff_hot, the model's reverse current at supplies under 1 V, a tool row on fill markers, and the parts of the slope trim not built yet (the two-temperature procedure and its bench and rows, the model's slope word with its fault, and the records). The design notes have the analysis and the attempts.
+The margins are thin where the window is tight: the worst of 150 mismatch samples (ss_cold sample 39) reads 19.80 % against the 20 % of trim_untrimmed_mismatch, 2.9 of its corner's sigmas above the corner, and function_corners keeps 0.3 % at ff_hot. The same sample read 20.58 % in the CI run of 85172ad: every change of the drawn cells reorders the extracted netlist and redraws the samples, so a later change can put one outside again. Strong-inversion units with a larger OTA pair and ZTC device halve the mismatch (sigma/mean 0.245 % at tt on the schematic, `make record-mismatch`), and they were drawn, but with this ngspice and the kit's PSP103 they would take `make check` to about 170 to 220 CPU minutes against the budget of 120, after six recorded ways of sweeping the trim code, so that candidate is kept in the history (d97787e) and not adopted (design notes, Matching and Budget of the three-gate units). `signoff/pending`, which `make check` prints at its end, holds the project's open items outside the locked rows: the crossing ss at 100 C, rhigh drawn opposite to rppd, one of 600 mismatch samples (ff_hot sample 79) at 20.07 % untrimmed, the loop's unity-gain frequency under the plan's window at tt and ff_hot, the model's reverse current at supplies under 1 V, a tool row on fill markers, and the parts of the slope trim not built yet (the two-temperature procedure and its bench and rows, the model's slope word with its fault, and the records). The design notes have the analysis and the attempts.
 
 ## Model
 

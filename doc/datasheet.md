@@ -39,21 +39,21 @@ The array with its compensation MIM is at the top, the OTA and start-up in the b
 
 ## Electrical characteristics
 
-From `signoff run` in the CI run of 85172ad on a clean clone, with the slope word at its nominal 18, with all four blocks extracted from their layouts and the routes between them as loads taken from the macro's extraction. Corners: tt (27 C, 3.3 V), ss_cold (ss MOS, rppd bcs, −40 C, 2.97 V) and ff_hot (ff MOS, rppd wcs, 100 C, 3.63 V); the crossings column is the widest value of `make crossings` (54df514), which runs ten more pairings of process, resistor corner, temperature and supply.
+From `signoff run` in the CI run of 3295c5e on a clean clone, with the slope word at its nominal 18, with all four blocks extracted from their layouts and the routes between them as loads taken from the macro's extraction. Corners: tt (27 C, 3.3 V), ss_cold (ss MOS, rppd bcs, −40 C, 2.97 V) and ff_hot (ff MOS, rppd wcs, 100 C, 3.63 V); the crossings column is the widest value of `make crossings` (54df514), which runs ten more pairings of process, resistor corner, temperature and supply.
 
 | quantity | conditions | minimum | typical | maximum | crossings |
 |---|---|---|---|---|---|
-| output current, untrimmed | code 12, corner's temperature and supply, 1.6 V | 1.6049 uA (ff_hot) | 1.9583 uA | 2.3583 uA (ss_cold) | 1.5436 to 2.5155 uA (rhigh opposed); 1.6049 to 2.4150 uA otherwise |
+| output current, untrimmed | code 12, corner's temperature and supply, 1.6 V | 1.6050 uA (ff_hot) | 1.9584 uA | 2.3584 uA (ss_cold) | 1.5436 to 2.5155 uA (rhigh opposed); 1.6049 to 2.4150 uA otherwise |
 | output current after one-point trim | −40 to 100 C, 2.97 to 3.63 V, 1.0 to 2.2 V | | 2.00 uA | | |
 | error after one-point trim | as above | | 0.64 % (tt) | 1.78 % (ff_hot) | |
 | temperature coefficient, box method | 3.3 V, −40 to 100 C | | 32.9 ppm/C (tt) | 187.9 ppm/C (ff_hot) | |
 | trim step | 27 C, 3.3 V | | 1.79 % | 1.79 % | |
 | trim reach below and above 2.00 uA | 27 C, 3.3 V | 21.43 % | | | |
 | supply current, output included | code 0 / 12 / 31 | 5.91 / 6.19 / 6.64 uA (ff_hot) | 6.98 / 7.32 / 7.87 uA | 8.17 / 8.59 / 9.25 uA (ss_cold) | 6.35 to 9.82 uA at code 12 |
-| settling after a 10 us supply ramp, to 1 % | code 12 | 6.70 us (ff_hot) | 8.56 us (tt) | 10.81 us (ss_cold) | 4.4 to 15.7 us (at 54df514) |
-| loop phase margin | | 74.11 deg (ss_cold) | 79.57 deg | 83.37 deg (ff_hot) | 72.0 to 82.8 deg (at 54df514) |
+| settling after a 10 us supply ramp, to 1 % | code 12 | 7.34 us (ff_hot) | 9.18 us (tt) | 11.26 us (ss_cold) | 4.4 to 15.7 us (at 54df514) |
+| loop phase margin | | 74.15 deg (ss_cold) | 79.57 deg | 83.36 deg (ff_hot) | 72.0 to 82.8 deg (at 54df514) |
 | loop unity-gain frequency | | 63 kHz (ff_hot) | 112 kHz | 193 kHz (ss_cold) | |
-| local mismatch, sigma/mean of the untrimmed current | tt, 50 samples | | 0.48 % | | |
+| local mismatch, sigma/mean of the untrimmed current | tt, 50 samples | | 0.41 % | | |
 | output change at pin levels vdd − 0.3 V and 0.3 V against the rails | codes 0, 12, 31 at slope word 18, slope words 0 and 63 at code 12 | | 0.047 % (ff_hot, code 12) | 0.075 % (ff_hot, code 0) | |
 | supply rejection, dI/I per volt | DC / 1 kHz / 100 kHz / 10 MHz | | −84.7 / −62.2 / −22.7 / +0.3 dB | −81.6 dB (ss_cold) / −60.9 / −22.4 / +0.8 dB (ff_hot) | |
 | output noise, integrated | tt, 0.1 Hz to 1 MHz / 10 Hz to 100 kHz | | 1.165 / 0.409 nA rms | | |
@@ -73,27 +73,27 @@ Rows of the specification and the project's own, from the same CI run, all with 
 | error after one-point trim over supply, temperature and compliance (trimmed_accuracy) | 1.78 % at ff_hot (1.23 % at ss_cold, 0.64 % at tt) | at most 5 % | CI |
 | the same, 200 mismatch samples at each corner | 2.699 % worst (ss_cold), 600 of 600 inside ±5 % | at most 5 % | `make record-trimmed`, 4463d16, model |
 | temperature coefficient, box method, 3.3 V (tempco) | 33, 170 and 188 ppm/C at tt, ss_cold, ff_hot | at most 200 ppm/C | CI |
-| the same, picoz_core's own configuration (core_tempco) | 187.84 ppm/C at most | at most 200 ppm/C | CI, `signoff/picoz_core.toml` |
+| the same, picoz_core's own configuration (core_tempco) | 187.81 ppm/C at most | at most 200 ppm/C | CI, `signoff/picoz_core.toml` |
 | temperature coefficient at tt (tempco_typical, stretch) | 32.9 ppm/C | at most 100 ppm/C | CI |
 | share of 50 samples below 150 ppm/C (tempco_mismatch, stretch) | 1.00 | at least 0.9 | CI |
 | trim reach below and above 2.00 uA (trim_reach_low, trim_reach_high) | 21.84 % and 21.43 % | at least 20 % | CI |
 | largest trim step (trim_step) | 1.786 % | at most 2 % | CI |
 | the same, picoz_array's own configuration (array_trim_step) | 1.7860 % | at most 2 % | CI, `signoff/picoz_array.toml` |
 | untrimmed error (trim_untrimmed) | 18.87 % at ff_hot | at most 20 % | CI |
-| untrimmed error, 50 samples at each corner (trim_untrimmed_mismatch) | 20.58 % at ss_cold sample 39, one of 150 outside, missed and in `signoff/pending` | at most 20 % | CI |
-| local mismatch sigma/mean, untrimmed (mismatch_sigma) | 0.48 % | at most 1.5 % | CI, tt, 50 samples |
-| loop phase margin (loop_phase_margin) | 74.11 deg at ss_cold | at least 55 deg | CI |
-| the same, picoz_ota's own configuration (ota_phase_margin) | 74.46 deg at ss_cold | at least 55 deg | CI, `signoff/picoz_ota.toml` |
-| settle within 1 % after a 10 us supply ramp (startup) | 10.81 us at ss_cold | at most 50 us | CI |
-| the same, picoz_startup's own configuration (startup_settle) | 27.33 us at ff_hot, the other blocks as plain netlists | at most 50 us | CI, `signoff/picoz_startup.toml` |
+| untrimmed error, 50 samples at each corner (trim_untrimmed_mismatch) | 19.80 % at ss_cold sample 39, 2.9 sigma of that corner's samples | at most 20 % | CI |
+| local mismatch sigma/mean, untrimmed (mismatch_sigma) | 0.41 % | at most 1.5 % | CI, tt, 50 samples |
+| loop phase margin (loop_phase_margin) | 74.15 deg at ss_cold | at least 55 deg | CI |
+| the same, picoz_ota's own configuration (ota_phase_margin) | 74.89 deg at ss_cold | at least 55 deg | CI, `signoff/picoz_ota.toml` |
+| settle within 1 % after a 10 us supply ramp (startup) | 11.26 us at ss_cold | at most 50 us | CI |
+| the same, picoz_startup's own configuration (startup_settle) | 27.82 us at ff_hot, the other blocks as plain netlists | at most 50 us | CI, `signoff/picoz_startup.toml` |
 | supply current, output included, code 31 (supply_current) | 7.87 uA at tt | at most 16 uA | CI |
 | model against transistors, trimmed current (model_agreement) | 0.0108 % at ff_hot | at most 1 % | CI |
 | production weight table against fitted weights (trim_prediction, project row) | 0.00044 % | at most 1 % | CI |
 | output change at the pins' stated levels (pin_levels, project row) | 0.075 % at ff_hot |
-| least box TC over the 64 slope words (slope_reach, project row) | 34.96 ppm/C at ff_hot (24.83 at ss_cold, 28.75 at tt) | at most 50 ppm/C | CI | at most 0.1 % | CI |
+| least box TC over the 64 slope words (slope_reach, project row) | 35.02 ppm/C at ff_hot (24.82 at ss_cold, 28.72 at tt) | at most 50 ppm/C | CI | at most 0.1 % | CI |
 | supply swept up from 1.0 V and back from 3.63 V (zero_state_up, zero_state_down, project rows) | 1.605 uA at ff_hot to 2.358 uA at ss_cold, both ways | 1.60 to 2.40 uA | CI |
 
-The untrimmed rows have thin margins. One sample of 150, ss_cold sample 39, lies 1.5 % above its corner at all three corners and misses trim_untrimmed_mismatch by 0.58 % (CI run of 85172ad); the row stands in `signoff/pending`, and the part is within trim reach. function_corners keeps 0.3 % at ff_hot.
+The untrimmed rows have thin margins. One sample of 150, ss_cold sample 39, lies 1.5 % above its corner at all three corners and reads 19.80 % in trim_untrimmed_mismatch (CI run of 3295c5e), 2.9 of that corner's sigmas above it; it read 20.58 % in the CI run of 85172ad, because every change of the drawn cells redraws the samples. function_corners keeps 0.3 % at ff_hot.
 
 ## Curves
 
@@ -142,12 +142,12 @@ W is the weight of the base leg plus those of the legs whose pins are low, relat
     N1 iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss picoz_fit
     (in .control: pre_osdi build/picoz.osdi)
 
-Fitted at 1953dda (`make model-cards`, every block extracted, slope word 18); the errors are from the CI run of 85172ad:
+Fitted at 318f649 (`make model-cards`, every block extracted, slope word 18); the errors are from the CI run of 3295c5e:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| current_nominal (code 12, 27 C, 3.3 V, 1.6 V) | 1.95836 uA | 2.37449 uA | 1.62272 uA |
-| error_pct, output | 0.0047 % | 0.0037 % | 0.0108 % |
+| current_nominal (code 12, 27 C, 3.3 V, 1.6 V) | 1.95842 uA | 2.37458 uA | 1.62277 uA |
+| error_pct, output | 0.0046 % | 0.0036 % | 0.0108 % |
 | supply_error_pct, supply current | 0.085 % | 0.079 % | 0.088 % |
 | production code | 13 | 1 | 28 |
 
@@ -183,6 +183,6 @@ prints the code, the pin word and the predicted current with its error, a band o
 - The kit's corner files move rhigh with rppd, and its statistical file draws them apart. With rhigh at its opposite corner the untrimmed current at 27 C reads 2.5144 uA (25.7 %) at ss_cold and 1.5530 uA (22.3 %) at ff_hot, outside the trim reach (`make crossings` at 54df514). Such a part is refused by the production procedure (exit 3).
 - Over 200 samples at each corner (`make record-trimmed` at 4463d16), ff_hot sample 79 reads 20.07 % untrimmed (1.5986 uA), one of 600 outside ±20 %. It is within trim reach and trims to 1.25 % through the model.
 - The loop's unity-gain frequency is 131, 225 and 74 kHz at tt, ss_cold and ff_hot, under the 200 to 300 kHz of the plan at tt and ff_hot; it only slows the settling there.
-- One of the 150 mismatch samples of the locked untrimmed row, ss_cold sample 39, reads 20.58 % untrimmed, 0.58 % outside the window, and the row stands in `signoff/pending` (design notes, Untrimmed spread). The part is within trim reach.
+- The worst of the 150 mismatch samples of the locked untrimmed row, ss_cold sample 39, reads 19.80 % untrimmed, 0.20 % inside the window (CI run of 3295c5e); in the CI run of 85172ad, with another draw, it read 20.58 %. The part is within trim reach either way.
 - The model leaves out the reverse channel current at supplies between about 0.2 and 1 V.
 - The specification names a second trim, of the temperature slope at two test temperatures, as later work. Its circuit, pins and layout are built: the slope word moves the box TC by 10 to 13 ppm/C a step, and its best word reaches 28.8, 24.8 and 35.0 ppm/C at tt, ss_cold and ff_hot (design notes, Temperature-slope trim). The two-temperature procedure, its model and records are not built, so keep the slope pins at the nominal word 18 (101101), at which every figure of this sheet holds.

@@ -104,7 +104,9 @@ It was not adopted, because its simulation time is far beyond the CI budget:
 | startup | 19.2 s, every block extracted | 1046 s with the array extracted, the other blocks schematic |
 | function | 16.7 s, every block extracted | stops on the schematic with "Timestep too small" at 4.06 us of the supply ramp |
 
-The trim bench's 153 runs alone would take about 950 CPU minutes. The array's 516 dummy gates are 45 % of the extracted trim run and 28 % of the start-up run, but most of the cost is numerical, and it has two causes (next section): the kit's PSP103 takes every Newton step in full, which the inner nodes of a series stack cannot absorb when a leg turns on or off, and ngspice's default solver fills the three-gate array's matrix. With KLU and the code ramped in steps of 1/64, the extracted trim run took 99.8 s and the start-up run 53.6 s, still about nine times the design's trim run. The candidate is kept in the history at d97787e (`git log d97787e`), so the next attempt starts from its drawn blocks. trim_untrimmed_mismatch stays in `signoff/pending`.
+The trim bench's 153 runs alone would take about 950 CPU minutes. The array's 516 dummy gates are 45 % of the extracted trim run and 28 % of the start-up run, but most of the cost is numerical, and it has two causes (next section): the kit's PSP103 takes every Newton step in full, which the inner nodes of a series stack cannot absorb when a leg turns on or off, and ngspice's default solver fills the three-gate array's matrix. With KLU and the code ramped in steps of 1/64, the extracted trim run took 99.8 s and the start-up run 53.6 s, still about nine times the design's trim run. The candidate is kept in the history at d97787e (`git log d97787e`), so the next attempt starts from its drawn blocks.
+
+In the CI run of 3295c5e, with the slope legs drawn, trim_untrimmed_mismatch is met: the worst of its 150 samples is ss_cold sample 39 at 19.80 %, and the spread of the 50 samples is 0.44 % at ss_cold (mean 18.74 %) and 0.36 % at ff_hot (mean 18.84 %), so the corners keep 2.9 and 3.2 of those sigmas, short of the 4 that the plan asks for. The array's redraw reordered Magic's extracted netlist, and with it the mismatch draws, so this is a new sample set rather than a better design: the same sample read 20.58 % in the CI run of 85172ad before the slope switches were moved under their cascodes. A later change of the drawn cells can again draw one sample outside.
 
 The candidate's OTA does not go in on its own. With today's units and its load of 1.6 um by 8.4 um, the DC sweeps settle in the high-current state at every corner (zero_state 91.6, 79.8 and 101.0 uA at tt, ss_cold and ff_hot, the loop bench's operating point 74.3, 61.9 and 84.6 uA, schematic), and the start-up transient still settles but peaks at 61.9 uA at ss_cold. In that state the ten-unit bias leg sets the tail, and the load must carry it. The bias leg is ten units of W/L 0.3 today, ten times the W/L of three 1 um by 10 um gates in series, so the load's W/L follows the units, and the OTA change waits for them.
 
@@ -218,7 +220,7 @@ At the extreme words, on the schematic at cc5d2d3 (`signoff sim signoff/picoz.to
 | start-up settle | 24.5 / 16.1 us | 17.6 / 12.1 us | 32.9 / 19.7 us |
 | zero_state, up and down | 1.7206 / 2.5685 uA | 2.1044 / 2.9977 uA | 1.3826 / 2.1787 uA |
 
-vn carries up to six more switch drains, and the lowest phase margin, 70.9 degrees, is at ss_cold with every bit on, where the loop current is highest. At the nominal word the ZTC leg holds 68 units as before, so the core ratio's mismatch is unchanged: the locked mismatch rows on the schematic with the five-bit sizing read 19.73 % at worst (ss_cold sample 38) and sigma/mean 0.38 to 0.45 % (`signoff sim signoff/picoz.toml trim --samples 50 --schematic`). With every block extracted (`signoff run signoff/picoz.toml` at 1953dda), slope_reach reads 28.75, 24.83 and 34.96 ppm/C at tt, ss_cold and ff_hot, pin_levels 0.075 % at ff_hot, and every locked row is met at the nominal word but trim_untrimmed_mismatch, whose ss_cold sample 39 reads 20.58 % (Matching).
+vn carries up to six more switch drains, and the lowest phase margin, 70.9 degrees, is at ss_cold with every bit on, where the loop current is highest. At the nominal word the ZTC leg holds 68 units as before, so the core ratio's mismatch is unchanged: the locked mismatch rows on the schematic with the five-bit sizing read 19.73 % at worst (ss_cold sample 38) and sigma/mean 0.38 to 0.45 % (`signoff sim signoff/picoz.toml trim --samples 50 --schematic`). With every block extracted (CI run of 3295c5e), slope_reach reads 28.72, 24.82 and 35.02 ppm/C at tt, ss_cold and ff_hot, pin_levels 0.075 % at ff_hot, and every locked row is met at the nominal word (trim_untrimmed_mismatch with 0.20 % to spare, Matching).
 
 The slope switches were first drawn as the output bits' are, over their cascodes, and their gates then held vdd ripple as the base switch's had (Supply rejection). On the schematic at tt that version reads −68.1 dB/V at 1 kHz and −29.2 dB/V at 100 kHz, and with the switches under their cascodes −71.3 and −31.3 dB/V, the same as with the switches shrunk to 0.3 um by 0.5 um. With every block extracted the record reads −62.2 dB/V at 1 kHz and −22.7 dB/V at 100 kHz at tt (318f649), against −61.1 and −21.6 with the switches over their cascodes (8c26992) and −66.5 and −26.6 before the slope legs (111f61c). The remaining 4 dB appear only in the extracted array, and where they come from was not traced.
 
