@@ -42,7 +42,7 @@ Every ratio-setting unit is one 3 um by 10 um sg13_hv_pmos instance, so each dra
 
 ## Results
 
-From `signoff run` on each configuration (its `spec/table.md`) in the CI run of 3295c5e on a clean clone; later commits change only documents and drop the mismatch row from `signoff/pending`. In `signoff/picoz.toml` all four leaf blocks are simulated as extracted from their layouts, and the top netlist carries the routes between them as loads from the macro's extraction.
+From `signoff run` on each configuration (its `spec/table.md`) in the CI run of 3295c5e on a clean clone, the same in the CI run of 48218f4, which also drops the mismatch row from `signoff/pending`; later commits change only documents. In `signoff/picoz.toml` all four leaf blocks are simulated as extracted from their layouts, and the top netlist carries the routes between them as loads from the macro's extraction.
 
 | row | figure | limit | status |
 |---|---|---|---|
@@ -67,7 +67,7 @@ From `signoff run` on each configuration (its `spec/table.md`) in the CI run of 
 | slope_reach (project) | 35.02 ppm/C at ff_hot (24.82 at ss_cold, 28.72 at tt) | at most 50 ppm/C | met |
 | zero_state_up, zero_state_down (project) | 1.605 uA at ff_hot to 2.358 uA at ss_cold, both ways | 1.60 to 2.40 uA | met |
 
-The other five configurations end SIGNOFF PASS, each with drc, lvs and pex passing on its drawn cell: `signoff/picoz_core.toml` (core_tempco, 187.81 ppm/C at most), `signoff/picoz_array.toml` (array_trim_step, 1.7860 %), `signoff/picoz_ota.toml` (ota_phase_margin, 74.89 deg at least), `signoff/picoz_startup.toml` (startup_settle, 27.82 us at ff_hot with the other blocks as plain netlists) and `signoff/picoz_macro.toml` (macro_function, 1.6049 to 2.3584 uA on the whole extracted macro, and its LEF). `signoff/picoz.toml` meets every locked row, and ends SIGNOFF OPEN only on the project's own open items in `signoff/pending`, which no row of it judges.
+All six configurations end SIGNOFF PASS in the CI run of 48218f4, whose figures are those of 3295c5e. The five block and macro configurations pass drc, lvs and pex on their drawn cells: `signoff/picoz_core.toml` (core_tempco, 187.81 ppm/C at most), `signoff/picoz_array.toml` (array_trim_step, 1.7860 %), `signoff/picoz_ota.toml` (ota_phase_margin, 74.89 deg at least), `signoff/picoz_startup.toml` (startup_settle, 27.82 us at ff_hot with the other blocks as plain netlists) and `signoff/picoz_macro.toml` (macro_function, 1.6049 to 2.3584 uA on the whole extracted macro, and its LEF). `signoff/picoz.toml` meets every locked row and every project row.
 
 The four planted faults are caught: the top-level schematic crossing vr and vn at the OTA inputs (`tests/faults/ota_inputs_swapped.patch`) fails function_typical (59.6 uA at tt), the trim pins of bits 0 and 1 swapped (`tests/faults/trim_pins_swapped.patch`) fails trim_prediction through the model's fitted weights (1.754 % at every corner), the centre unit of the array strapped to bit 1 (`tests/faults/centre_unit_strapped.patch`) fails lvs of picoz_array, and vr and vn crossed by the top cell's routes (`tests/faults/macro_inputs_crossed.patch`) fail lvs of the macro.
 
@@ -166,6 +166,6 @@ Areas are from the CI run of a52c3e5, those of picoz_array and picoz from their 
 | `make record-mismatch` | untrimmed current's mismatch by device group at tt, on the netlists of the design and of the three-gate candidate, into `doc/records/mismatch.md` |
 | `make plots` | runs the trimmed, trim, loop and start-up benches into `build/plots` and draws the datasheet plots in `doc/` (`benches/plots.py`), outside CI; it runs `make layout-png` first |
 
-`.ci/run` installs make and python3-venv, checks that the tools and the kit are there, and runs `make check`, which sets up `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) before its first run. On the 8-core machine, the CI run of 85172ad on a clean clone with an empty HOME took 12.9 minutes and 56.0 CPU minutes (user and system time of `.ci/run`), 769 s of it in `make check`, and pytest passed 524 tests. The slope bench and the 45 more units of the slope legs added about 8 CPU minutes to the 48.2 of the CI run of ab70815. The trim bench's code sweep had taken 120 of the 160 CPU minutes before (design notes, Simulation time).
+`.ci/run` installs make and python3-venv, checks that the tools and the kit are there, and runs `make check`, which sets up `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) before its first run. On the 8-core machine, the CI run of 48218f4 on a clean clone with an empty HOME took 15.6 minutes and 67.6 CPU minutes (user and system time of `.ci/run`), 931 s of it in `make check`, and pytest passed 524 tests. The slope bench and the 45 more units of the slope legs took it from the 48.2 CPU minutes of the CI run of ab70815. The trim bench's code sweep had taken 120 of the 160 CPU minutes before (design notes, Simulation time).
 
 While designing, one bench at one corner is `signoff sim signoff/picoz.toml BENCH --corner tt`.
