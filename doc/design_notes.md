@@ -51,7 +51,7 @@ Each attempt, from `signoff sim signoff/picoz.toml trim function tempco --corner
 
 Attempt 4 is the design. On the way to it, W was swept from 1.56 to 1.8 um at two shares, and each step of 0.1 um moves about 45 ppm/C from one corner's tempco to the other's. The study of the core alone with an ideal mirror predicted the same trade within a few ppm/C, but its 'share' was about 5.3 % of rppd, not the 4 % that its label gave.
 
-With every block drawn, the CI run of f783973 found sample 39 at 20.484 % at ss_cold (2.4097 uA), 1.5 % above the corner's nominal at all three corners, while the other 149 samples stay inside (19.66 % at worst). The same 50 seeds read 19.72 % at 4d03797 and 19.97 % at da178b8. The seeds draw each device's mismatch in the netlist's device order, so every added device (the OTA's and start-up's extracted devices, the resistor dummies) gives every device after it a new draw, and which sample lands where moves from one netlist to the next. Even turning mismatch off on one dummy changed sample 39 by 0.04 %, so the draw cannot be split by block. The design leaves 1.2 % between the corners' 18.8 % and the window, about 2.6 sigma at sigma/mean 0.46 to 0.54 %, so with a normal tail one of 50 samples falls outside at ss_cold or ff_hot in about a third of such sample sets. The row stands in `signoff/pending` with this figure and the attempts above.
+With every block drawn, the CI run of f783973 found sample 39 at 20.484 % at ss_cold (2.4097 uA), 1.5 % above the corner's nominal at all three corners, while the other 149 samples stay inside (19.66 % at worst). The same 50 seeds read 19.72 % at 4d03797 and 19.97 % at da178b8. The seeds draw each device's mismatch in the netlist's device order, so every added device (the OTA's and start-up's extracted devices, the resistor dummies) gives every device after it a new draw, and which sample lands where moves from one netlist to the next. Even turning mismatch off on one dummy changed sample 39 by 0.04 %, so the draw cannot be split by block. The design leaves 1.2 % between the corners' 18.8 % and the window, about 2.6 sigma at sigma/mean 0.46 to 0.54 %, so with a normal tail one of 50 samples falls outside at ss_cold or ff_hot in about a third of such sample sets. The row stood in `signoff/pending` with this figure and the attempts above until the slope legs' redraw gave a new draw, in which the worst sample reads 19.80 % (Matching).
 
 A group-wise mismatch run at attempt 2 (20 samples at tt, mismatch kept in one group of devices and switched off in the rest with the kit's mm_ok parameter, resistors always on) gave sigma/mean of 0.23 % for the OTA, 0.15 % for the ZTC pair with the resistors, 0.23 % for the core mirror legs and 0.17 % for the output legs, 0.40 % in root sum. Halving the OTA part needs a pair four times larger, which costs 9 degrees of phase margin at ss_cold (attempt 3), and the mirror parts need larger units than the 233 drawn ones. Neither was taken.
 
