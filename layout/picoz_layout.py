@@ -506,7 +506,7 @@ LEGS = {
     "slope5": ("drain_slope5", "xswitch_slope5", "xcascode_slope5", 5.0, 1),
     "slope4": ("drain_slope4", "xswitch_slope4", "xcascode_slope4", 18.0, 1),
     "slope3": ("drain_slope3", "xswitch_slope3", "xcascode_slope3", 35.0, 1),
-    "slope2": ("drain_slope2", "xswitch_slope2", "xcascode_slope2", 57.5, 1),
+    "slope2": ("drain_slope2", "xswitch_slope2", "xcascode_slope2", 57.5, 1),  # drain drop clear of bit2's gate drop
     "slope1": ("drain_slope1", "xswitch_slope1", "xcascode_slope1", 71.0, 1),
     "slope0": ("drain_slope0", "xswitch_slope0", "xcascode_slope0", 84.5, 1),
     "bias": ("vbn", None, None, None, None),
@@ -710,31 +710,48 @@ def draw_legs(cell, devices, buses, levels, edge):
     for level in levels:
         via_stack(cell, pc_x, level["pc"], 1, 3)
 
+    def from_bus(net, bus_x, device):
+        drop(cell, bus_x, top_track + TRACKS[net], device["source"][2])
+        via_stack(cell, bus_x, device["source"][2], 1, 3)
+
+    def link(upper, lower, link_x):
+        wire(cell, "metal2", link_x, upper["drain"][2], link_x, lower["source"][2], 0.3)
+        via_stack(cell, link_x, lower["source"][2], 1, 2)
+
+    def cascode_gate(band, cascode):
+        gate_x = (cascode["gate"][0] + cascode["gate"][1]) / 2
+        wire(cell, "metal1", gate_x, cascode["gate"][2], gate_x, levels[band]["pc"], 0.3)
+        cascode_gates.setdefault(band, []).append(gate_x)
+
+    def switch_gate(x, switch_name, switch):
+        """A trim or slope pin, or the substrate tie for the base leg."""
+        gate_net = devices[switch_name][0][1]
+        gate_x, gate_y = x - 1.5, switch["gate"][2]
+        wire(cell, "metal1", gate_x, gate_y, switch["gate"][0], gate_y, 0.26)
+        via_stack(cell, gate_x, gate_y, 1, 3)
+        if gate_net == "vss":
+            drop(cell, gate_x, gate_y, edge + 0.31)
+            via_stack(cell, gate_x, edge + 0.31, 1, 3)
+        else:
+            drop(cell, gate_x, gate_y, edge)
+            pins[gate_net] = gate_x
+
     for net, switch_name, cascode_name, x, band in LEGS.values():
         if cascode_name is None:
             continue
         level = levels[band]
         bus_x = buses[net]
         if level["switch_below"]:
-            # cascode from the bus, its gate up to the pc line under it, its drain down to the switch
+            # cascode from the bus, its drain down to the switch, the switch's drain to the output
             cascode = finger_device(cell, "pmosHV", x, level["top"] + SWITCH_TOP, *device_size(devices, cascode_name),
                                     source_reach=(bus_x,))
             link_x = cascode["drain"][1]
             switch = finger_device(cell, "pmosHV", x, level["cascode"], *device_size(devices, switch_name),
                                    source_reach=(link_x,))
-            drop(cell, bus_x, top_track + TRACKS[net], cascode["source"][2])
-            via_stack(cell, bus_x, cascode["source"][2], 1, 3)
-            wire(cell, "metal2", link_x, cascode["drain"][2], link_x, switch["source"][2], 0.3)
-            via_stack(cell, link_x, switch["source"][2], 1, 2)
-            gate_x = (cascode["gate"][0] + cascode["gate"][1]) / 2
-            wire(cell, "metal1", gate_x, cascode["gate"][2], gate_x, level["pc"], 0.3)
-            cascode_gates.setdefault(band, []).append(gate_x)
-            gate_net = devices[switch_name][0][1]
-            gate_x, gate_y = x - 1.5, switch["gate"][2]
-            wire(cell, "metal1", gate_x, gate_y, switch["gate"][0], gate_y, 0.26)
-            via_stack(cell, gate_x, gate_y, 1, 3)
-            drop(cell, gate_x, gate_y, edge)
-            pins[gate_net] = gate_x
+            from_bus(net, bus_x, cascode)
+            link(cascode, switch, link_x)
+            cascode_gate(band, cascode)
+            switch_gate(x, switch_name, switch)
             # The drain drops from its own bar, since a wire out to the right would meet the next leg's gate drop.
             output = devices[switch_name][0][0]
             drain_x, drain_y = switch["drain"][1], switch["drain"][2]
@@ -748,29 +765,12 @@ def draw_legs(cell, devices, buses, levels, edge):
         cascode = finger_device(cell, "pmosHV", x, level["cascode"], *device_size(devices, cascode_name),
                                 source_reach=(link_x,) if switch_name else (bus_x,))
         if switch_name:
-            drop(cell, bus_x, top_track + TRACKS[net], switch["source"][2])
-            via_stack(cell, bus_x, switch["source"][2], 1, 3)
-            # switch drain to cascode source
-            wire(cell, "metal2", link_x, switch["drain"][2], link_x, cascode["source"][2], 0.3)
-            via_stack(cell, link_x, cascode["source"][2], 1, 2)
-            # switch gate: a trim or slope pin, or the substrate tie for the base leg
-            gate_net = devices[switch_name][0][1]
-            gate_x, gate_y = x - 1.5, switch["gate"][2]
-            wire(cell, "metal1", gate_x, gate_y, switch["gate"][0], gate_y, 0.26)
-            via_stack(cell, gate_x, gate_y, 1, 3)
-            if gate_net == "vss":
-                drop(cell, gate_x, gate_y, edge + 0.31)
-                via_stack(cell, gate_x, edge + 0.31, 1, 3)
-            else:
-                drop(cell, gate_x, gate_y, edge)
-                pins[gate_net] = gate_x
+            from_bus(net, bus_x, switch)
+            link(switch, cascode, link_x)
+            switch_gate(x, switch_name, switch)
         else:
-            drop(cell, bus_x, top_track + TRACKS[net], cascode["source"][2])
-            via_stack(cell, bus_x, cascode["source"][2], 1, 3)
-        # cascode gate to the band's pc line
-        gate_x = (cascode["gate"][0] + cascode["gate"][1]) / 2
-        wire(cell, "metal1", gate_x, cascode["gate"][2], gate_x, level["pc"], 0.3)
-        cascode_gates.setdefault(band, []).append(gate_x)
+            from_bus(net, bus_x, cascode)
+        cascode_gate(band, cascode)
         # cascode drain out to the right
         output = devices[cascode_name][0][0]
         drain_x, drain_y = max(x + cascode["span"] + 0.8, bus_x + 1.0), cascode["drain"][2]

@@ -8,21 +8,15 @@ import numpy as np
 
 from picoz.entry import comment, format_figure, run, signoff_dir
 from picoz.measure import MeasureError, read_wrdata, tc_box_ppm
+from picoz.tempco_post import sweep_temperatures
+from picoz.trim import SLOPE_BITS, SLOPE_NOMINAL
 
 SWEEP_NAME = "slope.txt"
 POINT_NAME = "slope_27.txt"
-WORDS = 64
-NOMINAL_WORD = 18
-
-# Bench sweep, C
-TEMP_START = -40.0
-TEMP_STOP = 100.0
+WORDS = 2**SLOPE_BITS
+NOMINAL_WORD = SLOPE_NOMINAL
+# the bench's sweep, -40 to 100 C as the tempco bench's
 TEMP_STEP = 10.0
-
-
-def sweep_temperatures() -> np.ndarray:
-    count = int(round((TEMP_STOP - TEMP_START) / TEMP_STEP)) + 1
-    return np.linspace(TEMP_START, TEMP_STOP, count)
 
 
 def chord_ppm(temperature: np.ndarray, current: np.ndarray) -> float:
@@ -32,7 +26,7 @@ def chord_ppm(temperature: np.ndarray, current: np.ndarray) -> float:
 
 def slope_table(sweeps: np.ndarray, points: np.ndarray) -> list[tuple[int, float, float, float]]:
     """(word, current at 27 C, box TC, chord) for every word, from the two wrdata tables."""
-    temperature = sweep_temperatures()
+    temperature = sweep_temperatures(TEMP_STEP)
     count = temperature.size
     if sweeps.shape[0] != WORDS * count:
         raise MeasureError(f"{sweeps.shape[0]} sweep rows, expected {WORDS} words of {count}")

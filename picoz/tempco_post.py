@@ -19,8 +19,8 @@ TEMP_STEP = 5.0
 TC_LIMIT_PPM = 150.0
 
 
-def sweep_temperatures() -> np.ndarray:
-    count = int(round((TEMP_STOP - TEMP_START) / TEMP_STEP)) + 1
+def sweep_temperatures(step: float = TEMP_STEP) -> np.ndarray:
+    count = int(round((TEMP_STOP - TEMP_START) / step)) + 1
     return np.linspace(TEMP_START, TEMP_STOP, count)
 
 
