@@ -1,7 +1,10 @@
 """Parameters of the Verilog-A model (model/picoz.va) from block runs.
 
-    Iout = current_nominal * P(dT) * S(vdd) * W(code) * L(vout)
-    P    = 1 + tc1 dT + tc2 dT^2 + tc3 dT^3,     dT = T - 27 C
+    Iout = current_nominal * G(x) * P(dT, x) * S(vdd) * W(code) * L(vout)
+    P    = 1 + (tc1 + D1(x)) dT + (tc2 + D2(x)) dT^2 + (tc3 + D3(x)) dT^3,   dT = T - 27 C
+    x    = (sum of the set slope bits' slope_weight_k - that sum at word 18) / 68
+    G    = 1 + gain_x1 x + gain_x2 x^2 + gain_x3 x^3
+    Dk   = tck_x1 x + tck_x2 x^2 + tck_x3 x^3
     S    = 1 + supply_slope (vdd - 3.3 V)
     W    = weight_base + sum of the set bits' weight_k, W(12) = 1
     L    = 1 - output_slope (vout - 1.6 V)
@@ -20,7 +23,19 @@ from typing import Sequence
 
 import numpy as np
 
-from picoz.trim import CODE_BITS, CODE_MAX, CODE_MIN, NOMINAL_CODE, check_code, code_ratio
+from picoz.trim import (
+    CODE_BITS,
+    CODE_MAX,
+    CODE_MIN,
+    CORE_UNITS,
+    NOMINAL_CODE,
+    SLOPE_BITS,
+    SLOPE_NOMINAL,
+    check_code,
+    check_slope_word,
+    code_ratio,
+    slope_units,
+)
 
 REFERENCE_TEMP = 27.0
 REFERENCE_SUPPLY = 3.3
@@ -36,6 +51,13 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 MODEL_NAME = "picoz_model"
+
+# Slope bits' units by design, bit 0 first; the fit keeps their sum.
+SLOPE_WEIGHTS = tuple(float(2**bit) for bit in range(SLOPE_BITS))
+SLOPE_ORDER = 3
+# Gauss-Newton steps of the slope weights' fit, and the step size that ends it
+SLOPE_ITERATIONS = 50
+SLOPE_TOLERANCE = 1e-7
 
 
 class FitError(ValueError):
@@ -64,6 +86,32 @@ class ModelParameters:
     bias_width: float
     diode_current: float
     diode_emission: float
+    # ZTC leg: units of each slope bit (bit 0 first), and the polynomials in x of
+    # the current (gain) and of each temperature coefficient
+    slope_weights: tuple[float, ...] = SLOPE_WEIGHTS
+    gain_x: tuple[float, float, float] = (0.0, 0.0, 0.0)
+    tc1_x: tuple[float, float, float] = (0.0, 0.0, 0.0)
+    tc2_x: tuple[float, float, float] = (0.0, 0.0, 0.0)
+    tc3_x: tuple[float, float, float] = (0.0, 0.0, 0.0)
+
+    def slope_offset(self, word: int) -> float:
+        """x: the ZTC leg's units at the word less those at the nominal word, over the 68 units of the core."""
+        return slope_offset(self.slope_weights, word)
+
+    def slope_gain(self, word: int) -> float:
+        """Output at the word over the output at the nominal word, at 27 C."""
+        return float(polynomial(self.gain_x, self.slope_offset(word)) + 1.0)
+
+    def temperature_coefficients(self, word: int) -> tuple[float, float, float]:
+        x = self.slope_offset(word)
+        return (self.tc1 + polynomial(self.tc1_x, x), self.tc2 + polynomial(self.tc2_x, x),
+                self.tc3 + polynomial(self.tc3_x, x))
+
+    def temperature_shape(self, temperature, word: int = SLOPE_NOMINAL) -> np.ndarray:
+        """P(dT, x): the output against temperature over its value at 27 C."""
+        delta = np.asarray(temperature, dtype=float) - REFERENCE_TEMP
+        tc1, tc2, tc3 = self.temperature_coefficients(word)
+        return 1.0 + tc1 * delta + tc2 * delta**2 + tc3 * delta**3
 
     def weight(self, code: int) -> float:
         code = check_code(code)
@@ -71,10 +119,9 @@ class ModelParameters:
             weight for bit, weight in enumerate(self.weight_bits) if (code >> bit) & 1
         )
 
-    def current(self, temperature, supply, code: int, output) -> np.ndarray:
+    def current(self, temperature, supply, code: int, output, word: int = SLOPE_NOMINAL) -> np.ndarray:
         """The model's output current, away from its pin and headroom edges."""
-        delta = np.asarray(temperature, dtype=float) - REFERENCE_TEMP
-        core = 1.0 + self.tc1 * delta + self.tc2 * delta**2 + self.tc3 * delta**3
+        core = self.slope_gain(word) * self.temperature_shape(temperature, word)
         supply_term = 1.0 + self.supply_slope * (np.asarray(supply, dtype=float) - REFERENCE_SUPPLY)
         load = 1.0 - self.output_slope * (np.asarray(output, dtype=float) - REFERENCE_OUTPUT)
         return self.current_nominal * core * supply_term * self.weight(code) * load
@@ -92,19 +139,52 @@ class ModelParameters:
         return ("current_nominal", "tc1", "tc2", "tc3", "supply_slope", "output_slope", "weight_base",
                 *(f"weight_bit{bit}" for bit in range(CODE_BITS)), "bias_current", "bias_tc", "bias_tc2",
                 "bias_supply_slope", "bias_supply_tc", "start_knee", "start_width", "bias_knee", "bias_width",
-                "diode_current", "diode_emission")
+                "diode_current", "diode_emission", *(f"slope_weight{bit}" for bit in range(SLOPE_BITS)),
+                *(f"{name}_x{power}" for name in ("gain", "tc1", "tc2", "tc3")
+                  for power in range(1, SLOPE_ORDER + 1)))
+
+    @classmethod
+    def from_values(cls, values: dict[str, float]) -> "ModelParameters":
+        """Parameters from a card's name=value pairs, in any order, every name once."""
+        if sorted(values) != sorted(cls.names()):
+            raise FitError(f"card parameters {sorted(values)}, expected {sorted(cls.names())}")
+        values = dict(values)
+        grouped = {
+            "weight_bits": tuple(values.pop(f"weight_bit{bit}") for bit in range(CODE_BITS)),
+            "slope_weights": tuple(values.pop(f"slope_weight{bit}") for bit in range(SLOPE_BITS)),
+        }
+        for name in ("gain", "tc1", "tc2", "tc3"):
+            grouped[f"{name}_x"] = tuple(values.pop(f"{name}_x{power}") for power in range(1, SLOPE_ORDER + 1))
+        return cls(**grouped, **values)
 
     def values(self) -> dict[str, float]:
         numbers = (self.current_nominal, self.tc1, self.tc2, self.tc3, self.supply_slope, self.output_slope,
                    self.weight_base, *self.weight_bits, self.bias_current, self.bias_tc, self.bias_tc2,
                    self.bias_supply_slope, self.bias_supply_tc, self.start_knee, self.start_width,
-                   self.bias_knee, self.bias_width, self.diode_current, self.diode_emission)
+                   self.bias_knee, self.bias_width, self.diode_current, self.diode_emission,
+                   *self.slope_weights, *self.gain_x, *self.tc1_x, *self.tc2_x, *self.tc3_x)
         return dict(zip(self.names(), numbers, strict=True))
 
     def card(self, name: str) -> str:
         """A .model line for ngspice."""
         words = " ".join(f"{key}={value:.9g}" for key, value in self.values().items())
         return f".model {name} {MODEL_NAME} {words}"
+
+
+def polynomial(coefficients: Sequence[float], x):
+    """c1 x + c2 x^2 + ..., no constant term."""
+    return sum(coefficient * np.asarray(x, dtype=float) ** power
+               for power, coefficient in enumerate(coefficients, start=1))
+
+
+def word_bits(word: int) -> np.ndarray:
+    word = check_slope_word(word)
+    return np.array([(word >> bit) & 1 for bit in range(SLOPE_BITS)], dtype=float)
+
+
+def slope_offset(weights: Sequence[float], word: int) -> float:
+    weights = np.asarray(weights, dtype=float)
+    return float(np.dot(word_bits(word) - word_bits(SLOPE_NOMINAL), weights) / CORE_UNITS)
 
 
 def _vector(values, name: str, count: int | None = None, minimum: int = 1) -> np.ndarray:
@@ -285,6 +365,97 @@ def fit_diode(voltage: Sequence[float], current: Sequence[float],
         raise FitError("diode current does not rise with its voltage")
     thermal = BOLTZMANN * (temperature + 273.15) / CHARGE
     return float(np.exp(intercept)), float(1.0 / (slope * thermal))
+
+
+@dataclass(frozen=True)
+class SlopeFit:
+    slope_weights: tuple[float, ...]
+    gain_x: tuple[float, float, float]
+    tc1_x: tuple[float, float, float]
+    tc2_x: tuple[float, float, float]
+    tc3_x: tuple[float, float, float]
+    # worst differences of the fit from each word's own cubic: current at 27 C
+    # in percent, and tc1 in ppm/C
+    gain_error_pct: float
+    tc1_error_ppm: float
+
+
+def fit_slope_words(temperature: Sequence[float], currents: Sequence[Sequence[float]]) -> SlopeFit:
+    """Slope weights and the polynomials in x from a temperature sweep at every slope word.
+
+    Each word's sweep gives its current at 27 C and its temperature
+    coefficients (fit_temperature). The bit weights and the gain polynomial come
+    from the currents at 27 C by Gauss-Newton, with the weights' sum held at the
+    design's 63 units, since a common scale of x is the polynomial's. The
+    coefficient polynomials then follow by least squares in x.
+    """
+    words = 2**SLOPE_BITS
+    temperature = _vector(temperature, "temperature", minimum=TEMPERATURE_ORDER + 2)
+    rows = [_positive(_vector(row, f"current at word {word}", temperature.size), f"current at word {word}")
+            for word, row in enumerate(currents)]
+    if len(rows) != words:
+        raise FitError(f"{len(rows)} sweeps, expected one for each of the {words} slope words")
+    fits = [fit_temperature(temperature, row) for row in rows]
+    nominal = np.array([current for current, _ in fits])
+    coefficients = np.array([tcs for _, tcs in fits])
+    gain = nominal / nominal[SLOPE_NOMINAL] - 1.0
+    bits = np.array([word_bits(word) - word_bits(SLOPE_NOMINAL) for word in range(words)]) / CORE_UNITS
+    total = sum(SLOPE_WEIGHTS)
+
+    weights = np.array(SLOPE_WEIGHTS)
+    powers = np.arange(1, SLOPE_ORDER + 1)
+    x = bits @ weights
+    gains, *_ = np.linalg.lstsq(np.column_stack([x**power for power in powers]), gain, rcond=None)
+    for _ in range(SLOPE_ITERATIONS):
+        # weights and gains together; a heavy extra row holds the weights' sum
+        x = bits @ weights
+        basis = np.column_stack([x**power for power in powers])
+        derivative = sum(power * gains[power - 1] * x ** (power - 1) for power in powers)
+        jacobian = np.vstack([
+            np.hstack([derivative[:, None] * bits, basis]),
+            np.concatenate([np.full(SLOPE_BITS, 1e3), np.zeros(SLOPE_ORDER)]),
+        ])
+        target = np.concatenate([gain - basis @ gains, [1e3 * (total - weights.sum())]])
+        step, *_ = np.linalg.lstsq(jacobian, target, rcond=None)
+        weights = weights + step[:SLOPE_BITS]
+        gains = gains + step[SLOPE_BITS:]
+        if np.abs(step[:SLOPE_BITS]).max() < SLOPE_TOLERANCE:
+            break
+    else:
+        raise FitError(f"slope weights did not settle in {SLOPE_ITERATIONS} steps")
+    if not np.all(weights > 0):
+        raise FitError(f"a slope weight is not positive: {weights}")
+    x = bits @ weights
+    basis = np.column_stack([x**power for power in powers])
+    gains, *_ = np.linalg.lstsq(basis, gain, rcond=None)
+    polynomials = []
+    for index in range(TEMPERATURE_ORDER):
+        change = coefficients[:, index] - coefficients[SLOPE_NOMINAL, index]
+        solution, *_ = np.linalg.lstsq(basis, change, rcond=None)
+        polynomials.append(tuple(float(value) for value in solution))
+    gain_error = np.abs((1.0 + basis @ gains) / (1.0 + gain) - 1.0).max() * 100.0
+    tc1_error = np.abs(basis @ np.array(polynomials[0]) - (coefficients[:, 0] - coefficients[SLOPE_NOMINAL, 0]))
+    return SlopeFit(
+        slope_weights=tuple(float(value) for value in weights),
+        gain_x=tuple(float(value) for value in gains),
+        tc1_x=polynomials[0], tc2_x=polynomials[1], tc3_x=polynomials[2],
+        gain_error_pct=float(gain_error), tc1_error_ppm=float(tc1_error.max() * 1e6),
+    )
+
+
+def slope_prediction_units(parameters: ModelParameters) -> tuple[float, int]:
+    """Worst difference over the slope words between the production table's units and the fitted ones.
+
+    The production procedure takes a word's units from the design's table
+    (picoz.trim.slope_units), counted from the nominal word.
+    """
+    worst, where = 0.0, SLOPE_NOMINAL
+    for word in range(2**SLOPE_BITS):
+        table = slope_units(word) - slope_units(SLOPE_NOMINAL)
+        fitted = parameters.slope_offset(word) * CORE_UNITS
+        if abs(fitted - table) > worst:
+            worst, where = abs(fitted - table), word
+    return float(worst), where
 
 
 def prediction_error_pct(parameters: ModelParameters) -> tuple[float, int]:

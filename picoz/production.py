@@ -290,8 +290,7 @@ def read_cards(path: Path) -> dict[str, ModelParameters]:
             if [pair[0] for pair in pairs] != list(names) or any(len(pair) != 2 for pair in pairs):
                 raise SignoffError(f"{where}: expected the parameters {' '.join(names)}")
             values = {name: finite_number(value, f"{where} {name}", SignoffError) for name, value in pairs}
-            bits = tuple(values.pop(f"weight_bit{bit}") for bit in range(5))
-            cards[section] = ModelParameters(weight_bits=bits, **values)
+            cards[section] = ModelParameters.from_values(values)
         else:
             raise SignoffError(f"{where}: not a card library line: {line.strip()}")
     if section is not None:

@@ -22,6 +22,8 @@ NOMINAL_CODE = 12
 SLOPE_FIXED_UNITS = 50
 SLOPE_BITS = 6
 SLOPE_NOMINAL = 18
+SLOPE_MIN = 0
+SLOPE_MAX = 2**SLOPE_BITS - 1
 
 # Plausible measurement window
 MEASURED_MIN_A = 0.5e-6
@@ -63,6 +65,30 @@ def check_code(code: int) -> int:
     if not CODE_MIN <= code <= CODE_MAX:
         raise TrimError(f"code {code} outside {CODE_MIN}..{CODE_MAX}")
     return int(code)
+
+
+def check_slope_word(word: int) -> int:
+    if isinstance(word, bool) or not isinstance(word, (int, np.integer)):
+        raise TrimError(f"slope word must be an integer, got {word!r}")
+    if not SLOPE_MIN <= word <= SLOPE_MAX:
+        raise TrimError(f"slope word {word} outside {SLOPE_MIN}..{SLOPE_MAX}")
+    return int(word)
+
+
+def slope_units(word: int) -> int:
+    """Units of the ZTC leg at a slope word, by design."""
+    return SLOPE_FIXED_UNITS + check_slope_word(word)
+
+
+def slope_to_pins(word: int) -> list[int]:
+    """Pin levels slope_n5..slope_n0; a pin at 0 switches its units into the ZTC leg."""
+    word = check_slope_word(word)
+    return [1 - ((word >> bit) & 1) for bit in range(SLOPE_BITS - 1, -1, -1)]
+
+
+def slope_pin_word(word: int) -> str:
+    """Pin levels as text, slope_n5 first."""
+    return "".join(str(level) for level in slope_to_pins(word))
 
 
 def check_measured(current: float) -> float:
