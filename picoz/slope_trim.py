@@ -133,13 +133,10 @@ def part_curve(measured_chord: float, hot_temp: float, cards: Mapping[str, Model
         raise TrimError("no model card for the slope trim")
     ordered = sorted(cards.items(), key=lambda item: card_chord(item[1], hot_temp))
     chords = [card_chord(card, hot_temp) for _, card in ordered]
-    if measured_chord <= chords[0] or len(ordered) == 1:
+    if measured_chord <= chords[0] or measured_chord >= chords[-1]:
         index = 0 if measured_chord <= chords[0] else len(ordered) - 1
         name, card = ordered[index]
         return PartCurve(((name, 1.0),), measured_chord - chords[index], measured_chord, (card,))
-    if measured_chord >= chords[-1]:
-        name, card = ordered[-1]
-        return PartCurve(((name, 1.0),), measured_chord - chords[-1], measured_chord, (card,))
     upper = int(np.searchsorted(chords, measured_chord))
     lower = upper - 1
     share = (measured_chord - chords[lower]) / (chords[upper] - chords[lower])

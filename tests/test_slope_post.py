@@ -11,18 +11,16 @@ def slope(word, best):
     return (word - best) * 10e-6
 
 
-def write_tables(folder, best, garble=None, drop_point=False, rows=WORDS):
-    sweeps, points = [], []
+def write_tables(folder, best, garble=None, rows=WORDS, curvature=0.0):
+    sweeps = []
     for word in range(rows):
         current = 2e-6 * (1 + 0.007 * word)
         for temperature in TEMPERATURES:
-            sweeps.append(f"{temperature:g} {-current * (1 + slope(word, best) * (temperature - 27)):.12e}")
-        points.append(f"27 {-current:.12e}")
+            shape = 1 + slope(word, best) * (temperature - 27) + curvature * (temperature - 27) ** 3
+            sweeps.append(f"{temperature:g} {-current * shape:.12e}")
     if garble is not None:
         sweeps[garble] = sweeps[garble].replace("e", "x", 1)
     (folder / "slope.txt").write_text("\n".join(sweeps) + "\n")
-    if not drop_point:
-        (folder / "slope_27.txt").write_text("\n".join(points) + "\n")
     return folder
 
 
@@ -45,12 +43,17 @@ def test_best_word(entry, figures, tmp_path, best):
     assert values["iout_ua_63"] == pytest.approx(2 * (1 + 0.007 * 63), rel=1e-9)
 
 
-@pytest.mark.parametrize("fault", ["garbled", "missing point", "short"])
+def test_reading_at_27_from_a_cubic(entry, figures, tmp_path):
+    # A cubic term is read back exactly by the four-point cubic.
+    result = entry("slope_post", signoff_dir=write_tables(tmp_path, 30, curvature=1e-9))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["iout_ua_40"] == pytest.approx(2 * (1 + 0.007 * 40), rel=1e-9)
+
+
+@pytest.mark.parametrize("fault", ["garbled", "short"])
 def test_rejects(entry, tmp_path, fault):
     if fault == "garbled":
         folder = write_tables(tmp_path, 30, garble=100)
-    elif fault == "missing point":
-        folder = write_tables(tmp_path, 30, drop_point=True)
     else:
         folder = write_tables(tmp_path, 30, rows=WORDS - 1)
     result = entry("slope_post", signoff_dir=folder)
