@@ -170,6 +170,15 @@ record-mismatch: $(VENV)/requirements.txt $(GENERATED) build/picoz.spice
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) benches/record_mismatch.py after --netlists $(MISMATCH_CANDIDATE) || status=1; \
 	exit $$status
 
+# slope word from the 27 C reading alone against the two-temperature word, over the locked corners, the
+# crossings' corners and COUNT mismatch samples (20) at each locked corner, on the schematic netlists
+# (doc/records/slope_study.md); CARDS=file for model cards other than model/picoz_cards.lib, OUT=folder for the runs
+.PHONY: record-slope-study
+
+record-slope-study: $(VENV)/requirements.txt $(GENERATED) build/picoz.spice
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) benches/record_slope_study.py $(strip $(if $(COUNT),--count $(COUNT)) \
+	    $(if $(CARDS),--cards $(CARDS)) $(if $(OUT),--out $(OUT)))
+
 # datasheet plots, outside CI (doc/*.png)
 plots: views layout-png
 	$(PYTHON) benches/plots.py
