@@ -127,8 +127,12 @@ model-cards: views
 record-trimmed: views
 	$(PYTHON) benches/record_trimmed.py
 
-# production trim of one part: CURRENT=amps, or CORNER=name with SAMPLE=n and CELLS=file if wanted
-PART = $(strip $(if $(CURRENT),--current $(CURRENT)) $(if $(CORNER),--corner $(CORNER)) \
+# production trim of one part: CURRENT=amps, or CORNER=name with SAMPLE=n and CELLS=file if wanted;
+# two temperatures: CURRENT=amps HOT=amps [HOT_TEMP=C] [SLOPE_CURRENT=amps], or TWO_POINT=1 with
+# CORNER=name [SAMPLE=n] [HOT_TEMP=C]
+PART = $(strip $(if $(CURRENT),--current $(CURRENT)) $(if $(HOT),--hot-current $(HOT)) \
+    $(if $(HOT_TEMP),--hot-temp $(HOT_TEMP)) $(if $(SLOPE_CURRENT),--slope-current $(SLOPE_CURRENT)) \
+    $(if $(CORNER),--corner $(CORNER)) $(if $(TWO_POINT),--two-point) \
     $(if $(SAMPLE),--sample $(SAMPLE)) $(if $(CELLS),--cells $(CELLS)))
 
 production: $(VENV)/requirements.txt $(GENERATED) build/picoz.spice

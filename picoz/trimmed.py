@@ -132,11 +132,12 @@ def simulate(directory: Path, name: str, deck: str, outputs: list[Path]) -> None
     run_ngspice(deck_path, directory / f"{name}.log")
 
 
-def read_measurement(path: Path) -> float:
+def read_measurement(path: Path, expected: float = MEASURE_TEMP) -> float:
+    """The output of a one-point temperature sweep at the expected temperature."""
     table = read_wrdata(path, columns=2, min_rows=1, max_rows=1)
     temperature, (current,) = split_pairs(table)
-    if abs(temperature[0] - MEASURE_TEMP) > 1e-6:
-        raise MeasureError(f"{path}: temperature {temperature[0]:g} C, expected {MEASURE_TEMP:g} C")
+    if abs(temperature[0] - expected) > 1e-6:
+        raise MeasureError(f"{path}: temperature {temperature[0]:g} C, expected {expected:g} C")
     return OUTPUT_SIGN * float(current[0])
 
 

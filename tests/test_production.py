@@ -8,6 +8,7 @@ from picoz import production, production_record
 from picoz.model_cards import library
 from picoz.model_fit import ModelParameters
 from picoz.production_record import RecordError, Row
+from conftest import stand_in_tree
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -370,7 +371,9 @@ def test_cells_view_relative_to_the_repository(tmp_path):
 def test_record_row():
     output = "\n".join([
         ",".join(production.CSV_COLUMNS),
-        "ss_cold sample 7,ss_cold,7,schematic,2.3e-06,1,11110,1.98e-06,-0.8,-1.05,-0.55,-2.1,0.4,1.99e-06,-0.7",
+        # the two-temperature columns are empty in the one-point form
+        "ss_cold sample 7,ss_cold,7,schematic,2.3e-06,1,11110,1.98e-06,-0.8,-1.05,-0.55,-2.1,0.4,1.99e-06,-0.7"
+        + "," * (len(production.CSV_COLUMNS) - 15),
     ])
     parsed = production_record.parse_row("ss_cold", 7, output)
     assert (parsed.code, parsed.pins, parsed.measured_error_pct) == (1, "11110", -0.7)
@@ -449,3 +452,374 @@ def test_record_part_stand_in(stand_in, tmp_path):
     assert part.measured_error_pct == pytest.approx((stand_in_current(0.93, 17) / 2e-6 - 1) * 100, abs=1e-3)
     with pytest.raises(RecordError, match="exit 3"):
         production_record.run_part("ff_hot", 2, tmp_path / "low", None, stand_in(0.75))
+
+
+# Two-temperature form
+#
+# Synthetic cards: linear in temperature (tc2 = tc3 = 0), tc1 moving by 680 ppm/C
+# per unit of x and the gain by 68 % per unit of x, where x = (word - 18) / 68.
+# So each slope word moves the part's tc1 by exactly 10 ppm/C and its 27 C
+# current by 1 % of the current at word 18. The cards' chords at the nominal
+# word are their tc1, and a part's chord between them gives it tc1 = chord:
+#   tc1(word) = chord + 10 ppm/C (word - 18),  box TC = |tc1| / (1 + 3 tc1)
+# (the mean of T - 27 C over -40 to 100 C is 3 C).
+
+PER_WORD = 10e-6
+
+
+def slope_card(tc1: float, supply_slope: float = 0.0, output_slope: float = 0.0) -> ModelParameters:
+    base = card(tc1, supply_slope)
+    values = base.values()
+    values.update(output_slope=output_slope, tc1_x1=PER_WORD * 68, gain_x1=0.01 * 68)
+    return ModelParameters.from_values(values)
+
+
+# "cold" falls, "warm" rises; the cold card gives the widest supply range, the warm one the output's.
+SLOPE_CARDS = {"warm": slope_card(220e-6, output_slope=0.002), "cold": slope_card(-180e-6, supply_slope=0.01)}
+
+
+def hot_reading(current_27: float, chord: float, hot_temp: float = 90.0) -> str:
+    return f"{current_27 * (1 + chord * (hot_temp - 27)):.10g}"
+
+
+def box_tc_ppm(tc1: float) -> float:
+    return abs(tc1) / (1 + 3 * tc1) * 1e6
+
+
+@pytest.fixture
+def slope_root(tmp_path):
+    root = tmp_path / "slope_root"
+    write_cards(root, SLOPE_CARDS)
+    return root
+
+
+def test_two_temperature_word(entry, slope_root):
+    # Chord +104 ppm/C: words 8 and 7 leave +4 and -6 ppm/C, so word 8 (pins 110111), with the
+    # part 0.71 of the way from the cold card (-180) to the warm one (+220). Its 27 C current is
+    # 10 words of 1 % below 2.0 uA.
+    result = run_command(entry, "--current", "2.0e-6", "--hot-current", hot_reading(2.0e-6, 104e-6),
+                         root=slope_root)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [
+        "part       measured",
+        "untrimmed  2.00000 uA at code 12, slope word 18, 27 C, 3.3 V, 1.6 V compliance (+0.000 %)",
+        "hot        2.01310 uA at code 12, slope word 18, 90 C, 3.3 V, 1.6 V compliance (+0.655 % from 27 C)",
+        "curve      chord +104.00 ppm/C, cards 0.290 cold + 0.710 warm",
+        "word       8",
+        "word pins  slope_n5..slope_n0 110111",
+        f"word tc    {box_tc_ppm(4e-6):.2f} ppm/C predicted box TC over -40 to 100 C",
+        "word 27 C  1.80000 uA predicted at slope word 8, 27 C, 3.3 V, 1.6 V compliance (-10.000 % from slope word 18)",
+    ]
+
+
+def test_two_temperature_hot_temp(entry, slope_root):
+    # The same chord read at 70 C gives the same word. Taken as a 90 C reading, the chord is
+    # 104 * 43 / 63 = 71 ppm/C, and word 11 follows.
+    hot = hot_reading(2.0e-6, 104e-6, 70.0)
+    result = run_command(entry, "--current", "2.0e-6", "--hot-current", hot, "--hot-temp", "70", root=slope_root)
+    assert result.returncode == 0, result.stderr
+    assert "word       8" in result.stdout.splitlines()
+    assert "at code 12, slope word 18, 70 C, 3.3 V" in result.stdout
+    result = run_command(entry, "--current", "2.0e-6", "--hot-current", hot, root=slope_root)
+    assert result.returncode == 0, result.stderr
+    # 71 ppm/C: word 11 leaves +1 ppm/C
+    assert "word       11" in result.stdout.splitlines()
+
+
+@pytest.mark.parametrize("chord, word, tc1", [
+    (0.0, 18, 0.0),            # between the cards, already flat
+    (-180e-6, 36, 0.0),        # on the cold card
+    (216e-6, 0, 36e-6),        # beyond the warm card: tilted, word 0 leaves 216 - 180
+    (-499e-6, 63, -49e-6),     # beyond the cold card: word 63 leaves -49 ppm/C, 49.007 ppm/C box
+])
+def test_two_temperature_words(slope_root, chord, word, tc1):
+    current_hot = float(hot_reading(2.0e-6, chord))
+    cards = production.read_cards(slope_root / production.CARDS)
+    choice = production.slope_word(2.0e-6, current_hot, 90.0, cards)
+    assert choice.word == word
+    assert choice.predicted_tc_ppm == pytest.approx(box_tc_ppm(tc1), abs=1e-3)
+    assert choice.predicted_a == pytest.approx(2.0e-6 * (1 + 0.01 * (word - 18)), rel=1e-9)
+
+
+def test_two_temperature_code(entry, slope_root):
+    # 1.80 uA read at word 8: 68 * 2.0 / 1.8 - 56 = 19.56, so code 20, predicted 1.8 * 76 / 68.
+    hot = hot_reading(2.0e-6, 104e-6)
+    result = run_command(entry, "--current", "2.0e-6", "--hot-current", hot, "--slope-current", "1.80e-6",
+                         root=slope_root)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    predicted = 1.8 * 76 / 68 / 2
+    low, high = predicted * 0.9975, predicted * 1.0025
+    # The part's curve at word 8, 1 + 4e-6 (T - 27): 1 - 4e-6 * 67 at -40 C, 1 + 4e-6 * 73 at 100 C.
+    # The cold card's supply slope (0.33 % at the ends) is wider than the warm card's output
+    # slope (0.12 %).
+    least = (1 - 4e-6 * 67) * (1 - 0.0033)
+    greatest = (1 + 4e-6 * 73) * (1 + 0.0033)
+    assert lines[8:] == [
+        "word read  1.80000 uA at slope word 8 (+0.000 % from the prediction)",
+        "code       20",
+        "pins       trim_n4..trim_n0 01011",
+        f"predicted  2.01176 uA ({(predicted - 1) * 100:+.3f} %)",
+        f"band       {(low - 1) * 100:+.3f} to {(high - 1) * 100:+.3f} % with the legs' mismatch (±0.25 %)",
+        f"range      {(low * least - 1) * 100:+.3f} to {(high * greatest - 1) * 100:+.3f} % over -40 to 100 C, "
+        "2.97 to 3.63 V, 1.0 to 2.2 V (the part's curve at slope word 8, supply and output slopes of "
+        "model cards warm, cold)",
+    ]
+    assert "measured " not in result.stdout
+
+
+def test_two_temperature_csv(entry, slope_root):
+    hot = hot_reading(2.0e-6, 104e-6)
+    result = run_command(entry, "--current", "2.0e-6", "--hot-current", hot, "--slope-current", "1.81e-6",
+                         "--csv", root=slope_root)
+    assert result.returncode == 0, result.stderr
+    row = csv_row(result.stdout)
+    assert tuple(row) == production.CSV_COLUMNS
+    # 68 * 2.0 / 1.81 - 56 = 19.14: code 19
+    assert (row["slope_word"], row["slope_pins"], row["code"], row["pins"]) == ("8", "110111", "19", "01100")
+    assert float(row["hot_temp_c"]) == 90
+    assert float(row["hot_a"]) == pytest.approx(float(hot), rel=1e-9)
+    assert float(row["untrimmed_a"]) == 2.0e-6
+    assert float(row["predicted_tc_ppm"]) == pytest.approx(box_tc_ppm(4e-6), rel=1e-6)
+    assert float(row["word_predicted_a"]) == pytest.approx(1.8e-6, rel=1e-9)
+    assert float(row["word_a"]) == 1.81e-6
+    assert float(row["word_off_pct"]) == pytest.approx((1.81 / 1.8 - 1) * 100, rel=1e-8)
+    assert float(row["predicted_a"]) == pytest.approx(1.81e-6 * 75 / 68, rel=1e-9)
+    assert row["curve"] == "chord +104.00 ppm/C, cards 0.290 cold + 0.710 warm"
+    assert row["measured_a"] == row["measured_tc_ppm"] == ""
+
+
+def test_two_temperature_csv_without_slope_current(entry, slope_root):
+    result = run_command(entry, "--current", "2.0e-6", "--hot-current", hot_reading(2.0e-6, 104e-6), "--csv",
+                         root=slope_root)
+    assert result.returncode == 0, result.stderr
+    row = csv_row(result.stdout)
+    assert row["slope_word"] == "8"
+    assert row["code"] == row["pins"] == row["predicted_a"] == row["word_a"] == row["range_low_pct"] == ""
+
+
+def test_one_point_csv_leaves_the_new_columns_empty(entry, cards_root):
+    result = run_command(entry, "--current", "2.2e-6", "--csv", root=cards_root)
+    row = csv_row(result.stdout)
+    assert row["code"] == "6"
+    assert all(row[column] == "" for column in production.CSV_COLUMNS[15:])
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (("--hot-current", "2e-6"), "give a measured current"),
+    (("--two-point",), "give a measured current"),
+    (("--current", "2e-6", "--hot-temp", "70"), "--hot-temp needs the hot reading (--hot-current)"),
+    (("--current", "2e-6", "--slope-current", "2e-6"), "--slope-current needs the hot reading (--hot-current)"),
+    (("--current", "2e-6", "--two-point"), "--two-point needs a simulated part (--corner)"),
+    (("--current", "2e-6", "--hot-current", "2e-6", "--two-point"), "--two-point needs a simulated part"),
+    (("--corner", "tt", "--hot-current", "2e-6"), "--hot-current needs a measured part (--current)"),
+    (("--corner", "tt", "--slope-current", "2e-6"), "--slope-current needs a measured part (--current)"),
+    (("--corner", "tt", "--hot-temp", "70"), "--hot-temp needs the two-temperature form (--two-point)"),
+    (("--corner", "tt", "--two-point", "--hot-temp", "40"), "hot temperature 40 C outside 50 to 100 C"),
+    (("--corner", "tt", "--two-point", "--hot-temp", "x"), "not a number"),
+    (("--corner", "fast", "--two-point"), "unknown corner 'fast'"),
+    (("--corner", "tt", "--two-point", "--sample", "-2"), "sample -2 is negative"),
+    (("--current", "2e-6", "--hot-current"), "expected one argument"),
+    (("--current", "2e-6", "--hot-current", "2.1e-6", "--hot-temp", "49.9"), "hot temperature 49.9 C outside"),
+    (("--current", "2e-6", "--hot-current", "2.1e-6", "--hot-temp", "100.01"), "hot temperature 100.01 C outside"),
+    (("--current", "2e-6", "--hot-current", "2.1e-6", "--hot-temp", "27"), "outside 50 to 100 C"),
+    (("--current", "2e-6", "--hot-current", "2.1e-6", "--hot-temp", "hot"), "hot temperature: not a number"),
+    (("--current", "2e-6", "--hot-current", "2.1e-6", "--hot-temp", "nan"), "hot temperature: not finite"),
+    (("--current", "2e-6", "--hot-current", "2.1e-6", "--hot-temp", "9_0"), "not a plain decimal"),
+    (("--current", "2e-6", "--hot-current", "2.1"), "hot current 2.1 A is no reading of a part at code 12"),
+    (("--current", "2e-6", "--hot-current", "0.4e-6"), "hot current 0.4e-6 A is no reading"),
+    (("--current", "2e-6", "--hot-current", "2.1uA"), "hot current: not a number"),
+    (("--current", "2e-6", "--hot-current", "1_0e-7"), "hot current '1_0e-7' is not a plain decimal"),
+    (("--current", "2e-6", "--hot-current=-2e-6"), "hot current -2e-6 A is not positive"),
+    (("--current", "2e-6", "--hot-current", "inf"), "hot current: not finite"),
+    (("--current", "2", "--hot-current", "2.1e-6"), "current 2 A is no reading"),
+    (("--current", "2e-6", "--hot-current", "2.1e-6", "--slope-current", "6e-6"),
+     "slope current 6e-6 A is no reading of a part"),
+    (("--current", "2e-6", "--hot-current", "2.1e-6", "--slope-current", "2,1e-6"), "slope current: not a number"),
+    (("--current", "2e-6", "--hot-current", "2.1e-6", "--slope-current", "0x1p-19"), "slope current: not a number"),
+])
+def test_two_temperature_refused_input(entry, arguments, message):
+    # Refused before any card is read: the repository's cards are not needed.
+    assert_refused(run_command(entry, *arguments), production.EXIT_REFUSED, message)
+
+
+@pytest.mark.parametrize("reading, off", [("1.86e-6", "+3.33"), ("1.74e-6", "-3.33")])
+def test_two_temperature_slope_reading_refused(entry, slope_root, reading, off):
+    # The prediction at word 8 is 1.80 uA; a reading more than 3 % off is no reading of that part there.
+    result = run_command(entry, "--current", "2.0e-6", "--hot-current", hot_reading(2.0e-6, 104e-6),
+                         "--slope-current", reading, root=slope_root)
+    assert_refused(result, production.EXIT_REFUSED, f"slope current: reading {reading.replace('e-6', 'e-06')} A "
+                                                    f"at slope word 8 is {off} % from the predicted 1.8e-06 A")
+
+
+@pytest.mark.parametrize("reading", ["1.85e-6", "1.75e-6"])
+def test_two_temperature_slope_reading_inside_window(entry, slope_root, reading):
+    result = run_command(entry, "--current", "2.0e-6", "--hot-current", hot_reading(2.0e-6, 104e-6),
+                         "--slope-current", reading, root=slope_root)
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("chord, message", [
+    # word 0 leaves +220 ppm/C beyond the warm card, word 63 -50 ppm/C beyond the cold one
+    (400e-6, "219.85 ppm/C at slope word 0"),
+    (-500e-6, "50.01 ppm/C at slope word 63"),
+])
+def test_two_temperature_slope_out_of_reach(entry, slope_root, chord, message):
+    result = run_command(entry, "--current", "2.0e-6", "--hot-current", hot_reading(2.0e-6, chord),
+                         "--slope-current", "2.0e-6", root=slope_root)
+    assert_refused(result, production.EXIT_OUT_OF_REACH, "part outside trim reach")
+    assert message in result.stderr
+    assert "lies at an end of words 0 to 63 and over 50 ppm/C" in result.stderr
+
+
+def test_two_temperature_slope_at_end_in_reach(entry, slope_root):
+    # -499 ppm/C: word 63 leaves -49 ppm/C, a box TC of 49.007 ppm/C, inside the 50.
+    result = run_command(entry, "--current", "2.0e-6", "--hot-current", hot_reading(2.0e-6, -499e-6),
+                         root=slope_root)
+    assert result.returncode == 0, result.stderr
+    assert "word       63" in result.stdout.splitlines()
+    assert "word tc    49.01 ppm/C" in result.stdout
+
+
+@pytest.mark.parametrize("current, chord, reading", [
+    # -100 ppm/C: word 28 flattens the part and adds 10 %: 2.5 uA becomes 2.75, beyond 2.45 uA.
+    ("2.5e-6", -100e-6, "2.75e-6"),
+    # +100 ppm/C: word 8 takes 10 % off: 1.7 uA becomes 1.53, under 1.554 uA.
+    ("1.7e-6", 100e-6, "1.53e-6"),
+])
+def test_two_temperature_code_out_of_reach(entry, slope_root, current, chord, reading):
+    result = run_command(entry, "--current", current, "--hot-current", hot_reading(float(current), chord),
+                         "--slope-current", reading, root=slope_root)
+    assert_refused(result, production.EXIT_OUT_OF_REACH, "part outside trim reach: at slope word")
+    assert "reach 1.554286 to 2.450450 uA" in result.stderr
+
+
+def test_two_temperature_word_in_reach_without_code(entry, slope_root):
+    # The same part without its reading at the word: the word alone, no code yet.
+    result = run_command(entry, "--current", "2.5e-6", "--hot-current", hot_reading(2.5e-6, -100e-6),
+                         root=slope_root)
+    assert result.returncode == 0, result.stderr
+    assert "word       28" in result.stdout.splitlines()
+    assert not any(line.startswith(("word read ", "code ", "pins ")) for line in result.stdout.splitlines())
+
+
+# Two-temperature form on a stand-in macro: the output moves with the slope word as the
+# synthetic cards say, so the procedure's word, code and box TC can be worked out.
+
+def slope_stand_in_array(scale: float, chord: float) -> str:
+    word = " + ".join(f"{2**bit}*(v(slope_n{bit},vss) < 0.5*v(vdd,vss) ? 1 : 0)" for bit in range(5, -1, -1))
+    legs = " + ".join(
+        f"{weight}*(v(trim_n{bit},vss) < 0.5*v(vdd,vss) ? 1 : 0)"
+        for bit, weight in zip(range(4, -1, -1), (16, 8, 4, 2, 1))
+    )
+    return (
+        f"bout vdd iout i = {{{scale}*{UNIT}}} * (56 + {legs})"
+        f" * (1 + 0.01*(({word}) - 18))"
+        f" * (1 + ({chord} + {PER_WORD}*(({word}) - 18))*(temper-27))"
+    )
+
+
+@needs_ngspice
+def test_two_point_stand_in(entry, stand_in, tmp_path):
+    # Chord +104 ppm/C: word 8, 0.9 of 2.0 uA at 27 C, code 20, then 1.8 * 76 / 68 uA with
+    # +4 ppm/C left, a box TC of 4.0 ppm/C.
+    root = stand_in(1.0)
+    (root / "circuits" / "picoz_array.spice").write_text(
+        f".subckt picoz_array {ARRAY_PORTS}\n{slope_stand_in_array(1.0, 104e-6)}\n.ends picoz_array\n")
+    write_cards(root, SLOPE_CARDS)
+    out = tmp_path / "two_point"
+    result = run_command(entry, "--corner", "ss_cold", "--sample", "2", "--two-point", "--out", str(out), root=root)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "part       ss_cold: mos ss, res bcs, cap wcs, hbt wcs; mismatch sample 2 (seed 2)"
+    assert "word       8" in lines
+    assert "code       20" in lines
+    measured = [line for line in lines if line.startswith("measured ")]
+    assert measured == [f"measured   {1.8 * 76 / 68:.5f} uA ({(1.8 * 76 / 68 / 2 - 1) * 100:+.3f} %) "
+                        "at code 20, slope word 8"]
+    # The stand-in's output conductance and the shunts move the reading by about 1e-6 of itself.
+    read = [line for line in lines if line.startswith("word read ")]
+    assert len(read) == 1 and read[0].startswith("word read  1.80000 uA at slope word 8 (")
+    assert read[0].endswith("0.000 % from the prediction)")
+    tc = [line for line in lines if line.startswith("box tc ")]
+    assert tc == [f"box tc     {box_tc_ppm(4e-6):.2f} ppm/C over -40 to 100 C at 3.3 V, 1.6 V compliance, "
+                  f"slope word 8, code 20 (predicted {box_tc_ppm(4e-6):.2f} ppm/C)"]
+    header = (out / "header.spice").read_text()
+    assert "mos_ss_mismatch" in header and ".option seed=2" in header
+    # Every later run repeats the nominal reading first.
+    assert "alter vslope dc = 8" in (out / "two_point_word.cir").read_text()
+    assert "alter vcode dc = 20" in (out / "two_point_trimmed.cir").read_text()
+
+    result = run_command(entry, "--corner", "ss_cold", "--sample", "2", "--two-point", "--out", str(out), "--csv",
+                         root=root)
+    row = csv_row(result.stdout)
+    assert (row["slope_word"], row["code"], row["hot_temp_c"]) == ("8", "20", "90")
+    assert float(row["measured_tc_ppm"]) == pytest.approx(box_tc_ppm(4e-6), abs=1e-3)
+    assert float(row["word_a"]) == pytest.approx(1.8e-6, rel=1e-5)
+
+
+@needs_ngspice
+def test_two_point_stand_in_slope_out_of_reach(entry, stand_in, tmp_path):
+    root = stand_in(1.0)
+    (root / "circuits" / "picoz_array.spice").write_text(
+        f".subckt picoz_array {ARRAY_PORTS}\n{slope_stand_in_array(1.0, 400e-6)}\n.ends picoz_array\n")
+    write_cards(root, SLOPE_CARDS)
+    result = run_command(entry, "--corner", "tt", "--two-point", "--out", str(tmp_path / "part"), root=root)
+    assert_refused(result, production.EXIT_OUT_OF_REACH, "part outside trim reach: tt sample 0:")
+
+
+@needs_ngspice
+def test_two_point_stand_in_reading_off_its_prediction(entry, stand_in, tmp_path):
+    # The part's current moves 5 % a word, the cards say 1 %: the reading at word 8 is 40 % off.
+    root = stand_in(1.0)
+    body = slope_stand_in_array(1.0, 104e-6).replace("(1 + 0.01*((", "(1 + 0.05*((")
+    (root / "circuits" / "picoz_array.spice").write_text(
+        f".subckt picoz_array {ARRAY_PORTS}\n{body}\n.ends picoz_array\n")
+    write_cards(root, SLOPE_CARDS)
+    result = run_command(entry, "--corner", "tt", "--two-point", "--out", str(tmp_path / "part"), root=root)
+    assert_refused(result, production.EXIT_FAILED, "tt sample 0: simulated reading")
+
+
+# The bench on the same stand-in
+
+@needs_ngspice
+def test_two_temperature_bench_stand_in(entry, figures, tmp_path):
+    environment = stand_in_tree(tmp_path, slope_stand_in_array(1.0, 104e-6))
+    write_cards(Path(environment["PICOZ_ROOT"]), SLOPE_CARDS)
+    variables = dict(environment)
+    result = entry("two_temperature", signoff_dir=variables.pop("SIGNOFF_DIR"), **variables)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert set(values) == {"tc_ppm", "error_pct", "word", "code"}
+    assert (values["word"], values["code"]) == (8, 20)
+    assert values["tc_ppm"] == pytest.approx(box_tc_ppm(4e-6), abs=1e-3)
+    # No supply or output term: the worst error is at 100 C, 4 ppm/C * 73 C above 27 C.
+    trimmed = 1.8 * 76 / 68 / 2
+    assert values["error_pct"] == pytest.approx((trimmed * (1 + 4e-6 * 73) - 1) * 100, abs=1e-3)
+    assert "# slope word 8, pins slope_n5..slope_n0 110111" in result.stdout
+    # Every sweep reads the same without supply and output terms: the first sweep's 100 C.
+    assert "# worst +0.618 % at supply 2.97 V, compliance 1 V, 100 C over 174 points" in result.stdout
+
+
+def test_two_point_decks(tmp_path):
+    includes = [tmp_path / "header.spice"]
+    nominal = production.nominal_deck(includes, 70.0, tmp_path / "hot.txt", tmp_path / "cold.txt")
+    # Step 1 before step 2: the hot reading first, then 27 C, both at the nominal words.
+    assert nominal.index("dc temp 70 70 1") < nominal.index("dc temp 27 27 1")
+    assert ".param code=12 vout=1.6" in nominal and "alter" not in nominal
+    word = production.word_deck(includes, 5, tmp_path / "repeat.txt", tmp_path / "word.txt")
+    assert word.index(f"wrdata {tmp_path / 'repeat.txt'}") < word.index("alter vslope dc = 5") \
+        < word.index(f"wrdata {tmp_path / 'word.txt'}")
+    sweeps = [production.trimmed.Sweep(3.3, 1.6, tmp_path / "s0.txt"), production.trimmed.Sweep(2.97, 1.0, tmp_path / "s1.txt")]
+    deck = production.trimmed_deck(includes, 5, 7, tmp_path / "repeat.txt", tmp_path / "trimmed.txt", sweeps)
+    order = [deck.index(text) for text in (f"wrdata {tmp_path / 'repeat.txt'}", "alter vslope dc = 5", "alter vcode dc = 7",
+                                           f"wrdata {tmp_path / 'trimmed.txt'}", "alter vsup dc = 2.97",
+                                           f"wrdata {tmp_path / 's1.txt'}")]
+    assert order == sorted(order)
+    assert deck.count("dc temp -40 100 5") == 2
+
+
+def test_two_point_repeat_must_match():
+    production.check_repeat(2.0e-6, 2.0e-6 * (1 + 0.9e-6), "slope word")
+    with pytest.raises(production.MeasureError, match="not the same part"):
+        production.check_repeat(2.0e-6, 2.0e-6 * (1 + 1.1e-6), "slope word")
