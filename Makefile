@@ -140,10 +140,12 @@ production: $(VENV)/requirements.txt $(GENERATED) build/picoz.spice
 
 # production trim of samples 1 to 20 at every locked corner (doc/records/production.md);
 # with CELLS=file give LAYOUT_COMMIT=rev, the commit whose layout was extracted
+# TWO_POINT=1: the two-temperature procedure (doc/records/production_two_temperature.md)
 production-record: $(VENV)/requirements.txt $(GENERATED) build/picoz.spice
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m picoz.production_record $(if $(CELLS),--cells $(CELLS) --layout-commit $(LAYOUT_COMMIT))
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m picoz.production_record $(if $(CELLS),--cells $(CELLS) --layout-commit $(LAYOUT_COMMIT)) \
+	    $(if $(TWO_POINT),--two-point)
 	mkdir -p doc/records
-	cp build/production/record.md doc/records/production.md
+	cp $(if $(TWO_POINT),build/production_two_temperature/record.md doc/records/production_two_temperature.md,build/production/record.md doc/records/production.md)
 
 # long records, outside CI (doc/records/)
 record-startup: views

@@ -823,3 +823,31 @@ def test_two_point_repeat_must_match():
     production.check_repeat(2.0e-6, 2.0e-6 * (1 + 0.9e-6), "slope word")
     with pytest.raises(production.MeasureError, match="not the same part"):
         production.check_repeat(2.0e-6, 2.0e-6 * (1 + 1.1e-6), "slope word")
+
+
+def test_record_two_point_table():
+    rows = [Row("ss_cold", 7, 2.38e-6, 6, "11001", -0.768, -0.686, "schematic", -1.016, -0.520,
+                slope_word=5, predicted_tc_ppm=25.66, measured_tc_ppm=27.44, word_off_pct=0.058),
+            Row("tt", 1, 1.97e-6, 13, "10010", 0.1, 0.09, "schematic", -0.15, 0.35,
+                slope_word=19, predicted_tc_ppm=28.8, measured_tc_ppm=28.7, word_off_pct=-0.01)]
+    text = production_record.table(rows, "abc", 1.0, "2026-12-26 04:00 UTC", two_point=True)
+    assert text.startswith("# PICOZ production record, two temperatures\n")
+    assert "(`make production-record TWO_POINT=1`)" in text
+    assert "Worst box TC after the trim 28.70 ppm/C (tt sample 1); 2 of 2 parts within 50 ppm/C" in text
+    assert "by +1.78 ppm/C at most (ss_cold sample 7)" in text
+    assert "| ss_cold | 7 | 2.38000 | 5 | 25.66 | 27.44 | +0.058 | 6 | 11001 | -0.768 | -1.016 to -0.520 | -0.686 |" in text
+
+
+def test_record_two_point_row_from_csv():
+    values = dict.fromkeys(production.CSV_COLUMNS, "")
+    values.update(part="tt sample 3", corner="tt", sample="3", view="schematic", untrimmed_a="1.96e-06", code="12",
+                  pins="10011", predicted_error_pct="0.1", band_low_pct="-0.15", band_high_pct="0.35",
+                  measured_error_pct="0.2", slope_word="21", predicted_tc_ppm="29.86", measured_tc_ppm="31.13",
+                  word_off_pct="0.01")
+    output = ",".join(production.CSV_COLUMNS) + "\n" + ",".join(values[name] for name in production.CSV_COLUMNS)
+    parsed = production_record.parse_row("tt", 3, output, two_point=True)
+    assert (parsed.slope_word, parsed.measured_tc_ppm) == (21, 31.13)
+    values["slope_word"] = "21.5"
+    output = ",".join(production.CSV_COLUMNS) + "\n" + ",".join(values[name] for name in production.CSV_COLUMNS)
+    with pytest.raises(RecordError, match="not whole"):
+        production_record.parse_row("tt", 3, output, two_point=True)
