@@ -380,33 +380,43 @@ class SlopeFit:
     tc1_error_ppm: float
 
 
-def fit_slope_words(temperature: Sequence[float], currents: Sequence[Sequence[float]]) -> SlopeFit:
-    """Slope weights and the polynomials in x from a temperature sweep at every slope word.
+def fit_slope_words(temperature: Sequence[float], currents: Sequence[Sequence[float]],
+                    words: Sequence[int] | None = None, weights: Sequence[float] | None = None) -> SlopeFit:
+    """Slope weights and the polynomials in x from a temperature sweep at each of a set of slope words.
 
     Each word's sweep gives its current at 27 C and its temperature
     coefficients (fit_temperature). The bit weights and the gain polynomial come
     from the currents at 27 C by Gauss-Newton, with the weights' sum held at the
     design's 63 units, since a common scale of x is the polynomial's. The
-    coefficient polynomials then follow by least squares in x.
+    coefficient polynomials then follow by least squares in x. words defaults
+    to all 64 and must hold the nominal word; given weights are held, not
+    fitted, so that a few words suffice for the polynomials.
     """
-    words = 2**SLOPE_BITS
+    words = list(range(2**SLOPE_BITS)) if words is None else [check_slope_word(word) for word in words]
     temperature = _vector(temperature, "temperature", minimum=TEMPERATURE_ORDER + 2)
     rows = [_positive(_vector(row, f"current at word {word}", temperature.size), f"current at word {word}")
-            for word, row in enumerate(currents)]
-    if len(rows) != words:
-        raise FitError(f"{len(rows)} sweeps, expected one for each of the {words} slope words")
+            for word, row in zip(words, currents)]
+    if len(rows) != len(words) or len(currents) != len(words):
+        raise FitError(f"{len(currents)} sweeps for {len(words)} slope words")
+    if len(set(words)) != len(words) or SLOPE_NOMINAL not in words:
+        raise FitError(f"slope words must differ and hold the nominal word {SLOPE_NOMINAL}")
+    unknowns = SLOPE_ORDER + (0 if weights is not None else SLOPE_BITS)
+    if len(words) <= unknowns:
+        raise FitError(f"{len(words)} slope words for {unknowns} unknowns")
+    nominal_index = words.index(SLOPE_NOMINAL)
     fits = [fit_temperature(temperature, row) for row in rows]
     nominal = np.array([current for current, _ in fits])
     coefficients = np.array([tcs for _, tcs in fits])
-    gain = nominal / nominal[SLOPE_NOMINAL] - 1.0
-    bits = np.array([word_bits(word) - word_bits(SLOPE_NOMINAL) for word in range(words)]) / CORE_UNITS
+    gain = nominal / nominal[nominal_index] - 1.0
+    bits = np.array([word_bits(word) - word_bits(SLOPE_NOMINAL) for word in words]) / CORE_UNITS
     total = sum(SLOPE_WEIGHTS)
 
-    weights = np.array(SLOPE_WEIGHTS)
+    held = weights is not None
+    weights = np.array(SLOPE_WEIGHTS if weights is None else _vector(weights, "slope weights", SLOPE_BITS))
     powers = np.arange(1, SLOPE_ORDER + 1)
     x = bits @ weights
     gains, *_ = np.linalg.lstsq(np.column_stack([x**power for power in powers]), gain, rcond=None)
-    for _ in range(SLOPE_ITERATIONS):
+    for _ in range(0 if held else SLOPE_ITERATIONS):
         # weights and gains together; a heavy extra row holds the weights' sum
         x = bits @ weights
         basis = np.column_stack([x**power for power in powers])
@@ -422,7 +432,8 @@ def fit_slope_words(temperature: Sequence[float], currents: Sequence[Sequence[fl
         if np.abs(step[:SLOPE_BITS]).max() < SLOPE_TOLERANCE:
             break
     else:
-        raise FitError(f"slope weights did not settle in {SLOPE_ITERATIONS} steps")
+        if not held:
+            raise FitError(f"slope weights did not settle in {SLOPE_ITERATIONS} steps")
     if not np.all(weights > 0):
         raise FitError(f"a slope weight is not positive: {weights}")
     x = bits @ weights
@@ -430,11 +441,11 @@ def fit_slope_words(temperature: Sequence[float], currents: Sequence[Sequence[fl
     gains, *_ = np.linalg.lstsq(basis, gain, rcond=None)
     polynomials = []
     for index in range(TEMPERATURE_ORDER):
-        change = coefficients[:, index] - coefficients[SLOPE_NOMINAL, index]
+        change = coefficients[:, index] - coefficients[nominal_index, index]
         solution, *_ = np.linalg.lstsq(basis, change, rcond=None)
         polynomials.append(tuple(float(value) for value in solution))
     gain_error = np.abs((1.0 + basis @ gains) / (1.0 + gain) - 1.0).max() * 100.0
-    tc1_error = np.abs(basis @ np.array(polynomials[0]) - (coefficients[:, 0] - coefficients[SLOPE_NOMINAL, 0]))
+    tc1_error = np.abs(basis @ np.array(polynomials[0]) - (coefficients[:, 0] - coefficients[nominal_index, 0]))
     return SlopeFit(
         slope_weights=tuple(float(value) for value in weights),
         gain_x=tuple(float(value) for value in gains),

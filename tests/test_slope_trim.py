@@ -111,3 +111,26 @@ def test_card_word_offset_uses_fitted_weights():
     # word 19 sets bit 0 on top of the nominal bits 1 and 4
     assert swapped.slope_offset(19) == pytest.approx(2.0 / 68)
     assert card(0.0).slope_offset(19) == pytest.approx(1.0 / 68)
+
+
+def test_slope_fit_from_a_few_words_with_held_weights():
+    from picoz.model_fit import SLOPE_WEIGHTS, fit_slope_words, slope_offset
+
+    temperature = np.arange(-40.0, 101.0, 10.0)
+    gain, per_x = (0.46, 0.02, 0.03), (700e-6, -300e-6, 100e-6)
+
+    def sweep(word):
+        x = slope_offset(SLOPE_WEIGHTS, word)
+        current = 2e-6 * (1 + sum(g * x**k for k, g in enumerate(gain, start=1)))
+        tc1 = 5e-6 + sum(c * x**k for k, c in enumerate(per_x, start=1))
+        return current * (1 + tc1 * (temperature - 27) + 1e-6 * (temperature - 27) ** 2)
+
+    words = [18, 19, 16, 22, 26, 2, 50, 0, 63]
+    fit = fit_slope_words(temperature, [sweep(word) for word in words], words=words, weights=SLOPE_WEIGHTS)
+    assert fit.gain_x == pytest.approx(gain, rel=1e-6)
+    assert fit.tc1_x == pytest.approx(per_x, rel=1e-6)
+    assert fit.slope_weights == SLOPE_WEIGHTS
+    with pytest.raises(ValueError, match="nominal word"):
+        fit_slope_words(temperature, [sweep(word) for word in words[1:]], words=words[1:], weights=SLOPE_WEIGHTS)
+    with pytest.raises(ValueError, match="unknowns"):
+        fit_slope_words(temperature, [sweep(word) for word in words], words=words)
