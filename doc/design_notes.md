@@ -222,7 +222,28 @@ At the extreme words, on the schematic at cc5d2d3 (`signoff sim signoff/picoz.to
 
 vn carries up to six more switch drains, and the lowest phase margin, 70.9 degrees, is at ss_cold with every bit on, where the loop current is highest. At the nominal word the ZTC leg holds 68 units as before, so the core ratio's mismatch is unchanged: the locked mismatch rows on the schematic with the five-bit sizing read 19.73 % at worst (ss_cold sample 38) and sigma/mean 0.38 to 0.45 % (`signoff sim signoff/picoz.toml trim --samples 50 --schematic`). With every block extracted (CI run of 3295c5e), slope_reach reads 28.72, 24.82 and 35.02 ppm/C at tt, ss_cold and ff_hot, pin_levels 0.075 % at ff_hot, and every locked row is met at the nominal word (trim_untrimmed_mismatch with 0.20 % to spare, Matching).
 
-The slope switches were first drawn as the output bits' are, over their cascodes, and their gates then held vdd ripple as the base switch's had (Supply rejection). On the schematic at tt that version reads −68.1 dB/V at 1 kHz and −29.2 dB/V at 100 kHz, and with the switches under their cascodes −71.3 and −31.3 dB/V, the same as with the switches shrunk to 0.3 um by 0.5 um. With every block extracted the record reads −62.2 dB/V at 1 kHz and −22.7 dB/V at 100 kHz at tt (318f649), against −61.1 and −21.6 with the switches over their cascodes (8c26992) and −66.5 and −26.6 before the slope legs (111f61c). The remaining 4 dB appear only in the extracted array, and where they come from was not traced.
+The slope switches were first drawn as the output bits' are, over their cascodes, and their gates then held vdd ripple as the base switch's had (Supply rejection). On the schematic at tt that version reads −68.1 dB/V at 1 kHz and −29.2 dB/V at 100 kHz, and with the switches under their cascodes −71.3 and −31.3 dB/V, the same as with the switches shrunk to 0.3 um by 0.5 um. With every block extracted the record reads −62.2 dB/V at 1 kHz and −22.7 dB/V at 100 kHz at tt (318f649), against −61.1 and −21.6 with the switches over their cascodes (8c26992) and −66.5 and −26.6 before the slope legs (111f61c). The remaining 4 dB appear only in the extracted array, and they come from the vbn track in the unit rows.
+
+Every leg's drain track follows vdd (0.99 to 0.995 V/V at 1 kHz at tt), an on leg's since its cascode's source follows pc and an off leg's through its units, so a capacitance from a drain track to a quiet net takes ripple current out of that leg, while one to another drain track, pg or vdd carries almost none. vbn is the one quiet track in the rows, and it lies between drain_n and drain_base. The current taken from drain_base leaves the output directly, 1.0 nA/V at 1 kHz through 160 fF or −65.9 dB/V of 1.96 uA, and the one taken from drain_n moves the core's balance in the same sense. The redraw with the slope legs (3ba25b1) set the tracks at a 0.6 um pitch in place of 0.8 um and the rows 33 columns long in place of 29, and each of the two couplings grew from 87.1 to 159.7 fF. Scaled back to 87.1 fF they give −67.2 dB/V, and 111f61c's deck with them scaled up to 159.7 fF gives −61.8 dB/V; the slope legs' own nets carry nothing. A vdd shield track on each side of vbn in every row would remove the loss: with the two couplings moved from vbn to vdd the deck reads −83.9, −80.3 and −86.4 dB/V at 1 kHz at tt, ss_cold and ff_hot (−62.2, −63.7 and −60.9 now). The seventeen tracks then fit between 1.8 and 10.2 um at a 0.525 um pitch, 0.265 um apart against Metal2's 0.21 um rule, so the shields cost no area. They raise every gate's Metal2 share alike and bring the drain tracks closer to one another, which is harmless: with those couplings and pg's to the drains 1.5 times larger the shielded deck reads −84.7 dB/V at 1 kHz. The shields are not drawn.
+
+| run, tt | 1 kHz | 100 kHz |
+|---|---|---|
+| 111f61c, schematic | −71.0 | −31.1 |
+| 111f61c, every block extracted | −66.5 | −26.6 |
+| schematic | −71.3 | −31.3 |
+| every block extracted | −62.2 | −22.7 |
+| slope pins driven from a copy of vdd without ripple | −62.2 | −22.7 |
+| every capacitance on the slope legs' pins, drains and switch nodes removed | −62.2 | −22.5 |
+| every capacitance of the extracted array removed | −70.8 | −30.8 |
+| every capacitance on vbn removed | −75.7 | −35.3 |
+| vbn to drain_n and drain_base removed | −83.5 | −44.3 |
+| vbn to drain_n and drain_base at 111f61c's 87.1 fF | −67.2 | −27.4 |
+| 111f61c, vbn to drain_n and drain_base at 159.7 fF | −61.8 | −22.2 |
+| schematic with vbn to drain_n and drain_base at 159.7 fF | −60.0 | −21.2 |
+| the two couplings to vss in place of vbn | −62.2 | −23.0 |
+| the two couplings to vdd in place of vbn, as shields | −83.9 | −45.6 |
+
+Runs: `signoff sim benches/records.toml rejection --corner tt --samples 0` (with `--schematic` for the schematic) at 45322a9 and in a tree of 111f61c, and the extracted run's deck with the array's capacitances edited, run with ngspice; ss_cold and ff_hot the same way. On the schematic the two couplings cost 2 dB more than in the extract, where other capacitances offset part of the schematic's own path.
 
 The two-temperature procedure, its command bench and rows, the model's slope word, the fault and the records are not built yet and stand in `signoff/pending`.
 
@@ -427,4 +448,4 @@ The project row trim_prediction holds the production procedure's weight table to
 | With the candidate's OTA load on today's units, every DC sweep settled at 62 to 101 uA | The 1.6 um by 8.4 um load (W/L 0.19) matches the three-gate bias leg, but today's ten-unit leg has W/L 3 and sets a tail in the high-current state that the load cannot carry | Not adopted; the load's W/L goes with the units (Matching) |
 | The slope word of five bits did not reach ff_hot's best count, and one ff_hot sample read 51.1 ppm/C at its top word | The corners' best counts (55 and 88 units) span 33 steps and mismatch moves each by one or two; five bits of one unit give 31 | A sixth bit of 32 units over a fixed part of 50, nominal word 18 (Temperature-slope trim) |
 | The pins bench read 0.098 % at ff_hot against 0.1 % with the slope word at 0 | Every off slope switch leaks into vn with its pin at vdd − 0.3 V | Slope switches at half the trim switches' W/L a unit; 0.075 % |
-| Supply rejection at 1 kHz fell from −66.5 to −61.1 dB/V with the slope legs | On the schematic, 3 dB of it was the on slope switches' gate area between two nodes that follow vdd | The slope switches under their cascodes; −62.2 dB/V extracted, the other 4 dB not traced (Temperature-slope trim) |
+| Supply rejection at 1 kHz fell from −66.5 to −61.1 dB/V with the slope legs | On the schematic, 3 dB of it was the on slope switches' gate area between two nodes that follow vdd; extracted, the other 4 dB was the vbn track's coupling to the drain_n and drain_base tracks, which the redraw's closer tracks nearly doubled | The slope switches under their cascodes; −62.2 dB/V extracted. vdd shields on both sides of vbn would give about −84 dB/V, not drawn (Temperature-slope trim) |
