@@ -19,7 +19,7 @@ MACRO_LAYOUT := build/gds/picoz.gds build/lef/picoz.lef
 MODEL := build/picoz.osdi
 
 .PHONY: all views results check test signoff pending diagram trim-samples layout layout-png rules crossings \
-	model-cards record-trimmed record-startup record-tempco plots production production-record clean
+	model-cards record-trimmed record-two-temperature record-startup record-tempco plots production production-record clean
 
 all: views results
 
@@ -126,6 +126,11 @@ model-cards: views
 # trimmed accuracy of 200 mismatch samples at each corner, through the model (doc/records/trimmed_model.md)
 record-trimmed: views
 	$(PYTHON) benches/record_trimmed.py
+
+# box TC and trimmed error of 200 mismatch samples at each corner after the two-temperature trim, through the
+# model (doc/records/two_temperature_model.md)
+record-two-temperature: views
+	$(PYTHON) benches/record_two_temperature.py
 
 # production trim of one part: CURRENT=amps, or CORNER=name with SAMPLE=n and CELLS=file if wanted;
 # two temperatures: CURRENT=amps HOT=amps [HOT_TEMP=C] [SLOPE_CURRENT=amps], or TWO_POINT=1 with

@@ -50,28 +50,37 @@ class Sample:
     code: int
 
 
-def read_sample(path: Path, corner: str, sample: int) -> Sample:
-    """Figures of one sample from its command.log."""
+def read_figures(path: Path, corner: str, sample: int, names: tuple[str, ...],
+                 whole: tuple[str, ...] = ("code",)) -> dict[str, float]:
+    """The named figures of one sample from its command.log, every one and no other."""
     try:
         values = post_figures(path)
     except RunError as error:
         raise RecordError(f"{corner} sample {sample}: {error}") from None
-    missing = [name for name in FIGURES if name not in values]
-    extra = [name for name in values if name not in FIGURES]
+    missing = [name for name in names if name not in values]
+    extra = [name for name in values if name not in names]
     if missing or extra:
-        raise RecordError(f"{corner} sample {sample}: printed {sorted(values)}, expected {list(FIGURES)}")
-    if values["code"] != int(values["code"]):
-        raise RecordError(f"{corner} sample {sample}: code {values['code']} is not whole")
+        raise RecordError(f"{corner} sample {sample}: printed {sorted(values)}, expected {list(names)}")
+    for name in whole:
+        if values[name] != int(values[name]):
+            raise RecordError(f"{corner} sample {sample}: {name} {values[name]} is not whole")
+    return values
+
+
+def read_sample(path: Path, corner: str, sample: int) -> Sample:
+    """Figures of one sample from its command.log."""
+    values = read_figures(path, corner, sample, FIGURES)
     return Sample(corner, sample, values["trimmed_error_pct"], values["untrimmed_error_pct"], int(values["code"]))
 
 
-def read_corner(folder: Path, corner: str, samples: int) -> tuple[list[Sample], list[str]]:
+def read_corner(folder: Path, corner: str, samples: int, reader=None) -> tuple[list, list[str]]:
     """Every sample of a corner; failures are returned, not raised, so that they are recorded."""
+    reader = read_sample if reader is None else reader
     found = []
     failures = []
     for sample in range(1, samples + 1):
         try:
-            found.append(read_sample(folder / f"{corner}_sample_{sample}" / "command.log", corner, sample))
+            found.append(reader(folder / f"{corner}_sample_{sample}" / "command.log", corner, sample))
         except RecordError as error:
             failures.append(str(error))
     extra = sorted(
@@ -125,13 +134,14 @@ def table(results: dict[str, list[Sample]], failures: list[str], samples: int,
     return "\n".join(lines) + "\n"
 
 
-def main(argv: list[str]) -> int:
+def run_record(argv: list[str], config: str, bench: str, out: str, table_path: str, reader, write_table) -> int:
+    """signoff sim of the record's bench at each corner, then its table; shared by the records of this kind."""
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--cores", type=int, default=3)
-    parser.add_argument("--out", type=Path, default=Path(OUT))
-    parser.add_argument("--table", type=Path, default=Path(TABLE))
+    parser.add_argument("--out", type=Path, default=Path(out))
+    parser.add_argument("--table", type=Path, default=Path(table_path))
     arguments = parser.parse_args(argv)
     # signoff sim takes 0 samples, or 2 or more.
     if arguments.samples < 2:
@@ -140,27 +150,31 @@ def main(argv: list[str]) -> int:
     commit = runs.revision()
     date = datetime.date.today().isoformat()
 
-    results: dict[str, list[Sample]] = {}
+    results: dict[str, list] = {}
     failures: list[str] = []
     commands = []
     for corner in corners:
-        out = arguments.out / corner
-        command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", str(arguments.samples),
-                   "-j", str(arguments.cores), "--out", str(out)]
+        folder = arguments.out / corner
+        command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(arguments.samples),
+                   "-j", str(arguments.cores), "--out", str(folder)]
         commands.append(" ".join(command))
         print(" ".join(command), flush=True)
         try:
             runs.simulate(command, arguments.out / f"{corner}.log")
         except RunError as error:
             failures.append(f"{corner}: {error}")
-        samples, corner_failures = read_corner(out / "spec" / BENCH, corner, arguments.samples)
+        samples, corner_failures = read_corner(folder / "spec" / bench, corner, arguments.samples, reader)
         results[corner] = samples
         failures += corner_failures
 
     arguments.table.parent.mkdir(parents=True, exist_ok=True)
-    arguments.table.write_text(table(results, failures, arguments.samples, commit, date, " ; ".join(commands)))
+    arguments.table.write_text(write_table(results, failures, arguments.samples, commit, date, " ; ".join(commands)))
     print(arguments.table.read_text())
     return 1 if failures else 0
+
+
+def main(argv: list[str]) -> int:
+    return run_record(argv, CONFIG, BENCH, OUT, TABLE, read_sample, table)
 
 
 if __name__ == "__main__":
