@@ -1,28 +1,42 @@
 """Model bench: fit the Verilog-A model to block runs and compare it with the transistors.
 
 At one corner (one sample), in $SIGNOFF_DIR:
-1. block runs on the transistors: output and supply current against
-   temperature at three supplies (code 12), output current against code at
-   27 C and against output voltage, both currents against a supply from 0 to
-   2.97 V, and the current into iout against its voltage with the supply at 0 V;
+1. block runs on the transistors, all at the nominal slope word 18 but the
+   last: output and supply current against temperature at three supplies
+   (code 12), output current against code at 27 C and against output voltage,
+   both currents against a supply from 0 to 2.97 V, the current into iout
+   against its voltage with the supply at 0 V; and in a deck of its own, the
+   output against temperature at every slope word (code 12, 3.3 V, 1.6 V);
 2. the fit (picoz.model_fit) and the model card, model_card.spice;
-3. the code that the production procedure picks from the code 12 current;
+3. the code that the one-point production trim picks from the code 12 current,
+   and the slope word and output code that the two-temperature procedure
+   (picoz.slope_trim) picks from that current and the one at 90 C, against the
+   part's own fitted card;
 4. the transistors and the compiled model at conditions that the fit did not
-   use: the production code and codes 0, 15, 16 and 31, against temperature
-   half way between the fit's, at supplies and compliances half way between
-   the fit's; the supply below 2.97 V half way between the fit's points; and
-   the supply at 0 V with the load node half way between the fit's points.
+   use: at the nominal word, the one-point code and codes 0, 15, 16 and 31; the
+   procedure's slope word at its code; and words 0, 31, 32 and 63 at code 12;
+   each against temperature half way between the fit's, at supplies and
+   compliances half way between the fit's; the supply below 2.97 V half way
+   between the fit's points; and the supply at 0 V with the load node half way
+   between the fit's points.
 
-Prints error_pct (the output current's worst difference from the transistors),
-supply_error_pct (the supply current's), low_supply_error_pct (below 2.97 V, in
-percent of each current's value at the top of that sweep), reverse_error_pct
-(the current into iout with the supply at 0 V), and prediction_error_pct, the
-worst difference over the codes between the production procedure's weight
-table and the fitted weights.
+Prints error_pct (the output current's worst difference from the transistors,
+over every compared word and code), supply_error_pct (the supply current's, at
+the nominal slope word, where the bias current is fitted),
+slope_supply_error_pct (the supply current's at the other words, where the
+model's bias does not follow the ZTC leg's current), low_supply_error_pct
+(below 2.97 V, in percent of each current's value at the top of that sweep),
+reverse_error_pct (the current into iout with the supply at 0 V),
+prediction_error_pct, the worst difference over the codes between the
+production procedure's weight table and the fitted weights, and
+slope_prediction_units, the worst difference over the slope words between the
+design's table of units and the fitted ones, counted from word 18.
 
 With --record, for long mismatch records: the block runs take the supply
-slope at 27 C only, the transistors are not run at the production code, and
-the compiled model gives the trimmed accuracy over the trimmed bench's grid.
+slope at 27 C only, there is no slope word run (the card keeps the design's
+slope weights and flat polynomials, which the nominal word does not use), the
+transistors are not run at the production code, and the compiled model gives
+the trimmed accuracy over the trimmed bench's grid at the nominal word.
 Prints trimmed_error_pct (a model figure), untrimmed_error_pct and code.
 """
 
@@ -46,13 +60,28 @@ from picoz.model_fit import (
     fit_diode,
     fit_fade,
     fit_output_slope,
+    fit_slope_words,
     fit_supply_slope,
     fit_temperature,
     fit_weights,
     prediction_error_pct,
+    slope_prediction_units,
 )
+from picoz.slope_trim import HOT_TEMP, SlopeChoice, choose_slope
 from picoz.spice import include_line
-from picoz.trim import CODE_MAX, CODE_MIN, NOMINAL_CODE, TARGET_A, choose_code, pin_word
+from picoz.trim import (
+    CODE_MAX,
+    CODE_MIN,
+    NOMINAL_CODE,
+    SLOPE_MAX,
+    SLOPE_MIN,
+    SLOPE_NOMINAL,
+    TARGET_A,
+    TrimChoice,
+    choose_code,
+    pin_word,
+    slope_pin_word,
+)
 from picoz.trimmed import (
     COMPLIANCES,
     OUTPUT_SIGN,
@@ -93,11 +122,20 @@ REVERSE_START = 0.0
 REVERSE_STOP = 2.2
 REVERSE_STEP = 0.02
 
+# Slope word run: every word against temperature at code 12, 3.3 V and 1.6 V,
+# in 10 C steps as the slope bench. KLU, in this deck only, ran the extracted
+# macro 30 % faster with readings within 1.5e-6 relative. Each word's first
+# point falls back to dynamic gmin stepping (2 to 3 s), so one sweep a word.
+SLOPE_TEMP_STEP = 10.0
+SLOPE_WORDS = tuple(range(SLOPE_MIN, SLOPE_MAX + 1))
+
 SUPPLY_VECTOR = "i(vsup)"
 OUTPUT_NODE = "v(iout)"
 
 # Comparison, each grid half way between the fit's points
 COMPARED_CODES = (0, 15, 16, 31)
+# slope words compared at code 12, besides the procedure's word at its code
+COMPARED_WORDS = (0, 31, 32, 63)
 COMPARED_TEMP_START = TEMP_START + TEMP_STEP / 2
 COMPARED_TEMP_STOP = TEMP_STOP - TEMP_STEP / 2
 COMPARED = tuple(
@@ -156,7 +194,7 @@ def transistor_top() -> str:
 
 
 def model_top(card: str) -> list[str]:
-    return ["ndut iout " + " ".join(PINS) + f" vdd vss {CARD_NAME}", card]
+    return ["ndut iout " + " ".join(PINS + SLOPE_PINS) + f" vdd vss {CARD_NAME}", card]
 
 
 def code_sweep_lines(path: Path) -> list[str]:
@@ -220,10 +258,48 @@ def block_deck(includes: list[Path], directory: Path, record: bool = False) -> t
     return "\n".join(lines) + "\n", files
 
 
+def slope_temperatures() -> np.ndarray:
+    return grid(TEMP_START, TEMP_STOP, SLOPE_TEMP_STEP)
+
+
+def slope_deck(includes: list[Path], directory: Path) -> tuple[str, Path]:
+    """Output against temperature at every slope word, code 12, 3.3 V, 1.6 V, into one file in word order."""
+    path = directory / "block_slope.txt"
+    lines = deck_head("picoz model: slope word runs", includes, NOMINAL_CODE) + [transistor_top(), ".option klu"]
+    body = ["set appendwrite"]
+    for word in SLOPE_WORDS:
+        body += [
+            f"alter vslope dc = {word}",
+            f"dc temp {TEMP_START:g} {TEMP_STOP:g} {SLOPE_TEMP_STEP:g}",
+            f"wrdata {output_path(path)} {OUTPUT_VECTOR}",
+        ]
+    lines += control_lines(body)
+    return "\n".join(lines) + "\n", path
+
+
+def read_slope(path: Path) -> tuple[np.ndarray, list[np.ndarray]]:
+    """Temperatures and the output at each slope word, from the slope deck's file."""
+    expected = slope_temperatures()
+    rows = expected.size * len(SLOPE_WORDS)
+    table = read_wrdata(path, columns=2, min_rows=rows, max_rows=rows)
+    currents = []
+    for word in SLOPE_WORDS:
+        block = table[word * expected.size:(word + 1) * expected.size]
+        if not np.allclose(block[:, 0], expected, rtol=0.0, atol=1e-6):
+            raise MeasureError(f"{path}: word {word}: temperatures are not the sweep "
+                               f"{expected[0]:g} to {expected[-1]:g} C")
+        currents.append(OUTPUT_SIGN * block[:, 1])
+    return expected, currents
+
+
+# A compared condition: slope word, code, supply, compliance
+Condition = tuple[int, int, float, float]
+
+
 @dataclass(frozen=True)
 class CompareFiles:
-    # one temperature sweep for each code and each of COMPARED
-    sweeps: dict[tuple[int, float, float], Path]
+    # one temperature sweep for each word and code and each of COMPARED
+    sweeps: dict[Condition, Path]
     low: Path
     reverse: dict[float, Path]
 
@@ -232,23 +308,38 @@ def compared_codes(code: int) -> tuple[int, ...]:
     return (code,) + tuple(other for other in COMPARED_CODES if other != code)
 
 
+def compared_settings(code: int, slope: tuple[int, int] | None = None) -> tuple[tuple[int, int], ...]:
+    """(word, code) pairs of the comparison: the one-point code and COMPARED_CODES at the nominal word, the
+    procedure's word at its code, and COMPARED_WORDS at code 12, each once."""
+    settings = [(SLOPE_NOMINAL, each) for each in compared_codes(code)]
+    if slope is not None:
+        settings.append(slope)
+    settings += [(word, NOMINAL_CODE) for word in COMPARED_WORDS]
+    return tuple(dict.fromkeys(settings))
+
+
 def compare_deck(title: str, includes: list[Path], top: list[str], code: int,
                  directory: Path, prefix: str, osdi: Path | None = None,
-                 record: bool = False) -> tuple[str, CompareFiles]:
-    """Sweeps at conditions the fit did not use; with record, the trimmed bench's grid at the code alone."""
+                 record: bool = False, slope: tuple[int, int] | None = None) -> tuple[str, CompareFiles]:
+    """Sweeps at conditions the fit did not use; with record, the trimmed bench's grid at the code alone.
+
+    slope is the procedure's (word, code), compared besides the others.
+    """
     lines = deck_head(title, includes, code) + top
     body = [f"pre_osdi {output_path(osdi)}"] if osdi is not None else []
     sweeps = {}
     if record:
-        conditions = [(code, supply, compliance) for supply in SUPPLIES for compliance in COMPLIANCES]
+        conditions = [(SLOPE_NOMINAL, code, supply, compliance) for supply in SUPPLIES for compliance in COMPLIANCES]
         start, stop = TEMP_START, TEMP_STOP
     else:
-        conditions = [(each, supply, compliance) for each in compared_codes(code) for supply, compliance in COMPARED]
+        conditions = [(word, each, supply, compliance) for word, each in compared_settings(code, slope)
+                      for supply, compliance in COMPARED]
         start, stop = COMPARED_TEMP_START, COMPARED_TEMP_STOP
-    for index, (each, supply, compliance) in enumerate(conditions):
+    for index, (word, each, supply, compliance) in enumerate(conditions):
         path = directory / f"{prefix}_{index}.txt"
-        sweeps[(each, supply, compliance)] = path
+        sweeps[(word, each, supply, compliance)] = path
         body += [
+            f"alter vslope dc = {word}",
             f"alter vcode dc = {each}",
             f"alter vsup dc = {supply:g}",
             f"alter vcomp dc = {compliance:g}",
@@ -260,6 +351,7 @@ def compare_deck(title: str, includes: list[Path], top: list[str], code: int,
                for index, temperature in enumerate(COMPARED_REVERSE_TEMPS)}
     if not record:
         body += [
+            f"alter vslope dc = {SLOPE_NOMINAL}",
             f"alter vcode dc = {code}",
             f"alter vcomp dc = {COMPARED_LOW_COMPLIANCE:g}",
             f"option temp={REFERENCE_TEMP:g}",
@@ -394,14 +486,50 @@ def fit(data: BlockData) -> ModelParameters:
                    diode_current=diode_current, diode_emission=diode_emission)
 
 
+def fit_slope(parameters: ModelParameters, temperature: np.ndarray, currents: list[np.ndarray]) -> tuple[
+        ModelParameters, str]:
+    """The slope weights and polynomials fitted from the slope word runs, with a line on the fit."""
+    result = fit_slope_words(temperature, currents)
+    text = (f"slope fit: weights {', '.join(f'{value:.4f}' for value in result.slope_weights)} units; "
+            f"against each word's own cubic, current within {result.gain_error_pct:.4f} %, "
+            f"tc1 within {result.tc1_error_ppm:.3f} ppm/C")
+    return replace(parameters, slope_weights=result.slope_weights, gain_x=result.gain_x, tc1_x=result.tc1_x,
+                   tc2_x=result.tc2_x, tc3_x=result.tc3_x), text
+
+
+def procedure_readings(data: BlockData, hot_temp: float = HOT_TEMP) -> tuple[float, float]:
+    """The two-temperature procedure's readings at the nominal code and word, 3.3 V, 1.6 V.
+
+    27 C is not on the temperature sweep's 5 C grid from -40 C, so the 27 C
+    reading is the code sweep's at code 12 (the one-point trim's), and the hot
+    one the 3.3 V temperature sweep's point.
+    """
+    matches = np.flatnonzero(np.isclose(data.temperature, hot_temp, rtol=0.0, atol=1e-6))
+    if matches.size != 1:
+        raise MeasureError(f"the temperature sweep holds no point at {hot_temp:g} C")
+    return float(data.code_current[NOMINAL_CODE - CODE_MIN]), float(data.current[int(matches[0])])
+
+
+def slope_procedure(parameters: ModelParameters, current_27: float,
+                    current_hot: float) -> tuple[SlopeChoice, TrimChoice]:
+    """Slope word from the two readings against the part's own card, then the output code from the predicted
+    27 C current at that word."""
+    slope = choose_slope(current_27, current_hot, {"fitted": parameters})
+    return slope, choose_code(slope.predicted_a)
+
+
 @dataclass(frozen=True)
 class Comparison:
+    # output current over every compared condition
     error_pct: float
+    # supply current at the nominal word, where the bias is fitted, and at the other words
     supply_error_pct: float
-    # code, supply, compliance, temperature of the worst output and supply differences
-    worst: tuple[int, float, float, float]
-    supply_worst: tuple[int, float, float, float]
+    # word, code, supply, compliance, temperature of the worst output and supply differences
+    worst: tuple[int, int, float, float, float]
+    supply_worst: tuple[int, int, float, float, float]
     lines: list[str]
+    slope_supply_error_pct: float | None = None
+    slope_supply_worst: tuple[int, int, float, float, float] | None = None
 
 
 def relative_pct(model: np.ndarray, transistor: np.ndarray, path: Path, what: str) -> np.ndarray:
@@ -411,27 +539,41 @@ def relative_pct(model: np.ndarray, transistor: np.ndarray, path: Path, what: st
 
 
 def compare(transistor_files: CompareFiles, model_files: CompareFiles) -> Comparison:
-    """Worst relative differences of the model's output and supply currents from the transistors', in percent."""
+    """Worst relative differences of the model's output and supply currents from the transistors', in percent.
+
+    The output's worst is over every condition. The supply current's is at the
+    nominal slope word, and separately at the others: the model's bias current
+    is fitted at the nominal word and does not follow the slope word, while the
+    ZTC leg's own current does.
+    """
     expected = grid(COMPARED_TEMP_START, COMPARED_TEMP_STOP, TEMP_STEP)
-    errors, supply_errors, where = [], [], []
+    errors, where = [], []
+    supply_errors = {True: [], False: []}
+    supply_where = {True: [], False: []}
     lines = []
     for key, transistor_path in transistor_files.sweeps.items():
-        code, supply, compliance = key
+        word, code, supply, compliance = key
         temperature, (transistor, transistor_supply) = read_temperature_sweep(transistor_path, 4, expected)
         _, (model, model_supply) = read_temperature_sweep(model_files.sweeps[key], 4, expected)
         error = relative_pct(OUTPUT_SIGN * model, OUTPUT_SIGN * transistor, transistor_path, "output current")
         supply_error = relative_pct(-model_supply, -transistor_supply, transistor_path, "supply current")
         errors.extend(error)
-        supply_errors.extend(supply_error)
-        where.extend((code, supply, compliance, t) for t in temperature)
+        where.extend((word, code, supply, compliance, t) for t in temperature)
+        supply_errors[word == SLOPE_NOMINAL].extend(supply_error)
+        supply_where[word == SLOPE_NOMINAL].extend((word, code, supply, compliance, t) for t in temperature)
         lines.append(comment(
-            f"code {code}, supply {supply:g} V, compliance {compliance:g} V: transistors "
+            f"code {code}, slope word {word}, supply {supply:g} V, compliance {compliance:g} V: transistors "
             f"{OUTPUT_SIGN * transistor.min() * 1e6:.5f} to {OUTPUT_SIGN * transistor.max() * 1e6:.5f} uA, "
             f"model off by {np.abs(error).max():.4f} %, supply current off by {np.abs(supply_error).max():.4f} %"
         ))
     worst, index = worst_case(errors)
-    supply_worst, supply_index = worst_case(supply_errors)
-    return Comparison(abs(worst), abs(supply_worst), where[index], where[supply_index], lines)
+    supply_worst, supply_index = worst_case(supply_errors[True])
+    result = Comparison(abs(worst), abs(supply_worst), where[index], supply_where[True][supply_index], lines)
+    if supply_errors[False]:
+        slope_worst, slope_index = worst_case(supply_errors[False])
+        result = replace(result, slope_supply_error_pct=abs(slope_worst),
+                         slope_supply_worst=supply_where[False][slope_index])
+    return result
 
 
 def compare_low_supply(transistor_path: Path, model_path: Path) -> tuple[float, str]:
@@ -484,7 +626,7 @@ def trimmed_error(model_files: CompareFiles) -> tuple[float, tuple[float, float,
     """Worst difference of the model's trimmed current from 2.00 uA, in percent."""
     errors = []
     where = []
-    for (_, supply, compliance), path in model_files.sweeps.items():
+    for (_, _, supply, compliance), path in model_files.sweeps.items():
         temperature, (current, _) = read_temperature_sweep(path, 4)
         errors.extend((OUTPUT_SIGN * current / TARGET_A - 1.0) * 100.0)
         where.extend((supply, compliance, t) for t in temperature)
@@ -513,6 +655,11 @@ def main(argv: list[str]) -> list[str]:
     simulate(directory, "model_blocks", deck, list(files.values()))
     data = read_blocks(files)
     parameters = fit(data)
+    if not record:
+        deck, slope_file = slope_deck(transistor_includes, directory)
+        simulate(directory, "model_slope", deck, [slope_file])
+        parameters, text = fit_slope(parameters, *read_slope(slope_file))
+        lines.append(comment(text))
     card = parameters.card(CARD_NAME)
     (directory / CARD_FILE).write_text(
         "* PICOZ model card fitted by python3 -m picoz.model\n" + card + "\n"
@@ -527,9 +674,23 @@ def main(argv: list[str]) -> list[str]:
         f"(pins {pin_word(choice.code)}), predicted {choice.predicted_a * 1e6:.5f} uA"
     ))
 
+    # Two-temperature procedure: slope word from 27 C and 90 C, then the output code at that word
+    slope = None
+    if not record:
+        current_27, current_hot = procedure_readings(data)
+        slope_choice, slope_code = slope_procedure(parameters, current_27, current_hot)
+        slope = (slope_choice.word, slope_code.code)
+        lines.append(comment(
+            f"two-temperature procedure: iout {current_27 * 1e6:.5f} uA at 27 C, {current_hot * 1e6:.5f} uA at "
+            f"{HOT_TEMP:g} C ({slope_choice.curve.describe()}); slope word {slope_choice.word} "
+            f"(pins {slope_pin_word(slope_choice.word)}), predicted box TC {slope_choice.predicted_tc_ppm:.2f} ppm/C, "
+            f"predicted {slope_choice.predicted_a * 1e6:.5f} uA at code {NOMINAL_CODE}; output code {slope_code.code} "
+            f"(pins {pin_word(slope_code.code)}), predicted {slope_code.predicted_a * 1e6:.5f} uA"
+        ))
+
     # Compiled model
     deck, model_files = compare_deck("picoz model: compiled model", drive, model_top(card), choice.code,
-                                     directory, "compare_model", osdi, record)
+                                     directory, "compare_model", osdi, record, slope)
     simulate(directory, "compare_model", deck, compare_outputs(model_files, record))
     if record:
         error, (supply, compliance, temperature) = trimmed_error(model_files)
@@ -543,14 +704,16 @@ def main(argv: list[str]) -> list[str]:
 
     # Transistors at the same conditions
     deck, transistor_files = compare_deck("picoz model: transistors", transistor_includes, [transistor_top()],
-                                          choice.code, directory, "compare_transistors")
+                                          choice.code, directory, "compare_transistors", slope=slope)
     simulate(directory, "compare_transistors", deck, compare_outputs(transistor_files))
     result = compare(transistor_files, model_files)
     lines += result.lines
-    for name, (code, supply, compliance, temperature) in (("output", result.worst),
-                                                          ("supply", result.supply_worst)):
-        lines.append(comment(f"worst {name} current difference at code {code}, supply {supply:g} V, "
-                             f"compliance {compliance:g} V, {temperature:g} C"))
+    worsts = [("output", result.worst), ("supply", result.supply_worst)]
+    if result.slope_supply_worst is not None:
+        worsts.append(("supply", result.slope_supply_worst))
+    for name, (word, code, supply, compliance, temperature) in worsts:
+        lines.append(comment(f"worst {name} current difference at code {code}, slope word {word}, "
+                             f"supply {supply:g} V, compliance {compliance:g} V, {temperature:g} C"))
     low, low_where = compare_low_supply(transistor_files.low, model_files.low)
     lines.append(comment(f"below {LOW_STOP:g} V at compliance {COMPARED_LOW_COMPLIANCE:g} V, code {choice.code}, "
                          f"27 C: worst at the {low_where}"))
@@ -559,11 +722,16 @@ def main(argv: list[str]) -> list[str]:
 
     prediction, prediction_code = prediction_error_pct(parameters)
     lines.append(comment(f"production table against fitted weights: worst at code {prediction_code}"))
+    units, units_word = slope_prediction_units(parameters)
+    lines.append(comment(f"slope table against fitted slope weights: worst at word {units_word}"))
     lines.append(format_figure("error_pct", result.error_pct))
     lines.append(format_figure("supply_error_pct", result.supply_error_pct))
+    if result.slope_supply_error_pct is not None:
+        lines.append(format_figure("slope_supply_error_pct", result.slope_supply_error_pct))
     lines.append(format_figure("low_supply_error_pct", low))
     lines.append(format_figure("reverse_error_pct", reverse))
     lines.append(format_figure("prediction_error_pct", prediction))
+    lines.append(format_figure("slope_prediction_units", units))
     return lines
 
 

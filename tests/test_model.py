@@ -1,5 +1,7 @@
+import re
 import shutil
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -28,20 +30,32 @@ BIAS_SUPPLY_SLOPE = 0.05
 START_KNEE, START_WIDTH = 1.1, 0.15
 BIAS_KNEE, BIAS_WIDTH = 0.9, 0.3
 DIODE_CURRENT, DIODE_EMISSION = 1e-15, 1.5
+# Slope word: x is the ZTC leg's units against word 18 over 68; the output at
+# 27 C follows 1 + GAIN_X1 x + GAIN_X2 x^2, and tc1 moves by TC1_X1 x.
+GAIN_X1, GAIN_X2 = 0.47, 0.05
+TC1_X1 = 7.5e-4
 
 
-def stand_in_body(bits=(1, 2, 4, 8, 16), unit=2e-6 / 68):
+def stand_in_body(bits=(1, 2, 4, 8, 16), unit=2e-6 / 68, slope_bits=(1, 2, 4, 8, 16, 32), bias_x=0.0):
     legs = " + ".join(
         f"{weight}*(v(trim_n{bit},vss) < 0.5*v(vdd,vss) ? 1 : 0)"
         for bit, weight in zip(range(5), bits)
     )
+    units = " + ".join(
+        f"{weight}*(v(slope_n{bit},vss) < 0.5*v(vdd,vss) ? 1 : 0)"
+        for bit, weight in zip(range(6), slope_bits)
+    )
     return "\n".join([
+        f"bx x 0 v = ({units} - 18) / 68",
+        "rx x 0 1e6",
         f"bout vdd iout i = {unit} * (56 + {legs})"
-        f" * (1 + {TC1}*(temper-27) + {TC2}*(temper-27)*(temper-27))"
+        f" * (1 + {GAIN_X1}*v(x) + {GAIN_X2}*v(x)*v(x))"
+        f" * (1 + ({TC1} + {TC1_X1}*v(x))*(temper-27) + {TC2}*(temper-27)*(temper-27))"
         f" * (1 + {SUPPLY_SLOPE}*(v(vdd,vss)-3.3)) * (1 - {OUTPUT_SLOPE}*(v(iout,vss)-1.6))"
         f" * 0.5 * (1 + tanh((v(vdd,vss) - {START_KNEE}) / {START_WIDTH}))"
         " * (v(vdd,iout) > 0 ? tanh(v(vdd,iout) / 0.1) : 0)",
-        f"bbias vdd vss i = {BIAS} * (1 + {BIAS_TC}*(temper-27)) * (1 + {BIAS_SUPPLY_SLOPE}*(v(vdd,vss)-3.3))"
+        f"bbias vdd vss i = {BIAS} * (1 + {bias_x}*v(x)) * (1 + {BIAS_TC}*(temper-27))"
+        f" * (1 + {BIAS_SUPPLY_SLOPE}*(v(vdd,vss)-3.3))"
         f" * 0.5 * (1 + tanh((v(vdd,vss) - {BIAS_KNEE}) / {BIAS_WIDTH}))",
         "ddrain iout vdd drain",
         f".model drain d is={DIODE_CURRENT} n={DIODE_EMISSION}",
@@ -87,12 +101,15 @@ def test_bench_fits_the_stand_in(entry, bench, figures):
     result = run_bench(entry, environment)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert set(values) == {"error_pct", "supply_error_pct", "low_supply_error_pct", "reverse_error_pct",
-                           "prediction_error_pct"}
+    assert set(values) == {"error_pct", "supply_error_pct", "slope_supply_error_pct", "low_supply_error_pct",
+                           "reverse_error_pct", "prediction_error_pct", "slope_prediction_units"}
     # The model has the stand-in's form, so what is left is the 1 TOhm shunts and the 10 kOhm output resistor's step.
     assert values["error_pct"] < 0.01
     assert values["supply_error_pct"] < 0.01
+    # The stand-in's bias does not move with the slope word, so the model's holds there too.
+    assert values["slope_supply_error_pct"] < 0.01
     assert values["prediction_error_pct"] < 0.001
+    assert values["slope_prediction_units"] < 1e-4
     # The fitted fades are renormalised to 0 at 0 V, and ngspice scales the diode with 1.11 eV, the model with 1.12.
     assert values["low_supply_error_pct"] < 2
     assert values["reverse_error_pct"] < 3
@@ -113,8 +130,20 @@ def test_bench_fits_the_stand_in(entry, bench, figures):
     assert (card["bias_knee"], card["bias_width"]) == pytest.approx((BIAS_KNEE, BIAS_WIDTH), rel=1e-3)
     assert card["diode_current"] == pytest.approx(DIODE_CURRENT, rel=0.05)
     assert card["diode_emission"] == pytest.approx(DIODE_EMISSION, rel=1e-2)
+    assert [card[f"slope_weight{bit}"] for bit in range(6)] == pytest.approx([1, 2, 4, 8, 16, 32], abs=1e-4)
+    assert card["gain_x1"] == pytest.approx(GAIN_X1, rel=1e-3)
+    assert card["gain_x2"] == pytest.approx(GAIN_X2, rel=1e-2)
+    assert card["tc1_x1"] == pytest.approx(TC1_X1, rel=1e-3)
+    assert abs(card["tc2_x1"]) < 1e-9
     # 2.00 uA at code 12 needs no trim.
     assert "production code 12 (pins 10011)" in result.stdout
+    # The two-temperature procedure centres the stand-in's bow two units down, where code 13 brings it back to 2 uA;
+    # the comparison runs that word at that code, and words 0, 31, 32 and 63 at code 12.
+    assert "slope word 16 (pins 101111)" in result.stdout
+    assert "output code 13 (pins 10010)" in result.stdout
+    for word, code in ((16, 13), (0, 12), (31, 12), (32, 12), (63, 12), (18, 31)):
+        assert f"# code {code}, slope word {word}, supply 3.135 V, compliance 1.05 V: " in result.stdout
+    assert list(Path(environment["SIGNOFF_DIR"]).glob("model_slope.*"))
 
 
 @needs_tools
@@ -125,6 +154,52 @@ def test_bench_short_leg_moves_prediction(entry, bench, figures):
     # The model follows the short leg, the weight table does not.
     assert values["error_pct"] < 0.01
     assert values["prediction_error_pct"] == pytest.approx((72 / 70 - 1) * 100, rel=1e-3)
+
+
+@needs_tools
+def test_bench_swapped_slope_bits(entry, bench, figures):
+    result = run_bench(entry, bench(stand_in_body(slope_bits=(2, 1, 4, 8, 16, 32))))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    # The model follows the swapped bits; the design's table, counted from word 18 (17 units here), misses word 1 by
+    # two units.
+    assert values["error_pct"] < 0.01
+    assert values["slope_prediction_units"] == pytest.approx(2.0, abs=1e-4)
+    # at a word with bit 0 set and bit 1 clear, where the two errors add
+    word = int(re.search(r"slope table against fitted slope weights: worst at word (\d+)", result.stdout)[1])
+    assert word & 3 == 1
+
+
+@needs_tools
+def test_bench_supply_current_at_other_words(entry, bench, figures):
+    # A bias current that follows the slope word, as the ZTC leg's does: the model's bias is fitted at word 18, so
+    # supply_error_pct holds and slope_supply_error_pct shows the miss, largest at word 63.
+    result = run_bench(entry, bench(stand_in_body(bias_x=0.5)))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["error_pct"] < 0.01
+    assert values["supply_error_pct"] < 0.01
+    # 5 uA of bias 0.5 * 45/68 higher at word 63, against the model's, in a supply current of about 7.6 uA
+    assert 15 < values["slope_supply_error_pct"] < 30
+    assert "worst supply current difference at code 12, slope word 63" in result.stdout
+
+
+@needs_tools
+def test_bench_model_without_slope_bit5(entry, bench, figures):
+    # A compiled model that ignores slope bit 5 must differ from the stand-in at words 32 and 63.
+    environment = bench(stand_in_body())
+    source = Path(environment["PICOZ_ROOT"]) / model.MODEL_SOURCE
+    text = source.read_text()
+    assert text.count("slope_weight5 * leg_on(V(slope_n5, vss), threshold, pin_width)") == 1
+    source.write_text(text.replace("slope_weight5 * leg_on(V(slope_n5, vss), threshold, pin_width)", "0.0"))
+    subprocess.run(["openvaf", str(source), "-o", str(Path(environment["PICOZ_ROOT"]) / model.MODEL_BINARY)],
+                   check=True, capture_output=True)
+    result = run_bench(entry, environment)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    # At word 32 the model's leg holds 50 units against 82: G(-18/68) against G(14/68), 20 % low at 27 C.
+    assert values["error_pct"] > 15
+    assert "worst output current difference at code 12, slope word 32" in result.stdout
 
 
 @needs_tools
@@ -300,8 +375,10 @@ def test_record_mode(entry, bench, figures):
         for temperature in range(-40, 101, 5)
     )
     assert values["trimmed_error_pct"] == pytest.approx(expected, abs=0.01)
-    # The record runs no transistor sweep at the production code.
+    # The record runs no transistor sweep at the production code, and no slope word run.
     assert not list(Path(environment["SIGNOFF_DIR"]).glob("compare_transistors*"))
+    assert not list(Path(environment["SIGNOFF_DIR"]).glob("model_slope*"))
+    assert "slope_n0 vdd vss picoz_fit" in (Path(environment["SIGNOFF_DIR"]) / "compare_model.cir").read_text()
 
 
 def test_read_blocks_record_supply_points(tmp_path):
@@ -320,3 +397,74 @@ def test_read_blocks_record_supply_points(tmp_path):
     files["supply"].write_text("2.97 1.99e-06 2.97 -6.9e-06\n3.63 2.01e-06 3.63 -7.11e-06\n")
     with pytest.raises(MeasureError, match="2 rows"):
         model.read_blocks(files)
+
+
+# Slope word run and the procedure's conditions
+
+def test_model_top_has_the_macro_ports():
+    line = model.model_top(".model picoz_fit picoz_model")[0]
+    assert line == "ndut " + PORTS + " picoz_fit"
+    assert model.transistor_top() == "xdut " + PORTS + " picoz"
+
+
+def test_slope_deck(tmp_path):
+    deck, path = model.slope_deck([tmp_path / "a.spice"], tmp_path)
+    lines = deck.splitlines()
+    assert ".option klu" in lines
+    assert [line for line in lines if line.startswith("alter vslope")] == [f"alter vslope dc = {w}" for w in range(64)]
+    assert lines.count("dc temp -40 100 10") == 64
+    assert lines.count(f"wrdata {path} i(vcomp)") == 64
+    assert "set appendwrite" in lines
+    assert ".param code=12 vout=1.6" in lines and "vsup vdd 0 3.3" in lines
+
+
+def write_slope(path: Path, words=64, temperatures=np.arange(-40.0, 101.0, 10.0)):
+    rows = [f"{t:g} {2e-6 * (50 + word) / 68 * (1 + 1e-5 * (t - 27)):.9g}" for word in range(words) for t in temperatures]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_read_slope(tmp_path):
+    temperature, currents = model.read_slope(write_slope(tmp_path / "slope.txt"))
+    assert temperature.size == 15 and len(currents) == 64
+    assert currents[18][list(temperature).index(30.0)] == pytest.approx(2e-6 * (1 + 3e-5), rel=1e-8)
+    assert currents[63][0] == pytest.approx(2e-6 * 113 / 68 * (1 - 67e-5), rel=1e-8)
+
+
+@pytest.mark.parametrize("words, temperatures, message", [
+    (63, np.arange(-40.0, 101.0, 10.0), "945 rows"),
+    (64, np.arange(-40.0, 101.0, 5.0), "rows"),
+    (64, np.arange(-30.0, 111.0, 10.0), "word 0: temperatures are not the sweep"),
+])
+def test_read_slope_refuses(tmp_path, words, temperatures, message):
+    with pytest.raises(MeasureError, match=message):
+        model.read_slope(write_slope(tmp_path / "slope.txt", words, temperatures))
+
+
+def test_compared_settings():
+    # The procedure's word at its code, then the extreme and middle words at code 12, each once.
+    assert model.compared_settings(13, (16, 13)) == (
+        (18, 13), (18, 0), (18, 15), (18, 16), (18, 31), (16, 13), (0, 12), (31, 12), (32, 12), (63, 12))
+    assert model.compared_settings(13, (18, 15))[:5] == ((18, 13), (18, 0), (18, 15), (18, 16), (18, 31))
+    assert len(model.compared_settings(13, (18, 15))) == 9
+    assert model.compared_settings(12, (0, 12))[-5:] == ((18, 31), (0, 12), (31, 12), (32, 12), (63, 12))
+    assert model.compared_settings(12)[-4:] == ((0, 12), (31, 12), (32, 12), (63, 12))
+
+
+def test_compare_deck_steps_the_word(tmp_path):
+    deck, files = model.compare_deck("t", [], ["xdut"], 13, tmp_path, "c", slope=(16, 13))
+    assert (16, 13, 3.135, 1.05) in files.sweeps and (63, 12, 3.465, 2.15) in files.sweeps
+    lines = deck.splitlines()
+    assert lines.count("alter vslope dc = 16") == 4
+    # The low-supply and reverse sweeps run at the nominal word again.
+    assert lines[lines.index("alter vcode dc = 13", lines.index("alter vslope dc = 63")) - 1] == "alter vslope dc = 18"
+
+
+def test_procedure_readings(tmp_path):
+    data = model.read_blocks(write_blocks(tmp_path))
+    current = np.array(data.current)
+    current[list(data.temperature).index(90.0)] = 2.01e-6
+    data = replace(data, current=current)
+    assert model.procedure_readings(data) == pytest.approx((2e-6, 2.01e-6), rel=1e-9)
+    with pytest.raises(MeasureError, match="no point at 92 C"):
+        model.procedure_readings(data, 92.0)

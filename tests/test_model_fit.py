@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -11,8 +13,10 @@ from picoz.model_fit import (
     fit_output_slope,
     fit_supply_slope,
     fit_temperature,
+    fit_slope_words,
     fit_weights,
     prediction_error_pct,
+    slope_prediction_units,
 )
 
 TEMPERATURES = np.arange(-40.0, 101.0, 5.0)
@@ -256,3 +260,123 @@ def test_prediction_worst_in_both_orders():
     light_bit4 = parameters(bits=(1.5, 2, 4, 8, 14))
     error, code = prediction_error_pct(light_bit4)
     assert code == 16 and error == pytest.approx((72 / 70 - 1) * 100, rel=1e-9)
+
+
+# Slope words
+
+SLOPE_TEMPERATURES = np.arange(-40.0, 101.0, 10.0)
+DESIGN_SLOPE = (1.0, 2.0, 4.0, 8.0, 16.0, 32.0)
+GAIN_X = (0.47, 0.06, -0.02)
+TC1_X = (7.5e-4, 1.2e-4, -3e-5)
+TC2_X = (-2e-7, 5e-8, 0.0)
+TC3_X = (1e-9, 0.0, 2e-10)
+
+
+def slope_sweeps(weights=DESIGN_SLOPE, temperature=SLOPE_TEMPERATURES, nominal=1.9584e-6,
+                 tcs=(5.5e-6, 7.8e-7, -4.8e-9), gain_x=GAIN_X, tc_x=(TC1_X, TC2_X, TC3_X)):
+    """A temperature sweep at each of the 64 words of the model's slope form, with the given bit units."""
+    def poly(coefficients, x):
+        return sum(c * x**power for power, c in enumerate(coefficients, start=1))
+
+    delta = temperature - 27.0
+    rows = []
+    for word in range(64):
+        units = sum(weight for bit, weight in enumerate(weights) if (word >> bit) & 1)
+        x = (units - weights[1] - weights[4]) / 68
+        tc1, tc2, tc3 = (tc + poly(change, x) for tc, change in zip(tcs, tc_x))
+        rows.append(nominal * (1 + poly(gain_x, x)) * (1 + tc1 * delta + tc2 * delta**2 + tc3 * delta**3))
+    return rows
+
+
+def test_slope_words_design_table():
+    fit = fit_slope_words(SLOPE_TEMPERATURES, slope_sweeps())
+    assert fit.slope_weights == pytest.approx(DESIGN_SLOPE, abs=1e-6)
+    assert fit.gain_x == pytest.approx(GAIN_X, rel=1e-6)
+    assert fit.tc1_x == pytest.approx(TC1_X, rel=1e-6)
+    assert fit.tc2_x == pytest.approx(TC2_X, rel=1e-6, abs=1e-15)
+    assert fit.tc3_x == pytest.approx(TC3_X, rel=1e-6, abs=1e-16)
+    assert fit.gain_error_pct < 1e-9 and fit.tc1_error_ppm < 1e-6
+
+
+def test_slope_words_known_weights():
+    # Bits off their design units, the sum kept at 63 (the fit holds it there, since x's scale is the polynomials').
+    weights = (1.05, 1.93, 4.02, 7.96, 16.08, 31.96)
+    assert sum(weights) == pytest.approx(63.0)
+    fit = fit_slope_words(SLOPE_TEMPERATURES, slope_sweeps(weights))
+    assert fit.slope_weights == pytest.approx(weights, abs=1e-6)
+    assert fit.gain_x == pytest.approx(GAIN_X, rel=1e-5)
+    assert fit.tc1_x == pytest.approx(TC1_X, rel=1e-5)
+
+
+def test_slope_words_swapped_bits():
+    # Bits 0 and 1 on each other's pins: the fitted weights trade places.
+    fit = fit_slope_words(SLOPE_TEMPERATURES, slope_sweeps((2.0, 1.0, 4.0, 8.0, 16.0, 32.0)))
+    assert fit.slope_weights == pytest.approx((2.0, 1.0, 4.0, 8.0, 16.0, 32.0), abs=1e-6)
+
+
+def test_slope_words_on_the_trimmed_grid():
+    # Any grid spanning 27 C with five points or more will do.
+    temperature = np.arange(-40.0, 101.0, 5.0)
+    fit = fit_slope_words(temperature, slope_sweeps(temperature=temperature))
+    assert fit.slope_weights == pytest.approx(DESIGN_SLOPE, abs=1e-6)
+
+
+@pytest.mark.parametrize("temperature, currents, message", [
+    (SLOPE_TEMPERATURES, slope_sweeps()[:63], "63 sweeps, expected one for each of the 64"),
+    (SLOPE_TEMPERATURES, slope_sweeps() + [slope_sweeps()[0]], "65 sweeps"),
+    (SLOPE_TEMPERATURES, [row[:-1] for row in slope_sweeps()], "has 14 values, expected 15"),
+    (SLOPE_TEMPERATURES[:4], [row[:4] for row in slope_sweeps()], "at least 5"),
+    (SLOPE_TEMPERATURES.reshape(3, 5), slope_sweeps(), "one-dimensional"),
+    (SLOPE_TEMPERATURES, [np.vstack([row, row]) for row in slope_sweeps()], "one-dimensional"),
+    (SLOPE_TEMPERATURES, [-row if word == 5 else row for word, row in enumerate(slope_sweeps())],
+     "word 5 must be positive"),
+    (SLOPE_TEMPERATURES, [np.where(SLOPE_TEMPERATURES == 60, np.nan, row) for row in slope_sweeps()], "nan"),
+])
+def test_slope_words_refuse(temperature, currents, message):
+    with pytest.raises(FitError, match=message):
+        fit_slope_words(temperature, currents)
+
+
+def slope_parameters(weights):
+    return replace(parameters(), slope_weights=tuple(weights))
+
+
+def test_slope_prediction_design_table():
+    assert slope_prediction_units(parameters()) == pytest.approx((0.0, 18), abs=1e-12)
+
+
+def test_slope_prediction_swapped_bits():
+    # Counted from word 18, where the fitted leg holds 17 units: word 1 switches in 2 units
+    # against the table's 1, so it lies 2 units off; word 0 one.
+    units, word = slope_prediction_units(slope_parameters((2.0, 1.0, 4.0, 8.0, 16.0, 32.0)))
+    assert units == pytest.approx(2.0, rel=1e-12)
+    assert word == 1
+
+
+def test_slope_prediction_short_top_bit():
+    # Bit 5 half a unit short: words 32 to 63 lie 0.5 units off.
+    units, word = slope_prediction_units(slope_parameters((1.0, 2.0, 4.0, 8.0, 16.0, 31.5)))
+    assert units == pytest.approx(0.5, rel=1e-12)
+    assert word == 32
+
+
+def test_model_current_at_slope_words():
+    model = replace(parameters(), gain_x=GAIN_X, tc1_x=TC1_X)
+    assert model.current(27.0, 3.3, 12, 1.6, word=18) == pytest.approx(2e-6, rel=1e-12)
+    x = (0 - 18) / 68
+    gain = 1 + sum(c * x**power for power, c in enumerate(GAIN_X, start=1))
+    assert model.current(27.0, 3.3, 12, 1.6, word=0) == pytest.approx(2e-6 * gain, rel=1e-12)
+    tc1 = 1e-5 + sum(c * x**power for power, c in enumerate(TC1_X, start=1))
+    expected = 2e-6 * gain * (1 + tc1 * 50 + 2e-7 * 2500 - 3e-9 * 125000)
+    assert model.current(77.0, 3.3, 12, 1.6, word=0) == pytest.approx(expected, rel=1e-12)
+
+
+def test_card_round_trip_with_slope():
+    model = replace(parameters(), slope_weights=(1.01, 1.99, 4.0, 8.0, 16.0, 32.0), gain_x=GAIN_X, tc1_x=TC1_X,
+                    tc2_x=TC2_X, tc3_x=TC3_X)
+    words = model.card("picoz_fit").split()[3:]
+    values = {key: float(value) for key, value in (word.split("=") for word in words)}
+    assert list(values) == list(ModelParameters.names())
+    back = ModelParameters.from_values(values)
+    assert back.slope_weights == pytest.approx(model.slope_weights)
+    assert back.tc1_x == pytest.approx(TC1_X) and back.gain_x == pytest.approx(GAIN_X)
