@@ -59,23 +59,24 @@ From `signoff run` on each configuration (its `spec/table.md`) in the CI run of 
 | loop_phase_margin | 74.15 deg at ss_cold (79.57 at tt) | at least 55 deg | met |
 | startup | 11.26 us at ss_cold (9.18 at tt) | at most 50 us | met |
 | supply_current | 7.87 uA at tt, code 31 | at most 16 uA | met |
-| model_agreement | 0.0108 % at ff_hot (0.0046 at tt) | at most 1 % | met |
+| model_agreement | 0.0108 % at ff_hot (0.0046 at tt); with the slope words compared too, 0.0290 % at ff_hot (0.0208 at tt) in `make model-cards` at 1694d49 | at most 1 % | met |
 | tempco_typical (stretch) | 32.9 ppm/C | at most 100 ppm/C | met |
 | tempco_mismatch (stretch) | 1.00 of 50 samples below 150 ppm/C | at least 0.9 | met |
 | trim_prediction (project) | 0.00044 % at ff_hot | at most 1 % | met |
+| slope_prediction (project) | 0.0021 units at ss_cold, `make model-cards` at 1694d49, not yet in a CI run | at most 0.5 units | met |
 | pin_levels (project) | 0.075 % at ff_hot, slope pins at the port levels too | at most 0.1 % | met |
 | slope_reach (project) | 35.02 ppm/C at ff_hot (24.82 at ss_cold, 28.72 at tt) | at most 50 ppm/C | met |
 | zero_state_up, zero_state_down (project) | 1.605 uA at ff_hot to 2.358 uA at ss_cold, both ways | 1.60 to 2.40 uA | met |
 
 All six configurations end SIGNOFF PASS in the CI run of 48218f4, whose figures are those of 3295c5e. The five block and macro configurations pass drc, lvs and pex on their drawn cells: `signoff/picoz_core.toml` (core_tempco, 187.81 ppm/C at most), `signoff/picoz_array.toml` (array_trim_step, 1.7860 %), `signoff/picoz_ota.toml` (ota_phase_margin, 74.89 deg at least), `signoff/picoz_startup.toml` (startup_settle, 27.82 us at ff_hot with the other blocks as plain netlists) and `signoff/picoz_macro.toml` (macro_function, 1.6049 to 2.3584 uA on the whole extracted macro, and its LEF). `signoff/picoz.toml` meets every locked row and every project row.
 
-The four planted faults are caught: the top-level schematic crossing vr and vn at the OTA inputs (`tests/faults/ota_inputs_swapped.patch`) fails function_typical (59.6 uA at tt), the trim pins of bits 0 and 1 swapped (`tests/faults/trim_pins_swapped.patch`) fails trim_prediction through the model's fitted weights (1.754 % at every corner), the centre unit of the array strapped to bit 1 (`tests/faults/centre_unit_strapped.patch`) fails lvs of picoz_array, and vr and vn crossed by the top cell's routes (`tests/faults/macro_inputs_crossed.patch`) fail lvs of the macro.
+The four planted faults of that run are caught: the top-level schematic crossing vr and vn at the OTA inputs (`tests/faults/ota_inputs_swapped.patch`) fails function_typical (59.6 uA at tt), the trim pins of bits 0 and 1 swapped (`tests/faults/trim_pins_swapped.patch`) fails trim_prediction through the model's fitted weights (1.754 % at every corner), the centre unit of the array strapped to bit 1 (`tests/faults/centre_unit_strapped.patch`) fails lvs of picoz_array, and vr and vn crossed by the top cell's routes (`tests/faults/macro_inputs_crossed.patch`) fail lvs of the macro. A fifth, the slope pins of bits 0 and 1 swapped (`tests/faults/slope_pins_swapped.patch`), reads 2.0 units of slope_prediction at tt in a patched copy after `make layout` (0.002 on the clean design), not yet in a CI run.
 
-The margins are thin where the window is tight: the worst of 150 mismatch samples (ss_cold sample 39) reads 19.80 % against the 20 % of trim_untrimmed_mismatch, 2.9 of its corner's sigmas above the corner, and function_corners keeps 0.3 % at ff_hot. The same sample read 20.58 % in the CI run of 85172ad: every change of the drawn cells reorders the extracted netlist and redraws the samples, so a later change can put one outside again. Strong-inversion units with a larger OTA pair and ZTC device halve the mismatch (sigma/mean 0.245 % at tt on the schematic, `make record-mismatch`), and they were drawn, but with this ngspice and the kit's PSP103 they would take `make check` to about 170 to 220 CPU minutes against the budget of 120, after six recorded ways of sweeping the trim code, so that candidate is kept in the history (d97787e) and not adopted (design notes, Matching and Budget of the three-gate units). `signoff/pending`, which `make check` prints at its end, holds the project's open items outside the locked rows: the crossing ss at 100 C, rhigh drawn opposite to rppd, one of 600 mismatch samples (ff_hot sample 79) at 20.07 % untrimmed, the loop's unity-gain frequency under the plan's window at tt and ff_hot, the model's reverse current at supplies under 1 V, a tool row on fill markers, and the parts of the slope trim not built yet (the two-temperature procedure and its bench and rows, the model's slope word with its fault, and the records). The design notes have the analysis and the attempts.
+The margins are thin where the window is tight: the worst of 150 mismatch samples (ss_cold sample 39) reads 19.80 % against the 20 % of trim_untrimmed_mismatch, 2.9 of its corner's sigmas above the corner, and function_corners keeps 0.3 % at ff_hot. The same sample read 20.58 % in the CI run of 85172ad: every change of the drawn cells reorders the extracted netlist and redraws the samples, so a later change can put one outside again. Strong-inversion units with a larger OTA pair and ZTC device halve the mismatch (sigma/mean 0.245 % at tt on the schematic, `make record-mismatch`), and they were drawn, but with this ngspice and the kit's PSP103 they would take `make check` to about 170 to 220 CPU minutes against the budget of 120, after six recorded ways of sweeping the trim code, so that candidate is kept in the history (d97787e) and not adopted (design notes, Matching and Budget of the three-gate units). `signoff/pending`, which `make check` prints at its end, holds the project's open items outside the locked rows: the crossing ss at 100 C, rhigh drawn opposite to rppd, one of 600 mismatch samples (ff_hot sample 79) at 20.07 % untrimmed, the loop's unity-gain frequency under the plan's window at tt and ff_hot, the model's reverse current at supplies under 1 V, a tool row on fill markers, the model's supply current away from the nominal slope word, and the parts of the slope trim not built yet (the two-temperature procedure and its bench and rows, and the records). The design notes have the analysis and the attempts.
 
 ## Model
 
-`model/picoz.va` gives the output and supply currents against temperature, supply, trim code and output voltage: a cubic in temperature about 27 C, a supply slope, the fitted weight of the base leg and of each trim leg, an output slope, fades below 2.97 V, and the output's drain diode to vdd. The bench `model` (`picoz/model.py`, fit in `picoz/model_fit.py`) fits it at each corner from block runs on the transistors, and compares the compiled model with the transistors only at codes, temperatures, supplies and compliances that the fit did not use. It prints error_pct (row model_agreement), supply_error_pct for the supply current, and prediction_error_pct (the project's row trim_prediction, the production weight table against the fitted weights). `make model-cards` writes the fitted cards of the three corners to `model/picoz_cards.lib`. The datasheet gives the equation and how to use it.
+`model/picoz.va` gives the output and supply currents against temperature, supply, trim code, slope word and output voltage: a cubic in temperature about 27 C, a supply slope, the fitted weight of the base leg and of each trim leg, the fitted units of each slope bit with cubics in the ZTC leg's units of the current and of each temperature coefficient, an output slope, fades below 2.97 V, and the output's drain diode to vdd. The bench `model` (`picoz/model.py`, fit in `picoz/model_fit.py`) fits it at each corner from block runs on the transistors, and compares the compiled model with the transistors only at codes, temperatures, supplies and compliances that the fit did not use. It also runs every slope word over temperature, and compares at the word and code that the two-temperature procedure picks and at words 0, 31, 32 and 63. It prints error_pct (row model_agreement), supply_error_pct for the supply current at word 18 and slope_supply_error_pct at the other words, prediction_error_pct (the project's row trim_prediction, the production weight table against the fitted weights), and slope_prediction_units (row slope_prediction, the design's slope unit table against the fitted slope weights). `make model-cards` writes the fitted cards of the three corners to `model/picoz_cards.lib`. The datasheet gives the equation and how to use it.
 
 ## Production procedure
 

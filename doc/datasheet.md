@@ -87,7 +87,8 @@ Rows of the specification and the project's own, from the same CI run, all with 
 | settle within 1 % after a 10 us supply ramp (startup) | 11.26 us at ss_cold | at most 50 us | CI |
 | the same, picoz_startup's own configuration (startup_settle) | 27.82 us at ff_hot, the other blocks as plain netlists | at most 50 us | CI, `signoff/picoz_startup.toml` |
 | supply current, output included, code 31 (supply_current) | 7.87 uA at tt | at most 16 uA | CI |
-| model against transistors, trimmed current (model_agreement) | 0.0108 % at ff_hot | at most 1 % | CI |
+| model against transistors, trimmed current (model_agreement) | 0.0290 % at ff_hot, slope words 0 to 63 compared too (0.0108 % at word 18 alone in CI) | at most 1 % | `make model-cards`, 1694d49 |
+| design's slope unit table against fitted slope weights (slope_prediction, project row) | 0.0021 units at ss_cold | at most 0.5 units | `make model-cards`, 1694d49 |
 | production weight table against fitted weights (trim_prediction, project row) | 0.00044 % | at most 1 % | CI |
 | output change at the pins' stated levels (pin_levels, project row) | 0.075 % at ff_hot |
 | least box TC over the 64 slope words (slope_reach, project row) | 35.02 ppm/C at ff_hot (24.82 at ss_cold, 28.72 at tt) | at most 50 ppm/C | CI | at most 0.1 % | CI |
@@ -131,25 +132,33 @@ Every run recovers. The output overshoots after fast ramps and deep dips, and th
 
 `model/picoz.va`, compiled by OpenVAF (`make` writes `build/picoz.osdi`), has the macro's ports and gives
 
-    Iout = current_nominal · P(dT) · (1 + supply_slope·(vdd − 3.3 V)) · W(code) · (1 − output_slope·(vout − 1.6 V)) · H(vdd − vout) · F(vdd)
-    P    = 1 + tc1·dT + tc2·dT² + tc3·dT³,   dT = T − 27 C
+    Iout = current_nominal · G(x) · P(dT, x) · (1 + supply_slope·(vdd − 3.3 V)) · W(code) · (1 − output_slope·(vout − 1.6 V)) · H(vdd − vout) · F(vdd)
+    P    = 1 + (tc1 + D1(x))·dT + (tc2 + D2(x))·dT² + (tc3 + D3(x))·dT³,   dT = T − 27 C
+    x    = (sum of slope_weight_k over the slope pins that are low − slope_weight1 − slope_weight4) / 68
+    G    = 1 + gain_x1·x + gain_x2·x² + gain_x3·x³,   Dk = tck_x1·x + tck_x2·x² + tck_x3·x³
     Idd  = Iout + bias_current · (1 + bias_tc·dT + bias_tc2·dT²) · (1 + (bias_supply_slope + bias_supply_tc·dT)·(vdd − 3.3 V)) · F_bias(vdd)
     Ir   = diode_current(T) · (exp(V(iout, vdd) / (diode_emission·Vt)) − 1)
 
-W is the weight of the base leg plus those of the legs whose pins are low, relative to code 12. H fades the output as its headroom closes, F and F_bias take the output and the supply current smoothly to zero below 2.97 V, and Ir is the output's drain junction to vdd, which conducts while the load node is up and the supply is not. The model bench (`python3 -m picoz.model`, bench `model`) fits the parameters at each corner from block runs on the transistors. It then compares the compiled model with the transistors only at conditions that the fit did not use (codes 0, 15, 16, 31 and the production code, −37.5 to 97.5 C between the fit's points, 3.135 and 3.465 V, 1.05 and 2.15 V), and prints error_pct for the output (row model_agreement) and supply_error_pct for the supply current. `make model-cards` writes the three corners' fitted cards to `model/picoz_cards.lib`:
+W is the weight of the base leg plus those of the legs whose pins are low, relative to code 12, and x the ZTC leg's units against the nominal slope word 18, over 68, so G and P are the nominal word's at 18. H fades the output as its headroom closes, F and F_bias take the output and the supply current smoothly to zero below 2.97 V, and Ir is the output's drain junction to vdd, which conducts while the load node is up and the supply is not. The model bench (`python3 -m picoz.model`, bench `model`) fits the parameters at each corner from block runs on the transistors. The slope weights and the polynomials in x come from a temperature sweep at every slope word (code 12, 3.3 V, 1.6 V). It then compares the compiled model with the transistors only at conditions that the fit did not use (codes 0, 15, 16, 31 and the production code at word 18, the word and code that the two-temperature procedure picks for the simulated part, and words 0, 31, 32 and 63 at code 12; −37.5 to 97.5 C between the fit's points, 3.135 and 3.465 V, 1.05 and 2.15 V), and prints error_pct for the output (row model_agreement), supply_error_pct for the supply current at word 18, slope_supply_error_pct at the other words, and slope_prediction_units (project row slope_prediction), the design's table of slope units against the fitted weights. `make model-cards` writes the three corners' fitted cards to `model/picoz_cards.lib`:
 
     .lib model/picoz_cards.lib tt
-    N1 iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 vdd vss picoz_fit
+    N1 iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n5 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss picoz_fit
     (in .control: pre_osdi build/picoz.osdi)
 
-Fitted at 318f649 (`make model-cards`, every block extracted, slope word 18); the errors are from the CI run of 3295c5e:
+Fitted at 1694d49 (`make model-cards`, every block extracted), with the errors of the same run:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| current_nominal (code 12, 27 C, 3.3 V, 1.6 V) | 1.95842 uA | 2.37458 uA | 1.62277 uA |
-| error_pct, output | 0.0046 % | 0.0036 % | 0.0108 % |
-| supply_error_pct, supply current | 0.085 % | 0.079 % | 0.088 % |
-| production code | 13 | 1 | 28 |
+| current_nominal (code 12, slope word 18, 27 C, 3.3 V, 1.6 V) | 1.95842 uA | 2.37458 uA | 1.62277 uA |
+| error_pct, output, every compared word | 0.0208 % (word 0) | 0.0187 % (word 0) | 0.0290 % (word 0) |
+| the same at word 18 alone | 0.0049 % | 0.0039 % | 0.0112 % |
+| supply_error_pct, supply current at word 18 | 0.085 % | 0.079 % | 0.089 % |
+| slope_supply_error_pct, supply current at the other words | 30.3 % (word 63) | 30.7 % (word 63) | 29.8 % (word 63) |
+| fitted slope weights, bits 0 to 5 (units) | 0.9996, 2.0006, 3.9997, 7.9995, 15.9993, 32.0013 | the same within 0.0001 | the same within 0.0001 |
+| one-point production code (word 18) | 13 | 1 | 28 |
+| two-temperature procedure: slope word, then output code | 19, 13 | 5, 7 | 38, 18 |
+
+The supply current's bias part is fitted at word 18 and does not follow the slope word, while the ZTC leg's current does: at the procedure's word the model's supply current is off by 0.9 % at tt, 13.6 % at ss_cold and 15.0 % at ff_hot. Its output current holds at every word.
 
 The pins switch at vdd − 0.905 V with a width of 0.156 V, from a sweep of trim_n4 at tt with every block extracted, so a high at vdd − 0.3 V leaves a leg 4e-4 on in the model (under 1e-5 in the transistors). The model has no start-up, loop dynamics or noise. With the supply between about 0.2 and 1 V and the load node up, the transistors conduct back through the output stack's channels (up to about 9 uA), which the model leaves out.
 
@@ -185,4 +194,4 @@ prints the code, the pin word and the predicted current with its error, a band o
 - The loop's unity-gain frequency is 131, 225 and 74 kHz at tt, ss_cold and ff_hot, under the 200 to 300 kHz of the plan at tt and ff_hot; it only slows the settling there.
 - The worst of the 150 mismatch samples of the locked untrimmed row, ss_cold sample 39, reads 19.80 % untrimmed, 0.20 % inside the window (CI run of 3295c5e); in the CI run of 85172ad, with another draw, it read 20.58 %. The part is within trim reach either way.
 - The model leaves out the reverse channel current at supplies between about 0.2 and 1 V.
-- The specification names a second trim, of the temperature slope at two test temperatures, as later work. Its circuit, pins and layout are built: the slope word moves the box TC by 10 to 13 ppm/C a step, and its best word reaches 28.8, 24.8 and 35.0 ppm/C at tt, ss_cold and ff_hot (design notes, Temperature-slope trim). The two-temperature procedure, its model and records are not built, so keep the slope pins at the nominal word 18 (101101), at which every figure of this sheet holds.
+- The specification names a second trim, of the temperature slope at two test temperatures, as later work. Its circuit, pins and layout are built: the slope word moves the box TC by 10 to 13 ppm/C a step, and its best word reaches 28.8, 24.8 and 35.0 ppm/C at tt, ss_cold and ff_hot (design notes, Temperature-slope trim). The model follows the slope word, but the two-temperature production command and its records are not built, so keep the slope pins at the nominal word 18 (101101), at which every figure of this sheet holds.

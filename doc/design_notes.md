@@ -75,6 +75,8 @@ One run of each bench at tt with every block extracted, user CPU seconds (`time 
 | ztc | 2.2 | 1.8 | none |
 | function, startup, supply | 16.7, 19.2, 18.2 | 12.2, 16.6, 11.9 | none, transients; the difference is the machine's load |
 
+The model bench with the slope words took 298 user CPU seconds at tt with every block extracted (`/usr/bin/time signoff sim signoff/picoz.toml model --corner tt --samples 0`, 1694d49's code), against 88 s before: 29 s for the block runs, 150 s for the 64 slope word sweeps (2.3 s a word, most of it the first point's dynamic gmin stepping) and 121 s for the comparison on the transistors, whose 40 temperature sweeps are twice the 20 of before. A nested sweep of temperature and word in one `dc` falls back to gmin stepping at every word as well. `signoff run` runs the bench at the three corners, and again at the three for each of the two faults that aim at its rows (trim_pins_swapped and slope_pins_swapped), so nine runs of about 300 s stand where six of 88 s stood: about 36 CPU minutes more for `make check`, an estimate, not a CI run.
+
 Over the three corners with 50 samples each, 142 of the 153 trim runs fell back only for their first operating point and the other 11 one to six times more (9.2 s a run on 6 cores). The whole `signoff run signoff/picoz.toml` took 54 CPU minutes with the other DC benches at 10 TOhm, before the trim bench's own shunt. In the CI run of ab70815 on a clean clone, `.ci/run` took 48.2 CPU minutes (10.6 minutes on 8 cores), against 160 before. The three-gate candidate of the next section is far slower (Matching).
 
 ## Matching
@@ -224,7 +226,7 @@ vn carries up to six more switch drains, and the lowest phase margin, 70.9 degre
 
 The slope switches were first drawn as the output bits' are, over their cascodes, and their gates then held vdd ripple as the base switch's had (Supply rejection). On the schematic at tt that version reads −68.1 dB/V at 1 kHz and −29.2 dB/V at 100 kHz, and with the switches under their cascodes −71.3 and −31.3 dB/V, the same as with the switches shrunk to 0.3 um by 0.5 um. With every block extracted the record reads −62.2 dB/V at 1 kHz and −22.7 dB/V at 100 kHz at tt (318f649), against −61.1 and −21.6 with the switches over their cascodes (8c26992) and −66.5 and −26.6 before the slope legs (111f61c). The remaining 4 dB appear only in the extracted array, and where they come from was not traced.
 
-The two-temperature procedure, its command bench and rows, the model's slope word, the fault and the records are not built yet and stand in `signoff/pending`.
+The model's slope word, its row slope_prediction and the fault slope_pins_swapped are built (Model). The two-temperature procedure's command bench and rows and the records are not built yet and stand in `signoff/pending`.
 
 ## Supply rejection
 
@@ -372,6 +374,16 @@ Scored on the fit's own grid, the first model read 0.0054 to 0.0128 %; scored be
 The pins switch half on at 2.39 V at tt, 3.3 V with the 0.2 um by 10 um switch units (a sweep of trim_n4 with every block extracted), so the model's pin_offset is 0.905 V and its width 0.156 V.
 
 The project row trim_prediction holds the production procedure's weight table to the fitted weights within 1 %, the bound of model_agreement. The planted fault trim_pins_swapped wires bits 0 and 1 to each other's pins: the model follows it, and the prediction figure reads 1.754 % at every corner (a patched copy of the tree, `make layout`, then the model bench at the three corners).
+
+The slope word enters the model as x, the ZTC leg's units against word 18 over 68, through the fitted units of each slope bit and cubics in x of the current at 27 C and of each temperature coefficient (`fit_slope_words`). The bench fits them from a temperature sweep at every word, −40 to 100 C in 10 C steps at code 12, 3.3 V and 1.6 V, in a deck of its own with KLU. The two-temperature procedure then reads the part at 27 C (the code sweep's code 12 point, since 27 C is not on the 5 C grid from −40 C) and at 90 C (the 3.3 V sweep), picks its word against the part's own card, and the output code from the predicted 27 C current at that word; the bench compares the model there, and at words 0, 31, 32 and 63 at code 12, besides the codes at word 18. From `make model-cards` at 1694d49, every block extracted:
+
+| corner | fitted slope units, bits 0 to 5 | procedure's word, code | error_pct (worst word) | error_pct at word 18 | slope_prediction_units | supply current at the procedure's word |
+|---|---|---|---|---|---|---|
+| tt | 0.9996, 2.0006, 3.9997, 7.9995, 15.9993, 32.0013 | 19, 13 | 0.0208 (word 0) | 0.0049 | 0.0021 | 0.9 % off |
+| ss_cold | 0.9996, 2.0006, 3.9997, 7.9995, 15.9993, 32.0014 | 5, 7 | 0.0187 (word 0) | 0.0039 | 0.0021 | 13.6 % off |
+| ff_hot | 0.9996, 2.0006, 3.9997, 7.9995, 15.9993, 32.0013 | 38, 18 | 0.0290 (word 0) | 0.0112 | 0.0020 | 15.0 % off |
+
+The procedure's words are the slope bench's best words (19, 5 and 38), and its predicted box TCs (28.72, 24.87 and 34.81 ppm/C) lie near slope_reach's figures on the transistors (28.72, 24.82 and 35.02). The chord of the two readings lies 0.45 ppm/C under the fitted card's at every corner, mostly because the 27 C reading of the code sweep lies 2e-5 above the cubic's value there. The model's bias current is fitted at word 18 and does not follow the ZTC leg's current, which grows with the word: slope_supply_error_pct reads 29.8 to 30.7 % at word 63, and 13.6 and 15.0 % at the words that ss_cold and ff_hot trim to, listed in `signoff/pending`. The project row slope_prediction holds the design's table of units, from which the procedure takes x, to the fitted units within half a unit. The planted fault slope_pins_swapped wires the switches of slope bits 0 and 1 to each other's pins: the fitted units trade places (1.9994 and 1.0008 at tt), and the figure reads 2.0008 units against 0.0021, since counted from word 18, where the faulty leg holds 17 units, a word with bit 0 set and bit 1 clear lies two units off (a patched copy, `make layout`, the model bench at tt).
 
 ## Design failures
 
