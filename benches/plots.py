@@ -57,11 +57,13 @@ NAMES = {
     "startup": "startup_waveform.png",
     "loop": "loop_gain.png",
     "error": "trimmed_error.png",
+    "slope": "slope_trim_temperature.png",
 }
 
 ALTER = re.compile(r"alter (?P<source>vsup|vcomp) dc = (?P<value>\S+)")
 WRDATA = re.compile(r"wrdata (?P<path>\S+) i\(vcomp\)")
 CODE = re.compile(r"\* picoz trimmed: code (?P<code>\d+) over ")
+WORD_CODE = re.compile(r"\* picoz two-temperature trim: slope word (?P<word>\d+) and code (?P<code>\d+) ")
 RAMP_END = re.compile(r"--ramp-end (?P<seconds>[0-9.eE+-]+)")
 
 
@@ -79,6 +81,7 @@ class Sweep:
 class Trimmed:
     code: int
     sweeps: tuple[Sweep, ...]
+    word: int = 18
 
     def sweep(self, supply: float, compliance: float) -> Sweep:
         for sweep in self.sweeps:
@@ -94,11 +97,13 @@ def read_text(path: Path) -> str:
         raise RunError(f"{path}: {exc.strerror or exc}") from None
 
 
-def read_trimmed(folder: Path) -> Trimmed:
-    """Trim code and sweeps of one trimmed run, matched to their conditions through its sweep deck."""
-    deck = folder / "trimmed_sweep.cir"
+def read_trimmed(folder: Path, two_temperature: bool = False) -> Trimmed:
+    """Trim code and sweeps of one trimmed or two_temperature run, matched to their conditions through its
+    sweep deck. The two-temperature deck reads 27 C points before it sets supply and compliance; those are
+    not sweeps."""
+    deck = folder / ("two_point_trimmed.cir" if two_temperature else "trimmed_sweep.cir")
     text = read_text(deck)
-    code = CODE.match(text)
+    code = (WORD_CODE if two_temperature else CODE).match(text)
     if not code:
         raise RunError(f"{deck}: no trim code in the title")
     levels: dict[str, float] = {}
@@ -112,6 +117,8 @@ def read_trimmed(folder: Path) -> Trimmed:
         if not write:
             continue
         if set(levels) != {"vsup", "vcomp"}:
+            if two_temperature:
+                continue
             raise RunError(f"{deck}: {Path(write['path']).name} is written before supply and compliance are set")
         try:
             temperature, current = read_sweep(folder / Path(write["path"]).name)
@@ -123,7 +130,8 @@ def read_trimmed(folder: Path) -> Trimmed:
     conditions = [(sweep.supply, sweep.compliance) for sweep in sweeps]
     if len(set(conditions)) != len(conditions):
         raise RunError(f"{deck}: a supply and compliance pair is swept twice")
-    return Trimmed(int(code["code"]), tuple(sweeps))
+    word = int(code["word"]) if two_temperature else 18
+    return Trimmed(int(code["code"]), tuple(sweeps), word)
 
 
 def read_trim(folder: Path) -> tuple[np.ndarray, np.ndarray]:
@@ -218,6 +226,24 @@ def plot_temperature(trimmed: dict[str, Trimmed], path: Path, caption: str) -> N
                    "solid 1.0 V and dashed 2.2 V compliance", fontsize=10)
     headroom(axes)
     axes.legend(fontsize=7, ncol=3, loc="upper center")
+    axes.grid(alpha=0.3)
+    finish(figure_, path, caption)
+
+
+def plot_slope(trimmed: dict[str, Trimmed], two_temperature: dict[str, Trimmed], path: Path, caption: str) -> None:
+    figure_, axes = new_figure()
+    for corner in trimmed:
+        for run, style, name in ((trimmed[corner], "--", "one-point"), (two_temperature[corner], "-", "two-temperature")):
+            sweep = run.sweep(3.3, 1.0)
+            axes.plot(sweep.temperature, sweep.current * 1e6, style, color=COLOURS[corner],
+                      label=f"{corner}, {name}: word {run.word}, code {run.code}")
+    axes.axhline(TARGET_A * 1e6, color="0.5", linestyle=":", linewidth=1)
+    axes.set_xlabel("temperature, C")
+    axes.set_ylabel("output current, uA")
+    axes.set_title("Output current after the one-point (dashed) and the two-temperature (solid) trim\n"
+                   "3.3 V supply, 1.0 V compliance", fontsize=10)
+    headroom(axes)
+    axes.legend(fontsize=7, ncol=2, loc="upper center")
     axes.grid(alpha=0.3)
     finish(figure_, path, caption)
 
@@ -351,7 +377,7 @@ def plot_error(trimmed: dict[str, Trimmed], path: Path, caption: str) -> None:
 # Runs
 
 def commands(out: Path, cores: int) -> list[tuple[str, list[str]]]:
-    corners = ["signoff", "sim", CONFIG, "trimmed", "trim", "loop", "--corner", ",".join(CORNERS),
+    corners = ["signoff", "sim", CONFIG, "trimmed", "two_temperature", "trim", "loop", "--corner", ",".join(CORNERS),
                "--samples", "0", "--out", str(out / "corners"), "-j", str(cores)]
     startup = ["signoff", "sim", CONFIG, "startup", "--corner", "tt", "--samples", "0",
                "--out", str(out / "startup"), "-j", "1"]
@@ -359,17 +385,19 @@ def commands(out: Path, cores: int) -> list[tuple[str, list[str]]]:
 
 
 def read_corners(output: Output, out: Path):
-    trimmed, trim, loop, margins = {}, {}, {}, {}
+    trimmed, two_temperature, trim, loop, margins = {}, {}, {}, {}, {}
     for corner in CORNERS:
         figure(output.result("trimmed", corner), "error_pct")
         trimmed[corner] = read_trimmed(run_folder(out, "trimmed", corner))
+        figure(output.result("two_temperature", corner), "tc_ppm")
+        two_temperature[corner] = read_trimmed(run_folder(out, "two_temperature", corner), two_temperature=True)
         where = TRIM_WHERE.format(corner=corner)
         figure(output.result("trim", where), "step_max_pct")
         trim[corner] = read_trim(run_folder(out, "trim", where))
         result = output.result("loop", corner)
         margins[corner] = (figure(result, "pm_deg"), figure(result, "ugf_hz"))
         loop[corner] = read_loop(run_folder(out, "loop", corner))
-    return trimmed, trim, loop, margins
+    return trimmed, two_temperature, trim, loop, margins
 
 
 def main(argv: list[str]) -> int:
@@ -404,7 +432,7 @@ def main(argv: list[str]) -> int:
     try:
         if failures:
             raise RunError("not every run finished")
-        trimmed, trim, loop, margins = read_corners(outputs["corners"], out / "corners")
+        trimmed, two_temperature, trim, loop, margins = read_corners(outputs["corners"], out / "corners")
         figure(outputs["startup"].result("startup", "tt"), "settle_us")
         waveform = read_startup(run_folder(out / "startup", "startup", "tt"))
         limit_us = locked_limit("startup.settle_us", "max")
@@ -424,6 +452,7 @@ def main(argv: list[str]) -> int:
     plot_startup("tt", waveform, limit_us, doc / NAMES["startup"], caption)
     plot_loop(loop, margins, doc / NAMES["loop"], caption)
     plot_error(trimmed, doc / NAMES["error"], caption)
+    plot_slope(trimmed, two_temperature, doc / NAMES["slope"], caption)
     for name in NAMES.values():
         print(f"plots: {doc / name}, {(doc / name).stat().st_size / 1000:.1f} kB")
     return 0

@@ -22,9 +22,9 @@ At one corner (one sample), in $SIGNOFF_DIR:
 
 Prints error_pct (the output current's worst difference from the transistors,
 over every compared word and code), supply_error_pct (the supply current's, at
-the nominal slope word, where the bias current is fitted),
-slope_supply_error_pct (the supply current's at the other words, where the
-model's bias does not follow the ZTC leg's current), low_supply_error_pct
+the nominal slope word, where the bias current's temperature and supply terms
+are fitted), slope_supply_error_pct (the supply current's at the other words,
+where its scale in x carries it), low_supply_error_pct
 (below 2.97 V, in percent of each current's value at the top of that sweep),
 reverse_error_pct (the current into iout with the supply at 0 V),
 prediction_error_pct, the worst difference over the codes between the
@@ -38,6 +38,14 @@ slope weights and flat polynomials, which the nominal word does not use), the
 transistors are not run at the production code, and the compiled model gives
 the trimmed accuracy over the trimmed bench's grid at the nominal word.
 Prints trimmed_error_pct (a model figure), untrimmed_error_pct and code.
+
+With --record-two-temperature, for the two-temperature record: the record's
+block runs and slope words 18, 19, 16, 22, 26, 2, 50, 0 and 63, the slope word
+that the production procedure picks from the sample's 27 C and 90 C readings
+against the committed cards (model/picoz_cards.lib), the output code from the
+fitted model's 27 C current at that word, and the compiled model over the
+trimmed bench's grid at both. Prints tc_ppm (box TC at 3.3 V and 1.6 V),
+error_pct, word, code and untrimmed_error_pct, all model figures.
 """
 
 from __future__ import annotations
@@ -49,11 +57,12 @@ from pathlib import Path
 import numpy as np
 
 from picoz.entry import SignoffError, comment, format_figure, required_file, run, signoff_dir
-from picoz.measure import MeasureError, read_wrdata, split_pairs, worst_case
+from picoz.measure import MeasureError, read_wrdata, split_pairs, tc_box_ppm, worst_case
 from picoz.model_fit import (
     REFERENCE_OUTPUT,
     REFERENCE_SUPPLY,
     REFERENCE_TEMP,
+    SLOPE_WEIGHTS,
     ModelParameters,
     fit_bias_supply,
     fit_bias_temperature,
@@ -67,6 +76,7 @@ from picoz.model_fit import (
     prediction_error_pct,
     slope_prediction_units,
 )
+from picoz.production import CARDS, read_cards
 from picoz.slope_trim import HOT_TEMP, SlopeChoice, choose_slope
 from picoz.spice import include_line
 from picoz.trim import (
@@ -128,6 +138,10 @@ REVERSE_STEP = 0.02
 # point falls back to dynamic gmin stepping (2 to 3 s), so one sweep a word.
 SLOPE_TEMP_STEP = 10.0
 SLOPE_WORDS = tuple(range(SLOPE_MIN, SLOPE_MAX + 1))
+# Record of the two-temperature trim: word 18, each of its bits toggled, and the ends. With the bits held at
+# their design units these nine give tc1 within 0.5 ppm/C and the gain within 0.007 % of all 64 (slope bench
+# of the CI run of 48218f4 at tt and ff_hot).
+RECORD_SLOPE_WORDS = (18, 19, 16, 22, 26, 2, 50, 0, 63)
 
 SUPPLY_VECTOR = "i(vsup)"
 OUTPUT_NODE = "v(iout)"
@@ -262,34 +276,38 @@ def slope_temperatures() -> np.ndarray:
     return grid(TEMP_START, TEMP_STOP, SLOPE_TEMP_STEP)
 
 
-def slope_deck(includes: list[Path], directory: Path) -> tuple[str, Path]:
-    """Output against temperature at every slope word, code 12, 3.3 V, 1.6 V, into one file in word order."""
+def slope_deck(includes: list[Path], directory: Path,
+               words: tuple[int, ...] = SLOPE_WORDS) -> tuple[str, Path]:
+    """Output against temperature at each slope word, code 12, 3.3 V, 1.6 V, into one file in the words' order."""
     path = directory / "block_slope.txt"
     lines = deck_head("picoz model: slope word runs", includes, NOMINAL_CODE) + [transistor_top(), ".option klu"]
     body = ["set appendwrite"]
-    for word in SLOPE_WORDS:
+    for word in words:
         body += [
             f"alter vslope dc = {word}",
             f"dc temp {TEMP_START:g} {TEMP_STOP:g} {SLOPE_TEMP_STEP:g}",
-            f"wrdata {output_path(path)} {OUTPUT_VECTOR}",
+            f"wrdata {output_path(path)} {OUTPUT_VECTOR} {SUPPLY_VECTOR}",
         ]
     lines += control_lines(body)
     return "\n".join(lines) + "\n", path
 
 
-def read_slope(path: Path) -> tuple[np.ndarray, list[np.ndarray]]:
-    """Temperatures and the output at each slope word, from the slope deck's file."""
+def read_slope(path: Path, words: tuple[int, ...] = SLOPE_WORDS) -> tuple[
+        np.ndarray, list[np.ndarray], list[np.ndarray]]:
+    """Temperatures, and the output and the bias current at each slope word, from the slope deck's file."""
     expected = slope_temperatures()
-    rows = expected.size * len(SLOPE_WORDS)
-    table = read_wrdata(path, columns=2, min_rows=rows, max_rows=rows)
-    currents = []
-    for word in SLOPE_WORDS:
-        block = table[word * expected.size:(word + 1) * expected.size]
+    rows = expected.size * len(words)
+    table = read_wrdata(path, columns=4, min_rows=rows, max_rows=rows)
+    currents, biases = [], []
+    for index, word in enumerate(words):
+        block = table[index * expected.size:(index + 1) * expected.size]
         if not np.allclose(block[:, 0], expected, rtol=0.0, atol=1e-6):
             raise MeasureError(f"{path}: word {word}: temperatures are not the sweep "
                                f"{expected[0]:g} to {expected[-1]:g} C")
         currents.append(OUTPUT_SIGN * block[:, 1])
-    return expected, currents
+        # i(vsup) is negative while the supply delivers current.
+        biases.append(-block[:, 3] - OUTPUT_SIGN * block[:, 1])
+    return expected, currents, biases
 
 
 # A compared condition: slope word, code, supply, compliance
@@ -323,13 +341,15 @@ def compare_deck(title: str, includes: list[Path], top: list[str], code: int,
                  record: bool = False, slope: tuple[int, int] | None = None) -> tuple[str, CompareFiles]:
     """Sweeps at conditions the fit did not use; with record, the trimmed bench's grid at the code alone.
 
-    slope is the procedure's (word, code), compared besides the others.
+    slope is the procedure's (word, code), compared besides the others; with
+    record, its word is the grid's and code the code.
     """
     lines = deck_head(title, includes, code) + top
     body = [f"pre_osdi {output_path(osdi)}"] if osdi is not None else []
     sweeps = {}
     if record:
-        conditions = [(SLOPE_NOMINAL, code, supply, compliance) for supply in SUPPLIES for compliance in COMPLIANCES]
+        word = SLOPE_NOMINAL if slope is None else slope[0]
+        conditions = [(word, code, supply, compliance) for supply in SUPPLIES for compliance in COMPLIANCES]
         start, stop = TEMP_START, TEMP_STOP
     else:
         conditions = [(word, each, supply, compliance) for word, each in compared_settings(code, slope)
@@ -486,15 +506,19 @@ def fit(data: BlockData) -> ModelParameters:
                    diode_current=diode_current, diode_emission=diode_emission)
 
 
-def fit_slope(parameters: ModelParameters, temperature: np.ndarray, currents: list[np.ndarray]) -> tuple[
-        ModelParameters, str]:
-    """The slope weights and polynomials fitted from the slope word runs, with a line on the fit."""
-    result = fit_slope_words(temperature, currents)
+def fit_slope(parameters: ModelParameters, temperature: np.ndarray, currents: list[np.ndarray],
+              biases: list[np.ndarray], words: tuple[int, ...] = SLOPE_WORDS) -> tuple[ModelParameters, str]:
+    """The slope weights and polynomials fitted from the slope word runs, with a line on the fit.
+
+    With fewer than all the words, the weights are held at the design's units.
+    """
+    held = None if words == SLOPE_WORDS else SLOPE_WEIGHTS
+    result = fit_slope_words(temperature, currents, words=words, weights=held, biases=biases)
     text = (f"slope fit: weights {', '.join(f'{value:.4f}' for value in result.slope_weights)} units; "
             f"against each word's own cubic, current within {result.gain_error_pct:.4f} %, "
             f"tc1 within {result.tc1_error_ppm:.3f} ppm/C")
     return replace(parameters, slope_weights=result.slope_weights, gain_x=result.gain_x, tc1_x=result.tc1_x,
-                   tc2_x=result.tc2_x, tc3_x=result.tc3_x), text
+                   tc2_x=result.tc2_x, tc3_x=result.tc3_x, bias_x=result.bias_x), text
 
 
 def procedure_readings(data: BlockData, hot_temp: float = HOT_TEMP) -> tuple[float, float]:
@@ -542,9 +566,8 @@ def compare(transistor_files: CompareFiles, model_files: CompareFiles) -> Compar
     """Worst relative differences of the model's output and supply currents from the transistors', in percent.
 
     The output's worst is over every condition. The supply current's is at the
-    nominal slope word, and separately at the others: the model's bias current
-    is fitted at the nominal word and does not follow the slope word, while the
-    ZTC leg's own current does.
+    nominal slope word, and separately at the others, where only the bias
+    current's scale in x follows the word.
     """
     expected = grid(COMPARED_TEMP_START, COMPARED_TEMP_STOP, TEMP_STEP)
     errors, where = [], []
@@ -634,8 +657,54 @@ def trimmed_error(model_files: CompareFiles) -> tuple[float, tuple[float, float,
     return abs(worst), where[index]
 
 
+def box_tc(model_files: CompareFiles) -> float:
+    """Box TC of the model's current at 3.3 V and 1.6 V compliance, over the trimmed bench's grid."""
+    for (_, _, supply, compliance), path in model_files.sweeps.items():
+        if supply == REFERENCE_SUPPLY and compliance == REFERENCE_OUTPUT:
+            temperature, (current, _) = read_temperature_sweep(path, 4)
+            return tc_box_ppm(temperature, OUTPUT_SIGN * current)
+    raise MeasureError(f"no sweep at {REFERENCE_SUPPLY:g} V and {REFERENCE_OUTPUT:g} V compliance")
+
+
+def record_two_temperature(parameters: ModelParameters, data: BlockData, transistor_includes: list[Path],
+                           drive: list[Path], directory: Path, osdi: Path, root: Path) -> list[str]:
+    """The two-temperature trim of one sample through its fitted model, for the long record."""
+    deck, slope_file = slope_deck(transistor_includes, directory, RECORD_SLOPE_WORDS)
+    simulate(directory, "model_slope", deck, [slope_file])
+    parameters, text = fit_slope(parameters, *read_slope(slope_file, RECORD_SLOPE_WORDS), RECORD_SLOPE_WORDS)
+    lines = [comment(text)]
+    card = parameters.card(CARD_NAME)
+    (directory / CARD_FILE).write_text("* PICOZ model card fitted by python3 -m picoz.model\n" + card + "\n")
+    lines.append(comment(f"fitted {card}"))
+    # The procedure's word from the sample's readings against the committed cards, as in production.
+    current_27, current_hot = procedure_readings(data)
+    cards = read_cards(root / CARDS)
+    slope = choose_slope(current_27, current_hot, cards)
+    code = choose_code(float(parameters.current(REFERENCE_TEMP, REFERENCE_SUPPLY, NOMINAL_CODE, REFERENCE_OUTPUT,
+                                                slope.word)))
+    lines.append(comment(
+        f"two-temperature procedure: iout {current_27 * 1e6:.5f} uA at 27 C, {current_hot * 1e6:.5f} uA at "
+        f"{HOT_TEMP:g} C ({slope.curve.describe()}); slope word {slope.word}, predicted box TC "
+        f"{slope.predicted_tc_ppm:.2f} ppm/C; output code {code.code} from the model's 27 C current at the word"
+    ))
+    deck, model_files = compare_deck("picoz model: compiled model", drive, model_top(card), code.code,
+                                     directory, "compare_model", osdi, True, (slope.word, code.code))
+    simulate(directory, "compare_model", deck, compare_outputs(model_files, True))
+    error, (supply, compliance, temperature) = trimmed_error(model_files)
+    lines.append(comment(
+        f"model: worst trimmed error at supply {supply:g} V, compliance {compliance:g} V, {temperature:g} C"
+    ))
+    lines.append(format_figure("tc_ppm", box_tc(model_files)))
+    lines.append(format_figure("error_pct", error))
+    lines.append(format_figure("word", slope.word))
+    lines.append(format_figure("code", code.code))
+    lines.append(format_figure("untrimmed_error_pct", abs(current_27 / TARGET_A - 1.0) * 100.0))
+    return lines
+
+
 def main(argv: list[str]) -> list[str]:
-    record = argv == ["--record"]
+    two_temperature = argv == ["--record-two-temperature"]
+    record = argv == ["--record"] or two_temperature
     if argv and not record:
         raise ValueError(f"unexpected arguments: {' '.join(argv)}")
     directory = signoff_dir().resolve()
@@ -655,6 +724,8 @@ def main(argv: list[str]) -> list[str]:
     simulate(directory, "model_blocks", deck, list(files.values()))
     data = read_blocks(files)
     parameters = fit(data)
+    if two_temperature:
+        return lines + record_two_temperature(parameters, data, transistor_includes, drive, directory, osdi, root)
     if not record:
         deck, slope_file = slope_deck(transistor_includes, directory)
         simulate(directory, "model_slope", deck, [slope_file])

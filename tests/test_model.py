@@ -172,16 +172,14 @@ def test_bench_swapped_slope_bits(entry, bench, figures):
 
 @needs_tools
 def test_bench_supply_current_at_other_words(entry, bench, figures):
-    # A bias current that follows the slope word, as the ZTC leg's does: the model's bias is fitted at word 18, so
-    # supply_error_pct holds and slope_supply_error_pct shows the miss, largest at word 63.
+    # A bias current that follows the slope word, as the ZTC leg's does: the model's bias scale in x, fitted from
+    # the slope word runs, follows it at every word.
     result = run_bench(entry, bench(stand_in_body(bias_x=0.5)))
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["error_pct"] < 0.01
     assert values["supply_error_pct"] < 0.01
-    # 5 uA of bias 0.5 * 45/68 higher at word 63, against the model's, in a supply current of about 7.6 uA
-    assert 15 < values["slope_supply_error_pct"] < 30
-    assert "worst supply current difference at code 12, slope word 63" in result.stdout
+    assert values["slope_supply_error_pct"] < 0.01
 
 
 @needs_tools
@@ -413,20 +411,26 @@ def test_slope_deck(tmp_path):
     assert ".option klu" in lines
     assert [line for line in lines if line.startswith("alter vslope")] == [f"alter vslope dc = {w}" for w in range(64)]
     assert lines.count("dc temp -40 100 10") == 64
-    assert lines.count(f"wrdata {path} i(vcomp)") == 64
+    assert lines.count(f"wrdata {path} i(vcomp) i(vsup)") == 64
     assert "set appendwrite" in lines
     assert ".param code=12 vout=1.6" in lines and "vsup vdd 0 3.3" in lines
 
 
 def write_slope(path: Path, words=64, temperatures=np.arange(-40.0, 101.0, 10.0)):
-    rows = [f"{t:g} {2e-6 * (50 + word) / 68 * (1 + 1e-5 * (t - 27)):.9g}" for word in range(words) for t in temperatures]
+    # output, then i(vsup): the output and a bias of 5 uA drawn from the supply
+    def output(word, t):
+        return 2e-6 * (50 + word) / 68 * (1 + 1e-5 * (t - 27))
+
+    rows = [f"{t:g} {output(word, t):.9g} {t:g} {-(output(word, t) + 5e-6):.9g}"
+            for word in range(words) for t in temperatures]
     path.write_text("\n".join(rows) + "\n")
     return path
 
 
 def test_read_slope(tmp_path):
-    temperature, currents = model.read_slope(write_slope(tmp_path / "slope.txt"))
-    assert temperature.size == 15 and len(currents) == 64
+    temperature, currents, biases = model.read_slope(write_slope(tmp_path / "slope.txt"))
+    assert temperature.size == 15 and len(currents) == 64 and len(biases) == 64
+    assert biases[40] == pytest.approx(np.full(15, 5e-6), rel=1e-6)
     assert currents[18][list(temperature).index(30.0)] == pytest.approx(2e-6 * (1 + 3e-5), rel=1e-8)
     assert currents[63][0] == pytest.approx(2e-6 * 113 / 68 * (1 - 67e-5), rel=1e-8)
 

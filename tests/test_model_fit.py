@@ -228,7 +228,7 @@ def test_card():
     assert "weight_bit4=0.235294118" in card
     assert " bias_current=5e-06 bias_tc=-0.0004 bias_tc2=1e-06 bias_supply_slope=0.1 " in card
     assert " bias_knee=1 bias_width=0.4 diode_current=3e-13 diode_emission=1.6 slope_weight0=1 " in card
-    assert card.endswith(" tc3_x1=0 tc3_x2=0 tc3_x3=0")
+    assert card.endswith(" tc3_x1=0 tc3_x2=0 tc3_x3=0 bias_x1=0 bias_x2=0 bias_x3=0")
 
 
 def test_bias_equation():
@@ -322,7 +322,7 @@ def test_slope_words_on_the_trimmed_grid():
 
 
 @pytest.mark.parametrize("temperature, currents, message", [
-    (SLOPE_TEMPERATURES, slope_sweeps()[:63], "63 sweeps, expected one for each of the 64"),
+    (SLOPE_TEMPERATURES, slope_sweeps()[:63], "63 sweeps for 64 slope words"),
     (SLOPE_TEMPERATURES, slope_sweeps() + [slope_sweeps()[0]], "65 sweeps"),
     (SLOPE_TEMPERATURES, [row[:-1] for row in slope_sweeps()], "has 14 values, expected 15"),
     (SLOPE_TEMPERATURES[:4], [row[:4] for row in slope_sweeps()], "at least 5"),
