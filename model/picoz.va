@@ -14,9 +14,10 @@
 //   L    = 1 - output_slope (vout - 1.6 V)
 //   H    = tanh((vdd - vout) / headroom), 0 at vout above vdd
 //   F    = fade(vdd, start_knee, start_width)
-//   Idd  = Iout + bias_current Gb(x) (1 + bias_tc dT + bias_tc2 dT^2)
+//   Idd  = Iout + bias_current Gb(x) (1 + (bias_tc + Db(x)) dT + bias_tc2 dT^2)
 //                 * (1 + (bias_supply_slope + bias_supply_tc dT) (vdd - 3.3 V)) * fade(vdd, bias_knee, bias_width)
 //   Gb   = 1 + bias_x1 x + bias_x2 x^2 + bias_x3 x^3
+//   Db   = bias_tc_x1 x + bias_tc_x2 x^2 + bias_tc_x3 x^3
 //   Ir   = diode_current(T) (exp(V(iout, vdd) / (diode_emission Vt)) - 1), from iout into vdd
 //   fade(v, knee, width) = (s(v) - s(0)) / (1 - s(0)) above 0 V, else 0, s(v) = (1 + tanh((v - knee) / width)) / 2
 //
@@ -26,8 +27,8 @@
 // (bits 1 and 4), over the core's 68, so G is 1 and the Dk are 0 there, and
 // current_nominal and tc1 to tc3 are the nominal word's. The slope bits use the
 // trim bits' pin threshold. The supply and output terms, and the bias current's
-// temperature and supply terms, are fitted at the nominal word only; Gb scales
-// the bias current with the ZTC leg's units. pin_offset, pin_width and headroom are set, not fitted;
+// tc2 and supply terms, are fitted at the nominal word only; Gb and Db follow
+// the ZTC leg's units. pin_offset, pin_width and headroom are set, not fitted;
 // with pins at the rails and the output in range, on_k, son_k, H and F differ
 // from 0 or 1 by under 1e-5, and the bias fade from 1 by under 1e-4. The fades
 // give the supply sweep below 2.97 V its shape only. Ir is the drain junction
@@ -84,10 +85,13 @@ module picoz_model(iout, trim_n4, trim_n3, trim_n2, trim_n1, trim_n0,
     parameter real tc3_x1 = 0.0;
     parameter real tc3_x2 = 0.0;
     parameter real tc3_x3 = 0.0;
-    // polynomial in x of the bias current at 27 C
+    // polynomials in x of the bias current at 27 C and of its tc
     parameter real bias_x1 = 0.0;
     parameter real bias_x2 = 0.0;
     parameter real bias_x3 = 0.0;
+    parameter real bias_tc_x1 = 0.0;
+    parameter real bias_tc_x2 = 0.0;
+    parameter real bias_tc_x3 = 0.0;
     // supply current besides the output, at 27 C and 3.3 V, with its slopes per C, C^2 and volt
     parameter real bias_current = 0.0 from [0:inf);
     parameter real bias_tc = 0.0;
@@ -169,7 +173,8 @@ module picoz_model(iout, trim_n4, trim_n3, trim_n2, trim_n1, trim_n0,
             room = 0.0;
         I(vdd, iout) <+ core * supply * weight * load * room * fade(supply_volts, start_knee, start_width);
         bias = bias_current * (1.0 + x * (bias_x1 + x * (bias_x2 + x * bias_x3)))
-            * (1.0 + bias_tc * delta + bias_tc2 * delta * delta)
+            * (1.0 + (bias_tc + x * (bias_tc_x1 + x * (bias_tc_x2 + x * bias_tc_x3))) * delta
+                + bias_tc2 * delta * delta)
             * (1.0 + (bias_supply_slope + bias_supply_tc * delta) * (supply_volts - 3.3));
         I(vdd, vss) <+ bias * fade(supply_volts, bias_knee, bias_width);
         // drain junctions of the output cascodes in the vdd well

@@ -518,7 +518,8 @@ def fit_slope(parameters: ModelParameters, temperature: np.ndarray, currents: li
             f"against each word's own cubic, current within {result.gain_error_pct:.4f} %, "
             f"tc1 within {result.tc1_error_ppm:.3f} ppm/C")
     return replace(parameters, slope_weights=result.slope_weights, gain_x=result.gain_x, tc1_x=result.tc1_x,
-                   tc2_x=result.tc2_x, tc3_x=result.tc3_x, bias_x=result.bias_x), text
+                   tc2_x=result.tc2_x, tc3_x=result.tc3_x, bias_x=result.bias_x,
+                   bias_tc_x=result.bias_tc_x), text
 
 
 def procedure_readings(data: BlockData, hot_temp: float = HOT_TEMP) -> tuple[float, float]:

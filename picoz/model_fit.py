@@ -6,10 +6,11 @@
     G    = 1 + gain_x1 x + gain_x2 x^2 + gain_x3 x^3
     Dk   = tck_x1 x + tck_x2 x^2 + tck_x3 x^3
     Gb   = 1 + bias_x1 x + bias_x2 x^2 + bias_x3 x^3, the bias current's scale
+    Db   = bias_tc_x1 x + bias_tc_x2 x^2 + bias_tc_x3 x^3, added to bias_tc
     S    = 1 + supply_slope (vdd - 3.3 V)
     W    = weight_base + sum of the set bits' weight_k, W(12) = 1
     L    = 1 - output_slope (vout - 1.6 V)
-    Idd  = Iout + B, B = bias_current Gb(x) (1 + bias_tc dT + bias_tc2 dT^2)
+    Idd  = Iout + B, B = bias_current Gb(x) (1 + (bias_tc + Db(x)) dT + bias_tc2 dT^2)
                          (1 + (bias_supply_slope + bias_supply_tc dT) (vdd - 3.3 V))
     below 2.97 V, Iout and B fade with tanh steps (start_knee, start_width;
     bias_knee, bias_width), and a diode (diode_current, diode_emission) conducts
@@ -95,6 +96,7 @@ class ModelParameters:
     tc2_x: tuple[float, float, float] = (0.0, 0.0, 0.0)
     tc3_x: tuple[float, float, float] = (0.0, 0.0, 0.0)
     bias_x: tuple[float, float, float] = (0.0, 0.0, 0.0)
+    bias_tc_x: tuple[float, float, float] = (0.0, 0.0, 0.0)
 
     def slope_offset(self, word: int) -> float:
         """x: the ZTC leg's units at the word less those at the nominal word, over the 68 units of the core."""
@@ -132,8 +134,10 @@ class ModelParameters:
         """Supply current besides the output, above the fade."""
         delta = np.asarray(temperature, dtype=float) - REFERENCE_TEMP
         slope = self.bias_supply_slope + self.bias_supply_tc * delta
-        scale = 1.0 + polynomial(self.bias_x, self.slope_offset(word))
-        return (self.bias_current * scale * (1.0 + self.bias_tc * delta + self.bias_tc2 * delta**2)
+        x = self.slope_offset(word)
+        scale = 1.0 + polynomial(self.bias_x, x)
+        bias_tc = self.bias_tc + polynomial(self.bias_tc_x, x)
+        return (self.bias_current * scale * (1.0 + bias_tc * delta + self.bias_tc2 * delta**2)
                 * (1.0 + slope * (np.asarray(supply, dtype=float) - REFERENCE_SUPPLY)))
 
     @staticmethod
@@ -143,7 +147,7 @@ class ModelParameters:
                 *(f"weight_bit{bit}" for bit in range(CODE_BITS)), "bias_current", "bias_tc", "bias_tc2",
                 "bias_supply_slope", "bias_supply_tc", "start_knee", "start_width", "bias_knee", "bias_width",
                 "diode_current", "diode_emission", *(f"slope_weight{bit}" for bit in range(SLOPE_BITS)),
-                *(f"{name}_x{power}" for name in ("gain", "tc1", "tc2", "tc3", "bias")
+                *(f"{name}_x{power}" for name in ("gain", "tc1", "tc2", "tc3", "bias", "bias_tc")
                   for power in range(1, SLOPE_ORDER + 1)))
 
     @classmethod
@@ -156,7 +160,7 @@ class ModelParameters:
             "weight_bits": tuple(values.pop(f"weight_bit{bit}") for bit in range(CODE_BITS)),
             "slope_weights": tuple(values.pop(f"slope_weight{bit}") for bit in range(SLOPE_BITS)),
         }
-        for name in ("gain", "tc1", "tc2", "tc3", "bias"):
+        for name in ("gain", "tc1", "tc2", "tc3", "bias", "bias_tc"):
             grouped[f"{name}_x"] = tuple(values.pop(f"{name}_x{power}") for power in range(1, SLOPE_ORDER + 1))
         return cls(**grouped, **values)
 
@@ -165,7 +169,8 @@ class ModelParameters:
                    self.weight_base, *self.weight_bits, self.bias_current, self.bias_tc, self.bias_tc2,
                    self.bias_supply_slope, self.bias_supply_tc, self.start_knee, self.start_width,
                    self.bias_knee, self.bias_width, self.diode_current, self.diode_emission,
-                   *self.slope_weights, *self.gain_x, *self.tc1_x, *self.tc2_x, *self.tc3_x, *self.bias_x)
+                   *self.slope_weights, *self.gain_x, *self.tc1_x, *self.tc2_x, *self.tc3_x, *self.bias_x,
+                   *self.bias_tc_x)
         return dict(zip(self.names(), numbers, strict=True))
 
     def card(self, name: str) -> str:
@@ -378,6 +383,7 @@ class SlopeFit:
     tc2_x: tuple[float, float, float]
     tc3_x: tuple[float, float, float]
     bias_x: tuple[float, float, float]
+    bias_tc_x: tuple[float, float, float]
     # worst differences of the fit from each word's own cubic: current at 27 C
     # in percent, and tc1 in ppm/C
     gain_error_pct: float
@@ -450,19 +456,21 @@ def fit_slope_words(temperature: Sequence[float], currents: Sequence[Sequence[fl
         change = coefficients[:, index] - coefficients[nominal_index, index]
         solution, *_ = np.linalg.lstsq(basis, change, rcond=None)
         polynomials.append(tuple(float(value) for value in solution))
-    bias_x = (0.0, 0.0, 0.0)
+    bias_x = bias_tc_x = (0.0, 0.0, 0.0)
     if biases is not None:
         if len(biases) != len(words):
             raise FitError(f"{len(biases)} bias sweeps for {len(words)} slope words")
-        at_27 = np.array([fit_bias_temperature(temperature, row)[0] for row in biases])
-        solution, *_ = np.linalg.lstsq(basis, at_27 / at_27[nominal_index] - 1.0, rcond=None)
+        bias_fits = np.array([fit_bias_temperature(temperature, row)[:2] for row in biases])
+        solution, *_ = np.linalg.lstsq(basis, bias_fits[:, 0] / bias_fits[nominal_index, 0] - 1.0, rcond=None)
         bias_x = tuple(float(value) for value in solution)
+        solution, *_ = np.linalg.lstsq(basis, bias_fits[:, 1] - bias_fits[nominal_index, 1], rcond=None)
+        bias_tc_x = tuple(float(value) for value in solution)
     gain_error = np.abs((1.0 + basis @ gains) / (1.0 + gain) - 1.0).max() * 100.0
     tc1_error = np.abs(basis @ np.array(polynomials[0]) - (coefficients[:, 0] - coefficients[nominal_index, 0]))
     return SlopeFit(
         slope_weights=tuple(float(value) for value in weights),
         gain_x=tuple(float(value) for value in gains),
-        tc1_x=polynomials[0], tc2_x=polynomials[1], tc3_x=polynomials[2], bias_x=bias_x,
+        tc1_x=polynomials[0], tc2_x=polynomials[1], tc3_x=polynomials[2], bias_x=bias_x, bias_tc_x=bias_tc_x,
         gain_error_pct=float(gain_error), tc1_error_ppm=float(tc1_error.max() * 1e6),
     )
 

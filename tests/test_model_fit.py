@@ -228,7 +228,7 @@ def test_card():
     assert "weight_bit4=0.235294118" in card
     assert " bias_current=5e-06 bias_tc=-0.0004 bias_tc2=1e-06 bias_supply_slope=0.1 " in card
     assert " bias_knee=1 bias_width=0.4 diode_current=3e-13 diode_emission=1.6 slope_weight0=1 " in card
-    assert card.endswith(" tc3_x1=0 tc3_x2=0 tc3_x3=0 bias_x1=0 bias_x2=0 bias_x3=0")
+    assert card.endswith(" bias_x1=0 bias_x2=0 bias_x3=0 bias_tc_x1=0 bias_tc_x2=0 bias_tc_x3=0")
 
 
 def test_bias_equation():
