@@ -90,8 +90,8 @@ Rows of the specification and the project's own, from the same CI run, all with 
 | model against transistors, trimmed current (model_agreement) | 0.0290 % at ff_hot, slope words 0 to 63 compared too (0.0108 % at word 18 alone in CI) | at most 1 % | `make model-cards`, 1694d49 |
 | design's slope unit table against fitted slope weights (slope_prediction, project row) | 0.0021 units at ss_cold | at most 0.5 units | `make model-cards`, 1694d49 |
 | production weight table against fitted weights (trim_prediction, project row) | 0.00044 % | at most 1 % | CI |
-| output change at the pins' stated levels (pin_levels, project row) | 0.075 % at ff_hot |
-| least box TC over the 64 slope words (slope_reach, project row) | 35.02 ppm/C at ff_hot (24.82 at ss_cold, 28.72 at tt) | at most 50 ppm/C | CI | at most 0.1 % | CI |
+| output change at the pins' stated levels (pin_levels, project row) | 0.075 % at ff_hot | at most 0.1 % | CI |
+| least box TC over the 64 slope words (slope_reach, project row) | 35.02 ppm/C at ff_hot (24.82 at ss_cold, 28.72 at tt) | at most 50 ppm/C | CI |
 | supply swept up from 1.0 V and back from 3.63 V (zero_state_up, zero_state_down, project rows) | 1.605 uA at ff_hot to 2.358 uA at ss_cold, both ways | 1.60 to 2.40 uA | CI |
 
 The untrimmed rows have thin margins. One sample of 150, ss_cold sample 39, lies about 1 % above its corner at all three corners and reads 19.80 % in trim_untrimmed_mismatch (CI run of 3295c5e), 2.9 of that corner's sigmas above it; it read 20.58 % in the CI run of 85172ad, because every change of the drawn cells redraws the samples. function_corners keeps 0.3 % at ff_hot.
