@@ -350,6 +350,9 @@ def compare_deck(title: str, includes: list[Path], top: list[str], code: int,
     if record:
         word = SLOPE_NOMINAL if slope is None else slope[0]
         conditions = [(word, code, supply, compliance) for supply in SUPPLIES for compliance in COMPLIANCES]
+        if slope is not None:
+            # the two-temperature record's box TC is taken at 3.3 V and 1.6 V
+            conditions.insert(0, (word, code, REFERENCE_SUPPLY, REFERENCE_OUTPUT))
         start, stop = TEMP_START, TEMP_STOP
     else:
         conditions = [(word, each, supply, compliance) for word, each in compared_settings(code, slope)
