@@ -247,7 +247,21 @@ Every leg's drain track follows vdd (0.99 to 0.995 V/V at 1 kHz at tt), an on le
 
 Runs: `signoff sim benches/records.toml rejection --corner tt --samples 0` (with `--schematic` for the schematic) at 45322a9 and in a tree of 111f61c, and the extracted run's deck with the array's capacitances edited, run with ngspice; ss_cold and ff_hot the same way. On the schematic the two couplings cost 2 dB more than in the extract, where other capacitances offset part of the schematic's own path.
 
-The model's slope word, its row slope_prediction and the fault slope_pins_swapped are built (Model). The two-temperature procedure's command bench and rows and the records are not built yet and stand in `signoff/pending`.
+### Two-temperature procedure
+
+The production procedure (`picoz/slope_trim.py`) reads the part at 90 C and at 27 C, both words nominal, 3.3 V and 1.6 V on the output. The chord of the two readings places the part among the fitted model cards of the three corners (`model/picoz_cards.lib`): between the two cards whose chords bracket it, their curves are blended in the share that gives the measured chord; beyond the outer cards, the nearest card's curve is tilted by the difference. Each card's curve moves with the word through its polynomials in x, and x comes from the design's table of units (50 plus the word), so the part's curve is known at every word, and the word is the one of least box TC over −40 to 100 C. The chord is never zeroed: the curve is bowed, and at the best word the 27 to 90 C chord still reads about +30 ppm/C at tt (R35). The part is then read at 27 C at its word, and the output code follows from that reading as in the one-point trim, because a word moves the output by 0.6 to 0.75 % and the gain polynomial predicts it only to the mismatch of the legs. A word at an end of the range with a predicted box TC over 50 ppm/C is out of reach (exit 3 of the command).
+
+The command bench `two_temperature` (`picoz/two_temperature.py`) simulates the procedure on the transistors at each corner, with the committed cards, then sweeps the trimmed part over supply, temperature and compliance as the trimmed bench does. With every block extracted (`signoff sim signoff/picoz.toml two_temperature --corner tt,ss_cold,ff_hot --samples 0` at a7a397b):
+
+| corner | 27 C and 90 C readings | part's curve | word, predicted box TC | 27 C at the word, against prediction | code | box TC after the trim | worst error over supply, temperature, compliance |
+|---|---|---|---|---|---|---|---|
+| tt | 1.95846, 1.96280 uA | +35.18 ppm/C, 0.998 tt + 0.002 ff_hot | 19, 28.70 ppm/C | −0.001 % | 13 | 28.77 ppm/C | +0.428 % (3.63 V, 1.0 V, −40 C) |
+| ss_cold | 2.37463, 2.40910 uA | +230.41 ppm/C, 0.998 ss_cold + 0.002 tt | 5, 24.83 ppm/C | +0.002 % | 7 | 24.83 ppm/C | +0.794 % (3.63 V, 1.0 V, −40 C) |
+| ff_hot | 1.62280, 1.60751 uA | −149.60 ppm/C, ff_hot tilted by −0.45 ppm/C | 38, 34.81 ppm/C | −0.001 % | 18 | 35.00 ppm/C | +0.895 % (3.63 V, 1.0 V, 100 C) |
+
+The project rows slope_two_temperature_tc (at most 50 ppm/C) and slope_two_temperature_error (at most 2 %) are met at every corner. The error after the trim is half an output step at 27 C (+0.41 to +0.45 % at ss_cold and ff_hot) plus the bow of the trimmed curve, which lies above its 27 C value at both ends; with one-point trim alone the corners' worst errors were 1.8 % and more (trimmed_accuracy).
+
+A one-insertion slope word, from the 27 C reading alone, was studied (`make record-slope-study`, `doc/records/slope_study.md`): the 27 C current tracks the process, so the cards' line of chord against current predicts a chord. Over the three corners, the ten crossings' model sections and 20 mismatch samples a corner on the schematic, the two-temperature word holds every part within 41.1 ppm/C, while the one-insertion word misses 50 ppm/C at three parts: rhigh opposed to rppd moves the current with no matching change of chord (160.9 and 139.2 ppm/C), and mismatch moves current and chord apart (ff_hot sample 2, 51.0 ppm/C). So no one-insertion word is offered.
 
 ## Supply rejection
 
@@ -396,15 +410,15 @@ The pins switch half on at 2.39 V at tt, 3.3 V with the 0.2 um by 10 um switch u
 
 The project row trim_prediction holds the production procedure's weight table to the fitted weights within 1 %, the bound of model_agreement. The planted fault trim_pins_swapped wires bits 0 and 1 to each other's pins: the model follows it, and the prediction figure reads 1.754 % at every corner (a patched copy of the tree, `make layout`, then the model bench at the three corners).
 
-The slope word enters the model as x, the ZTC leg's units against word 18 over 68, through the fitted units of each slope bit and cubics in x of the current at 27 C and of each temperature coefficient (`fit_slope_words`). The bench fits them from a temperature sweep at every word, −40 to 100 C in 10 C steps at code 12, 3.3 V and 1.6 V, in a deck of its own with KLU. The two-temperature procedure then reads the part at 27 C (the code sweep's code 12 point, since 27 C is not on the 5 C grid from −40 C) and at 90 C (the 3.3 V sweep), picks its word against the part's own card, and the output code from the predicted 27 C current at that word; the bench compares the model there, and at words 0, 31, 32 and 63 at code 12, besides the codes at word 18. From `make model-cards` at 1694d49, every block extracted:
+The slope word enters the model as x, the ZTC leg's units against word 18 over 68, through the fitted units of each slope bit and cubics in x of the current at 27 C, of each temperature coefficient, and of the bias current's value at 27 C and its tc (`fit_slope_words`). The bench fits them from a temperature sweep at every word, −40 to 100 C in 10 C steps at code 12, 3.3 V and 1.6 V, in a deck of its own with KLU. The two-temperature procedure then reads the part at 27 C (the code sweep's code 12 point, since 27 C is not on the 5 C grid from −40 C) and at 90 C (the 3.3 V sweep), picks its word against the part's own card, and the output code from the predicted 27 C current at that word; the bench compares the model there, and at words 0, 31, 32 and 63 at code 12, besides the codes at word 18. From `make model-cards` at c4d90aa, every block extracted:
 
-| corner | fitted slope units, bits 0 to 5 | procedure's word, code | error_pct (worst word) | error_pct at word 18 | slope_prediction_units | supply current at the procedure's word |
+| corner | fitted slope units, bits 0 to 5 | procedure's word, code | error_pct (worst word) | error_pct at word 18 | slope_prediction_units | supply current, word 18 / other words |
 |---|---|---|---|---|---|---|
-| tt | 0.9996, 2.0006, 3.9997, 7.9995, 15.9993, 32.0013 | 19, 13 | 0.0208 (word 0) | 0.0049 | 0.0021 | 0.9 % off |
-| ss_cold | 0.9996, 2.0006, 3.9997, 7.9995, 15.9993, 32.0014 | 5, 7 | 0.0187 (word 0) | 0.0039 | 0.0021 | 13.6 % off |
-| ff_hot | 0.9996, 2.0006, 3.9997, 7.9995, 15.9993, 32.0013 | 38, 18 | 0.0290 (word 0) | 0.0112 | 0.0020 | 15.0 % off |
+| tt | 0.9996, 2.0006, 3.9997, 7.9995, 15.9993, 32.0013 | 19, 13 | 0.0208 (word 0) | 0.0049 | 0.0021 | 0.084 / 0.69 % |
+| ss_cold | 0.9996, 2.0006, 3.9997, 7.9995, 15.9993, 32.0014 | 5, 7 | 0.0187 (word 0) | 0.0039 | 0.0021 | 0.079 / 0.66 % |
+| ff_hot | 0.9996, 2.0006, 3.9997, 7.9995, 15.9993, 32.0013 | 38, 18 | 0.0290 (word 0) | 0.0112 | 0.0020 | 0.088 / 0.74 % |
 
-The procedure's words are the slope bench's best words (19, 5 and 38), and its predicted box TCs (28.72, 24.87 and 34.81 ppm/C) lie near slope_reach's figures on the transistors (28.72, 24.82 and 35.02). The chord of the two readings lies 0.45 ppm/C under the fitted card's at every corner, mostly because the 27 C reading of the code sweep lies 2e-5 above the cubic's value there. The model's bias current is fitted at word 18 and does not follow the ZTC leg's current, which grows with the word: slope_supply_error_pct reads 29.8 to 30.7 % at word 63, and 13.6 and 15.0 % at the words that ss_cold and ff_hot trim to, listed in `signoff/pending`. The project row slope_prediction holds the design's table of units, from which the procedure takes x, to the fitted units within half a unit. The planted fault slope_pins_swapped wires the switches of slope bits 0 and 1 to each other's pins: the fitted units trade places (1.9994 and 1.0008 at tt), and the figure reads 2.0008 units against 0.0021, since counted from word 18, where the faulty leg holds 17 units, a word with bit 0 set and bit 1 clear lies two units off (a patched copy, `make layout`, the model bench at tt).
+The procedure's words are the slope bench's best words (19, 5 and 38), and its predicted box TCs (28.72, 24.87 and 34.81 ppm/C) lie near slope_reach's figures on the transistors (28.72, 24.82 and 35.02). The chord of the two readings lies 0.45 ppm/C under the fitted card's at every corner, mostly because the 27 C reading of the code sweep lies 2e-5 above the cubic's value there. The bias current first had no term in x, and the model's supply current was 30.7 % off at word 63 and 13.6 and 15.0 % at the words that ss_cold and ff_hot trim to, because the ZTC leg's current grows with the word; its scale and tc in x, fitted from the supply current of the same word runs, bring it within 0.74 %. The project row slope_prediction holds the design's table of units, from which the procedure takes x, to the fitted units within half a unit. The planted fault slope_pins_swapped wires the switches of slope bits 0 and 1 to each other's pins: the fitted units trade places (1.9994 and 1.0008 at tt), and the figure reads 2.0008 units against 0.0021, since counted from word 18, where the faulty leg holds 17 units, a word with bit 0 set and bit 1 clear lies two units off (a patched copy, `make layout`, the model bench at tt).
 
 ## Design failures
 
