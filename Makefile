@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON ?= python3
 CONFIG := signoff/picoz.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ztc function tempco trim pins trimmed model loop startup supply zero_state
+BENCHES := ztc function tempco trim slope pins trimmed two_temperature model loop startup supply zero_state
 GENERATED := circuits/picoz_array.spice
 # KLayout's Python where it is installed, else KLayout itself
 LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
