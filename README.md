@@ -76,7 +76,7 @@ The margins are thin where the window is tight: the worst of 150 mismatch sample
 
 ## Model
 
-`model/picoz.va` gives the output and supply currents against temperature, supply, trim code, slope word and output voltage: a cubic in temperature about 27 C, a supply slope, the fitted weight of the base leg and of each trim leg, the fitted units of each slope bit with cubics in the ZTC leg's units of the current and of each temperature coefficient, an output slope, fades below 2.97 V, and the output's drain diode to vdd. The bench `model` (`picoz/model.py`, fit in `picoz/model_fit.py`) fits it at each corner from block runs on the transistors, and compares the compiled model with the transistors only at codes, temperatures, supplies and compliances that the fit did not use. It also runs every slope word over temperature, and compares at the word and code that the two-temperature procedure picks and at words 0, 31, 32 and 63. It prints error_pct (row model_agreement), supply_error_pct for the supply current at word 18 and slope_supply_error_pct at the other words, prediction_error_pct (the project's row trim_prediction, the production weight table against the fitted weights), and slope_prediction_units (row slope_prediction, the design's slope unit table against the fitted slope weights). `make model-cards` writes the fitted cards of the three corners to `model/picoz_cards.lib`. The datasheet gives the equation and how to use it.
+`model/picoz.va` gives the output and supply currents against temperature, supply, trim code, slope word and output voltage: a cubic in temperature about 27 C, a supply slope, the fitted weight of the base leg and of each trim leg, the fitted units of each slope bit with cubics in the ZTC leg's units of the current, of each temperature coefficient and of the bias current and its tc, an output slope, fades below 2.97 V, and the output's drain diode to vdd. The bench `model` (`picoz/model.py`, fit in `picoz/model_fit.py`) fits it at each corner from block runs on the transistors, and compares the compiled model with the transistors only at codes, temperatures, supplies and compliances that the fit did not use. It also runs every slope word over temperature, and compares at the word and code that the two-temperature procedure picks and at words 0, 31, 32 and 63. It prints error_pct (row model_agreement), supply_error_pct for the supply current at word 18 and slope_supply_error_pct at the other words, prediction_error_pct (the project's row trim_prediction, the production weight table against the fitted weights), and slope_prediction_units (row slope_prediction, the design's slope unit table against the fitted slope weights). `make model-cards` writes the fitted cards of the three corners to `model/picoz_cards.lib`. The datasheet gives the equation and how to use it.
 
 ## Production procedure
 
@@ -94,6 +94,14 @@ prints the code, the pin word, the predicted current with its error, the band wi
 | ff_hot | 1.611 to 1.637 uA | 27, 28 | +0.517 % | +0.536 % |
 
 Every measured error lies inside its predicted band. The worst, −0.930 % at ss_cold sample 7 (code 1), is half a step (0.88 % there) plus the mismatch of the legs.
+
+The two-temperature form sets the slope word as well. The part is read at code 12 and slope word 18 at 90 C and at 27 C, the command picks the slope word from the two readings and the model cards, the part is read again at 27 C at that word, and the output code follows from that reading:
+
+    make production CURRENT=2.37463e-6 HOT=2.40910e-6                       # slope word 5 (pins 111010), predicted 24.84 ppm/C
+    make production CURRENT=2.37463e-6 HOT=2.40910e-6 SLOPE_CURRENT=2.1684e-6   # then code 7 (pins 11000)
+    make production TWO_POINT=1 CORNER=ss_cold SAMPLE=7                     # a simulated part through both insertions
+
+A chord that no word brings within 50 ppm/C is refused with exit 3, as is a reading at the word that no code brings within half a step; a reading at the word more than 3 % from its prediction, or a hot temperature outside 50 to 100 C, with exit 2. The bench two_temperature runs the same steps on the transistors at each corner (datasheet, Two-temperature trim). A slope word from the 27 C reading alone was studied and is not offered (`make record-slope-study`, `doc/records/slope_study.md`): it misses 50 ppm/C with rhigh opposed to rppd and at one of 60 mismatch samples, where the two-temperature word holds every part of the study.
 
 ## Records and plots
 

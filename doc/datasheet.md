@@ -136,7 +136,8 @@ Every run recovers. The output overshoots after fast ramps and deep dips, and th
     P    = 1 + (tc1 + D1(x))·dT + (tc2 + D2(x))·dT² + (tc3 + D3(x))·dT³,   dT = T − 27 C
     x    = (sum of slope_weight_k over the slope pins that are low − slope_weight1 − slope_weight4) / 68
     G    = 1 + gain_x1·x + gain_x2·x² + gain_x3·x³,   Dk = tck_x1·x + tck_x2·x² + tck_x3·x³
-    Idd  = Iout + bias_current · (1 + bias_tc·dT + bias_tc2·dT²) · (1 + (bias_supply_slope + bias_supply_tc·dT)·(vdd − 3.3 V)) · F_bias(vdd)
+    Idd  = Iout + bias_current · Gb(x) · (1 + (bias_tc + Db(x))·dT + bias_tc2·dT²) · (1 + (bias_supply_slope + bias_supply_tc·dT)·(vdd − 3.3 V)) · F_bias(vdd)
+    Gb   = 1 + bias_x1·x + bias_x2·x² + bias_x3·x³,   Db = bias_tc_x1·x + bias_tc_x2·x² + bias_tc_x3·x³
     Ir   = diode_current(T) · (exp(V(iout, vdd) / (diode_emission·Vt)) − 1)
 
 W is the weight of the base leg plus those of the legs whose pins are low, relative to code 12, and x the ZTC leg's units against the nominal slope word 18, over 68, so G and P are the nominal word's at 18. H fades the output as its headroom closes, F and F_bias take the output and the supply current smoothly to zero below 2.97 V, and Ir is the output's drain junction to vdd, which conducts while the load node is up and the supply is not. The model bench (`python3 -m picoz.model`, bench `model`) fits the parameters at each corner from block runs on the transistors. The slope weights and the polynomials in x come from a temperature sweep at every slope word (code 12, 3.3 V, 1.6 V). It then compares the compiled model with the transistors only at conditions that the fit did not use (codes 0, 15, 16, 31 and the production code at word 18, the word and code that the two-temperature procedure picks for the simulated part, and words 0, 31, 32 and 63 at code 12; −37.5 to 97.5 C between the fit's points, 3.135 and 3.465 V, 1.05 and 2.15 V), and prints error_pct for the output (row model_agreement), supply_error_pct for the supply current at word 18, slope_supply_error_pct at the other words, and slope_prediction_units (project row slope_prediction), the design's table of slope units against the fitted weights. `make model-cards` writes the three corners' fitted cards to `model/picoz_cards.lib`:
@@ -145,20 +146,20 @@ W is the weight of the base leg plus those of the legs whose pins are low, relat
     N1 iout trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 slope_n5 slope_n4 slope_n3 slope_n2 slope_n1 slope_n0 vdd vss picoz_fit
     (in .control: pre_osdi build/picoz.osdi)
 
-Fitted at 1694d49 (`make model-cards`, every block extracted), with the errors of the same run:
+Fitted at c4d90aa (`make model-cards`, every block extracted), with the errors of the same run:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | current_nominal (code 12, slope word 18, 27 C, 3.3 V, 1.6 V) | 1.95842 uA | 2.37458 uA | 1.62277 uA |
 | error_pct, output, every compared word | 0.0208 % (word 0) | 0.0187 % (word 0) | 0.0290 % (word 0) |
 | the same at word 18 alone | 0.0049 % | 0.0039 % | 0.0112 % |
-| supply_error_pct, supply current at word 18 | 0.085 % | 0.079 % | 0.089 % |
-| slope_supply_error_pct, supply current at the other words | 30.3 % (word 63) | 30.7 % (word 63) | 29.8 % (word 63) |
+| supply_error_pct, supply current at word 18 | 0.084 % | 0.079 % | 0.088 % |
+| slope_supply_error_pct, supply current at the other words | 0.69 % | 0.66 % | 0.74 % |
 | fitted slope weights, bits 0 to 5 (units) | 0.9996, 2.0006, 3.9997, 7.9995, 15.9993, 32.0013 | the same within 0.0001 | the same within 0.0001 |
 | one-point production code (word 18) | 13 | 1 | 28 |
 | two-temperature procedure: slope word, then output code | 19, 13 | 5, 7 | 38, 18 |
 
-The supply current's bias part is fitted at word 18 and does not follow the slope word, while the ZTC leg's current does: at the procedure's word the model's supply current is off by 0.9 % at tt, 13.6 % at ss_cold and 15.0 % at ff_hot. Its output current holds at every word.
+The bias current's temperature and supply terms are fitted at word 18; its value at 27 C and its tc follow the ZTC leg's units through Gb and Db, fitted from the supply current of the slope word runs, so the supply current holds within 0.74 % at every compared word.
 
 The pins switch at vdd − 0.905 V with a width of 0.156 V, from a sweep of trim_n4 at tt with every block extracted, so a high at vdd − 0.3 V leaves a leg 4e-4 on in the model (under 1e-5 in the transistors). The model has no start-up, loop dynamics or noise. With the supply between about 0.2 and 1 V and the load node up, the transistors conduct back through the output stack's channels (up to about 9 uA), which the model leaves out.
 
@@ -178,6 +179,40 @@ prints the code, the pin word and the predicted current with its error, a band o
 
 `--corner NAME --sample N` measures a simulated part instead and simulates it again at its code. An earlier 60-part record (ededd63) found gaps of up to 0.162 % between prediction and measurement, which set the band. The record of a918e48 (`make production-record`, `doc/records/production.md`, every block extracted at 54df514) trimmed samples 1 to 20 of each corner: the worst predicted error is −0.850 % and the worst measured −0.930 % (ss_cold sample 7), and all 60 measured errors lie inside their bands.
 
+## Two-temperature trim
+
+The slope word (pins slope_n5..slope_n0) moves the ZTC leg's share of the mirror and with it the temperature slope, by 10 to 13 ppm/C and 0.6 to 0.75 % of the output a step. Trimmed at two temperatures, a part keeps a box TC near its curvature's (25 to 41 ppm/C) where the one-point trim leaves the corners at up to 188 ppm/C.
+
+| step | insertion | measure, with the output at 1.6 V and 3.3 V | result |
+|---|---|---|---|
+| 1 | hot, 90 C | output at code 12 and slope word 18 (pins 10011 and 101101) | --hot-current |
+| 2 | 27 C | the same | --current |
+| 3 | | `python3 -m picoz.production --current A --hot-current A` | slope word and its pins, predicted box TC and 27 C current |
+| 4 | 27 C | output at code 12 and the slope word | --slope-current |
+| 5 | | the same command with `--slope-current A` | code and its pins, predicted error, band and range |
+
+The command places the part's curve between the model cards' curves by the chord of the two readings, and picks the word whose curve has the least box TC over −40 to 100 C; the chord itself is not zeroed, since the curve is bowed. For readings of 2.37463 uA at 27 C and 2.40910 uA at 90 C (the ss_cold corner) it picks word 5 (pins 111010) with a predicted 24.84 ppm/C and 2.16838 uA at 27 C; with a reading of 2.16840 uA there, code 7 (pins 11000), predicted +0.448 %, band +0.197 to +0.699 %, range +0.188 to +1.046 %. `--hot-temp C` takes another hot insertion from 50 to 100 C.
+
+| input | exit | result |
+|---|---|---|
+| readings of a part in reach | 0 | slope word, then code |
+| a chord that no word brings within 50 ppm/C (word 0 or 63 at its best), or a reading at the word that no code brings within half a step | 3 | refused, with what the end word or code would leave |
+| a reading outside 0.5 to 5 uA, a --slope-current more than 3 % from its prediction, a hot temperature outside 50 to 100 C, an option without the one it needs | 2 | refused as bad input |
+
+After the trim, with every block extracted (bench two_temperature, `signoff sim signoff/picoz.toml two_temperature --corner tt,ss_cold,ff_hot --samples 0` at a7a397b):
+
+| corner | slope word | code | box TC, 3.3 V, 1.6 V | error over −40 to 100 C, 2.97 to 3.63 V, 1.0 to 2.2 V | limit |
+|---|---|---|---|---|---|
+| tt | 19 | 13 | 28.77 ppm/C | +0.428 % | 50 ppm/C, 2 % (project rows) |
+| ss_cold | 5 | 7 | 24.83 ppm/C | +0.794 % | |
+| ff_hot | 38 | 18 | 35.00 ppm/C | +0.895 % | |
+
+`make production TWO_POINT=1 CORNER=C SAMPLE=N` runs a simulated part through the five steps and prints the measured figures beside the predictions. Over 20 mismatch samples at each corner, every block extracted (`make production-record TWO_POINT=1`, `doc/records/production_two_temperature.md`), and over 200 samples at each corner through the model (`make record-two-temperature`, `doc/records/two_temperature_model.md`), the results are:
+
+RECORDS
+
+![Output current after the one-point and the two-temperature trim](slope_trim_temperature.png)
+
 ## Application notes
 
 - Tie every trim pin to vdd or vss, or drive it from the 3.3 V domain. A pin left open, at mid-rail or driven from 1.2 V logic turns its leg on, since the switch's source sits a gate drive below vdd. The legs switch half on at about vdd − 0.9 V.
@@ -194,4 +229,5 @@ prints the code, the pin word and the predicted current with its error, a band o
 - The loop's unity-gain frequency is 131, 225 and 74 kHz at tt, ss_cold and ff_hot, under the 200 to 300 kHz of the plan at tt and ff_hot; it only slows the settling there.
 - The worst of the 150 mismatch samples of the locked untrimmed row, ss_cold sample 39, reads 19.80 % untrimmed, 0.20 % inside the window (CI run of 3295c5e); in the CI run of 85172ad, with another draw, it read 20.58 %. The part is within trim reach either way.
 - The model leaves out the reverse channel current at supplies between about 0.2 and 1 V.
-- The specification names a second trim, of the temperature slope at two test temperatures, as later work. Its circuit, pins and layout are built: the slope word moves the box TC by 10 to 13 ppm/C a step, and its best word reaches 28.8, 24.8 and 35.0 ppm/C at tt, ss_cold and ff_hot (design notes, Temperature-slope trim). The model follows the slope word, but the two-temperature production command and its records are not built, so keep the slope pins at the nominal word 18 (101101), at which every figure of this sheet holds.
+- The figures of this sheet hold at the nominal slope word 18 (slope pins 101101) unless they name another; a part trimmed at two temperatures (Two-temperature trim) keeps its slope word, and its box TC and error are those of that section.
+- A slope word from the 27 C reading alone is not offered: it misses 50 ppm/C with rhigh opposed to rppd (160.9 ppm/C) and at one of 60 mismatch samples (51.0 ppm/C at ff_hot sample 2) in the slope study (`doc/records/slope_study.md`).
