@@ -184,14 +184,7 @@ def header_text(part: StudyPart, options: str, pdk: Path) -> str:
 def deck_text(includes: list[Path]) -> str:
     lines = [f"* picoz slope study: the part at code {NOMINAL_CODE}, slope word {SLOPE_NOMINAL} to start"]
     lines += trimmed.bench_lines(includes, NOMINAL_CODE, SUPPLY, COMPLIANCE)
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "unset wr_vecnames",
-        "unset wr_singlescale",
-        ".endc",
-        ".end",
-    ]
+    lines += trimmed.control_lines([])
     return "\n".join(lines) + "\n"
 
 

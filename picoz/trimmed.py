@@ -150,6 +150,26 @@ def read_sweep(path: Path) -> tuple[np.ndarray, np.ndarray]:
     return temperature, OUTPUT_SIGN * current
 
 
+def worst_error(results: list[tuple[Sweep, np.ndarray]]) -> tuple[float, list[str]]:
+    """Worst error from 2.00 uA over the sweeps, in percent, and a comment line a sweep and one on the worst."""
+    temperature = sweep_temperatures()
+    errors, where, lines = [], [], []
+    for sweep, current in results:
+        errors.extend((current / TARGET_A - 1.0) * 100.0)
+        where.extend((sweep.supply, sweep.compliance, t) for t in temperature)
+        lines.append(comment(
+            f"supply {sweep.supply:g} V, compliance {sweep.compliance:g} V: "
+            f"iout {current.min() * 1e6:.5f} to {current.max() * 1e6:.5f} uA"
+        ))
+    worst, index = worst_case(errors)
+    supply, compliance, at = where[index]
+    lines.append(comment(
+        f"worst {worst:+.3f} % at supply {supply:g} V, compliance {compliance:g} V, "
+        f"{at:g} C over {len(errors)} points"
+    ))
+    return abs(worst), lines
+
+
 def main(argv: list[str]) -> list[str]:
     if argv:
         raise ValueError(f"unexpected arguments: {' '.join(argv)}")
@@ -183,23 +203,9 @@ def main(argv: list[str]) -> list[str]:
     ]
     simulate(directory, "trimmed_sweep", sweep_deck(includes, choice.code, sweeps),
              [sweep.output for sweep in sweeps])
-    errors = []
-    where = []
-    for sweep in sweeps:
-        temperature, current = read_sweep(sweep.output)
-        errors.extend((current / TARGET_A - 1.0) * 100.0)
-        where.extend((sweep.supply, sweep.compliance, t) for t in temperature)
-        lines.append(comment(
-            f"supply {sweep.supply:g} V, compliance {sweep.compliance:g} V: "
-            f"iout {current.min() * 1e6:.5f} to {current.max() * 1e6:.5f} uA"
-        ))
-    worst, index = worst_case(errors)
-    supply, compliance, temperature = where[index]
-    lines.append(comment(
-        f"worst {worst:+.3f} % at supply {supply:g} V, compliance {compliance:g} V, "
-        f"{temperature:g} C over {len(errors)} points"
-    ))
-    lines.append(format_figure("error_pct", abs(worst)))
+    worst, accuracy = worst_error([(sweep, read_sweep(sweep.output)[1]) for sweep in sweeps])
+    lines += accuracy
+    lines.append(format_figure("error_pct", worst))
     return lines
 
 

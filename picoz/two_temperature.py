@@ -22,7 +22,7 @@ import sys
 
 from picoz import production, trimmed
 from picoz.entry import comment, format_figure, required_file, run, signoff_dir
-from picoz.measure import tc_box_ppm, worst_case
+from picoz.measure import tc_box_ppm
 from picoz.slope_trim import HOT_TEMP, SLOPE_READING_WINDOW_PCT, choose_slope
 from picoz.trim import NOMINAL_CODE, SLOPE_NOMINAL, TARGET_A, choose_code, pin_word, slope_pin_word
 
@@ -92,24 +92,11 @@ def main(argv: list[str]) -> list[str]:
         f"{trimmed.MEASURE_SUPPLY:g} V, {trimmed.MEASURE_COMPLIANCE:g} V (predicted {slope.predicted_tc_ppm:.2f}), "
         f"iout {tc_current.min() * 1e6:.5f} to {tc_current.max() * 1e6:.5f} uA"
     ))
-    errors = []
-    where = []
-    for sweep, current in accuracy:
-        errors.extend((current / TARGET_A - 1.0) * 100.0)
-        where.extend((sweep.supply, sweep.compliance, t) for t in temperature)
-        lines.append(comment(
-            f"supply {sweep.supply:g} V, compliance {sweep.compliance:g} V: "
-            f"iout {current.min() * 1e6:.5f} to {current.max() * 1e6:.5f} uA"
-        ))
-    worst, index = worst_case(errors)
-    supply, compliance, at = where[index]
-    lines.append(comment(
-        f"worst {worst:+.3f} % at supply {supply:g} V, compliance {compliance:g} V, "
-        f"{at:g} C over {len(errors)} points"
-    ))
+    worst, accuracy_lines = trimmed.worst_error(accuracy)
+    lines += accuracy_lines
     lines += [
         format_figure("tc_ppm", tc),
-        format_figure("error_pct", abs(worst)),
+        format_figure("error_pct", worst),
         format_figure("word", slope.word),
         format_figure("code", choice.code),
     ]
