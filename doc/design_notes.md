@@ -222,6 +222,17 @@ At the extreme words, on the schematic at cc5d2d3 (`signoff sim signoff/picoz.to
 | start-up settle | 24.5 / 16.1 us | 17.6 / 12.1 us | 32.9 / 19.7 us |
 | zero_state, up and down | 1.7206 / 2.5685 uA | 2.1044 / 2.9977 uA | 1.3826 / 2.1787 uA |
 
+With every block extracted, at d862e9e (the same command without `--schematic`):
+
+| figure | tt, word 0 / 63 | ss_cold, word 0 / 63 | ff_hot, word 0 / 63 |
+|---|---|---|---|
+| phase margin | 81.8 / 76.0 degrees | 76.8 / 69.3 degrees | 85.2 / 80.7 degrees |
+| unity-gain frequency | 94 / 163 kHz | 168 / 265 kHz | 51 / 99 kHz |
+| start-up settle | 12.3 / 4.7 us | 13.4 / 8.0 us | 12.6 / 1.6 us |
+| zero_state, up and down | 1.7206 / 2.5685 uA | 2.1044 / 2.9977 uA | 1.3825 / 2.1787 uA |
+
+The zero_state rows' window of 1.60 to 2.40 uA is the nominal word's; at the extreme words the sweeps are read for a state other than the operating point, and each reaches it both ways.
+
 vn carries up to six more switch drains, and the lowest phase margin, 70.9 degrees, is at ss_cold with every bit on, where the loop current is highest. At the nominal word the ZTC leg holds 68 units as before, so the core ratio's mismatch is unchanged: the locked mismatch rows on the schematic with the five-bit sizing read 19.73 % at worst (ss_cold sample 38) and sigma/mean 0.38 to 0.45 % (`signoff sim signoff/picoz.toml trim --samples 50 --schematic`). With every block extracted (CI run of 3295c5e), slope_reach reads 28.72, 24.82 and 35.02 ppm/C at tt, ss_cold and ff_hot, pin_levels 0.075 % at ff_hot, and every locked row is met at the nominal word (trim_untrimmed_mismatch with 0.20 % to spare, Matching).
 
 The slope switches were first drawn as the output bits' are, over their cascodes, and their gates then held vdd ripple as the base switch's had (Supply rejection). On the schematic at tt that version reads −68.1 dB/V at 1 kHz and −29.2 dB/V at 100 kHz, and with the switches under their cascodes −71.3 and −31.3 dB/V, the same as with the switches shrunk to 0.3 um by 0.5 um. With every block extracted the record reads −62.2 dB/V at 1 kHz and −22.7 dB/V at 100 kHz at tt (318f649), against −61.1 and −21.6 with the switches over their cascodes (8c26992) and −66.5 and −26.6 before the slope legs (111f61c). The remaining 4 dB appear only in the extracted array, and they come from the vbn track in the unit rows.
