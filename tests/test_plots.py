@@ -60,6 +60,19 @@ def test_garbled_trimmed_fails(cases, tmp_path, deck, message):
         plots.read_trimmed(trimmed_folder(cases, tmp_path, deck))
 
 
+def test_two_temperature_known_answer(cases, tmp_path):
+    # The 27 C points come before supply and compliance are set; they are no sweeps.
+    folder(cases, tmp_path, two_point_trimmed__cir="plots_two_temperature_deck.txt",
+           two_point_sweep_0__txt="tempco_linear.txt", two_point_sweep_1__txt="tempco_parabola.txt")
+    run = plots.read_trimmed(tmp_path, two_temperature=True)
+    assert (run.word, run.code) == (5, 7)
+    assert [(sweep.supply, sweep.compliance) for sweep in run.sweeps] == [(3.3, 1.0), (3.3, 2.2)]
+    with pytest.raises(RunError, match="no trim code"):
+        (tmp_path / "one_point").mkdir()
+        shutil.copyfile(cases / "plots_trimmed_deck.txt", tmp_path / "one_point" / "two_point_trimmed.cir")
+        plots.read_trimmed(tmp_path / "one_point", two_temperature=True)
+
+
 def test_trimmed_sweep_missing_or_short(cases, tmp_path):
     folder(cases, tmp_path, trimmed_sweep__cir="plots_trimmed_deck.txt",
            trimmed_sweep_0__txt="tempco_short.txt")

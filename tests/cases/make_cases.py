@@ -147,6 +147,14 @@ def sweep_deck(code, conditions):
 write_lines("plots_trimmed_deck.txt", sweep_deck(14, [(3.3, 1.0), (3.3, 2.2)]))
 write_lines("plots_trimmed_early.txt", sweep_deck(14, [(None, 1.0), (3.3, 2.2)]))
 write_lines("plots_trimmed_twice.txt", sweep_deck(14, [(3.3, 1.0), (3.3, 1.0)]))
+# two-temperature deck: 27 C points before supply and compliance are set, then the sweeps
+two_point = sweep_deck(7, [(3.3, 1.0), (3.3, 2.2)])
+two_point[0] = ("* picoz two-temperature trim: slope word 5 and code 7 at 27 C and over supply, temperature and "
+                "compliance, after a repeat of the nominal words")
+two_point[6:6] = ["dc temp 27 27 1", "wrdata /elsewhere/run/two_point_trimmed_repeat.txt i(vcomp)",
+                  "alter vslope dc = 5", "alter vcode dc = 7", "dc temp 27 27 1",
+                  "wrdata /elsewhere/run/two_point_trimmed.txt i(vcomp)"]
+write_lines("plots_two_temperature_deck.txt", [line.replace("trimmed_sweep_", "two_point_sweep_") for line in two_point])
 frequencies = [10 * 10 ** (k / 20) for k in range(141)]
 def loop_gain(f):
     return 74 - 20 * math.log10(1 + f / 30)
