@@ -240,7 +240,7 @@ def plot_slope(trimmed: dict[str, Trimmed], two_temperature: dict[str, Trimmed],
     axes.axhline(TARGET_A * 1e6, color="0.5", linestyle=":", linewidth=1)
     axes.set_xlabel("temperature, C")
     axes.set_ylabel("output current, uA")
-    axes.set_title("Output current after the one-point (dashed) and the two-temperature (solid) trim\n"
+    axes.set_title("Output after one-point (dashed) and two-temperature (solid) trim\n"
                    "3.3 V supply, 1.0 V compliance", fontsize=10)
     headroom(axes)
     axes.legend(fontsize=7, ncol=2, loc="upper center")
