@@ -117,10 +117,14 @@ Long runs outside CI leave generated tables in `doc/records/`, each with its dat
 | `make record-tempco` | tempco of 200 mismatch samples at tt (`tempco.md`, 642b913, before the OTA and start-up were drawn) | worst 44.87 ppm/C, all 200 below 150 ppm/C |
 | `make record-mismatch` | untrimmed current at tt with mismatch in one group of devices at a time, 50 samples each, on the schematic netlists of the design (50fdb05) and of the three-gate candidate (229acfb) (`mismatch.md`) | sigma/mean 0.367 % with every group on the design (root sum of squares 0.411 %), largest the core legs at 0.274 %; 0.245 % on the candidate |
 | `make production-record` | production trim of samples 1 to 20 at each corner, every block extracted at 54df514 (`production.md`, a918e48) | worst predicted error −0.850 %, worst measured −0.930 % (ss_cold sample 7); all 60 measured errors inside their predicted bands |
+| `make production-record TWO_POINT=1` | the two-temperature trim of samples 1 to 20 at each corner, every block extracted at 0666d29 (`production_two_temperature.md`, d862e9e) | all 60 parts within 50 ppm/C after the trim, worst 40.46 ppm/C (ff_hot sample 3), at most 2.98 ppm/C above its prediction; worst measured error at 27 C +0.705 % (ss_cold sample 18); all 60 inside their predicted bands |
+| `make record-slope-study` | the slope word from the 27 C reading alone against the two-temperature word, over the three corners, the crossings' model sections and 20 mismatch samples a corner, schematic (`slope_study.md`, f1e78f3) | two-temperature word: 73 of 73 parts within 50 ppm/C, worst 41.14 ppm/C; one-insertion word: 70 of 73, worst 160.88 ppm/C (ff_hot with rhigh opposed), so it is not offered |
 
 `make plots` runs its own benches with every block extracted and draws the datasheet's curves, each naming its corners and commit.
 
 ![Output current after trim against temperature](doc/trimmed_temperature.png)
+
+![Output current after the one-point and the two-temperature trim](doc/slope_trim_temperature.png)
 
 ![Error after trim over supply and compliance](doc/trimmed_error.png)
 
