@@ -124,14 +124,14 @@ def table(results: dict[str, list[Sample]], failures: list[str], samples: int,
         "|---|---|---|---|---|---|---|",
     ]
     lines += [summary_row(corner, results[corner], samples) for corner in results]
-    lines.append("")
-    if failures:
-        lines.append("Failed samples, counted outside ±5 %:")
-        lines.append("")
-        lines += [f"- {failure}" for failure in failures]
-    else:
-        lines.append("Every sample ran and printed its figures.")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + failure_lines(failures, "outside ±5 %")) + "\n"
+
+
+def failure_lines(failures: list[str], counted: str) -> list[str]:
+    """A record's closing lines: its failed samples, each counted as the record says, or that none failed."""
+    if not failures:
+        return ["", "Every sample ran and printed its figures."]
+    return ["", f"Failed samples, counted {counted}:", ""] + [f"- {failure}" for failure in failures]
 
 
 def run_record(argv: list[str], config: str, bench: str, out: str, table_path: str, reader, write_table) -> int:

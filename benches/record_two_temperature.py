@@ -88,14 +88,7 @@ def table(results: dict[str, list[Sample]], failures: list[str], samples: int,
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     lines += [summary_row(corner, results[corner], samples) for corner in results]
-    lines.append("")
-    if failures:
-        lines.append("Failed samples, counted outside both limits:")
-        lines.append("")
-        lines += [f"- {failure}" for failure in failures]
-    else:
-        lines.append("Every sample ran and printed its figures.")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + record_trimmed.failure_lines(failures, "outside both limits")) + "\n"
 
 
 def main(argv: list[str]) -> int:

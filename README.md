@@ -72,7 +72,7 @@ All six configurations end SIGNOFF PASS in the CI run of 48218f4, whose figures 
 
 The four planted faults of that run are caught: the top-level schematic crossing vr and vn at the OTA inputs (`tests/faults/ota_inputs_swapped.patch`) fails function_typical (59.6 uA at tt), the trim pins of bits 0 and 1 swapped (`tests/faults/trim_pins_swapped.patch`) fails trim_prediction through the model's fitted weights (1.754 % at every corner), the centre unit of the array strapped to bit 1 (`tests/faults/centre_unit_strapped.patch`) fails lvs of picoz_array, and vr and vn crossed by the top cell's routes (`tests/faults/macro_inputs_crossed.patch`) fail lvs of the macro. A fifth, the slope pins of bits 0 and 1 swapped (`tests/faults/slope_pins_swapped.patch`), reads 2.0 units of slope_prediction at tt in a patched copy after `make layout` (0.002 on the clean design), not yet in a CI run.
 
-The margins are thin where the window is tight: the worst of 150 mismatch samples (ss_cold sample 39) reads 19.80 % against the 20 % of trim_untrimmed_mismatch, 2.9 of its corner's sigmas above the corner, and function_corners keeps 0.3 % at ff_hot. The same sample read 20.58 % in the CI run of 85172ad: every change of the drawn cells reorders the extracted netlist and redraws the samples, so a later change can put one outside again. Strong-inversion units with a larger OTA pair and ZTC device halve the mismatch (sigma/mean 0.245 % at tt on the schematic, `make record-mismatch`), and they were drawn, but with this ngspice and the kit's PSP103 they would take `make check` to about 170 to 220 CPU minutes against the budget of 120, after six recorded ways of sweeping the trim code, so that candidate is kept in the history (d97787e) and not adopted (design notes, Matching and Budget of the three-gate units). `signoff/pending`, which `make check` prints at its end, holds the project's open items outside the locked rows: the crossing ss at 100 C, rhigh drawn opposite to rppd, one of 600 mismatch samples (ff_hot sample 79) at 20.07 % untrimmed, the loop's unity-gain frequency under the plan's window at tt and ff_hot, the model's reverse current at supplies under 1 V, a tool row on fill markers, the model's supply current away from the nominal slope word, and the parts of the slope trim not built yet (the two-temperature procedure and its bench and rows, and the records). The design notes have the analysis and the attempts.
+The margins are thin where the window is tight: the worst of 150 mismatch samples (ss_cold sample 39) reads 19.80 % against the 20 % of trim_untrimmed_mismatch, 2.9 of its corner's sigmas above the corner, and function_corners keeps 0.3 % at ff_hot. The same sample read 20.58 % in the CI run of 85172ad: every change of the drawn cells reorders the extracted netlist and redraws the samples, so a later change can put one outside again. Strong-inversion units with a larger OTA pair and ZTC device halve the mismatch (sigma/mean 0.245 % at tt on the schematic, `make record-mismatch`), and they were drawn, but with this ngspice and the kit's PSP103 they would take `make check` to about 170 to 220 CPU minutes against the budget of 120, after six recorded ways of sweeping the trim code, so that candidate is kept in the history (d97787e) and not adopted (design notes, Matching and Budget of the three-gate units). `signoff/pending`, which `make check` prints at its end, holds the project's open items outside the locked rows: the crossing ss at 100 C, rhigh drawn opposite to rppd, one of 600 mismatch samples (ff_hot sample 79) at 20.07 % untrimmed, the loop's unity-gain frequency under the plan's window at tt and ff_hot, the model's reverse current at supplies under 1 V, and a tool row on fill markers. Every part of the slope trim is built. The design notes have the analysis and the attempts.
 
 ## Model
 
@@ -118,6 +118,7 @@ Long runs outside CI leave generated tables in `doc/records/`, each with its dat
 | `make record-mismatch` | untrimmed current at tt with mismatch in one group of devices at a time, 50 samples each, on the schematic netlists of the design (50fdb05) and of the three-gate candidate (229acfb) (`mismatch.md`) | sigma/mean 0.367 % with every group on the design (root sum of squares 0.411 %), largest the core legs at 0.274 %; 0.245 % on the candidate |
 | `make production-record` | production trim of samples 1 to 20 at each corner, every block extracted at 54df514 (`production.md`, a918e48) | worst predicted error −0.850 %, worst measured −0.930 % (ss_cold sample 7); all 60 measured errors inside their predicted bands |
 | `make production-record TWO_POINT=1` | the two-temperature trim of samples 1 to 20 at each corner, every block extracted at 0666d29 (`production_two_temperature.md`, d862e9e) | all 60 parts within 50 ppm/C after the trim, worst 40.46 ppm/C (ff_hot sample 3), at most 2.98 ppm/C above its prediction; worst measured error at 27 C +0.705 % (ss_cold sample 18); all 60 inside their predicted bands |
+| `make record-two-temperature` | the two-temperature trim of 200 mismatch samples at each corner through the model (`two_temperature_model.md`, 28535c4) | all 600 within 50 ppm/C and ±2 %; worst box TC 40.72 ppm/C (ff_hot sample 73), worst error 1.319 % (ff_hot sample 58) over −40 to 100 C, 2.97 to 3.63 V and 1.0 to 2.2 V; slope words 4 to 6 at ss_cold, 18 to 21 at tt, 35 to 40 at ff_hot |
 | `make record-slope-study` | the slope word from the 27 C reading alone against the two-temperature word, over the three corners, the crossings' model sections and 20 mismatch samples a corner, schematic (`slope_study.md`, f1e78f3) | two-temperature word: 73 of 73 parts within 50 ppm/C, worst 41.14 ppm/C; one-insertion word: 70 of 73, worst 160.88 ppm/C (ff_hot with rhigh opposed), so it is not offered |
 
 `make plots` runs its own benches with every block extracted and draws the datasheet's curves, each naming its corners and commit.
@@ -171,6 +172,11 @@ Areas are from the CI run of a52c3e5, those of picoz_array and picoz from their 
 | `make production CURRENT=2.2e-6` | trim code, pin word, predicted current and error band of a part measured at code 12, 27 C, 3.3 V and 1.6 V (`picoz/production.py`) |
 | `make production CORNER=ss_cold SAMPLE=7` | the same for a part simulated at a locked corner and mismatch seed, then simulated again at its code; `CELLS=FILE` simulates that cell netlist in place of `circuits/` |
 | `make production-record` | the production trim of samples 1 to 20 at every locked corner into `doc/records/production.md`; `CELLS=FILE LAYOUT_COMMIT=REV` as for `make production`, with the commit whose layout was extracted |
+| `make production CURRENT=A HOT=A [SLOPE_CURRENT=A]` | the two-temperature form: slope word from the 27 C and 90 C readings at code 12 and word 18, then the output code from the 27 C reading at that word (`HOT_TEMP=C` for another hot temperature) |
+| `make production TWO_POINT=1 CORNER=C SAMPLE=N` | a simulated part through the whole two-temperature procedure, with the measured figures beside the predictions |
+| `make production-record TWO_POINT=1` | the two-temperature trim of samples 1 to 20 at every locked corner into `doc/records/production_two_temperature.md`; `CELLS` and `LAYOUT_COMMIT` as above |
+| `make record-two-temperature` | the two-temperature trim of 200 mismatch samples at each corner through the model, outside CI, into `doc/records/two_temperature_model.md` |
+| `make record-slope-study` | the slope word from the 27 C reading alone against the two-temperature word, into `doc/records/slope_study.md` |
 | `make record-startup` | start-up after supply ramps of 1 us to 10 ms at tt, ss_cold and ff_hot, into `doc/records/startup.md` |
 | `make record-dips` | recovery from supply dips to 1.5 V and 0.5 V with 1 us edges, and from the ramps, at the three corners, into `doc/records/dips.md` |
 | `make record-noise` | output noise at tt from 0.1 Hz to 1 MHz with the rppd's thermal noise checked against 4kT/R, into `doc/records/noise.md` and `doc/output_noise.png` |

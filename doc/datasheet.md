@@ -209,7 +209,16 @@ After the trim, with every block extracted (bench two_temperature, `signoff sim 
 
 `make production TWO_POINT=1 CORNER=C SAMPLE=N` runs a simulated part through the five steps and prints the measured figures beside the predictions. Over 20 mismatch samples at each corner, every block extracted (`make production-record TWO_POINT=1`, `doc/records/production_two_temperature.md`), and over 200 samples at each corner through the model (`make record-two-temperature`, `doc/records/two_temperature_model.md`), the results are:
 
-RECORDS
+| corner | parts | slope words | codes | worst box TC, ppm/C | within 50 ppm/C | worst error, % | within ±2 % | view, run |
+|---|---|---|---|---|---|---|---|---|
+| tt | 20 | 18 to 21 | 12 to 14 | 32.02 (sample 14) | 20 of 20 | +0.693 at 27 C (sample 3) | 20 of 20 | every block extracted, d862e9e |
+| ss_cold | 20 | 5 to 6 | 6 to 7 | 28.24 (sample 3) | 20 of 20 | +0.705 at 27 C (sample 18) | 20 of 20 | |
+| ff_hot | 20 | 37 to 40 | 16 to 18 | 40.46 (sample 3) | 20 of 20 | −0.658 at 27 C (sample 12) | 20 of 20 | |
+| tt | 200 | 18 to 21 | 12 to 14 | 32.31 (sample 97) | 200 of 200 | 1.135 over the ranges (sample 59) | 200 of 200 | model, 28535c4 |
+| ss_cold | 200 | 4 to 6 | 6 to 8 | 28.43 (sample 3) | 200 of 200 | 1.206 (sample 61) | 200 of 200 | |
+| ff_hot | 200 | 35 to 40 | 16 to 20 | 40.72 (sample 73) | 200 of 200 | 1.319 (sample 58) | 200 of 200 | |
+
+The production record's error is the measured one at 27 C and 3.3 V; the model record's is the worst over −40 to 100 C, 2.97 to 3.63 V and 1.0 to 2.2 V.
 
 ![Output current after the one-point and the two-temperature trim](slope_trim_temperature.png)
 
