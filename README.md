@@ -42,7 +42,7 @@ Every ratio-setting unit is one 3 um by 10 um sg13_hv_pmos instance, so each dra
 
 ## Results
 
-From `signoff run` on each configuration (its `spec/table.md`) in the CI run of 3295c5e on a clean clone, the same in the CI run of 48218f4, which also drops the mismatch row from `signoff/pending`; later commits change only documents. In `signoff/picoz.toml` all four leaf blocks are simulated as extracted from their layouts, and the top netlist carries the routes between them as loads from the macro's extraction.
+From `signoff run` on each configuration (its `spec/table.md`) in the CI run of 1f845a7 on a clean clone; later commits change only documents. In `signoff/picoz.toml` all four leaf blocks are simulated as extracted from their layouts, and the top netlist carries the routes between them as loads from the macro's extraction.
 
 | row | figure | limit | status |
 |---|---|---|---|
@@ -59,18 +59,20 @@ From `signoff run` on each configuration (its `spec/table.md`) in the CI run of 
 | loop_phase_margin | 74.15 deg at ss_cold (79.57 at tt) | at least 55 deg | met |
 | startup | 11.26 us at ss_cold (9.18 at tt) | at most 50 us | met |
 | supply_current | 7.87 uA at tt, code 31 | at most 16 uA | met |
-| model_agreement | 0.0108 % at ff_hot (0.0046 at tt); with the slope words compared too, 0.0290 % at ff_hot (0.0208 at tt) in `make model-cards` at 1694d49 | at most 1 % | met |
+| model_agreement | 0.0290 % at ff_hot (0.0187 at ss_cold), at the nominal words and at the slope words and codes that the procedures pick | at most 1 % | met |
 | tempco_typical (stretch) | 32.9 ppm/C | at most 100 ppm/C | met |
 | tempco_mismatch (stretch) | 1.00 of 50 samples below 150 ppm/C | at least 0.9 | met |
 | trim_prediction (project) | 0.00044 % at ff_hot | at most 1 % | met |
-| slope_prediction (project) | 0.0021 units at ss_cold, `make model-cards` at 1694d49, not yet in a CI run | at most 0.5 units | met |
+| slope_prediction (project) | 0.0021 units at ss_cold | at most 0.5 units | met |
 | pin_levels (project) | 0.075 % at ff_hot, slope pins at the port levels too | at most 0.1 % | met |
-| slope_reach (project) | 35.02 ppm/C at ff_hot (24.82 at ss_cold, 28.72 at tt) | at most 50 ppm/C | met |
+| slope_reach (project) | 35.03 ppm/C at ff_hot (24.83 at ss_cold) | at most 50 ppm/C | met |
+| slope_two_temperature_tc (project) | 35.00 ppm/C at ff_hot (24.83 at ss_cold, 28.77 at tt), after the two-temperature trim | at most 50 ppm/C | met |
+| slope_two_temperature_error (project) | 0.895 % at ff_hot (0.428 at tt), after the two-temperature trim | at most 2 % | met |
 | zero_state_up, zero_state_down (project) | 1.605 uA at ff_hot to 2.358 uA at ss_cold, both ways | 1.60 to 2.40 uA | met |
 
-All six configurations end SIGNOFF PASS in the CI run of 48218f4, whose figures are those of 3295c5e. The five block and macro configurations pass drc, lvs and pex on their drawn cells: `signoff/picoz_core.toml` (core_tempco, 187.81 ppm/C at most), `signoff/picoz_array.toml` (array_trim_step, 1.7860 %), `signoff/picoz_ota.toml` (ota_phase_margin, 74.89 deg at least), `signoff/picoz_startup.toml` (startup_settle, 27.82 us at ff_hot with the other blocks as plain netlists) and `signoff/picoz_macro.toml` (macro_function, 1.6049 to 2.3584 uA on the whole extracted macro, and its LEF). `signoff/picoz.toml` meets every locked row and every project row.
+All six configurations end SIGNOFF PASS in the CI run of 1f845a7. The five block and macro configurations pass drc, lvs and pex on their drawn cells: `signoff/picoz_core.toml` (core_tempco, 187.81 ppm/C at most), `signoff/picoz_array.toml` (array_trim_step, 1.7860 %), `signoff/picoz_ota.toml` (ota_phase_margin, 74.89 deg at least), `signoff/picoz_startup.toml` (startup_settle, 27.82 us at ff_hot with the other blocks as plain netlists) and `signoff/picoz_macro.toml` (macro_function, 1.6049 to 2.3584 uA on the whole extracted macro, and its LEF). `signoff/picoz.toml` meets every locked row and every project row.
 
-The four planted faults of that run are caught: the top-level schematic crossing vr and vn at the OTA inputs (`tests/faults/ota_inputs_swapped.patch`) fails function_typical (59.6 uA at tt), the trim pins of bits 0 and 1 swapped (`tests/faults/trim_pins_swapped.patch`) fails trim_prediction through the model's fitted weights (1.754 % at every corner), the centre unit of the array strapped to bit 1 (`tests/faults/centre_unit_strapped.patch`) fails lvs of picoz_array, and vr and vn crossed by the top cell's routes (`tests/faults/macro_inputs_crossed.patch`) fail lvs of the macro. A fifth, the slope pins of bits 0 and 1 swapped (`tests/faults/slope_pins_swapped.patch`), reads 2.0 units of slope_prediction at tt in a patched copy after `make layout` (0.002 on the clean design), not yet in a CI run.
+The five planted faults of that run are caught: the top-level schematic crossing vr and vn at the OTA inputs (`tests/faults/ota_inputs_swapped.patch`) fails function_typical (59.6 uA at tt), the trim pins of bits 0 and 1 swapped (`tests/faults/trim_pins_swapped.patch`) fails trim_prediction through the model's fitted weights (1.754 % at every corner), the centre unit of the array strapped to bit 1 (`tests/faults/centre_unit_strapped.patch`) fails lvs of picoz_array, vr and vn crossed by the top cell's routes (`tests/faults/macro_inputs_crossed.patch`) fail lvs of the macro, and the slope pins of bits 0 and 1 swapped (`tests/faults/slope_pins_swapped.patch`) fail slope_prediction (2.0008 units at ss_cold, 0.0021 on the design).
 
 The margins are thin where the window is tight: the worst of 150 mismatch samples (ss_cold sample 39) reads 19.80 % against the 20 % of trim_untrimmed_mismatch, 2.9 of its corner's sigmas above the corner, and function_corners keeps 0.3 % at ff_hot. The same sample read 20.58 % in the CI run of 85172ad: every change of the drawn cells reorders the extracted netlist and redraws the samples, so a later change can put one outside again. Strong-inversion units with a larger OTA pair and ZTC device halve the mismatch (sigma/mean 0.245 % at tt on the schematic, `make record-mismatch`), and they were drawn, but with this ngspice and the kit's PSP103 they would take `make check` to about 170 to 220 CPU minutes against the budget of 120, after six recorded ways of sweeping the trim code, so that candidate is kept in the history (d97787e) and not adopted (design notes, Matching and Budget of the three-gate units). `signoff/pending`, which `make check` prints at its end, holds the project's open items outside the locked rows: the crossing ss at 100 C, rhigh drawn opposite to rppd, one of 600 mismatch samples (ff_hot sample 79) at 20.07 % untrimmed, the loop's unity-gain frequency under the plan's window at tt and ff_hot, the model's reverse current at supplies under 1 V, and a tool row on fill markers. Every part of the slope trim is built. The design notes have the analysis and the attempts.
 
@@ -185,6 +187,6 @@ Areas are from the CI run of a52c3e5, those of picoz_array and picoz from their 
 | `make record-mismatch` | untrimmed current's mismatch by device group at tt, on the netlists of the design and of the three-gate candidate, into `doc/records/mismatch.md` |
 | `make plots` | runs the trimmed, trim, loop and start-up benches into `build/plots` and draws the datasheet plots in `doc/` (`benches/plots.py`), outside CI; it runs `make layout-png` first |
 
-`.ci/run` installs make and python3-venv, checks that the tools and the kit are there, and runs `make check`, which sets up `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) before its first run. On the 8-core machine, the CI run of 48218f4 on a clean clone with an empty HOME took 15.6 minutes and 67.6 CPU minutes (user and system time of `.ci/run`), 931 s of it in `make check`, and pytest passed 524 tests. The slope bench and the 45 more units of the slope legs took it from the 48.2 CPU minutes of the CI run of ab70815. The trim bench's code sweep had taken 120 of the 160 CPU minutes before (design notes, Simulation time).
+`.ci/run` installs make and python3-venv, checks that the tools and the kit are there, and runs `make check`, which sets up `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) before its first run. On the 8-core machine, the CI run of 1f845a7 on a clean clone beside `../shared` with an empty HOME took 22.1 minutes and 93.7 CPU minutes (user and system time of `.ci/run`), 1322 s of it in `make check`, and pytest passed 664 tests. The two-temperature bench, the model bench's slope words and the fifth fault took it from the 67.6 CPU minutes of the CI run of 48218f4, and the slope bench with the 45 more units of the slope legs from the 48.2 of ab70815. The trim bench's code sweep had taken 120 of the 160 CPU minutes before (design notes, Simulation time).
 
 While designing, one bench at one corner is `signoff sim signoff/picoz.toml BENCH --corner tt`.

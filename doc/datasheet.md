@@ -39,7 +39,7 @@ The array with its compensation MIM is at the top, the OTA and start-up in the b
 
 ## Electrical characteristics
 
-From `signoff run` in the CI run of 3295c5e on a clean clone, with the slope word at its nominal 18, with all four blocks extracted from their layouts and the routes between them as loads taken from the macro's extraction. Corners: tt (27 C, 3.3 V), ss_cold (ss MOS, rppd bcs, −40 C, 2.97 V) and ff_hot (ff MOS, rppd wcs, 100 C, 3.63 V); the crossings column is the widest value of `make crossings` (54df514), which runs ten more pairings of process, resistor corner, temperature and supply.
+From `signoff run` in the CI run of 1f845a7 on a clean clone (the same figures as in the CI run of 3295c5e), with the slope word at its nominal 18, with all four blocks extracted from their layouts and the routes between them as loads taken from the macro's extraction. Corners: tt (27 C, 3.3 V), ss_cold (ss MOS, rppd bcs, −40 C, 2.97 V) and ff_hot (ff MOS, rppd wcs, 100 C, 3.63 V); the crossings column is the widest value of `make crossings` (54df514), which runs ten more pairings of process, resistor corner, temperature and supply.
 
 | quantity | conditions | minimum | typical | maximum | crossings |
 |---|---|---|---|---|---|
@@ -199,7 +199,7 @@ The command places the part's curve between the model cards' curves by the chord
 | a chord that no word brings within 50 ppm/C (word 0 or 63 at its best), or a reading at the word that no code brings within half a step | 3 | refused, with what the end word or code would leave |
 | a reading outside 0.5 to 5 uA, a --slope-current more than 3 % from its prediction, a hot temperature outside 50 to 100 C, an option without the one it needs | 2 | refused as bad input |
 
-After the trim, with every block extracted (bench two_temperature, `signoff sim signoff/picoz.toml two_temperature --corner tt,ss_cold,ff_hot --samples 0` at a7a397b):
+After the trim, with every block extracted (bench two_temperature, `signoff sim signoff/picoz.toml two_temperature --corner tt,ss_cold,ff_hot --samples 0` at a7a397b, the same in the CI run of 1f845a7):
 
 | corner | slope word | code | box TC, 3.3 V, 1.6 V | error over −40 to 100 C, 2.97 to 3.63 V, 1.0 to 2.2 V | limit |
 |---|---|---|---|---|---|

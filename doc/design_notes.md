@@ -274,6 +274,8 @@ The project rows slope_two_temperature_tc (at most 50 ppm/C) and slope_two_tempe
 
 A one-insertion slope word, from the 27 C reading alone, was studied (`make record-slope-study`, `doc/records/slope_study.md`): the 27 C current tracks the process, so the cards' line of chord against current predicts a chord. Over the three corners, the ten crossings' model sections and 20 mismatch samples a corner on the schematic, the two-temperature word holds every part within 41.1 ppm/C, while the one-insertion word misses 50 ppm/C at three parts: rhigh opposed to rppd moves the current with no matching change of chord (160.9 and 139.2 ppm/C), and mismatch moves current and chord apart (ff_hot sample 2, 51.0 ppm/C). So no one-insertion word is offered.
 
+Over mismatch, the procedure holds every part recorded. Through the model, 200 samples a corner (`make record-two-temperature` at 28535c4, `doc/records/two_temperature_model.md`) end within 32.31, 28.43 and 40.72 ppm/C at tt, ss_cold and ff_hot, and within 1.319 % over supply, temperature and compliance. With every block extracted, 20 parts a corner through the whole procedure (`make production-record TWO_POINT=1` at d862e9e) end within 40.46 ppm/C, at most 2.98 ppm/C above their predictions. ff_hot keeps the least margin, 9 ppm/C, because its best word leaves the most bow (slope_reach, 35.0 ppm/C).
+
 ## Supply rejection
 
 The rejection record (code 12, 1 V of ripple on vdd) lost about 10 dB at every frequency from 1 kHz to 100 kHz between 4d03797 and 50fdb05: at 10 kHz the output moves 1.97 %/V against 0.58 %/V. The whole loss came with 53493e6, and almost all of it from the trim switches, which grew from 1 um by 0.5 um to 0.2 um by 10 um a unit. An on switch's channel sits between its units' drains and its cascode's source, and both follow vdd because pc hangs a diode drop below vdd, while its gate is held at vss (base switch) or at a low pin. The ripple therefore drives current through the switch's gate capacitance, and that current leaves the output. At code 12 the on switches hold 136 um² of gate (base 112, bits 2 and 3 24) against 34 um² before, a ratio of 4.0 or 12.0 dB, and the schematic lost 12.2 dB.
