@@ -63,7 +63,7 @@ from picoz.slope_trim import (  # noqa: E402
     chord,
     choose_slope,
 )
-from picoz.spice import SimulationError, failure_lines, include_line  # noqa: E402
+from picoz.spice import SimulationError, failure_lines  # noqa: E402
 from picoz.trim import NOMINAL_CODE, SLOPE_NOMINAL, TrimError  # noqa: E402
 
 LIMITS = production.LIMITS
@@ -77,7 +77,7 @@ READ_TEMP = trimmed.MEASURE_TEMP
 SUPPLY = trimmed.MEASURE_SUPPLY
 COMPLIANCE = trimmed.MEASURE_COMPLIANCE
 CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap", "hbt", "params"}
-# one step of the session (loading, a reading, a sweep) may take this long
+# Each step (loading, a reading, a sweep) may take this long; the limit only ends a hung ngspice.
 STEP_TIMEOUT_S = 900.0
 MARKER = "picoz_study_step"
 
@@ -163,22 +163,12 @@ def study_parts(locked: list[StudyCorner], crossings: list[StudyCorner], count: 
     return parts
 
 
-# Deck and session
+# Deck and ngspice process
 
 def header_text(part: StudyPart, options: str, pdk: Path) -> str:
-    """Models, seed and options as signoff writes them, the corner's params, 27 C and 3.3 V."""
-    lines = [f"* picoz slope study: {part.name}, {part.corner.corner.describe()}"]
-    lines += production.model_lines(part.corner.corner, part.sample > 0, pdk)
-    lines += [
-        f".option seed={part.sample or 1} {options}".rstrip(),
-        f".temp {READ_TEMP:g}",
-        f".param vdd={SUPPLY:g}",
-        *(f".param {name}={value:g}" for name, value in part.corner.params),
-        ".control",
-        *(f"pre_osdi {pdk / production.OSDI / name}" for name in production.OSDI_FILES),
-        ".endc",
-    ]
-    return "\n".join(lines) + "\n"
+    """The production command's header with the corner's params."""
+    return production.header_text(production.Part(part.corner.corner, part.sample), options, pdk,
+                                  part.corner.params, "slope study")
 
 
 def deck_text(includes: list[Path]) -> str:
@@ -188,17 +178,12 @@ def deck_text(includes: list[Path]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def point_commands(temperature: float, output: Path) -> list[str]:
-    return [f"dc temp {temperature:g} {temperature:g} 1", f"wrdata {trimmed.output_path(output)} "
-            f"{trimmed.OUTPUT_VECTOR}"]
-
-
 def sweep_commands(word: int, output: Path) -> list[str]:
     return [f"alter vslope dc = {word}", f"dc temp {BOX_START:g} {BOX_STOP:g} {BOX_STEP:g}",
             f"wrdata {trimmed.output_path(output)} {trimmed.OUTPUT_VECTOR}"]
 
 
-class Session:
+class NgspiceProcess:
     """One ngspice in pipe mode with the part loaded once; commands go in, the transcript is kept."""
 
     def __init__(self, deck: Path, folder: Path, timeout: float = STEP_TIMEOUT_S):
@@ -276,14 +261,14 @@ class Session:
 
     def write(self) -> None:
         (self.folder / "commands.txt").write_text("\n".join(self.sent) + "\n")
-        (self.folder / "session.log").write_text("\n".join(self.transcript) + "\n")
+        (self.folder / "ngspice.log").write_text("\n".join(self.transcript) + "\n")
 
     def _fail(self, message: str) -> None:
         if self.process.poll() is None:
             self.process.kill()
             self.process.wait()
         self.write()
-        raise SimulationError(f"{message} (log in {self.folder / 'session.log'})")
+        raise SimulationError(f"{message} (log in {self.folder / 'ngspice.log'})")
 
 
 # Figures of a part
@@ -349,11 +334,11 @@ def simulate_part(part: StudyPart, folder: Path, root: Path, cards: Mapping[str,
     deck = folder / "study.cir"
     deck.write_text(deck_text([header, *netlists, *trimmed.design_files(root)]))
 
-    session = Session(deck, folder)
+    ngspice = NgspiceProcess(deck, folder)
     try:
-        session.run([], "loading the part")
+        ngspice.run([], "loading the part")
         cold, hot = folder / "read_27.txt", folder / "read_hot.txt"
-        session.run(point_commands(READ_TEMP, cold) + point_commands(HOT_TEMP, hot),
+        ngspice.run(production.point_lines(READ_TEMP, cold) + production.point_lines(HOT_TEMP, hot),
                     f"readings at {READ_TEMP:g} and {HOT_TEMP:g} C")
         current_27 = read_point(cold, READ_TEMP)
         current_hot = read_point(hot, HOT_TEMP)
@@ -362,10 +347,10 @@ def simulate_part(part: StudyPart, folder: Path, root: Path, cards: Mapping[str,
         box_tc = {}
         for word in sorted({SLOPE_NOMINAL, two.word, one.word}):
             output = folder / f"sweep_word_{word}.txt"
-            session.run(sweep_commands(word, output), f"sweep at slope word {word}")
+            ngspice.run(sweep_commands(word, output), f"sweep at slope word {word}")
             box_tc[word] = read_box(output)
     finally:
-        session.close()
+        ngspice.close()
     return PartResult(part.name, part.corner.name, part.corner.source, part.sample, current_27, current_hot,
                       two, one, box_tc)
 

@@ -138,10 +138,9 @@ from picoz.slope_trim import (
     BOX_START,
     BOX_STOP,
     HOT_TEMP,
-    HOT_TEMP_MAX,
-    HOT_TEMP_MIN,
     SLOPE_TC_LIMIT_PPM,
     SlopeChoice,
+    check_hot_temp,
     check_slope_reading,
     choose_slope,
 )
@@ -281,7 +280,7 @@ class SlopeResult:
 
     @property
     def word_off_pct(self) -> float | None:
-        return None if self.word_a is None else (self.word_a / self.choice.predicted_a - 1.0) * 100.0
+        return None if self.word_a is None else self.choice.reading_off_pct(self.word_a)
 
 
 @dataclass(frozen=True)
@@ -335,9 +334,10 @@ def parse_hot_temp(text: str | None) -> float:
     value = finite_number(text, "hot temperature", Refused)
     if not _DECIMAL.fullmatch(text.strip()):
         raise Refused(f"hot temperature {text!r} is not a plain decimal number")
-    if not HOT_TEMP_MIN <= value <= HOT_TEMP_MAX:
-        raise Refused(f"hot temperature {text} C outside {HOT_TEMP_MIN:g} to {HOT_TEMP_MAX:g} C")
-    return value
+    try:
+        return check_hot_temp(value)
+    except TrimError as exc:
+        raise Refused(str(exc)) from None
 
 
 def reach_text() -> str:
@@ -655,13 +655,16 @@ def model_lines(corner: Corner, mismatch: bool, pdk: Path) -> list[str]:
     return lines + [f".include {folder}/sg13g2_bondpad.lib"]
 
 
-def header_text(part: Part, options: str, pdk: Path) -> str:
-    lines = [f"* picoz production: {part.name}, {part.corner.describe()}"]
+def header_text(part: Part, options: str, pdk: Path, params: tuple[tuple[str, float], ...] = (),
+                title: str = "production") -> str:
+    """Models, seed and options as signoff writes them, 27 C and 3.3 V, and params such as a crossing's."""
+    lines = [f"* picoz {title}: {part.name}, {part.corner.describe()}"]
     lines += model_lines(part.corner, part.sample > 0, pdk)
     lines += [
         f".option seed={part.sample or 1} {options}".rstrip(),
         f".temp {trimmed.MEASURE_TEMP:g}",
         f".param vdd={trimmed.MEASURE_SUPPLY:g}",
+        *(f".param {name}={value:g}" for name, value in params),
         # The kit's device models are OSDI modules, loaded here so that a deck runs without a .spiceinit.
         ".control",
         *(f"pre_osdi {pdk / OSDI / name}" for name in OSDI_FILES),
@@ -670,17 +673,19 @@ def header_text(part: Part, options: str, pdk: Path) -> str:
     return "\n".join(lines) + "\n"
 
 
+def point_lines(temperature: float, output: Path) -> list[str]:
+    # A one-point temperature sweep holds the temperature whatever .temp the header sets.
+    return [f"dc temp {temperature:g} {temperature:g} 1", f"wrdata {trimmed.output_path(output)} {trimmed.OUTPUT_VECTOR}"]
+
+
 def code_deck(includes: list[Path], code: int, nominal: Path, output: Path) -> str:
     lines = [f"* picoz production: code {code}, after a repeat of code {NOMINAL_CODE}"]
     lines += trimmed.bench_lines(includes, NOMINAL_CODE, trimmed.MEASURE_SUPPLY, trimmed.MEASURE_COMPLIANCE)
     # Code 12 again in the same deck shows that this run drew the same part.
-    point = f"dc temp {trimmed.MEASURE_TEMP:g} {trimmed.MEASURE_TEMP:g} 1"
     lines += trimmed.control_lines([
-        point,
-        f"wrdata {trimmed.output_path(nominal)} {trimmed.OUTPUT_VECTOR}",
+        *point_lines(trimmed.MEASURE_TEMP, nominal),
         f"alter vcode dc = {code}",
-        point,
-        f"wrdata {trimmed.output_path(output)} {trimmed.OUTPUT_VECTOR}",
+        *point_lines(trimmed.MEASURE_TEMP, output),
     ])
     return "\n".join(lines) + "\n"
 
@@ -734,11 +739,6 @@ def simulate_part(part: Part, cells: Path | None, folder: Path, root: Path) -> R
 # 27 C reading, then the reading at the slope word; a repeat again, then the part
 # at its word and code at 27 C and over the sweeps. Each repeat must match the
 # first reading, so all readings are of one mismatch draw.
-
-def point_lines(temperature: float, output: Path) -> list[str]:
-    # A one-point temperature sweep holds the temperature whatever .temp the header sets.
-    return [f"dc temp {temperature:g} {temperature:g} 1", f"wrdata {trimmed.output_path(output)} {trimmed.OUTPUT_VECTOR}"]
-
 
 def nominal_deck(includes: list[Path], hot_temp: float, hot_output: Path, output: Path) -> str:
     lines = [f"* picoz two-temperature trim: {hot_temp:g} C, then {trimmed.MEASURE_TEMP:g} C, "

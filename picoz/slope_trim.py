@@ -103,6 +103,10 @@ class SlopeChoice:
     # False where the least box TC lies at an end word and misses the limit
     in_reach: bool
 
+    def reading_off_pct(self, current: float) -> float:
+        """The 27 C reading at the word against its prediction, in percent."""
+        return (current / self.predicted_a - 1.0) * 100.0
+
 
 def check_hot_temp(temperature: float) -> float:
     try:
@@ -173,7 +177,7 @@ def choose_slope(current_27: float, current_hot: float, cards: Mapping[str, Mode
 def check_slope_reading(choice: SlopeChoice, current: float) -> float:
     """The 27 C reading at the chosen word, refused where it is no reading of that part at that word."""
     current = check_measured(current)
-    off = (current / choice.predicted_a - 1.0) * 100.0
+    off = choice.reading_off_pct(current)
     if abs(off) > SLOPE_READING_WINDOW_PCT:
         raise TrimError(
             f"reading {current:.4g} A at slope word {choice.word} is {off:+.2f} % from the predicted "

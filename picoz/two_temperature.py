@@ -23,8 +23,8 @@ import sys
 from picoz import production, trimmed
 from picoz.entry import comment, format_figure, required_file, run, signoff_dir
 from picoz.measure import tc_box_ppm
-from picoz.slope_trim import HOT_TEMP, SLOPE_READING_WINDOW_PCT, choose_slope
-from picoz.trim import NOMINAL_CODE, SLOPE_NOMINAL, TARGET_A, choose_code, pin_word, slope_pin_word
+from picoz.slope_trim import HOT_TEMP, check_slope_reading, choose_slope
+from picoz.trim import NOMINAL_CODE, SLOPE_NOMINAL, TARGET_A, TrimError, choose_code, pin_word, slope_pin_word
 
 PROGRAM = "picoz.two_temperature"
 
@@ -59,12 +59,12 @@ def main(argv: list[str]) -> list[str]:
 
     # Step 4: the 27 C reading at the word
     word_a = production.simulate_word(includes, directory, slope.word, current_27)
-    word_off = (word_a / slope.predicted_a - 1.0) * 100.0
     lines.append(comment(f"reading at slope word {slope.word}: {word_a * 1e6:.5f} uA at 27 C, "
-                         f"{word_off:+.3f} % from the prediction"))
-    if abs(word_off) > SLOPE_READING_WINDOW_PCT:
-        lines.append(comment(f"the procedure refuses this reading: beyond ±{SLOPE_READING_WINDOW_PCT:g} % "
-                             f"of the prediction"))
+                         f"{slope.reading_off_pct(word_a):+.3f} % from the prediction"))
+    try:
+        check_slope_reading(slope, word_a)
+    except TrimError as exc:
+        lines.append(comment(f"the procedure refuses this reading: {exc}"))
 
     # Step 5: the output code from that reading
     choice = choose_code(word_a)

@@ -75,7 +75,7 @@ One run of each bench at tt with every block extracted, user CPU seconds (`time 
 | ztc | 2.2 | 1.8 | none |
 | function, startup, supply | 16.7, 19.2, 18.2 | 12.2, 16.6, 11.9 | none, transients; the difference is the machine's load |
 
-The model bench with the slope words took 298 user CPU seconds at tt with every block extracted (`/usr/bin/time signoff sim signoff/picoz.toml model --corner tt --samples 0`, 1694d49's code), against 88 s before: 29 s for the block runs, 150 s for the 64 slope word sweeps (2.3 s a word, most of it the first point's dynamic gmin stepping) and 121 s for the comparison on the transistors, whose 40 temperature sweeps are twice the 20 of before. A nested sweep of temperature and word in one `dc` falls back to gmin stepping at every word as well. `signoff run` runs the bench at the three corners, and again at the three for each of the two faults that aim at its rows (trim_pins_swapped and slope_pins_swapped), so nine runs of about 300 s stand where six of 88 s stood: about 36 CPU minutes more for `make check`, an estimate, not a CI run.
+The model bench with the slope words took 298 user CPU seconds at tt with every block extracted (GNU time of `signoff sim signoff/picoz.toml model --corner tt --samples 0`, 1694d49's code), against 88 s before: 29 s for the block runs, 150 s for the 64 slope word sweeps (2.3 s a word, most of it the first point's dynamic gmin stepping) and 121 s for the comparison on the transistors, whose 40 temperature sweeps are twice the 20 of before. A nested sweep of temperature and word in one `dc` falls back to gmin stepping at every word as well. `signoff run` runs the bench at the three corners, and again at the three for each of the two faults that aim at its rows (trim_pins_swapped and slope_pins_swapped), so nine runs of about 300 s stand where six of 88 s stood: about 36 CPU minutes more for `make check` by that estimate. The CI run of 1f845a7, which also runs the bench two_temperature, took 93.7 CPU minutes against the 67.6 of 48218f4.
 
 Over the three corners with 50 samples each, 142 of the 153 trim runs fell back only for their first operating point and the other 11 one to six times more (9.2 s a run on 6 cores). The whole `signoff run signoff/picoz.toml` took 54 CPU minutes with the other DC benches at 10 TOhm, before the trim bench's own shunt. In the CI run of ab70815 on a clean clone, `.ci/run` took 48.2 CPU minutes (10.6 minutes on 8 cores), against 160 before. The three-gate candidate of the next section is far slower (Matching).
 
