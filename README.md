@@ -42,7 +42,7 @@ Every ratio-setting unit is one 3 um by 10 um sg13_hv_pmos instance, so each dra
 
 ## Results
 
-From `signoff run` on each configuration (its `spec/table.md`) in the CI run of 1f845a7 on a clean clone; later commits change only documents. In `signoff/picoz.toml` all four leaf blocks are simulated as extracted from their layouts, and the top netlist carries the routes between them as loads from the macro's extraction.
+From `signoff run` on each configuration (its `spec/table.md`) in the CI run of 1f845a7 on a clean clone. Later commits change documents, and de703a6 folds code of the two-temperature procedure and the slope study without changing their decks but for a title line; after it, pytest passed and the bench two_temperature at tt and the production command at tt sample 3 and at ss_cold sample 3 with two temperatures printed the same figures, but the whole CI was not run again. In `signoff/picoz.toml` all four leaf blocks are simulated as extracted from their layouts, and the top netlist carries the routes between them as loads from the macro's extraction.
 
 | row | figure | limit | status |
 |---|---|---|---|
