@@ -338,3 +338,21 @@ The slope trim as first sized (a fixed part of 55 ZTC-leg units and five bits of
 Found sound in the same reading: headroom at ss_cold with every bit on (with the switches over their cascodes, 61 mV across the largest switch and 0.17 V over VDSAT for its units; with the switches later moved under their cascodes, 0.23 V for every unit and 0.48 V for the cascodes), switched units within 0.05 % of fixed ones (within 1e-6 after that move), the current rising 0.61 to 0.75 % a word towards 2 uA at each corner, phase margin 70.5 to 84.7 degrees and start-up within 27.7 us at words 0 and 31 of the first sizing (70.9 to 85.5 degrees and 32.9 us at words 0 and 63 in the landed design, ``signoff sim ... --at slope=0,63 --schematic`` at cc5d2d3), no zero-current state at the extreme words, the core ratio's mismatch unchanged at the nominal word, the optimum inside the range with rhigh drawn opposite to rppd, and supply current of 9.3 uA at most at tt. Not covered in that reading: extracted netlists, more than 12 mismatch seeds a corner, and the procedure's pick from the fitted curves.
 
 After that reading the slope switches were moved under their cascodes, between each cascode and vn, because over their cascodes their gates carried supply ripple into vn as the base switch's had (R43): on the schematic at tt the rejection at 1 kHz went from −68.1 to −71.3 dB/V (design notes, Temperature-slope trim).
+
+Reading of the documents at 5736100
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 38
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and what it showed
+   * - R51
+     - ff_hot's untrimmed minimum read as safe with mismatch; noise, loop and start-up figures from before the slope legs
+     - minor
+     - The miss stated at 100 C and 3.63 V; present figures
+     - ``make record-noise`` at 5736100: 0.934 nA rms

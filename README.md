@@ -54,7 +54,7 @@ From `signoff run` on each configuration (its `spec/table.md`) in the CI run of 
 | trim_reach_high | 21.43 % | at least 20 % | met |
 | trim_step | 1.786 % | at most 2 % | met |
 | trim_untrimmed | 18.87 % at ff_hot | at most 20 % | met |
-| trim_untrimmed_mismatch | 19.80 % at ss_cold sample 39 | at most 20 % | met, 2.9 sigma at ss_cold |
+| trim_untrimmed_mismatch | 19.80 % at ss_cold sample 39, at 27 C and 3.3 V | at most 20 % | met, 2.9 sigma at ss_cold |
 | mismatch_sigma | 0.41 % | at most 1.5 % | met |
 | loop_phase_margin | 74.15 deg at ss_cold (79.57 at tt) | at least 55 deg | met |
 | startup | 11.26 us at ss_cold (9.18 at tt) | at most 50 us | met |
@@ -74,7 +74,7 @@ All six configurations end SIGNOFF PASS in the CI run of 1f845a7. The five block
 
 The five planted faults of that run are caught: the top-level schematic crossing vr and vn at the OTA inputs (`tests/faults/ota_inputs_swapped.patch`) fails function_typical (59.6 uA at tt), the trim pins of bits 0 and 1 swapped (`tests/faults/trim_pins_swapped.patch`) fails trim_prediction through the model's fitted weights (1.754 % at every corner), the centre unit of the array strapped to bit 1 (`tests/faults/centre_unit_strapped.patch`) fails lvs of picoz_array, vr and vn crossed by the top cell's routes (`tests/faults/macro_inputs_crossed.patch`) fail lvs of the macro, and the slope pins of bits 0 and 1 swapped (`tests/faults/slope_pins_swapped.patch`) fail slope_prediction (2.0008 units at ss_cold, 0.0021 on the design).
 
-The margins are thin where the window is tight: the worst of 150 mismatch samples (ss_cold sample 39) reads 19.80 % against the 20 % of trim_untrimmed_mismatch, 2.9 of its corner's sigmas above the corner, and function_corners keeps 0.3 % at ff_hot. The same sample read 20.58 % in the CI run of 85172ad: every change of the drawn cells reorders the extracted netlist and redraws the samples, so a later change can put one outside again. Strong-inversion units with a larger OTA pair and ZTC device halve the mismatch (sigma/mean 0.245 % at tt on the schematic, `make record-mismatch`), and they were drawn, but with this ngspice and the kit's PSP103 they would take `make check` to about 170 to 220 CPU minutes against the budget of 120, after six recorded ways of sweeping the trim code, so that candidate is kept in the history (d97787e) and not adopted (design notes, Matching and Budget of the three-gate units). `signoff/pending`, which `make check` prints at its end, holds the project's open items outside the locked rows: the crossing ss at 100 C, rhigh drawn opposite to rppd, one of 600 mismatch samples (ff_hot sample 79) at 20.07 % untrimmed, the loop's unity-gain frequency under the plan's window at tt and ff_hot, the model's reverse current at supplies under 1 V, and a tool row on fill markers. Every part of the slope trim is built. The design notes have the analysis and the attempts.
+The margins are thin where the window is tight: the worst of 150 mismatch samples (ss_cold sample 39) reads 19.80 % against the 20 % of trim_untrimmed_mismatch, 2.9 of its corner's sigmas above the corner, and function_corners keeps 0.3 % at ff_hot, less than its mismatch sigma, so parts fall below 1.60 uA there. The same sample read 20.58 % in the CI run of 85172ad: every change of the drawn cells reorders the extracted netlist and redraws the samples, so a later change can put one outside again. Strong-inversion units with a larger OTA pair and ZTC device halve the mismatch (sigma/mean 0.245 % at tt on the schematic, `make record-mismatch`), and they were drawn, but with this ngspice and the kit's PSP103 they would take `make check` to about 170 to 220 CPU minutes against the budget of 120, after six recorded ways of sweeping the trim code, so that candidate is kept in the history (d97787e) and not adopted (design notes, Matching and Budget of the three-gate units). `signoff/pending`, which `make check` prints at its end, holds the project's open items outside the locked rows: the crossing ss at 100 C, rhigh drawn opposite to rppd, the untrimmed tail (ff_hot parts below 1.60 uA at the corner's own 100 C and 3.63 V, and one of 600 mismatch samples at 20.07 % at 27 C and 3.3 V), the loop's unity-gain frequency under the plan's window at every corner, the model's reverse current at supplies under 1 V, and a tool row on fill markers. Every part of the slope trim is built. The design notes have the analysis and the attempts.
 
 ## Model
 
@@ -113,9 +113,9 @@ Long runs outside CI leave generated tables in `doc/records/`, each with its dat
 |---|---|---|
 | `make record-dips` | recovery from supply dips to 1.5 V and 0.5 V with 1 us edges, and from ramps of 1 us to 10 ms, at tt, ss_cold and ff_hot (`dips.md`, 54df514) | all 24 recover; longest 31.6 us after a 1 us ramp at ff_hot; highest peak 25.5 uA after a 1 us ramp at ss_cold; down to −45.2 uA from the load node during the dip to 0.5 V at ff_hot |
 | `make record-startup` | start-up after supply ramps of 1 us to 10 ms at the three corners, with a time-step check of the 10 ms ramp (`startup.md`, a918e48) | all 15 start; longest settle 31.6 us (1 us ramp, ff_hot), 13.2 us after the 10 us ramp; highest peak after the ramp 25.5 uA (1 us ramp, ss_cold) |
-| `make record-noise` | output noise at tt from 0.1 Hz to 1 MHz, and the rppd's noise against 4kT/R (`noise.md`, a918e48) | 1.165 nA rms from 0.1 Hz to 1 MHz, 0.409 nA rms from 10 Hz to 100 kHz; the rppd at 1.0008 times 4kT/R |
+| `make record-noise` | output noise at tt from 0.1 Hz to 1 MHz, and the rppd's noise against 4kT/R (`noise.md`, 5736100) | 0.934 nA rms from 0.1 Hz to 1 MHz, 0.403 nA rms from 10 Hz to 100 kHz; the rppd at 1.0008 times 4kT/R |
 | `make record-rejection` | supply rejection from DC to 10 MHz at the three corners (`rejection.md`, 318f649) | −81.6 dB/V at DC at worst (ss_cold), −60.9 dB/V at 1 kHz and +0.8 dB/V at 10 MHz at worst (ff_hot); the base switch's short gate won back most of the loss at 1 to 100 kHz since 4d03797, and the slope legs cost 4 dB of it again (design notes, Supply rejection and Temperature-slope trim) |
-| `make record-trimmed` | trimmed accuracy of 200 mismatch samples at each corner, through the model (`trimmed_model.md`, 4463d16, before the OTA and start-up were drawn) | all 600 samples trimmed inside ±5 %; worst 2.699 % at ss_cold. Untrimmed, ff_hot sample 79 reads 20.07 %, one of 600 outside ±20 %, listed in `signoff/pending` |
+| `make record-trimmed` | trimmed accuracy of 200 mismatch samples at each corner, through the model (`trimmed_model.md`, 4463d16, before the OTA and start-up were drawn) | all 600 samples trimmed inside ±5 %; worst 2.699 % at ss_cold. Untrimmed, ff_hot sample 79 reads 20.07 %, one of 600 outside ±20 % at 27 C and 3.3 V, listed in `signoff/pending` |
 | `make record-tempco` | tempco of 200 mismatch samples at tt (`tempco.md`, 642b913, before the OTA and start-up were drawn) | worst 44.87 ppm/C, all 200 below 150 ppm/C |
 | `make record-mismatch` | untrimmed current at tt with mismatch in one group of devices at a time, 50 samples each, on the schematic netlists of the design (50fdb05) and of the three-gate candidate (229acfb) (`mismatch.md`) | sigma/mean 0.367 % with every group on the design (root sum of squares 0.411 %), largest the core legs at 0.274 %; 0.245 % on the candidate |
 | `make production-record` | production trim of samples 1 to 20 at each corner, every block extracted at 54df514 (`production.md`, a918e48) | worst predicted error −0.850 %, worst measured −0.930 % (ss_cold sample 7); all 60 measured errors inside their predicted bands |

@@ -43,23 +43,23 @@ From `signoff run` in the CI run of 1f845a7 on a clean clone (the same figures a
 
 | quantity | conditions | minimum | typical | maximum | crossings |
 |---|---|---|---|---|---|
-| output current, untrimmed | code 12, corner's temperature and supply, 1.6 V | 1.6050 uA (ff_hot) | 1.9584 uA | 2.3584 uA (ss_cold) | 1.5436 to 2.5155 uA (rhigh opposed); 1.6049 to 2.4150 uA otherwise |
+| output current, untrimmed | code 12, corner's temperature and supply, 1.6 V | 1.6050 uA (ff_hot, without mismatch) | 1.9584 uA | 2.3584 uA (ss_cold) | 1.5436 to 2.5155 uA (rhigh opposed); 1.6049 to 2.4150 uA otherwise |
 | output current after one-point trim | −40 to 100 C, 2.97 to 3.63 V, 1.0 to 2.2 V | | 2.00 uA | | |
 | error after one-point trim | as above | | 0.64 % (tt) | 1.78 % (ff_hot) | |
 | temperature coefficient, box method | 3.3 V, −40 to 100 C | | 32.9 ppm/C (tt) | 187.9 ppm/C (ff_hot) | |
 | trim step | 27 C, 3.3 V | | 1.79 % | 1.79 % | |
 | trim reach below and above 2.00 uA | 27 C, 3.3 V | 21.43 % | | | |
 | supply current, output included | code 0 / 12 / 31 | 5.91 / 6.19 / 6.64 uA (ff_hot) | 6.98 / 7.32 / 7.87 uA | 8.17 / 8.59 / 9.25 uA (ss_cold) | 6.35 to 9.82 uA at code 12 |
-| settling after a 10 us supply ramp, to 1 % | code 12 | 7.34 us (ff_hot) | 9.18 us (tt) | 11.26 us (ss_cold) | 4.4 to 15.7 us (at 54df514) |
+| settling after a 10 us supply ramp, to 1 % | code 12, load node ramped with vdd | 7.34 us (ff_hot) | 9.18 us (tt) | 11.26 us (ss_cold) | 4.4 to 15.7 us (at 54df514) |
 | loop phase margin | | 74.15 deg (ss_cold) | 79.57 deg | 83.36 deg (ff_hot) | 72.0 to 82.8 deg (at 54df514) |
 | loop unity-gain frequency | | 63 kHz (ff_hot) | 112 kHz | 193 kHz (ss_cold) | |
 | local mismatch, sigma/mean of the untrimmed current | tt, 50 samples | | 0.41 % | | |
 | output change at pin levels vdd − 0.3 V and 0.3 V against the rails | codes 0, 12, 31 at slope word 18, slope words 0 and 63 at code 12 | | 0.047 % (ff_hot, code 12) | 0.075 % (ff_hot, code 0) | |
 | supply rejection, dI/I per volt | DC / 1 kHz / 100 kHz / 10 MHz | | −84.7 / −62.2 / −22.7 / +0.3 dB | −81.6 dB (ss_cold) / −60.9 / −22.4 / +0.8 dB (ff_hot) | |
-| output noise, integrated | tt, 0.1 Hz to 1 MHz / 10 Hz to 100 kHz | | 1.165 / 0.409 nA rms | | |
-| output noise density | tt, 1 Hz / 1 kHz / 100 kHz | | 34.0 / 1.49 / 1.22 pA/sqrt(Hz) | | |
+| output noise, integrated | tt, 0.1 Hz to 1 MHz / 10 Hz to 100 kHz | | 0.934 / 0.403 nA rms | | |
+| output noise density | tt, 1 Hz / 1 kHz / 100 kHz | | 34.0 / 1.49 / 1.17 pA/sqrt(Hz) | | |
 
-Supply current over codes is from `signoff sim signoff/picoz.toml supply --corner tt,ss_cold,ff_hot --at code=0,12,31` at 129eccc. Supply rejection is from `make record-rejection` (`doc/records/rejection.md`, 318f649) and noise from `make record-noise` (`noise.md`, 54df514). In the noise record the rppd's own noise is 1.0008 times 4kT/R, and it is under 3 % of the output's noise power in the loop.
+Supply current over codes is from `signoff sim signoff/picoz.toml supply --corner tt,ss_cold,ff_hot --at code=0,12,31` at 129eccc. Supply rejection is from `make record-rejection` (`doc/records/rejection.md`, 318f649) and noise from `make record-noise` (`noise.md`, 5736100). In the noise record the rppd's own noise is 1.0008 times 4kT/R, and it is under 3 % of the output's noise power in the loop.
 
 ## Rows of the specification
 
@@ -80,7 +80,7 @@ Rows of the specification and the project's own, from the same CI run, all with 
 | largest trim step (trim_step) | 1.786 % | at most 2 % | CI |
 | the same, picoz_array's own configuration (array_trim_step) | 1.7860 % | at most 2 % | CI, `signoff/picoz_array.toml` |
 | untrimmed error (trim_untrimmed) | 18.87 % at ff_hot | at most 20 % | CI |
-| untrimmed error, 50 samples at each corner (trim_untrimmed_mismatch) | 19.80 % at ss_cold sample 39, 2.9 sigma of that corner's samples | at most 20 % | CI |
+| untrimmed error, 50 samples at each corner at 27 C and 3.3 V (trim_untrimmed_mismatch) | 19.80 % at ss_cold sample 39, 2.9 sigma of that corner's samples | at most 20 % | CI |
 | local mismatch sigma/mean, untrimmed (mismatch_sigma) | 0.41 % | at most 1.5 % | CI, tt, 50 samples |
 | loop phase margin (loop_phase_margin) | 74.15 deg at ss_cold | at least 55 deg | CI |
 | the same, picoz_ota's own configuration (ota_phase_margin) | 74.89 deg at ss_cold | at least 55 deg | CI, `signoff/picoz_ota.toml` |
@@ -94,7 +94,7 @@ Rows of the specification and the project's own, from the same CI run, all with 
 | least box TC over the 64 slope words (slope_reach, project row) | 35.02 ppm/C at ff_hot (24.82 at ss_cold, 28.72 at tt) | at most 50 ppm/C | CI |
 | supply swept up from 1.0 V and back from 3.63 V (zero_state_up, zero_state_down, project rows) | 1.605 uA at ff_hot to 2.358 uA at ss_cold, both ways | 1.60 to 2.40 uA | CI |
 
-The untrimmed rows have thin margins. One sample of 150, ss_cold sample 39, lies about 1 % above its corner at all three corners and reads 19.80 % in trim_untrimmed_mismatch (CI run of 3295c5e), 2.9 of that corner's sigmas above it; it read 20.58 % in the CI run of 85172ad, because every change of the drawn cells redraws the samples. function_corners keeps 0.3 % at ff_hot.
+The untrimmed rows have thin margins. One sample of 150, ss_cold sample 39, lies about 1 % above its corner at all three corners and reads 19.80 % in trim_untrimmed_mismatch (CI run of 3295c5e), 2.9 of that corner's sigmas above it; it read 20.58 % in the CI run of 85172ad, because every change of the drawn cells redraws the samples. function_corners keeps 0.3 % at ff_hot, less than its mismatch sigma, so parts fall below 1.60 uA there.
 
 ## Curves
 
@@ -116,7 +116,7 @@ The untrimmed rows have thin margins. One sample of 150, ss_cold sample 39, lies
 
 ## Start-up and supply events
 
-The start-up is static: the zero-current state is no DC solution, and a DC sweep of the supply up from 1.0 V reaches the operating point at every corner (project row zero_state_up). After a 10 us supply ramp the output settles within 1 % in 10 to 14 us at the three corners. `make record-startup` and `make record-dips` (54df514) give the rest:
+The start-up is static: the zero-current state is no DC solution, and a DC sweep of the supply up from 1.0 V reaches the operating point at every corner (project row zero_state_up). After a 10 us supply ramp, with the load node ramped with vdd, the output settles within 1 % in 7.34 to 11.26 us at the three corners (electrical characteristics); with a load node that is up before vdd rises it settles later, within the 50 us of the startup row. `make record-startup` (a918e48) and `make record-dips` (54df514), both before the slope legs, with every block extracted and the load node ramped with vdd or held at 1.6 V through the dips, give the rest:
 
 | event | longest recovery to 1 % | highest output peak |
 |---|---|---|
@@ -232,10 +232,10 @@ The production record's error is the measured one at 27 C and 3.3 V; the model r
 
 ## Known limits
 
-- The untrimmed current spans the whole ±20 % that trim reaches. Between ss at 100 C and 2.97 V and ff at 100 C the ratio is above the window's 1.5, so ss at 100 C misses function_corners' 2.40 uA (2.4150 uA, `make crossings` at 54df514). Trimmed parts are not affected.
+- The untrimmed current spans the whole ±20 % that trim reaches. Between ss at 100 C and 2.97 V and ff at 100 C the ratio is above the window's 1.5, so ss at 100 C misses function_corners' 2.40 uA (2.4150 uA, `make crossings` at 54df514). At ff_hot's own 100 C and 3.63 V the corner keeps 0.3 % above 1.60 uA against a mismatch sigma near 0.4 %, so many ff_hot parts read below 1.60 uA there. Trimmed parts are not affected.
 - The kit's corner files move rhigh with rppd, and its statistical file draws them apart. With rhigh at its opposite corner the untrimmed current at 27 C reads 2.5144 uA (25.7 %) at ss_cold and 1.5530 uA (22.3 %) at ff_hot, outside the trim reach (`make crossings` at 54df514). Such a part is refused by the production procedure (exit 3).
-- Over 200 samples at each corner (`make record-trimmed` at 4463d16), ff_hot sample 79 reads 20.07 % untrimmed (1.5986 uA), one of 600 outside ±20 %. It is within trim reach and trims to 1.25 % through the model.
-- The loop's unity-gain frequency is 131, 225 and 74 kHz at tt, ss_cold and ff_hot, under the 200 to 300 kHz of the plan at tt and ff_hot; it only slows the settling there.
+- Over 200 samples at each corner (`make record-trimmed` at 4463d16), ff_hot sample 79 reads 20.07 % untrimmed (1.5986 uA), one of 600 outside ±20 % at 27 C and 3.3 V. It is within trim reach and trims to 1.25 % through the model.
+- The loop's unity-gain frequency is 112, 193 and 63 kHz at tt, ss_cold and ff_hot, under the plan's 200 to 300 kHz at every corner (CI run of 1f845a7); it only slows the settling.
 - The worst of the 150 mismatch samples of the locked untrimmed row, ss_cold sample 39, reads 19.80 % untrimmed, 0.20 % inside the window (CI run of 3295c5e); in the CI run of 85172ad, with another draw, it read 20.58 %. The part is within trim reach either way.
 - The model leaves out the reverse channel current at supplies between about 0.2 and 1 V.
 - The figures of this sheet hold at the nominal slope word 18 (slope pins 101101) unless they name another; a part trimmed at two temperatures (Two-temperature trim) keeps its slope word, and its box TC and error are those of that section.

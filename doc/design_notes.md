@@ -53,6 +53,8 @@ Attempt 4 is the design. On the way to it, W was swept from 1.56 to 1.8 um at tw
 
 With every block drawn, the CI run of f783973 found sample 39 at 20.484 % at ss_cold (2.4097 uA), 1.5 % above the corner's nominal at all three corners, while the other 149 samples stay inside (19.66 % at worst). The same 50 seeds read 19.72 % at 4d03797 and 19.97 % at da178b8. The seeds draw each device's mismatch in the netlist's device order, so every added device (the OTA's and start-up's extracted devices, the resistor dummies) gives every device after it a new draw, and which sample lands where moves from one netlist to the next. Even turning mismatch off on one dummy changed sample 39 by 0.04 %, so the draw cannot be split by block. The design leaves 1.2 % between the corners' 18.8 % and the window, about 2.6 sigma at sigma/mean 0.46 to 0.54 %, so with a normal tail one of 50 samples falls outside at ss_cold or ff_hot in about a third of such sample sets. The row stood in `signoff/pending` with this figure and the attempts above until the slope legs' redraw gave a new draw, in which the worst sample reads 19.80 % (Matching).
 
+The locked mismatch row and the 600-sample record read mismatch at 27 C and 3.3 V only, and function_corners, which reads each corner at its own temperature and supply, runs no samples. At ff_hot's own 100 C and 3.63 V the corner keeps 0.3 % above 1.60 uA (1.6050 uA, CI run of 1f845a7), less than a local sigma near 0.4 % (mismatch_sigma 0.41 % at tt), so many ff_hot parts read below 1.60 uA there, where at 27 C and 3.3 V the corner keeps 1.1 % (trim_untrimmed, 18.87 %). No mismatch run at a corner's own temperature and supply is recorded. The cause is the spread above, so no new attempt was made; the case stands in `signoff/pending` under untrimmed_tail and in the datasheet's Known limits.
+
 A group-wise mismatch run at attempt 2 (20 samples at tt, mismatch kept in one group of devices and switched off in the rest with the kit's mm_ok parameter, resistors always on) gave sigma/mean of 0.23 % for the OTA, 0.15 % for the ZTC pair with the resistors, 0.23 % for the core mirror legs and 0.17 % for the output legs, 0.40 % in root sum. Halving the OTA part needs a pair four times larger, which costs 9 degrees of phase margin at ss_cold (attempt 3), and the mirror parts need larger units than the 233 drawn ones. Neither was taken.
 
 The rhigh gain rests on the kit's corner files, which move rhigh and rppd together. Its statistical file draws them apart (sigma 8.3 % and 3.3 %), and with rhigh opposed to rppd the ss_cold current at 27 C reads 2.5144 uA, 25.7 % over 2.00 uA (crossings below). That case is listed in `signoff/pending`.
@@ -170,6 +172,8 @@ The output overshoots during and after the ramp because the OTA slews pg back up
 
 In the ramp benches the compliance source rises with the supply over the same ramp, so iout no longer sinks current through the output drain junction while vdd is at 0 V.
 
+The settle figures of the startup bench hold under that condition, with the pin drives rising with vdd too. A load node that is up before vdd rises drives the output's drain junction into vdd while vdd is low, and the output settles later. That case was run outside the project's benches, on the startup deck with the compliance source at its voltage from the start: it settled later than the ramped case but within 50 us at tt, ss_cold and ff_hot (code 12 at 1.6 V), at ff_hot's trimmed code 28 with the node at 2.2 V, and after a 1 us ramp at ff_hot. No bench or record of the project runs it, so the datasheet gives it in words.
+
 Supply dips with 1 us edges and slow ramps used to stop ngspice at tt with "timestep too small, trouble with node trim_n4". trim_n4 is only the bench's first free node in ngspice's own order: moving the macro ahead of the drive names vr at the same instant, tying trim_n4 to vdd names trim_n3, and tying all five pins to the rails names iout, with the stop still there. Five other pin drives and `itl4=100` stop at the same instants, so Newton fails inside the macro and not in the drive, and the drive is unchanged. Code 0, with every bit leg off, stopped most often. With the OTA and start-up drawn and gear integration, every dip and ramp of `make record-dips` runs and recovers at every corner; the records list any stop as failed. No single device was found to be the cause.
 
 ## Loop
@@ -182,7 +186,7 @@ The plan put the unity-gain frequency at 200 to 300 kHz at every corner. The OTA
 | 1 | 1 um by 5 um | not recorded | 55.7 degrees with 130 fF more on vr | too little margin for the routes and shield |
 | 2 | 1 um by 6 um | 132 / 226 / 74 kHz | 72.2 degrees, all four blocks extracted | kept |
 
-Runs: attempt 2 from `signoff sim signoff/picoz.toml loop --corner tt,ss_cold,ff_hot` with all four blocks extracted at da178b8; the others from the OTA's sizing runs on a scratch copy of the deck. The tail is sized so that ss_cold, the corner with the least margin, sits in the window with 60 degrees kept against 130 fF more on vr. tt and ff_hot stay below the window, which costs them nothing but settling speed. Holding the window everywhere needs a tail current that rises with temperature or a degenerated pair, a change of the OTA's topology, and it is listed in `signoff/pending`.
+Runs: attempt 2 from `signoff sim signoff/picoz.toml loop --corner tt,ss_cold,ff_hot` with all four blocks extracted at da178b8; the others from the OTA's sizing runs on a scratch copy of the deck. The tail is sized so that ss_cold, the corner with the least margin, sat in the window at da178b8 with 60 degrees kept against 130 fF more on vr, and tt and ff_hot below it, which costs them nothing but settling speed. Since the slope legs (3ba25b1), which hang 45 more unit gates on pg, the loop reads 112, 193 and 63 kHz (CI run of 1f845a7), so ss_cold is now under the window too. Holding the window everywhere needs a tail current that rises with temperature or a degenerated pair, a change of the OTA's topology, and it is listed in `signoff/pending`.
 
 ## Trim pins
 
@@ -346,6 +350,10 @@ The base switch is always on, so it needs the long gate of the bit switches only
 Runs: the extracted rejection decks of those runs at tt, with the switches edited. At the top codes the short base switch falls 4 dB short of 4d03797's switches, and the bit switches need their long gates against leakage (Trim pins, above). The drop's match between the base and bit legs rests on W/L alone, which costs little: at 1.6 uA through W/L 1.12 the drop is tens of mV, and a unit in saturation moves by about 1e-4 of its current for 10 % of it.
 
 The base switch is now 1.12 um by 1 um (3966f0d), drawn by the same layout script in the place of the long one, and picoz_array and the macro pass drc, lvs and pex with it. The rejection record at 111f61c, every block extracted, reads −66.5, −67.4 and −65.8 dB/V at 1 kHz and −26.6, −27.5 and −26.2 dB/V at 100 kHz at tt, ss_cold and ff_hot, against −54.1, −55.8 and −52.4 and −14.4, −15.9 and −12.9 at ab70815, and the output no longer amplifies ripple at 10 MHz (−0.5 dB/V at tt against +17.2). The model cards were refitted at 3966f0d, and their supply slope at tt fell from 0.0062 to 0.0054 %/V.
+
+## Output noise
+
+The noise record at a918e48, before the slope legs, read 1.165 nA rms from 0.1 Hz to 1 MHz at tt, its density rising to about 1.2 pA/sqrt(Hz) at 1 MHz. Run again at 5736100 (`make record-noise`, every block extracted), it reads 0.934 nA rms, the density falling to 0.82 pA/sqrt(Hz) at 1 MHz, while the densities up to 100 kHz and the 10 Hz to 100 kHz integral (0.403 against 0.409 nA rms) agree within 4 %. The whole-band figure is set by the top decade, so the datasheet takes the new record.
 
 ## Layout
 
