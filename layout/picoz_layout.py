@@ -8,6 +8,7 @@ other sizes are in um.
 
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 try:
@@ -46,7 +47,15 @@ def kit_library():
         # Outside the KLayout application the kit's PCells are imported by hand.
         kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
         sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api" / "source" / "python")]
-        import sg13g2_pycell_lib  # noqa: F401
+        # The kit writes each preprocessed PCell module under one fixed name in the temporary folder and removes
+        # it, so layout runs in parallel race on that file; each import gets a folder of its own.
+        shared_folder = tempfile.tempdir
+        with tempfile.TemporaryDirectory(prefix="picoz-kit-") as folder:
+            tempfile.tempdir = folder
+            try:
+                import sg13g2_pycell_lib  # noqa: F401
+            finally:
+                tempfile.tempdir = shared_folder
         library = pya.Library.library_by_name("SG13_dev")
     if library is None:
         raise RuntimeError("the kit's PCell library SG13_dev did not load")
