@@ -116,7 +116,7 @@ The untrimmed rows have thin margins. One sample of 150, ss_cold sample 39, lies
 
 ## Start-up and supply events
 
-The start-up is static: the zero-current state is no DC solution, and a DC sweep of the supply up from 1.0 V reaches the operating point at every corner (project row zero_state_up). After a 10 us supply ramp, with the load node ramped with vdd, the output settles within 1 % in 7.34 to 11.26 us at the three corners (electrical characteristics); with a load node that is up before vdd rises it settles later, within the 50 us of the startup row. `make record-startup` (a918e48) and `make record-dips` (54df514), both before the slope legs, with every block extracted and the load node ramped with vdd or held at 1.6 V through the dips, give the rest:
+The start-up is static: the zero-current state is no DC solution, and a DC sweep of the supply up from 1.0 V reaches the operating point at every corner (project row zero_state_up). After a 10 us supply ramp, with the load node ramped with vdd as in the records below (held at 1.6 V through the dips), the output settles within 1 % in 7.34 to 11.26 us at the three corners (electrical characteristics); with a load node that is up before vdd rises it settles later, within the 50 us of the startup row. `make record-startup` (a918e48) and `make record-dips` (54df514), both before the slope legs and with every block extracted, give the rest:
 
 | event | longest recovery to 1 % | highest output peak |
 |---|---|---|

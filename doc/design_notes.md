@@ -172,7 +172,7 @@ The output overshoots during and after the ramp because the OTA slews pg back up
 
 In the ramp benches the compliance source rises with the supply over the same ramp, so iout no longer sinks current through the output drain junction while vdd is at 0 V.
 
-The settle figures of the startup bench hold under that condition, with the pin drives rising with vdd too. A load node that is up before vdd rises drives the output's drain junction into vdd while vdd is low, and the output settles later. That case was run outside the project's benches, on the startup deck with the compliance source at its voltage from the start: it settled later than the ramped case but within 50 us at tt, ss_cold and ff_hot (code 12 at 1.6 V), at ff_hot's trimmed code 28 with the node at 2.2 V, and after a 1 us ramp at ff_hot. No bench or record of the project runs it, so the datasheet gives it in words.
+The settle figures of the startup bench hold under that condition, with the pin drives rising with vdd too. A load node that is up before vdd rises drives the output's drain junction into vdd while vdd is low, and the output settles later. That case was run outside the project's benches and records, on the startup deck with the compliance source at its voltage from the start, and that deck is not committed: it settled later than the ramped case but within 50 us at tt, ss_cold and ff_hot (code 12 at 1.6 V), at ff_hot's trimmed code 28 with the node at 2.2 V, and after a 1 us ramp at ff_hot. No bench or record of the project runs it, so the datasheet gives it in words.
 
 Supply dips with 1 us edges and slow ramps used to stop ngspice at tt with "timestep too small, trouble with node trim_n4". trim_n4 is only the bench's first free node in ngspice's own order: moving the macro ahead of the drive names vr at the same instant, tying trim_n4 to vdd names trim_n3, and tying all five pins to the rails names iout, with the stop still there. Five other pin drives and `itl4=100` stop at the same instants, so Newton fails inside the macro and not in the drive, and the drive is unchanged. Code 0, with every bit leg off, stopped most often. With the OTA and start-up drawn and gear integration, every dip and ramp of `make record-dips` runs and recovers at every corner; the records list any stop as failed. No single device was found to be the cause.
 
@@ -498,4 +498,4 @@ The procedure's words are the slope bench's best words (19, 5 and 38), and its p
 | Supply rejection at 1 kHz fell from −66.5 to −61.1 dB/V with the slope legs | On the schematic, 3 dB of it was the on slope switches' gate area between two nodes that follow vdd; extracted, the other 4 dB was the vbn track's coupling to the drain_n and drain_base tracks, which the redraw's closer tracks nearly doubled | The slope switches under their cascodes; −62.2 dB/V extracted. vdd shields on both sides of vbn would give about −84 dB/V, not drawn (Temperature-slope trim) |
 | The slope bench took about 400 s a corner in CI, and a temperature sweep at every word in the model bench would have doubled it | Every DC sweep's first point falls back to dynamic gmin stepping (128 a corner: a sweep and a 27 C point at each word) | The 27 C current read from the sweep's cubic through 10 to 40 C (within 1.8e-7 of a run at 27 C), and KLU in the slope decks: 136 s at tt |
 | The model's supply current was 30.7 % off at slope word 63, and 13.6 and 15.0 % at the words ss_cold and ff_hot trim to | The bias current was fitted at word 18 only, while the ZTC leg's current grows with the word | The bias current's scale and tc as cubics in x, fitted from the supply current of the slope word runs: within 0.74 % (Model) |
-| A fault build stopped in CI on a missing /tmp/via_stack_code_pre.py | The kit's PCell library writes each preprocessed module under one fixed name in the temporary folder and removes it, so the layout runs of the fault builds in parallel raced on it: 4 of 20 imports of the library, four at a time, failed | Each import of the library takes a temporary folder of its own (`layout/picoz_layout.py`): 48 of 48 imports, six at a time, and every GDS and the LEF byte for byte as before |
+| A fault build stopped in CI because the kit's via_stack_code_pre.py was missing from the temporary folder | The kit's PCell library writes each preprocessed module under one fixed name in the temporary folder and removes it, so the layout runs of the fault builds in parallel raced on it: 4 of 20 imports of the library, four at a time, failed | Each import of the library takes a temporary folder of its own (`layout/picoz_layout.py`): 48 of 48 imports, six at a time, and every GDS and the LEF byte for byte as before |
