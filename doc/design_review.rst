@@ -356,3 +356,21 @@ Reading of the documents at 5736100
      - minor
      - The miss stated at 100 C and 3.63 V; present figures
      - ``make record-noise`` at 5736100: 0.934 nA rms
+
+Reading of the drawn rules at d21cffc
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 38
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and what it showed
+   * - R52
+     - TV1.c in picoz_array and the macro: the TopVia1 to the MIM's top plate, 0.42 um, on a 0.40 um Metal5 pad. Sign-off's drc passed it, because the kit's enclosure rule measures only via edges inside the metal
+     - major
+     - A 0.62 um Metal5 pad under the TopVia1; ``make rules`` checks every via wholly inside the two metals it joins
+     - The kit's ``run_drc.py`` with its topvia1 table passes the old array and the new one. ``make rules`` on the five cells finds the old TopVia1 in picoz_array and picoz and none in the new layout; ``tests/test_rules.py`` draws three vias it must refuse

@@ -36,6 +36,8 @@ CONTACT_PITCH = 0.36
 VIA = 0.19
 PAD = 0.40  # covers the minimum metal area, 0.144 um2
 WIRE = 0.30
+TOP_VIA = 0.42
+TOP_VIA_PAD = 0.62  # TopVia1 with the 0.10 um Metal5 enclosure of TV1.c
 TIE = 0.42  # tie diffusion width
 
 
@@ -877,7 +879,8 @@ def draw_compensation(cell, devices, buses, ring_top):
     pg_x, via_y = buses["pg"], y - 2.4
     drop(cell, pg_x, (ROWS - 2) * UNIT_PITCH_Y + TRACKS["pg"], via_y)
     via_stack(cell, pg_x, via_y, 3, 5)
-    square(cell, "top_via1", pg_x, via_y, 0.42)
+    square(cell, "metal5", pg_x, via_y, TOP_VIA_PAD)
+    square(cell, "top_via1", pg_x, via_y, TOP_VIA)
     rect(cell, "top_metal1", pg_x - 1.5, via_y - 1.0, pg_x + 1.5, y + 1.0)
 
     # bottom plate: Metal5 tabs down to the upper n-well tie

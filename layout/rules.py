@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""PICOZ own layout rules: substrate-tie distance (LU.b) and wide-metal spacing.
+"""PICOZ own layout rules: substrate-tie distance (LU.b), wide-metal spacing and vias inside their metals.
 
 usage: rules.py GDS [GDS ...]
 
 Prints, for each top cell, the worst distance from N+ active outside an n-well
-to a substrate tie and, for each metal, the smallest space beside a wide line.
+to a substrate tie, for each metal the smallest space beside a wide line, and
+for each via layer the vias that stick out of a metal they join.
 Exits 1 on a violation, with its places, and 2 when a check can't run.
 """
 
@@ -34,7 +35,14 @@ LAYER_NAMES = {
     "Metal3": "Metal3.drawing",
     "Metal4": "Metal4.drawing",
     "Metal5": "Metal5.drawing",
+    "TopMetal1": "TopMetal1.drawing",
     "TopMetal2": "TopMetal2.drawing",
+    "Via1": "Via1.drawing",
+    "Via2": "Via2.drawing",
+    "Via3": "Via3.drawing",
+    "Via4": "Via4.drawing",
+    "TopVia1": "TopVia1.drawing",
+    "TopVia2": "TopVia2.drawing",
 }
 
 # LU.b
@@ -63,6 +71,18 @@ SPACING_RULES = [
     )),
     SpacingRule("TopMetal2", 5.0, 50.0, 5.0),
 ]
+
+# Vias and the metals they join, below and above. The kit's enclosure rules
+# (V1.c to V4.c, TV1.c, TV2.c and their TopMetal pairs) measure only edges that
+# lie inside the metal, so a via that sticks out of its metal passes them.
+VIA_METALS = {
+    "Via1": ("Metal1", "Metal2"),
+    "Via2": ("Metal2", "Metal3"),
+    "Via3": ("Metal3", "Metal4"),
+    "Via4": ("Metal4", "Metal5"),
+    "TopVia1": ("Metal5", "TopMetal1"),
+    "TopVia2": ("TopMetal1", "TopMetal2"),
+}
 
 # smallest space reported up to this many times the rule's space
 SEARCH_FACTOR = 10
@@ -253,6 +273,21 @@ def spacing_check(cell: Cell, rule: SpacingRule) -> Result:
     return Result([line], violations)
 
 
+def via_check(cell: Cell, via_layer: str) -> Result:
+    vias = cell.layers[via_layer]
+    below, above = VIA_METALS[via_layer]
+    label = f"{via_layer:<9} inside {below} and {above}"
+    if vias.is_empty():
+        return Result([f"{label}: none drawn"], [])
+    violations = [
+        f"{via_layer} not wholly inside {metal}, {cell.place(polygon.bbox())}"
+        for metal in (below, above)
+        for polygon in vias.not_inside(cell.layers[metal]).each()
+    ]
+    status = "FAIL" if violations else "pass"
+    return Result([f"{label}: {vias.count()} drawn, {len(violations)} outside   {status}"], violations)
+
+
 def check_cell(cell: Cell) -> Result:
     results = [tie_check(cell)]
     empty = set()
@@ -263,6 +298,7 @@ def check_cell(cell: Cell) -> Result:
             empty.add(rule.layer)
         else:
             results.append(spacing_check(cell, rule))
+    results.extend(via_check(cell, via_layer) for via_layer in VIA_METALS)
     return Result(
         [line for result in results for line in result.lines],
         [violation for result in results for violation in result.violations],

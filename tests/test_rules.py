@@ -1,4 +1,4 @@
-"""layout/rules.py on small cells drawn here: LU.b tie distance and wide-metal spacing."""
+"""layout/rules.py on small cells drawn here: LU.b tie distance, wide-metal spacing and vias inside their metals."""
 
 import os
 import re
@@ -23,7 +23,12 @@ CONT = (6, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 METAL3 = (30, 0)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
 TOPMETAL2 = (134, 0)
+VIA1 = (19, 0)
+TOPVIA1 = (125, 0)
 
 WORST = re.compile(r"worst distance from N\+ to a substrate tie ([0-9.]+) um")
 
@@ -91,6 +96,10 @@ def clean_cell():
     drawing.box(METAL2, 0, 20, 1, 25).box(METAL2, 1.3, 20, 2.3, 25)
     # TopMetal2 wide lines 6 apart over 60
     drawing.box(TOPMETAL2, 20, 0, 26, 60).box(TOPMETAL2, 32, 0, 38, 60)
+    # Via1 in its pads, TopVia1 with the kit's enclosures
+    drawing.box(METAL1, 0, 30, 0.4, 30.4).box(METAL2, 0, 30, 0.4, 30.4).box(VIA1, 0.105, 30.105, 0.295, 30.295)
+    drawing.box(METAL5, 0, 40, 0.62, 40.62).box(TOPMETAL1, -0.32, 39.68, 0.94, 40.94)
+    drawing.box(TOPVIA1, 0.1, 40.1, 0.52, 40.52)
     return drawing
 
 
@@ -106,9 +115,16 @@ def test_layer_table_numbers(pdk_root):
     assert layers["Metal1"] == METAL1
     assert layers["Metal2"] == METAL2
     assert layers["Metal3"] == METAL3
-    assert layers["Metal4"] == (50, 0)
-    assert layers["Metal5"] == (67, 0)
+    assert layers["Metal4"] == METAL4
+    assert layers["Metal5"] == METAL5
+    assert layers["TopMetal1"] == TOPMETAL1
     assert layers["TopMetal2"] == TOPMETAL2
+    assert layers["Via1"] == VIA1
+    assert layers["Via2"] == (29, 0)
+    assert layers["Via3"] == (49, 0)
+    assert layers["Via4"] == (66, 0)
+    assert layers["TopVia1"] == TOPVIA1
+    assert layers["TopVia2"] == (133, 0)
 
 
 # Clean cell
@@ -121,6 +137,9 @@ def test_clean_cell_passes(pdk_root, tmp_path):
     assert re.search(r"Metal1 .* 0\.3 um wide.*smallest space 0\.250 um", result.stdout)
     assert re.search(r"Metal2 .* 0\.39 um wide.*smallest space 0\.300 um", result.stdout)
     assert re.search(r"TopMetal2 .*smallest space 6\.000 um", result.stdout)
+    assert re.search(r"Via1 +inside Metal1 and Metal2: 1 drawn, 0 outside +pass", result.stdout)
+    assert re.search(r"TopVia1 +inside Metal5 and TopMetal1: 1 drawn, 0 outside +pass", result.stdout)
+    assert re.search(r"Via2 +inside Metal2 and Metal3: none drawn", result.stdout)
     assert "rules: 1 cells, 0 with violations" in result.stdout
 
 
@@ -231,6 +250,38 @@ def test_notch_beside_wide_line_fails(pdk_root, tmp_path):
     result = check(pdk_root, drawing.write(tmp_path / "notch.gds"))
     assert result.returncode == 1
     assert len(violations(result.stdout, "Metal2")) == 1
+
+
+# Vias inside their metals
+
+def test_top_via_out_of_its_metal5_pad_fails(pdk_root, tmp_path):
+    # a 0.42 um TopVia1 on a 0.40 um Metal5 pad, as a via stack's pad would hold it
+    drawing = Drawing().box(METAL5, 0.01, 0.01, 0.41, 0.41).box(TOPMETAL1, -1, -1, 1.42, 1.42)
+    drawing.box(TOPVIA1, 0, 0, 0.42, 0.42)
+    result = check(pdk_root, drawing.write(tmp_path / "top_via.gds"))
+    assert result.returncode == 1
+    assert re.search(r"TopVia1 +inside Metal5 and TopMetal1: 1 drawn, 1 outside +FAIL", result.stdout)
+    places = violations(result.stdout, "TopVia1")
+    assert [place.strip() for place in places] == ["violation: TopVia1 not wholly inside Metal5, (0.000, 0.000) to (0.420, 0.420) um"]
+
+
+def test_via_past_the_metal_above_fails(pdk_root, tmp_path):
+    # Metal2 ends 0.05 um short of the via's edge; the other via is in its pads
+    drawing = Drawing().box(METAL1, 0, 0, 3, 0.4).box(METAL2, 0, 0, 0.35, 0.4).box(METAL2, 2, 0, 3, 0.4)
+    drawing.box(VIA1, 0.21, 0.105, 0.4, 0.295).box(VIA1, 2.4, 0.105, 2.59, 0.295)
+    result = check(pdk_root, drawing.write(tmp_path / "via1.gds"))
+    assert result.returncode == 1
+    assert re.search(r"Via1 +inside Metal1 and Metal2: 2 drawn, 1 outside +FAIL", result.stdout)
+    assert [place.strip() for place in violations(result.stdout, "Via1")] == [
+        "violation: Via1 not wholly inside Metal2, (0.210, 0.105) to (0.400, 0.295) um"]
+
+
+def test_via_beside_its_metal_fails(pdk_root, tmp_path):
+    # a Via1 on Metal1 with no Metal2 at all over it
+    drawing = Drawing().box(METAL1, 0, 0, 0.4, 0.4).box(VIA1, 0.105, 0.105, 0.295, 0.295)
+    result = check(pdk_root, drawing.write(tmp_path / "bare.gds"))
+    assert result.returncode == 1
+    assert len(violations(result.stdout, "Via1 not wholly inside Metal2")) == 1
 
 
 # Files that can't be checked

@@ -167,7 +167,7 @@ Areas are from the CI run of a52c3e5, those of picoz_array and picoz from their 
 | `make layout` | draws every cell, the top cell and its LEF (`build/gds/`, `build/lef/picoz.lef`), by `PYTHON_EXE` where it names a Python with the klayout module, else by KLayout |
 | `make layout-png` | exports `doc/picoz_layout.png`, `doc/picoz_core_layout.png` and `doc/picoz_array_layout.png` (`layout/layout_png.py`) |
 | `make trim-samples` | step_max_pct of the trim bench over 50 mismatch samples at tt |
-| `make rules` | the project's own layout rules on every drawn cell and the macro: every N+ area outside an n-well within 20 um of a substrate tie (LU.b), and the wide-metal spacings of Metal1 to Metal5 and TopMetal2 |
+| `make rules` | the project's own layout rules on every drawn cell and the macro: every N+ area outside an n-well within 20 um of a substrate tie (LU.b), the wide-metal spacings of Metal1 to Metal5 and TopMetal2, and every via from Via1 to TopVia2 wholly inside the two metals it joins |
 | `make crossings` | runs the shortest benches once at the crossings that the specification's ranges allow (`benches/crossings.toml`), outside CI, and writes `build/crossings/table.md` |
 | `make model-cards` | runs the model bench at tt, ss_cold and ff_hot into `build/model_cards` and writes the fitted cards to `model/picoz_cards.lib` |
 | `make record-trimmed` | trimmed accuracy of 200 mismatch samples at each corner through the model, outside CI, into `doc/records/trimmed_model.md` |

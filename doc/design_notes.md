@@ -499,3 +499,4 @@ The procedure's words are the slope bench's best words (19, 5 and 38), and its p
 | The slope bench took about 400 s a corner in CI, and a temperature sweep at every word in the model bench would have doubled it | Every DC sweep's first point falls back to dynamic gmin stepping (128 a corner: a sweep and a 27 C point at each word) | The 27 C current read from the sweep's cubic through 10 to 40 C (within 1.8e-7 of a run at 27 C), and KLU in the slope decks: 136 s at tt |
 | The model's supply current was 30.7 % off at slope word 63, and 13.6 and 15.0 % at the words ss_cold and ff_hot trim to | The bias current was fitted at word 18 only, while the ZTC leg's current grows with the word | The bias current's scale and tc as cubics in x, fitted from the supply current of the slope word runs: within 0.74 % (Model) |
 | A fault build stopped in CI because the kit's via_stack_code_pre.py was missing from the temporary folder | The kit's PCell library writes each preprocessed module under one fixed name in the temporary folder and removes it, so the layout runs of the fault builds in parallel raced on it: 4 of 20 imports of the library, four at a time, failed | Each import of the library takes a temporary folder of its own (`layout/picoz_layout.py`): 48 of 48 imports, six at a time, and every GDS and the LEF byte for byte as before |
+| TV1.c at one place in picoz_array and the same place in the macro | The TopVia1 to the MIM's top plate sat on its via stack's 0.40 um Metal5 pad, 0.01 um short of it on each side; the kit's enclosure rule measures only via edges inside the metal, so its deck passed it | A 0.62 um Metal5 pad under the TopVia1, 0.10 um around it, and `make rules` checks every via wholly inside the two metals it joins |
