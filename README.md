@@ -42,7 +42,7 @@ Every ratio-setting unit is one 3 um by 10 um sg13_hv_pmos instance, so each dra
 
 ## Results
 
-From `signoff run` on each configuration (its `spec/table.md`) in the CI run of 4db333f on a clean clone, the same figures as in the CI runs of a1880ea and 1f845a7. In `signoff/picoz.toml` all four leaf blocks are simulated as extracted from their layouts, and the top netlist carries the routes between them as loads from the macro's extraction.
+From `signoff run` on each configuration (its `spec/table.md`) in the CI run of 3a65b83 on a clean clone, the same figures as in the CI runs of 4db333f and a1880ea. In `signoff/picoz.toml` all four leaf blocks are simulated as extracted from their layouts, and the top netlist carries the routes between them as loads from the macro's extraction.
 
 | row | figure | limit | status |
 |---|---|---|---|
@@ -70,7 +70,7 @@ From `signoff run` on each configuration (its `spec/table.md`) in the CI run of 
 | slope_two_temperature_error (project) | 0.895 % at ff_hot (0.428 at tt), after the two-temperature trim | at most 2 % | met |
 | zero_state_up, zero_state_down (project) | 1.605 uA at ff_hot to 2.358 uA at ss_cold, both ways | 1.60 to 2.40 uA | met |
 
-All six configurations end SIGNOFF PASS in the CI run of 4db333f. The five block and macro configurations pass drc, lvs and pex on their drawn cells: `signoff/picoz_core.toml` (core_tempco, 187.81 ppm/C at most), `signoff/picoz_array.toml` (array_trim_step, 1.7860 %), `signoff/picoz_ota.toml` (ota_phase_margin, 74.89 deg at least), `signoff/picoz_startup.toml` (startup_settle, 27.82 us at ff_hot with the other blocks as plain netlists) and `signoff/picoz_macro.toml` (macro_function, 1.6049 to 2.3584 uA on the whole extracted macro, and its LEF). `signoff/picoz.toml` meets every locked row and every project row.
+All six configurations end SIGNOFF PASS in the CI run of 3a65b83. The five block and macro configurations pass drc, lvs and pex on their drawn cells: `signoff/picoz_core.toml` (core_tempco, 187.81 ppm/C at most), `signoff/picoz_array.toml` (array_trim_step, 1.7860 %), `signoff/picoz_ota.toml` (ota_phase_margin, 74.89 deg at least), `signoff/picoz_startup.toml` (startup_settle, 27.82 us at ff_hot with the other blocks as plain netlists) and `signoff/picoz_macro.toml` (macro_function, 1.6049 to 2.3584 uA on the whole extracted macro, and its LEF). `signoff/picoz.toml` meets every locked row and every project row.
 
 The five planted faults of that run are caught: the top-level schematic crossing vr and vn at the OTA inputs (`tests/faults/ota_inputs_swapped.patch`) fails function_typical (59.6 uA at tt), the trim pins of bits 0 and 1 swapped (`tests/faults/trim_pins_swapped.patch`) fails trim_prediction through the model's fitted weights (1.754 % at every corner), the centre unit of the array strapped to bit 1 (`tests/faults/centre_unit_strapped.patch`) fails lvs of picoz_array, vr and vn crossed by the top cell's routes (`tests/faults/macro_inputs_crossed.patch`) fail lvs of the macro, and the slope pins of bits 0 and 1 swapped (`tests/faults/slope_pins_swapped.patch`) fail slope_prediction (2.0008 units at ss_cold, 0.0021 on the design).
 
@@ -187,6 +187,6 @@ Areas are from the CI run of a52c3e5, those of picoz_array and picoz from their 
 | `make record-mismatch` | untrimmed current's mismatch by device group at tt, on the netlists of the design and of the three-gate candidate, into `doc/records/mismatch.md` |
 | `make plots` | runs the trimmed, trim, loop and start-up benches into `build/plots` and draws the datasheet plots in `doc/` (`benches/plots.py`), outside CI; it runs `make layout-png` first |
 
-`.ci/run` installs make and python3-venv, checks that the tools and the kit are there, and runs `make check`, which sets up `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) before its first run. On the 8-core machine, the CI run of 4db333f on a clean clone beside `../shared` with an empty HOME took 25.1 minutes and 111.9 CPU minutes (user and system time of `.ci/run`), 1501 s of it in `make check`, and pytest passed 664 tests; the CI run of a1880ea, with the same code and benches, took 96.8 CPU minutes, so the figure moves by about 15 % from run to run. The two-temperature bench, the model bench's slope words and the fifth fault took it from the 67.6 CPU minutes of the CI run of 48218f4, and the slope bench with the 45 more units of the slope legs from the 48.2 of ab70815. The trim bench's code sweep had taken 120 of the 160 CPU minutes before (design notes, Simulation time).
+`.ci/run` installs make and python3-venv, checks that the tools and the kit are there, and runs `make check`, which sets up `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) before its first run. On the 8-core machine, the CI run of 3a65b83 on a clean clone beside `../shared` with an empty HOME took 18.1 minutes and 77.9 CPU minutes (user and system time of `.ci/run`), 1085 s of it in `make check`, and pytest passed 667 tests; the CI runs of 4db333f and a1880ea, with the same benches, took 111.9 and 96.8 CPU minutes, so the figure moves by up to about 40 % from run to run. The two-temperature bench, the model bench's slope words and the fifth fault took it from the 67.6 CPU minutes of the CI run of 48218f4, and the slope bench with the 45 more units of the slope legs from the 48.2 of ab70815. The trim bench's code sweep had taken 120 of the 160 CPU minutes before (design notes, Simulation time).
 
 While designing, one bench at one corner is `signoff sim signoff/picoz.toml BENCH --corner tt`.
