@@ -187,6 +187,6 @@ Areas are from the CI run of a52c3e5, those of picoz_array and picoz from their 
 | `make record-mismatch` | untrimmed current's mismatch by device group at tt, on the netlists of the design and of the three-gate candidate, into `doc/records/mismatch.md` |
 | `make plots` | runs the trimmed, trim, loop and start-up benches into `build/plots` and draws the datasheet plots in `doc/` (`benches/plots.py`), outside CI; it runs `make layout-png` first |
 
-`.ci/run` installs make and python3-venv, checks that the tools and the kit are there, and runs `make check`, which sets up `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) before its first run. On the 8-core machine, the CI run of 3a65b83 on a clean clone beside `../shared` with an empty HOME took 18.1 minutes and 77.9 CPU minutes (user and system time of `.ci/run`), 1085 s of it in `make check`, and pytest passed 667 tests; the CI runs of 4db333f and a1880ea, with the same benches, took 111.9 and 96.8 CPU minutes, so the figure moves by up to about 40 % from run to run. The two-temperature bench, the model bench's slope words and the fifth fault took it from the 67.6 CPU minutes of the CI run of 48218f4, and the slope bench with the 45 more units of the slope legs from the 48.2 of ab70815. The trim bench's code sweep had taken 120 of the 160 CPU minutes before (design notes, Simulation time).
+`.ci/run` installs make and python3-venv, checks that the tools and the kit are there, and runs `make check`, which sets up `build/venv` from `requirements.txt` (numpy, scipy, pytest, klayout, matplotlib) before its first run. On the 8-core machine, the CI run of 3a65b83 on a clean clone beside `../shared` with an empty HOME took 18.1 minutes and 77.9 CPU minutes (user and system time of `.ci/run`), 1085 s of it in `make check`, and pytest passed 667 tests; the CI runs of 4db333f and a1880ea, with the same benches, took 111.9 and 96.8 CPU minutes, so the same benches have taken from 77.9 to 111.9 CPU minutes from run to run. The two-temperature bench, the model bench's slope words and the fifth fault took it from the 67.6 CPU minutes of the CI run of 48218f4, and the slope bench with the 45 more units of the slope legs from the 48.2 of ab70815. The trim bench's code sweep had taken 120 of the 160 CPU minutes before (design notes, Simulation time).
 
 While designing, one bench at one corner is `signoff sim signoff/picoz.toml BENCH --corner tt`.
